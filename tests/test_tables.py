@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------------
+# test_tables.py : interpolation, refinement and unseen point draws
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from uvhat.tables import (Table, TableError, draw_unseen, format_index,
+                          format_values, refine)
+
+INDEX_1 = np.array([0.5, 1.0, 2.5])
+INDEX_2 = np.array([0.1, 0.3, 0.4, 1.0])
+
+
+def surface(x1, x2):
+    return x1 ** 2 + 3.0 * x2 + x1 * x2 ** 2
+
+
+def table_3x4():
+    return Table(INDEX_1, INDEX_2, surface(INDEX_1[:, None], INDEX_2[None, :]))
+
+
+def bilinear(x1, x2, i, j):
+    a, b = INDEX_1[i], INDEX_1[i + 1]
+    c, d = INDEX_2[j], INDEX_2[j + 1]
+    t = (x1 - a) / (b - a)
+    u = (x2 - c) / (d - c)
+    return ((1 - t) * (1 - u) * surface(a, c) + t * (1 - u) * surface(b, c)
+            + t * u * surface(b, d) + (1 - t) * u * surface(a, d))
+
+
+class Counter:
+    def __init__(self, function):
+        self.function = function
+        self.calls    = 0
+        self.points   = []
+
+    def __call__(self, points):
+        self.calls += 1
+        self.points += points
+        return [self.function(x1, x2) for x1, x2 in points]
+
+
+def beyond(limit):
+    return lambda name, measured, interpolated: abs(measured - interpolated) > limit
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def test_corners_differ():
+    corners = table_3x4().values[[0, 0, -1, -1], [0, -1, 0, -1]]
+    assert len(set(corners.tolist())) == 4
+
+
+def test_grid_points_exact():
+    table = table_3x4()
+    for i, x1 in enumerate(INDEX_1):
+        for j, x2 in enumerate(INDEX_2):
+            assert table.at(x1, x2) == pytest.approx(surface(x1, x2), rel=1e-15)
+
+
+@pytest.mark.parametrize("x1, x2, i, j", [
+    (0.7,  0.2,  0, 0),    # inside, off the grid in both axes
+    (1.8,  0.35, 1, 1),    # last interval of axis 1
+    (0.8,  0.7,  0, 2),    # last interval of axis 2
+    (2.0,  0.9,  1, 2),    # last interval of both
+    (3.4,  0.2,  1, 0),    # beyond the top of axis 1
+    (0.2,  0.35, 0, 1),    # below the bottom of axis 1
+    (0.8,  1.6,  0, 2),    # beyond the top of axis 2
+    (1.2,  0.02, 1, 0),    # below the bottom of axis 2
+    (3.0,  1.3,  1, 2),    # beyond both tops
+    (0.3,  0.05, 0, 0),    # below both bottoms
+])
+def test_interpolation_matches_bilinear(x1, x2, i, j):
+    expected = bilinear(x1, x2, i, j)
+    assert table_3x4().at(x1, x2) == pytest.approx(expected, rel=1e-12)
+    assert abs(expected - surface(x1, x2)) > 1e-3
+
+
+def test_one_dimensional_table():
+    table = Table([1.0, 2.0, 4.0], None, [10.0, 12.0, 20.0])
+    assert table.at(1.5) == pytest.approx(11.0)
+    assert table.at(3.0) == pytest.approx(16.0)
+    assert table.at(5.0) == pytest.approx(24.0)
+    assert table.at(0.0) == pytest.approx(8.0)
+
+
+def test_single_point_axis_is_constant():
+    table = Table([1.0, 3.0], [0.5], [[2.0], [6.0]])
+    assert table.at(2.0, 0.1) == pytest.approx(4.0)
+    assert table.at(2.0, 9.0) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [
+    ([0.5, 0.5, 2.5], INDEX_2,           np.zeros((3, 4))),   # repeated index
+    ([2.5, 1.0, 0.5], INDEX_2,           np.zeros((3, 4))),   # decreasing index
+    (INDEX_1,         [0.1, np.nan, 1.0], np.zeros((3, 3))),  # NaN index
+    (INDEX_1,         INDEX_2,           np.zeros((4, 3))),   # transposed values
+    (INDEX_1,         INDEX_2,           np.zeros(12)),       # flat values
+    (INDEX_1,         None,              np.zeros((3, 4))),   # 2-D values, 1-D table
+    (INDEX_1,         INDEX_2,           [[0.0] * 4, [0.0] * 4, [0.0] * 3]),
+    ([],              INDEX_2,           np.zeros((0, 4))),
+    ([[0.5, 1.0]],    None,              [0.0, 0.0]),
+])
+def test_garbled_table_rejected(index_1, index_2, values):
+    with pytest.raises(TableError):
+        Table(index_1, index_2, values)
+
+
+def test_nan_value_rejected():
+    values = np.ones((3, 4))
+    values[1, 2] = np.nan
+    with pytest.raises(TableError, match="not finite"):
+        Table(INDEX_1, INDEX_2, values)
+
+
+def test_lookup_argument_errors():
+    with pytest.raises(TableError, match="x2 missing"):
+        table_3x4().at(1.0)
+    with pytest.raises(TableError, match="x2 given"):
+        Table([1.0, 2.0], None, [1.0, 2.0]).at(1.5, 0.3)
+    with pytest.raises(TableError, match="not finite"):
+        table_3x4().at(float("nan"), 0.3)
+
+
+def test_format():
+    table = Table([0.01, 0.1224745], [0.0005, 0.13001], [[1 / 3, -0.0], [2.0e-12, 12.5]])
+    assert format_index(table.index_1) == "0.01, 0.1224745"
+    assert format_values(table) == ["0.3333333333, 0", "2e-12, 12.5"]
+    assert format_values(Table([1.0, 2.0], None, [0.25, 2 / 3])) == ["0.25, 0.6666666667"]
+
+
+# ----------------------------------------------------------------------------
+# Refinement
+# ----------------------------------------------------------------------------
+
+def test_bilinear_surface_gains_no_points():
+    evaluate = Counter(lambda x1, x2: {"cell_rise": 2.0 + 3.0 * x1 - x2 + 0.5 * x1 * x2,
+                                       "rise_transition": 1.0 + x1 * x2})
+    result = refine(INDEX_1, INDEX_2, evaluate, beyond(1e-9))
+
+    assert result.index_1.tolist() == INDEX_1.tolist()
+    assert result.index_2.tolist() == INDEX_2.tolist()
+    assert result.unmet == []
+    assert evaluate.calls == 2
+    assert result.evaluated == 12 + 2 * 4 + 3 * 3 == len(evaluate.points)
+    assert len(result.midpoints) == 2 * (2 * 4 + 3 * 3)
+    assert set(result.tables) == {"cell_rise", "rise_transition"}
+
+
+def test_curved_surface_gains_points_where_it_curves():
+    index_2  = [1.0, 2.0, 4.0, 6.0, 8.0]
+    evaluate = Counter(lambda x1, x2: {"cell_fall": x1 * x2 + max(0.0, x2 - 4.0) ** 2})
+    result   = refine([1.0, 2.0, 3.0], index_2, evaluate, beyond(0.3))
+
+    assert result.index_1.tolist() == [1.0, 2.0, 3.0]
+    added = sorted(set(result.index_2.tolist()) - set(index_2))
+    assert added and all(4.0 < x < 8.0 for x in added)
+    assert result.unmet == []
+    assert len(evaluate.points) == len(set(evaluate.points)) == result.evaluated
+
+    grid = result.tables["cell_fall"]
+    for x2 in added:
+        assert grid.at(2.0, x2) == pytest.approx(2.0 * x2 + max(0.0, x2 - 4.0) ** 2)
+
+
+@pytest.mark.parametrize("limit, grows", [(0.2499, True), (0.2501, False)])
+def test_miss_limit(limit, grows):
+    evaluate = Counter(lambda x1, x2: {"cell_rise": x1 ** 2})
+    result   = refine([0.0, 1.0, 2.0], None, evaluate, beyond(limit))
+    if grows:
+        assert result.index_1.tolist() == [0.0, 0.5, 1.0, 1.5, 2.0]
+        assert evaluate.calls == 3
+    else:
+        assert result.index_1.tolist() == [0.0, 1.0, 2.0]
+        assert evaluate.calls == 2
+    assert result.index_2 is None
+    assert result.unmet == []
+
+
+def test_no_point_evaluated_twice():
+    evaluate = Counter(lambda x1, x2: {"cell_rise": math.exp(x1) * math.exp(x2),
+                                       "cell_fall": x1 ** 3 + x2 ** 3})
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0, 3.0], evaluate, beyond(0.01), max_points=7)
+    assert len(evaluate.points) == len(set(evaluate.points)) == result.evaluated
+    assert evaluate.calls >= 3
+
+
+@pytest.mark.parametrize("max_points", [5, 6])
+def test_axis_stops_at_max_points(max_points):
+    evaluate = Counter(lambda x1, x2: {"cell_rise": math.exp(4.0 * x1) + x2})
+    result   = refine([0.0, 1.0, 2.0], [0.1, 0.2], evaluate, beyond(1e-6), max_points=max_points)
+
+    assert len(result.index_1) == max_points
+    assert result.index_2.tolist() == [0.1, 0.2]
+    assert [r.name for r in result.unmet] == ["cell_rise"]
+    assert result.unmet[0].axis == 1
+    assert result.unmet[0].point[0] not in result.index_1
+
+
+@pytest.mark.parametrize("steep", ["left", "right"])
+def test_full_axis_takes_worst_miss(steep):
+    def bend(x1, x2):
+        left, right = (4.0, 1.0) if steep == "left" else (1.0, 4.0)
+        return {"cell_rise": left * min(x1, 1.0) ** 2 + right * max(x1 - 1.0, 0.0) ** 2}
+
+    result = refine([0.0, 1.0, 2.0], None, Counter(bend), beyond(0.1), max_points=4)
+    assert result.index_1.tolist() == ([0.0, 0.5, 1.0, 2.0] if steep == "left"
+                                       else [0.0, 1.0, 1.5, 2.0])
+
+
+@pytest.mark.parametrize("steep", ["left", "right"])
+def test_unmet_names_worst_miss(steep):
+    def bend(x1, x2):
+        left, right = (4.0, 1.0) if steep == "left" else (1.0, 4.0)
+        return {"cell_rise": left * min(x1, 1.0) ** 2 + right * max(x1 - 1.0, 0.0) ** 2}
+
+    result = refine([0.0, 1.0, 2.0], None, Counter(bend), beyond(0.1), max_points=3)
+    assert result.index_1.tolist() == [0.0, 1.0, 2.0]
+    assert len(result.unmet) == 1
+    worst = result.unmet[0]
+    assert worst.point[0] == (0.5 if steep == "left" else 1.5)
+    assert worst.error == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("answer, message", [
+    (lambda points: [{"cell_rise": 1.0}] * (len(points) - 1), "results for"),
+    (lambda points: [{"cell_rise": float("nan")} for _ in points], "not finite"),
+    (lambda points: [{} for _ in points], "not a dict"),
+])
+def test_garbled_evaluate_rejected(answer, message):
+    with pytest.raises(TableError, match=message):
+        refine([1.0, 2.0], [1.0, 2.0], answer, beyond(0.1))
+
+
+def test_changed_table_names_rejected():
+    calls = []
+
+    def evaluate(points):
+        calls.append(points)
+        name = "cell_rise" if len(calls) == 1 else "cell_fall"
+        return [{name: 1.0} for _ in points]
+
+    with pytest.raises(TableError, match="expected"):
+        refine([1.0, 2.0], [1.0, 2.0], evaluate, beyond(0.1))
+
+
+def test_grid_above_max_points_rejected():
+    with pytest.raises(TableError, match="more than max_points"):
+        refine([1.0, 2.0, 3.0, 4.0], None, Counter(lambda x1, x2: {"t": x1}), beyond(0.1),
+               max_points=3)
+
+
+# ----------------------------------------------------------------------------
+# Unseen points
+# ----------------------------------------------------------------------------
+
+GRID_1 = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
+GRID_2 = [0.0005, 0.0013, 0.0032, 0.0081, 0.0204, 0.0515, 0.13]
+
+
+def clearance(axis, avoid, x):
+    axis  = np.asarray(axis)
+    i     = min(max(int(np.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+    lines = np.concatenate([axis, np.asarray(avoid, dtype=float)])
+    return np.min(np.abs(lines - x)) / (axis[i + 1] - axis[i])
+
+
+def test_unseen_deterministic():
+    first  = draw_unseen(GRID_1, GRID_2, 8, 20261219)
+    second = draw_unseen(GRID_1, GRID_2, 8, 20261219)
+    other  = draw_unseen(GRID_1, GRID_2, 8, 20261220)
+    assert first == second
+    assert first != other
+    assert len(first) == 8
+
+
+def test_unseen_inside_and_clear():
+    avoid_1 = [(a + b) / 2 for a, b in zip(GRID_1, GRID_1[1:])]
+    avoid_2 = [(a + b) / 2 for a, b in zip(GRID_2, GRID_2[1:])][:3]
+    points  = draw_unseen(GRID_1, GRID_2, 400, 7, avoid_1, avoid_2)
+
+    gaps_1 = [clearance(GRID_1, avoid_1, x1) for x1, _ in points]
+    gaps_2 = [clearance(GRID_2, avoid_2, x2) for _, x2 in points]
+    assert all(GRID_1[0] < x1 < GRID_1[-1] and GRID_2[0] < x2 < GRID_2[-1] for x1, x2 in points)
+    assert min(gaps_1) >= 0.1 and min(gaps_2) >= 0.1
+    assert min(gaps_1) < 0.12 and min(gaps_2) < 0.12
+
+
+def test_unseen_one_dimensional():
+    points = draw_unseen([0.01, 0.1, 1.0], None, 50, 3)
+    assert all(x2 is None and 0.01 < x1 < 1.0 for x1, x2 in points)
+    assert min(clearance([0.01, 0.1, 1.0], [], x1) for x1, _ in points) >= 0.1
+
+
+def draws(*args, max_redraws):
+    try:
+        return draw_unseen(*args, max_redraws=max_redraws)
+    except TableError:
+        return None
+
+
+def test_unseen_redraw_limit():
+    args = (GRID_1, GRID_2, 8, 20261219)
+    needed = next(n for n in range(200) if draws(*args, max_redraws=n))
+    assert needed > 0
+    with pytest.raises(TableError, match=f"after {needed - 1} redraws"):
+        draw_unseen(*args, max_redraws=needed - 1)
+
+
+def test_unseen_no_room():
+    dense = np.linspace(0.01, 1.5, 2000)
+    with pytest.raises(TableError, match="after 1000 redraws"):
+        draw_unseen(GRID_1, GRID_2, 1, 1, avoid_1=dense)
+
+
+@pytest.mark.parametrize("index_1, index_2, avoid_1", [
+    ([0.1, 0.05, 1.0], GRID_2, ()),             # decreasing
+    ([0.1, np.nan, 1.0], GRID_2, ()),           # NaN index
+    (GRID_1, GRID_2, [0.2, np.nan]),            # NaN avoided value
+    ([[0.1, 0.2], [0.3, 0.4]], GRID_2, ()),     # 2-D index
+    ([0.1], GRID_2, ()),                        # single point, no interval
+    ([0.0, 0.1, 1.0], GRID_2, ()),              # zero has no logarithm
+    (GRID_1, ["0.1", "slow"], ()),              # not numbers
+])
+def test_unseen_garbled_input(index_1, index_2, avoid_1):
+    with pytest.raises(TableError):
+        draw_unseen(index_1, index_2, 4, 1, avoid_1=avoid_1)
+
+
+def test_unseen_bad_count():
+    with pytest.raises(TableError, match="count"):
+        draw_unseen(GRID_1, GRID_2, -1, 1)
+    with pytest.raises(TableError, match="avoid_2 given"):
+        draw_unseen(GRID_1, None, 4, 1, avoid_2=[0.01])

@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# bench.py : transient benches of delay, transition and capacitance
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+from string import Template
+
+from .waveform import MeasureError, Wave, charge, edge, full_ramp, level_at
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+FAST_SLEW_NS   = 0.05     # edges that set a state, not measured
+MARGIN_NS      = 0.2      # gap between unrelated edges
+SETTLED_FRAC   = 0.02     # output within 2 % of its rail at a phase end
+MAX_RETRIES    = 3        # doublings of the settle time
+
+
+def template(name):
+    lines = (DECKS / name).read_text().splitlines()
+    return Template("\n".join(l for l in lines if l.strip() and not l.startswith("*")))
+
+
+class SettleError(MeasureError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+class Bench:
+    """Runs transients of one cell at one corner in a loaded session."""
+
+    def __init__(self, session, cell, vdd, temp, thresholds, max_step_ps):
+        self.session    = session
+        self.cell       = cell
+        self.vdd        = vdd
+        self.temp       = temp
+        self.thresholds = thresholds
+        self.max_step   = max_step_ps * 1e-12
+        self.controls   = template("transient.sp")
+        inputs = [thresholds[f"input_threshold_pct_{s}"] for s in ("rise", "fall")]
+        if inputs != [50.0, 50.0]:
+            raise MeasureError(f"benches place edges at 50 % input thresholds, header gives {inputs}")
+
+    # transient run
+    def transient(self, waves, loads, stop, nodes, measure):
+        missing = set(self.cell.inputs) - set(waves)
+        if missing:
+            raise MeasureError(f"no waveform for input {sorted(missing)}")
+        alters = []
+        for pin in self.cell.inputs:
+            points = " ".join(f"{t * 1e-9:.6e} {v:.6f}" for t, v in waves[pin].points)
+            alters.append(f"alter @v_{pin.lower()}[pwl] = [ {points} ]")
+        for pin in self.cell.outputs:
+            alters.append(f"alter c_{pin.lower()} = {loads.get(pin, 0.0) * 1e-12:.6e}")
+        text = self.controls.substitute(vdd=f"{self.vdd:.6f}", alters="\n".join(alters),
+                                        step=f"{self.max_step:.3e}", stop=f"{stop * 1e-9:.6e}",
+                                        max_step=f"{self.max_step:.3e}")
+
+        def reduce(vectors):
+            scaled = {name: (v * 1e9 if name == "time" else v) for name, v in vectors.items()}
+            return measure(scaled)
+
+        values, _ = self.session.run(text.splitlines(), nodes, self.temp, reduce)
+        return values
+
+    def settle(self, load):
+        return 2.0 + self.cell.settle_ns_per_pf * load
+
+    def retry(self, attempt):
+        """Run attempt(settle_scale) and double the settle time while it says so."""
+        scale = 1.0
+        for _ in range(MAX_RETRIES + 1):
+            try:
+                return attempt(scale)
+            except SettleError:
+                scale *= 2.0
+        raise MeasureError(f"output did not settle after {MAX_RETRIES} doublings of its window")
+
+
+# ----------------------------------------------------------------------------
+# Delay and transition
+# ----------------------------------------------------------------------------
+
+def _check_settled(time, value, vdd, at, high):
+    level = level_at(time, value, at)
+    target = vdd if high else 0.0
+    if abs(level - target) > SETTLED_FRAC * vdd:
+        raise SettleError(f"output at {level:.3f} V at {at:.3f} ns, expected {target:.2f} V")
+
+
+def delay_point(bench, arc, slew, load):
+    """Both output edges of one delay arc at one grid point, in ns."""
+    return bench.retry(lambda scale: _delay_point(bench, arc, slew, load, scale))
+
+
+def _delay_point(bench, arc, slew, load, scale):
+    cell, vdd = bench.cell, bench.vdd
+    settle = bench.settle(load) * scale
+    ramp = full_ramp(slew)
+    fast = full_ramp(FAST_SLEW_NS)
+    out = arc.pin
+    waves = {pin: Wave(vdd * level) for pin, level in arc.side.items()}
+    marks = []
+
+    if arc.timing_type == "combinational":
+        related = Wave(0.0)
+        waves[arc.related_pin] = related
+        t = MARGIN_NS
+        for rising in (True, False):
+            mid = related.ramp(t, ramp, vdd if rising else 0.0)
+            marks.append((mid, rising == (arc.timing_sense == "positive_unate"), mid + ramp / 2 + settle))
+            t = mid + ramp / 2 + settle
+        stop = t
+
+    elif arc.timing_type in ("rising_edge", "falling_edge"):
+        active_high = arc.timing_type == "rising_edge"
+        clock = Wave(0.0 if active_high else vdd)
+        data = Wave(0.0)
+        waves[arc.related_pin] = clock
+        waves[cell.data_pin] = data
+        idle, active = (0.0, vdd) if active_high else (vdd, 0.0)
+
+        # latch starts open; flop takes one capture edge
+        if cell.kind == "latch":
+            clock.points = [(0.0, active)]
+            t = clock.ramp(MARGIN_NS, fast, idle) + fast / 2 + settle
+        else:
+            t = clock.ramp(MARGIN_NS, fast, active) + fast / 2 + settle
+            t = clock.ramp(t, fast, idle) + fast / 2 + MARGIN_NS
+        for rising in (True, False):
+            data.ramp(t, fast, vdd if rising else 0.0)
+            t += fast + 2.0
+            mid = clock.ramp(t, ramp, active)
+            marks.append((mid, rising, mid + ramp / 2 + settle))
+            t = mid + ramp / 2 + settle
+            clock.ramp(t, fast, idle)
+            t += fast + MARGIN_NS
+        stop = t
+    else:
+        raise MeasureError(f"no delay bench for timing_type {arc.timing_type}")
+
+    nodes = [f"v({out.lower()})"]
+
+    def measure(vectors):
+        time, value = vectors["time"], vectors[nodes[0]]
+        result = {}
+        for mid, rising, end in marks:
+            _check_settled(time, value, vdd, mid - ramp / 2, not rising)
+            found = edge(time, value, vdd, rising, mid - ramp / 2, bench.thresholds, before=end)
+            if found is None:
+                raise SettleError(f"{out} made no {'rising' if rising else 'falling'} edge")
+            _check_settled(time, value, vdd, end, rising)
+            key = "rise" if rising else "fall"
+            result[f"cell_{key}"] = found["t50"] - mid
+            result[f"{key}_transition"] = found["transition"]
+        return result
+
+    return bench.transient(waves, {out: load}, stop, nodes, measure)
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+def capacitance_point(bench, pin, states, slew):
+    """Rise and fall capacitance of one input, in pF, largest over the states."""
+    best = {"rise_capacitance": None, "fall_capacitance": None}
+    ramp = full_ramp(slew)
+    vdd = bench.vdd
+    for state in states:
+        waves = {name: Wave(vdd * level) for name, level in state.items()}
+        wave = Wave(0.0)
+        waves[pin] = wave
+        rise_mid = wave.ramp(1.0, ramp, vdd)
+        fall_start = rise_mid + ramp / 2 + 2.0
+        fall_mid = wave.ramp(fall_start, ramp, 0.0)
+        stop = fall_mid + ramp / 2 + 1.0
+        node = f"i(v_{pin.lower()})"
+        windows = {"rise_capacitance": (rise_mid - ramp / 2, rise_mid + ramp / 2),
+                   "fall_capacitance": (fall_mid - ramp / 2, fall_mid + ramp / 2)}
+
+        def measure(vectors, windows=windows):
+            time, current = vectors["time"], vectors[node]
+            # source current flows out of the positive node: its charge is negated
+            return {name: abs(charge(time, current, *window)) * 1e-9 / vdd * 1e12
+                    for name, window in windows.items()}
+
+        values = bench.transient(waves, {}, stop, [node], measure)
+        for name, value in values.items():
+            if best[name] is None or value > best[name]:
+                best[name] = value
+    return best
