@@ -1,6 +1,7 @@
-/* Test input written for the OpenSTA interpolation test of uvhat.tables. */
-/* Table values are a 3 by 4 subset (rows 1, 4, 7 and columns 1, 3, 5, 7) of  */
-/* sky130_fd_sc_hd__buf_1 A to X in the kit's tt_025C_1v80 Liberty.            */
+/* Test input written for the OpenSTA interpolation test of uvhat.tables.     */
+/* Table values are synthetic: v = a + b*x1 + c*x2 + e*x1*x1 + f*x2*x2 +      */
+/* g*x1*x2 in ns, with x1 the input transition and x2 the load, so that the   */
+/* four corners of each table differ and the surface is not bilinear.         */
 library ("interp_3x4") {
     technology ("cmos");
     delay_model                    : "table_lookup";
@@ -37,10 +38,10 @@ library ("interp_3x4") {
     }
 
     cell ("interp_buf") {
-        area : 3.7536;
+        area : 4.0;
         pin ("A") {
             direction   : "input";
-            capacitance : 0.002103;
+            capacitance : 0.002;
         }
         pin ("Z") {
             direction : "output";
@@ -52,30 +53,30 @@ library ("interp_3x4") {
                 cell_rise ("del_1_3_4") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.00319137, 0.0203697, 0.130015");
-                    values ("0.0490569, 0.0717435, 0.2075838, 1.0684844", \
-                            "0.0819207, 0.1049964, 0.2421219, 1.1038942", \
-                            "0.1292959, 0.1638067, 0.3024876, 1.1667728");
+                    values ("0.0544053, 0.0715702, 0.1780578, 0.7325931", \
+                            "0.0682620, 0.0857599, 0.1943729, 0.7624736", \
+                            "0.2790228, 0.3005989, 0.4352418, 1.1694856");
                 }
                 cell_fall ("del_1_3_4") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.00319137, 0.0203697, 0.130015");
-                    values ("0.0593383, 0.0749824, 0.1492992, 0.6061452", \
-                            "0.1077616, 0.1237785, 0.1985575, 0.6562919", \
-                            "0.3559006, 0.3859527, 0.4788887, 0.9385767");
+                    values ("0.0639550, 0.0754871, 0.1470457, 0.5203542", \
+                            "0.0846867, 0.0964307, 0.1693418, 0.5512828", \
+                            "0.4001735, 0.4145127, 0.5039883, 0.9916568");
                 }
                 rise_transition ("del_1_3_4") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.00319137, 0.0203697, 0.130015");
-                    values ("0.0199796, 0.0500678, 0.2462960, 1.4976728", \
-                            "0.0215548, 0.0507718, 0.2473741, 1.4980543", \
-                            "0.0467759, 0.0709174, 0.2482231, 1.4938381");
+                    values ("0.0257955, 0.0558749, 0.2464986, 1.4075833", \
+                            "0.0281434, 0.0579503, 0.2468351, 1.3968208", \
+                            "0.0774240, 0.1038943, 0.2714818, 1.2855321");
                 }
                 fall_transition ("del_1_3_4") {
                     index_1 ("0.01, 0.122474, 1.5");
                     index_2 ("0.0005, 0.00319137, 0.0203697, 0.130015");
-                    values ("0.0148871, 0.0295451, 0.1221799, 0.7299648", \
-                            "0.0160523, 0.0303481, 0.1213409, 0.7299997", \
-                            "0.0437670, 0.0604570, 0.1373515, 0.7278568");
+                    values ("0.0179275, 0.0326868, 0.1258675, 0.6789015", \
+                            "0.0200432, 0.0346511, 0.1268657, 0.6737336", \
+                            "0.0623743, 0.0751285, 0.1555113, 0.6268595");
                 }
             }
         }
