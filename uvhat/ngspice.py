@@ -172,9 +172,13 @@ class Session:
         if errors:
             raise SpiceError("circuit did not load: " + " | ".join(errors[:5]))
 
-    def run(self, controls, nodes, temp, measure):
-        """Send controls, reduce the saved vectors with measure, cache the values."""
-        sent = [f"option temp={temp:.4f}", "save " + " ".join(nodes), *controls]
+    def run(self, controls, nodes, temp, measure, label):
+        """Send controls, reduce the saved vectors with measure, cache the values.
+
+        label names the measurement and every parameter it uses that the deck
+        does not hold; it is echoed, so two measurements of one transient differ."""
+        sent = [f"echo measure {label}", f"option temp={temp:.4f}",
+                "save " + " ".join(nodes), *controls]
         key = self.cache.key(self.circuit + sent) if self.cache else None
         if key:
             entry = self.cache.get(key)

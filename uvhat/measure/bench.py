@@ -44,7 +44,7 @@ class Bench:
             raise MeasureError(f"benches place edges at 50 % input thresholds, header gives {inputs}")
 
     # transient run
-    def transient(self, waves, loads, stop, nodes, measure):
+    def transient(self, waves, loads, stop, nodes, measure, label):
         missing = set(self.cell.inputs) - set(waves)
         if missing:
             raise MeasureError(f"no waveform for input {sorted(missing)}")
@@ -62,7 +62,7 @@ class Bench:
             scaled = {name: (v * 1e9 if name == "time" else v) for name, v in vectors.items()}
             return measure(scaled)
 
-        values, _ = self.session.run(text.splitlines(), nodes, self.temp, reduce)
+        values, _ = self.session.run(text.splitlines(), nodes, self.temp, reduce, label)
         return values
 
     def settle(self, load):
@@ -157,7 +157,8 @@ def _delay_point(bench, arc, slew, load, scale):
             result[f"{key}_transition"] = found["transition"]
         return result
 
-    return bench.transient(waves, {out: load}, stop, nodes, measure)
+    label = f"delay {arc.key} marks={[(round(m, 6), r, round(e, 6)) for m, r, e in marks]}"
+    return bench.transient(waves, {out: load}, stop, nodes, measure, label)
 
 
 # ----------------------------------------------------------------------------
@@ -187,7 +188,8 @@ def capacitance_point(bench, pin, states, slew):
             return {name: abs(charge(time, current, *window)) * 1e-9 / vdd * 1e12
                     for name, window in windows.items()}
 
-        values = bench.transient(waves, {}, stop, [node], measure)
+        label = f"capacitance {pin} windows={windows}"
+        values = bench.transient(waves, {}, stop, [node], measure, label)
         for name, value in values.items():
             if best[name] is None or value > best[name]:
                 best[name] = value

@@ -207,7 +207,10 @@ class ConstraintBench:
             passed = settled and (limit is None or delay <= limit)
             return {"pass": bool(passed), "delay": delay}
 
-        values = self.bench.transient(waves, {out: self.load}, stop, [node], measure)
+        label = (f"constraint {arc.timing_type} reference={reference} limit={limit!r} "
+                 f"captured={captured} origin={origin:.6f} watch={watch_from:.6f} "
+                 f"stop={stop:.6f} stand={stand:.6f}")
+        values = self.bench.transient(waves, {out: self.load}, stop, [node], measure, label)
         if reference:
             return values["delay"] if values["pass"] else None
         return values["pass"]

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# cli.py : uvhat command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import cells as cells_module
+from . import corner as corner_module
+from .corner import CornerError, KitNotFound
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SAMPLE_CELLS = ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"]
+
+
+def _corners(args):
+    try:
+        if args.kit:
+            found = corner_module.kits()
+            if args.kit not in found:
+                raise KitNotFound(f"kit {args.kit} is not under $PDK_ROOT", found)
+            corner_module.shipped(kit=args.kit)
+        print(corner_module.listing())
+    except KitNotFound as error:
+        print(f"uvhat: {error}", file=sys.stderr)
+        print("kits found: " + (", ".join(error.found) or "none"), file=sys.stderr)
+        return 2
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+def _output_path(out, corner, netlist, cell, validate):
+    if validate:
+        return Path(out) / "validate" / f"{corner}_{netlist}" / f"{cell}.lib"
+    return Path(out) / "lib" / corner / f"{cell}.lib"
+
+
+def _committed_grids(args, validate):
+    from .kit import read_header
+
+    def grid_of(cell, corner):
+        path = _output_path(args.grid_from, corner, args.netlist, cell, validate)
+        if not path.exists():
+            raise FileNotFoundError(f"committed library {path} is missing")
+        return read_header(path, [cell]).grids[cell]
+    return grid_of
+
+
+def _kit_grids():
+    from .kit import Kit, read_header
+    kit = Kit()
+    shipped = corner_module.shipped()
+
+    def grid_of(cell, corner):
+        source = corner_module.nearest_shipped(corner_module.parse(corner), shipped)
+        return read_header(kit.liberty_path(source.name), [cell]).grids[cell]
+    return grid_of
+
+
+def _char(args, validate):
+    from . import char, liberty
+    from .kit import Kit, read_header
+
+    try:
+        corners = [corner_module.parse(name) for name in args.corners]
+        shipped = {c.name for c in corner_module.shipped()}
+    except (CornerError, KitNotFound) as error:
+        print(f"uvhat: {error}", file=sys.stderr)
+        return 2
+    for corner in corners:
+        if corner.name in shipped and not validate:
+            kit = Kit()
+            print(f"uvhat: {corner.name} ships as {kit.liberty_path(corner.name)}; "
+                  "use 'uvhat validate' for a validation run", file=sys.stderr)
+            return 2
+        if corner.name not in shipped and validate:
+            print(f"uvhat: {corner.name} does not ship; validation needs a shipped corner",
+                  file=sys.stderr)
+            return 2
+
+    cell_names = args.cells.split(",") if args.cells else SAMPLE_CELLS
+    grid_of = _committed_grids(args, validate) if args.grid_from else _kit_grids()
+    only = tuple(args.only.split(",")) if args.only else ()
+    jobs = char.plan_jobs(cell_names, [c.name for c in corners], args.netlist, grid_of,
+                          refine=args.refine, unseen=args.unseen, only=only)
+    total = char.planned_total(jobs)
+    print(f"planned: {total} transients in {len(jobs)} jobs", flush=True)
+    if args.plan_only:
+        return 0
+    if args.max_transients and total > args.max_transients:
+        print(f"uvhat: {total} planned transients exceed the limit {args.max_transients}",
+              file=sys.stderr)
+        return 1
+
+    results = char.run(jobs, args.workers)
+    paths = char.store(results, merge=bool(only))
+
+    # libraries
+    kit = Kit()
+    command = "uvhat " + " ".join(sys.argv[1:])
+    status = 0
+    for path in paths:
+        data = json.loads(path.read_text())
+        cell = cells_module.load(data["cell"])
+        corner = corner_module.parse(data["corner"])
+        source = corner_module.nearest_shipped(corner, corner_module.shipped())
+        header = read_header(kit.liberty_path(source.name), [cell.name])
+        left_out = {}
+        for key, entry in data["arcs"].items():
+            misses = [u for u in entry.get("unseen", []) if u["missed"]]
+            misses += entry.get("refine", {}).get("unmet", [])
+            if misses:
+                worst = max(misses, key=lambda m: abs(m["error"]))
+                left_out[key] = worst
+        if left_out and validate:
+            for key, worst in left_out.items():
+                print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
+                      f"{worst['table']} error {worst['error'] * 1e3:.2f} ps at {worst['point']}",
+                      file=sys.stderr)
+            status = 1
+            left_out = {}
+        for key, worst in left_out.items():
+            print(f"left out: {cell.name} {corner.name} {key}: {worst['table']} error "
+                  f"{worst['error'] * 1e3:.2f} ps at {worst['point']}")
+        target = _output_path(args.out, corner.name, data["netlist"], cell.name, validate)
+        liberty.write(target, cell, data, header, corner, kit.area(cell.name), command,
+                      validate_netlist=data["netlist"] if validate else None,
+                      left_out=tuple(left_out))
+        data["left_out"] = left_out
+        path.write_text(json.dumps(data, indent=1, sort_keys=True))
+        print(f"wrote {target}")
+    return status
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="uvhat")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    listing = commands.add_parser("corners", help="kits and shipped corners")
+    listing.add_argument("--kit", help="kit that must be present")
+
+    for name in ("char", "validate"):
+        run = commands.add_parser(name, help="characterise cells at corners")
+        run.add_argument("corners", nargs="+")
+        run.add_argument("--cells", help="comma-separated cell names")
+        run.add_argument("--netlist", default="extracted", choices=("extracted", "plain"))
+        run.add_argument("--grid-from", help="take index values from libraries under this root")
+        run.add_argument("--refine", action="store_true")
+        run.add_argument("--unseen", type=int, default=0)
+        run.add_argument("--workers", type=int)
+        run.add_argument("--out", default=".")
+        run.add_argument("--only", help="comma-separated CELL:PIN:RELATED:TYPE:TABLE keys")
+        run.add_argument("--plan-only", action="store_true")
+        run.add_argument("--max-transients", type=int)
+
+    for name in ("check-constraints", "check-temperature"):
+        check = commands.add_parser(name, help="own check")
+        check.add_argument("rest", nargs=argparse.REMAINDER)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    if args.command == "corners":
+        return _corners(args)
+    if args.command in ("char", "validate"):
+        return _char(args, validate=args.command == "validate")
+    if args.command == "check-constraints":
+        from .checks import constraint
+        return constraint.main(args.rest)
+    if args.command == "check-temperature":
+        from .checks import temperature
+        return temperature.main(args.rest)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
