@@ -134,14 +134,22 @@ def write(path, cell, results, header, corner, area, command, validate_netlist=N
                   f'        index_1 ("{", ".join(str(i + 1) for i in range(n1))}");',
                   f'        index_2 ("{", ".join(str(i + 1) for i in range(n2))}");',
                   f"    }}"]
-    waveform = header.driver_waveform.group
-    lines.append('    lu_table_template ("driver_waveform_template") {')
-    lines.append('        variable_1 : "input_net_transition";')
-    lines.append('        variable_2 : "normalized_voltage";')
-    lines.append('        index_1 ("1, 2");')
-    lines.append('        index_2 ("1, 2");')
-    lines.append("    }")
-    lines += ["    " + line for line in str(waveform).splitlines()]
+    slews = sorted({x for entry in arcs.values() for table in entry["tables"].values()
+                    for x in table["index_1"]})
+    rows = ", \\\n".join(f'            "0, {_number(s / 0.6 / 2)}, {_number(s / 0.6)}"'
+                          for s in slews)
+    lines += ['    lu_table_template ("driver_waveform_template") {',
+              '        variable_1 : "input_net_transition";',
+              '        variable_2 : "normalized_voltage";',
+              '        index_1 ("1, 2");',
+              '        index_2 ("1, 2, 3");',
+              "    }",
+              '    normalized_driver_waveform ("driver_waveform_template") {',
+              f'        driver_waveform_name : "{header.driver_waveform.name}";',
+              f'        index_1 ("{", ".join(_number(s) for s in slews)}");',
+              '        index_2 ("0, 0.5, 1");',
+              f"        values ( \\\n{rows});",
+              "    }"]
 
     lines += _cell(cell, arcs, results, area, header)
     lines.append("}")

@@ -177,6 +177,7 @@ class Session:
 
         label names the measurement and every parameter it uses that the deck
         does not hold; it is echoed, so two measurements of one transient differ."""
+        label = re.sub(r"[^A-Za-z0-9_.=:,+\- ]", " ", label)
         sent = [f"echo measure {label}", f"option temp={temp:.4f}",
                 "save " + " ".join(nodes), *controls]
         key = self.cache.key(self.circuit + sent) if self.cache else None

@@ -1,0 +1,605 @@
+# ----------------------------------------------------------------------------
+# constraint.py : independent constraint check in fresh batch decks
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from liberty.parser import parse_liberty
+
+from uvhat import cells
+from uvhat.corner import parse as parse_corner
+from uvhat.kit import Kit
+from uvhat.testbench import read_netlist
+
+DECKS    = Path(__file__).resolve().parent / "decks"
+SETTINGS = Path(__file__).resolve().parent.parent / "settings.toml"
+
+CHECKS = (
+    ("sky130_fd_sc_hd__dfrtp_4", "setup_rising"),
+    ("sky130_fd_sc_hd__dfrtp_4", "hold_rising"),
+    ("sky130_fd_sc_hd__dlxtp_1", "setup_falling"),
+    ("sky130_fd_sc_hd__dlxtp_1", "hold_falling"),
+)
+
+TABLE       = "rise_constraint"
+POINT       = (1, 1)
+STEP_PS     = 1.0
+STEPS       = 6
+LIMIT_PS    = 3.0
+SKEW_PS     = 0.1
+DISTANCE_NS = 2.0
+GAP_NS      = 1.0
+SETTLE_NS   = 2.0
+TAIL_NS     = 10.0
+BAND        = 0.10
+SETTLED     = 0.05
+RUN_LIMIT_S = 300
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LOAD_AXIS    = "total_output_net_capacitance"
+TIME_UNITS   = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+LOAD_UNITS   = {"ff": 1e-15, "pf": 1e-12}
+
+MEASURES = ("skew", "edge_q", "data_q", "settle", "late_high", "late_low",
+            "high", "low", "start", "final")
+REQUIRED = ("skew", "high", "low", "start", "final")
+RESULT   = re.compile(r"result\s+(\d+)\s+(\w+)(?:[ \t]+(\S+))?\s*")
+TEMP     = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kinds
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Kind:
+    flop:   bool
+    setup:  bool
+    rising: bool
+
+    @classmethod
+    def of(cls, cell_kind, timing_type):
+        if cell_kind not in ("ff", "latch"):
+            raise CheckError(f"cell kind {cell_kind!r} is neither ff nor latch")
+        match = re.fullmatch(r"(setup|hold)_(rising|falling)", timing_type)
+        if match is None:
+            raise CheckError(f"timing_type {timing_type!r} is not a setup or hold type")
+        return cls(cell_kind == "ff", match.group(1) == "setup", match.group(2) == "rising")
+
+    @property
+    def name(self):
+        return f"{'flop' if self.flop else 'latch'} {'setup' if self.setup else 'hold'}"
+
+    @property
+    def output_edge(self):
+        return "fall" if self.flop and not self.setup else "rise"
+
+    @property
+    def start_level(self):
+        return 1.0 if self.flop and not self.setup else 0.0
+
+
+# ----------------------------------------------------------------------------
+# Liberty point
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    cell:         str
+    timing_type:  str
+    related_pin:  str
+    related_slew: float
+    data_slew:    float
+    value:        float
+    degrade:      float
+    load:         float
+
+
+def text(value):
+    return getattr(value, "value", value)
+
+
+def one(groups, what, path):
+    if not groups:
+        raise CheckError(f"{path}: no {what}")
+    if len(groups) > 1:
+        raise CheckError(f"{path}: {what} appears {len(groups)} times")
+    return groups[0]
+
+
+def named(group, kind, name):
+    return [g for g in group.get_groups(kind) if g.args and text(g.args[0]) == name]
+
+
+def axis(table, name, template, where, path):
+    for source in (table, template):
+        if source is None or not source.get_attributes(name):
+            continue
+        try:
+            return [float(v) for v in source.get_array(name).flatten()]
+        except (ValueError, TypeError):
+            raise CheckError(f"{path}: {where} has a malformed {name}") from None
+    raise CheckError(f"{path}: {where} lacks {name}")
+
+
+def unit(library, name, units, path):
+    value = library.get(name)
+    if name == "capacitive_load_unit":
+        values = library.get_attributes(name)
+        if len(values) != 1 or len(values[0]) != 2:
+            raise CheckError(f"{path}: library lacks a capacitive_load_unit")
+        scale, word = values[0]
+        factor = units.get(str(text(word)).lower())
+        if factor is None:
+            raise CheckError(f"{path}: capacitive_load_unit {word} is not ff or pf")
+        return float(scale) * factor
+    if value is None or str(text(value)) not in units:
+        raise CheckError(f"{path}: library {name} is missing or unknown ({value})")
+    return units[str(text(value))]
+
+
+def output_load(library, cell, outputs, path):
+    templates = {text(g.args[0]): g for g in library.get_groups("lu_table_template") if g.args}
+    loads = []
+    for output in outputs:
+        pin = one(named(cell, "pin", output), f"pin {output}", path)
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if table.group_name not in DELAY_TABLES:
+                    continue
+                where = f"pin {output} {table.group_name}"
+                template = templates.get(text(table.args[0])) if table.args else None
+                if template is None:
+                    raise CheckError(f"{path}: {where} names no lu_table_template of the library")
+                variables = [text(template.get(f"variable_{i}")) for i in (1, 2, 3)]
+                if LOAD_AXIS not in variables:
+                    raise CheckError(f"{path}: {where} has no {LOAD_AXIS} axis")
+                index = f"index_{variables.index(LOAD_AXIS) + 1}"
+                loads += axis(table, index, template, where, path)
+    if not loads:
+        raise CheckError(f"{path}: outputs {', '.join(outputs)} have no delay tables")
+    return min(loads)
+
+
+def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"Liberty file {path} does not exist")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CheckError(f"{path} does not parse as Liberty: {error}") from None
+
+    time_scale = unit(library, "time_unit", TIME_UNITS, path)
+    load_scale = unit(library, "capacitive_load_unit", LOAD_UNITS, path)
+    group = one(named(library, "cell", cell), f"cell {cell}", path)
+    pin = one(named(group, "pin", data_pin), f"pin {data_pin} of {cell}", path)
+
+    # constraint group
+    timings = [t for t in pin.get_groups("timing")
+               if text(t.get("related_pin")) == related_pin
+               and text(t.get("timing_type")) == timing_type]
+    where = f"{cell} pin {data_pin} {timing_type} to {related_pin}"
+    timing = one(timings, f"timing group {where}", path)
+    degrade = timing.get("violation_delay_degrade_pct")
+    if degrade is None:
+        raise CheckError(f"{path}: {where} lacks violation_delay_degrade_pct")
+    table = one(timing.get_groups(TABLE), f"{TABLE} in {where}", path)
+
+    # grid point
+    where = f"{where} {TABLE}"
+    index_1 = axis(table, "index_1", None, where, path)
+    index_2 = axis(table, "index_2", None, where, path)
+    try:
+        values = table.get_array("values")
+    except (KeyError, ValueError, TypeError):
+        raise CheckError(f"{path}: {where} lacks readable values") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise CheckError(f"{path}: {where} values are {values.shape}, "
+                         f"indices {len(index_1)} by {len(index_2)}")
+    row, column = POINT
+    if len(index_1) <= row or len(index_2) <= column:
+        raise CheckError(f"{path}: {where} has no point {POINT}")
+
+    return Point(cell=cell, timing_type=timing_type, related_pin=related_pin,
+                 related_slew=index_1[row] * time_scale,
+                 data_slew=index_2[column] * time_scale,
+                 value=float(values[row, column]) * time_scale,
+                 degrade=float(text(degrade)) / 100.0,
+                 load=output_load(library, group, outputs, path) * load_scale)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Plan:
+    related: list
+    data:    list
+    offsets: list
+    watch:   float
+    stop:    float
+
+
+def timeline(kind, related_ramp, data_ramp, offsets):
+    """Waveforms as (time, fraction of vdd); data holds one waveform per offset."""
+    gap, settle = GAP_NS * 1e-9, SETTLE_NS * 1e-9
+    distance = DISTANCE_NS * 1e-9 + related_ramp + data_ramp
+    idle, active = (0.0, 1.0) if kind.rising else (1.0, 0.0)
+    related = [(0.0, idle)]
+    prefix = [(0.0, kind.start_level)]
+    old_data = None
+    t = gap
+
+    # state pulse
+    if kind.flop:
+        related += [(t, idle), (t + related_ramp, active)]
+        t += 2 * related_ramp + settle
+        related += [(t, active), (t + related_ramp, idle)]
+        t += related_ramp + settle
+
+    # data back to the old value
+    if kind.flop and not kind.setup:
+        prefix += [(t, 1.0), (t + data_ramp, 0.0)]
+        old_data = t + data_ramp / 2
+        t += data_ramp + settle
+
+    # active edge
+    watch = t
+    earliest = watch + gap
+    lead = max(offsets) if kind.setup else -min(offsets)
+    edge = max(earliest + related_ramp / 2, earliest + data_ramp / 2 + lead)
+    if old_data is not None:
+        edge = max(edge, old_data + distance)
+    related += [(edge - related_ramp / 2, idle), (edge + related_ramp / 2, active)]
+
+    # data per offset
+    data = []
+    for offset in offsets:
+        middle = edge - offset if kind.setup else edge + offset
+        data.append(prefix + [(middle - data_ramp / 2, 0.0), (middle + data_ramp / 2, 1.0)])
+    last = max(edge + related_ramp / 2, *(wave[-1][0] for wave in data))
+    return Plan(related, data, list(offsets), watch, last + TAIL_NS * 1e-9)
+
+
+def pwl(wave, vdd):
+    times = [t for t, _ in wave]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise CheckError(f"waveform times do not rise: {times}")
+    return " ".join(f"{t:.12g} {level * vdd:.6g}" for t, level in wave)
+
+
+def distance(point):
+    return DISTANCE_NS * 1e-9 + (point.related_slew + point.data_slew) / 0.6
+
+
+def offsets(point):
+    steps = [point.value + k * STEP_PS * 1e-12 for k in range(-STEPS, STEPS + 1)]
+    return [distance(point), *steps]
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def settings():
+    data = tomllib.loads(SETTINGS.read_text())
+    return data["spice"]["options"], data["spice"]["max_step_ps"] * 1e-12
+
+
+def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
+    options, max_step = settings()
+    vdd = corner.vdd
+    plan = timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offsets(point))
+    outputs = cell.outputs
+    if len(outputs) != 1:
+        raise CheckError(f"{cell.name} has outputs {outputs}, expected one")
+    output = outputs[0].lower()
+
+    # inputs
+    arc = cell.arc(f"{data_pin}:{point.related_pin}:{point.timing_type}")
+    sources = []
+    for pin in cell.inputs:
+        node = pin.lower()
+        if pin == data_pin:
+            sources.append(f"v_{node} {node} 0 pwl({pwl(plan.data[0], vdd)})")
+        elif pin == point.related_pin:
+            sources.append(f"v_{node} {node} 0 pwl({pwl(plan.related, vdd)})")
+        elif pin in arc.side:
+            sources.append(f"v_{node} {node} 0 {float(arc.side[pin]) * vdd:.6g}")
+        else:
+            raise CheckError(f"{cell.name} arc {arc.key} gives no level for input {pin}")
+
+    # runs
+    run = Template((DECKS / "constraint_run.sp").read_text())
+    half = f"{vdd / 2:.6g}"
+    settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
+    runs = [run.substitute(
+        run=i, data=data_pin.lower(), data_pwl=pwl(wave, vdd), step=f"{max_step:.6g}",
+        stop=f"{plan.stop:.12g}", max_step=f"{max_step:.6g}",
+        related=point.related_pin.lower(), output=output, half=half,
+        related_edge="rise" if kind.rising else "fall", data_edge="rise",
+        output_edge=kind.output_edge, watch=f"{plan.watch:.12g}",
+        settled=f"{settled * vdd:.6g}") for i, wave in enumerate(plan.data)]
+
+    text = Template((DECKS / "constraint.sp").read_text()).substitute(
+        title=f"{cell.name} {point.timing_type} constraint check at {corner.name}",
+        models=models, process=corner.process, netlist=netlist, vdd=f"{vdd:.6g}",
+        sources="\n".join(sources), output=output, load=f"{point.load:.6g}",
+        ports=" ".join(p.lower() for p in ports), cell=cell.name, options=options,
+        temp=f"{corner.temp:.4f}", related=point.related_pin.lower(),
+        data=data_pin.lower(), runs="\n".join(runs))
+    return text, plan
+
+
+# ----------------------------------------------------------------------------
+# Batch run
+# ----------------------------------------------------------------------------
+
+def run_deck(text, folder, limit=RUN_LIMIT_S):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "check.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, errors="replace", timeout=limit)
+    except FileNotFoundError:
+        raise CheckError("ngspice is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"ngspice ran longer than the {limit} s limit") from None
+    output = done.stdout + "\n" + done.stderr
+    (folder / "check.out").write_text(output)
+    if done.returncode != 0:
+        tail = " | ".join(done.stderr.strip().splitlines()[-3:])
+        raise CheckError(f"ngspice exited with status {done.returncode}: {tail}")
+    failed = [l.strip() for l in output.splitlines() if "aborted" in l or "too small" in l]
+    if failed:
+        raise CheckError("simulation failed: " + " | ".join(failed[:3]))
+    return output
+
+
+def read_results(output, runs, temp):
+    """Measured values per run; a crossing that ngspice did not find is None."""
+    found = {}
+    for line in output.splitlines():
+        line = line.strip()
+        if not line.startswith("result"):
+            continue
+        match = RESULT.fullmatch(line)
+        if match is None:
+            raise CheckError(f"garbled ngspice result line: {line!r}")
+        run, name, value = int(match.group(1)), match.group(2), match.group(3)
+        if run >= runs or name not in MEASURES:
+            raise CheckError(f"unexpected ngspice result line: {line!r}")
+        if (run, name) in found:
+            raise CheckError(f"ngspice result line repeated: {line!r}")
+        if value is None:
+            found[run, name] = None
+            continue
+        try:
+            found[run, name] = float(value)
+        except ValueError:
+            raise CheckError(f"garbled ngspice result line: {line!r}") from None
+        if not math.isfinite(found[run, name]):
+            raise CheckError(f"ngspice result is not finite: {line!r}")
+
+    # completeness
+    results = []
+    for run in range(runs):
+        values = {}
+        for name in MEASURES:
+            if (run, name) not in found:
+                raise CheckError(f"ngspice printed no {name} for run {run}")
+            if found[run, name] is None and name in REQUIRED:
+                raise CheckError(f"ngspice did not measure {name} in run {run}")
+            values[name] = found[run, name]
+        results.append(values)
+
+    # temperature
+    temps = [float(m.group(1)) for m in TEMP.finditer(output)]
+    if len(temps) != runs:
+        raise CheckError(f"ngspice reported {len(temps)} analysis temperatures for {runs} runs")
+    wrong = [t for t in temps if abs(t - temp) > 0.01]
+    if wrong:
+        raise CheckError(f"analysis ran at {wrong[0]} C, requested {temp} C")
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+
+def near(value, rail, vdd):
+    return value is not None and abs(value - rail) <= BAND * vdd
+
+
+def delay(kind, values):
+    return values["edge_q"] if kind.flop else values["data_q"]
+
+
+def passes(kind, values, limit, vdd):
+    """Pass condition at one offset; limit is t0 (1 + p), None for the latch hold."""
+    if not kind.flop and not kind.setup:
+        return near(values["high"], 0.0, vdd) and near(values["low"], 0.0, vdd)
+    measured = delay(kind, values)
+    if measured is None or limit is None or measured > limit:
+        return False
+    if kind.setup:
+        return near(values["final"], vdd, vdd)
+    return (values["settle"] is not None and near(values["late_high"], 0.0, vdd)
+            and near(values["late_low"], 0.0, vdd))
+
+
+def sound(kind, values, offset, vdd, run):
+    skew = values["skew"] if not kind.setup else -values["skew"]
+    if abs(skew - offset) > SKEW_PS * 1e-12:
+        raise CheckError(f"run {run} placed D at {skew * 1e12:.2f} ps, "
+                         f"intended {offset * 1e12:.2f} ps")
+    if not near(values["start"], kind.start_level * vdd, vdd):
+        raise CheckError(f"run {run} started with the output at {values['start']:.4g} V, "
+                         f"expected {kind.start_level * vdd:.4g} V")
+
+
+def boundary(results):
+    """Smallest step that passes with every larger step passing; None when the largest fails."""
+    ordered = sorted(results)
+    steps = [step for step, _ in ordered]
+    if len(set(steps)) != len(steps):
+        raise CheckError(f"offset steps repeat: {steps}")
+    found = None
+    for step, passed in reversed(ordered):
+        if not passed:
+            break
+        found = step
+    return found
+
+
+def within(difference_ps, limit_ps=LIMIT_PS):
+    return abs(difference_ps) <= limit_ps + 1e-9
+
+
+# ----------------------------------------------------------------------------
+# One check
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    cell:       str
+    timing:     str
+    corner:     str
+    point:      str = ""
+    value:      float = None
+    boundary:   float = None
+    difference: float = None
+    passed:     bool = False
+    reason:     str = ""
+
+    def line(self):
+        value = f"{self.value * 1e9:9.4f}" if self.value is not None else f"{'-':>9}"
+        found = f"{self.boundary * 1e9:9.4f}" if self.boundary is not None else f"{'-':>9}"
+        difference = f"{self.difference:6.1f}" if self.difference is not None else f"{'-':>6}"
+        verdict = "PASS" if self.passed else "FAIL"
+        reason = f"  {self.reason}" if self.reason else ""
+        return (f"{self.cell:<26} {self.timing:<14} {self.corner:<13} {self.point:<12} "
+                f"{value} {found} {difference}  {verdict}{reason}")
+
+
+HEADING = (f"{'cell':<26} {'timing_type':<14} {'corner':<13} {'point (ns)':<12} "
+           f"{'table ns':>9} {'bound ns':>9} {'ps':>6}  result")
+
+
+def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder):
+    outcome = Outcome(cell_name, timing_type, corner_name)
+    try:
+        corner = parse_corner(corner_name)
+        cell = cells.load(cell_name)
+        kind = Kind.of(cell.kind, timing_type)
+        related = [a.related_pin for a in cell.arcs
+                   if a.pin == cell.data_pin and a.timing_type == timing_type]
+        if len(related) != 1:
+            raise CheckError(f"{cell_name} describes {len(related)} {timing_type} arcs")
+        point = read_point(Path(folder) / f"{cell_name}.lib", cell_name, timing_type,
+                           related[0], cell.outputs, cell.data_pin)
+        outcome.point = f"{point.related_slew * 1e9:g}, {point.data_slew * 1e9:g}"
+        outcome.value = point.value
+
+        ports, netlist = read_netlist(Path(extracted) / f"{cell_name}.spice", cell_name)
+        text, plan = deck(point, kind, corner, ports, netlist, models, cell, cell.data_pin)
+        output = run_deck(text, Path(run_folder) / f"{corner_name}_{cell_name}_{timing_type}")
+        results = read_results(output, len(plan.offsets), corner.temp)
+        for run, (values, offset) in enumerate(zip(results, plan.offsets)):
+            sound(kind, values, offset, corner.vdd, run)
+
+        # reference
+        reference = results[0]
+        t0 = delay(kind, reference) if kind.setup or kind.flop else None
+        limit = t0 * (1 + point.degrade) if t0 is not None else None
+        if (kind.setup or kind.flop) and t0 is None:
+            raise CheckError("the reference run did not switch the output")
+        if not passes(kind, reference, limit, corner.vdd):
+            raise CheckError("the reference run fails its own pass condition")
+
+        # stepped offsets
+        stepped = [(k, passes(kind, values, limit, corner.vdd))
+                   for k, values in zip(range(-STEPS, STEPS + 1), results[1:])]
+        found = boundary(stepped)
+        if found is None or found == -STEPS:
+            outcome.reason = (f"boundary more than {STEPS * STEP_PS:g} ps from the table "
+                              f"({'no' if found is None else 'every'} stepped offset passes)")
+            return outcome
+        outcome.boundary = point.value + found * STEP_PS * 1e-12
+        outcome.difference = found * STEP_PS
+        outcome.passed = within(outcome.difference)
+        if not outcome.passed:
+            outcome.reason = f"more than {LIMIT_PS:g} ps from the table"
+    except Exception as error:
+        outcome.reason = f"{type(error).__name__}: {error}"
+    return outcome
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="uvhat check-constraints",
+                                     description="independent constraint check")
+    parser.add_argument("--corner", action="append", required=True, metavar="NAME=FOLDER",
+                        help="corner and the folder holding its CELL.lib files")
+    parser.add_argument("--extracted", default="build/extracted",
+                        help="folder of the extracted CELL.spice netlists")
+    parser.add_argument("--run-folder", default=None,
+                        help="folder that keeps the decks and outputs")
+    return parser.parse_args(argv)
+
+
+def main(argv) -> int:
+    options = arguments(argv)
+    corners = []
+    for entry in options.corner:
+        name, separator, folder = entry.partition("=")
+        if not separator or not name or not folder:
+            print(f"--corner {entry!r} is not NAME=FOLDER", file=sys.stderr)
+            return 2
+        corners.append((name, folder))
+
+    try:
+        models = Kit().models_path
+    except Exception as error:
+        print(f"FAIL  models not found: {error}")
+        return 1
+
+    jobs = [(cell, timing, name, folder) for name, folder in corners for cell, timing in CHECKS]
+    with tempfile.TemporaryDirectory(prefix="uvhat_constraint_") as scratch:
+        run_folder = options.run_folder or scratch
+        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            outcomes = list(pool.map(
+                lambda job: check(*job, options.extracted, models, run_folder), jobs))
+
+    print(HEADING)
+    for outcome in outcomes:
+        print(outcome.line())
+    failed = sum(not o.passed for o in outcomes)
+    print(f"constraint check: {len(outcomes) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
