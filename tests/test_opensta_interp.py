@@ -14,6 +14,7 @@ from liberty.types import EscapedString
 from uvhat.tables import Table
 
 CASES     = pathlib.Path(__file__).parent / "cases"
+VALIDATE  = pathlib.Path(__file__).parent.parent / "validate"
 TOLERANCE = 1e-4
 
 # output edge and report line of each table
@@ -144,6 +145,8 @@ def reported_value(report, related_pin, pin_name, edge, keyword, slew, load):
     (CASES / "interp_3x4.lib", "interp_buf", "A", "Z", "cell_rise", 0.3, 0.05),
     (CASES / "interp_3x4.lib", "interp_buf", "A", "Z", "cell_rise", 2.2, 0.0002),
     (CASES / "interp_3x4.lib", "interp_buf", "A", "Z", "fall_transition", 0.05, 0.01),
+    (VALIDATE / "tt_100C_1v80_extracted" / "sky130_fd_sc_hd__dlxtp_1.lib",
+     "sky130_fd_sc_hd__dlxtp_1", "D", "Q", "cell_rise", 0.2, 0.02),
 ])
 def test_table_matches_report_dcalc(tmp_path, liberty_path, cell_name, related_pin, pin_name,
                                     table_name, slew, load):

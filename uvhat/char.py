@@ -7,9 +7,10 @@ import math
 import multiprocessing
 import os
 import sys
+import threading
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -78,43 +79,44 @@ class Job:
     arc:       str = ""
     index_1:   list = field(default_factory=list)
     index_2:   list = field(default_factory=list)
-    refine:    bool = False
+    role:      str = "grid"   # grid, unseen, refine
+    points:    list = field(default_factory=list)
     unseen:    int = 0
     tables:    tuple = ()
     load:      float = 0.0
 
     @property
     def name(self):
-        what = self.arc or "capacitance"
+        what = f"{self.arc} {self.role}" if self.arc else "capacitance"
+        if self.role == "grid" and self.kind == "constraint":
+            what += f" row {self.points[0][0]:g}"
         return f"{self.cell} {self.corner} {self.netlist} {what}"
 
 
-def constraint_transients(job, limits):
-    """Planned transients of one search: references, bracket ends, bisection."""
-    per_point = []
-    for x1 in job.index_1:
-        for x2 in job.index_2:
-            d = constraint_module.distance(x1, x2, limits)
-            steps = math.ceil(math.log2(2 * d / (limits.resolution_ps * 1e-3)))
-            per_point.append(2 + 2 + min(steps, limits.max_bisections))
-    return per_point
+def search_transients(x1, x2, limits):
+    """Planned transients of one cold search: references, bracket ends, bisection."""
+    d = constraint_module.distance(x1, x2, limits)
+    steps = math.ceil(math.log2(2 * d / (limits.resolution_ps * 1e-3)))
+    return 2 + 2 + min(steps, limits.max_bisections)
 
 
 def planned(job, cell, limits):
-    """Transient count of a job before refinement and retries."""
+    """Transient count of a job before refinement's insertions and retries."""
     if job.kind == "capacitance":
         return sum(len(cell.states.get(pin, [{}])) for pin in cell.inputs)
-    points = len(job.index_1) * len(job.index_2)
-    refine_points = 0
-    if job.refine:
+    points = list(job.points)
+    if job.role == "refine":
         n1, n2 = len(job.index_1), len(job.index_2)
-        refine_points = (n1 - 1) * n2 + n1 * (n2 - 1)
+        mids = [((a + b) / 2, x2) for a, b in zip(job.index_1, job.index_1[1:])
+                for x2 in job.index_2]
+        mids += [(x1, (a + b) / 2) for a, b in zip(job.index_2, job.index_2[1:])
+                 for x1 in job.index_1]
+        points = [(x1, x2) for x1 in job.index_1 for x2 in job.index_2] + mids
+        points += [(job.index_1[n1 // 2], job.index_2[n2 // 2])] * job.unseen
     if job.kind == "delay":
-        return points + refine_points + job.unseen
-    searches = constraint_transients(job, limits)
-    mean = sum(searches) / len(searches)
+        return len(points)
     per_table = len(job.tables) or 2
-    return round(per_table * mean * (points + refine_points + job.unseen))
+    return per_table * sum(search_transients(x1, x2, limits) for x1, x2 in points)
 
 
 # ----------------------------------------------------------------------------
@@ -173,10 +175,17 @@ def run_job(job):
         slew = config["capacitance"]["slew_ns"]
         result = {pin: capacitance_point(bench, pin, cell.states.get(pin, [{}]), slew)
                   for pin in cell.inputs}
-    elif job.kind == "delay":
-        result = _delay_job(job, bench, cell, config)
     else:
-        result = _constraint_job(job, bench, cell, config, header)
+        if job.kind == "delay":
+            evaluate, extra = _delay_evaluator(job, bench, cell)
+        else:
+            evaluate, extra = _constraint_evaluator(job, bench, cell, config, header)
+        if job.role == "refine":
+            result = _refine_job(job, evaluate, config)
+        else:
+            values = evaluate([tuple(p) for p in job.points])
+            result = {"points": [[x1, x2, v] for (x1, x2), v in zip(job.points, values)]}
+        result.update(extra)
 
     return {"job": job.__dict__, "result": result,
             "transients": session.transients - before_runs,
@@ -185,69 +194,53 @@ def run_job(job):
 
 
 def _header(job, kit):
+    from .kit import read_header
     shipped = corner_module.shipped()
     source = corner_module.nearest_shipped(corner_module.parse(job.corner), shipped)
-    from .kit import read_header
     header = read_header(kit.liberty_path(source.name), [job.cell])
     return {"thresholds": header.thresholds, "p": header.violation_delay_degrade_pct / 100.0}
 
 
-def _grid_result(refined_or_tables, index_1, index_2):
-    return {name: {"index_1": list(map(float, table.index_1)),
-                   "index_2": list(map(float, table.index_2)),
-                   "values": np.asarray(table.values).tolist()}
-            for name, table in refined_or_tables.items()}
+def table_record(table):
+    return {"index_1": [float(x) for x in table.index_1],
+            "index_2": [float(x) for x in table.index_2],
+            "values": np.asarray(table.values).tolist()}
 
 
-def _evaluate_all(job, evaluate):
-    if job.refine:
-        refined = tables.refine(job.index_1, job.index_2, evaluate, misses,
-                                settings()["refine"]["max_points"])
-        return refined.tables, refined
-    points = [(x1, x2) for x1 in job.index_1 for x2 in job.index_2]
-    values = evaluate(points)
-    names = list(values[0])
-    grid = {}
-    for name in names:
-        grid[name] = tables.Table(
-            np.array(job.index_1), np.array(job.index_2),
-            np.array([[values[i * len(job.index_2) + j][name] for j in range(len(job.index_2))]
-                      for i in range(len(job.index_1))]))
-    return grid, None
-
-
-def _unseen(job, grid, refined, evaluate, seed):
-    if not job.unseen:
-        return []
-    avoid_1 = refined.avoid_1 if refined else ()
-    avoid_2 = refined.avoid_2 if refined else ()
-    first = next(iter(grid.values()))
-    points = tables.draw_unseen(first.index_1, first.index_2, job.unseen, seed, avoid_1, avoid_2)
-    measured = evaluate(points)
+def compare_unseen(points, grid):
+    """Records of unseen points against the interpolated tables."""
     records = []
-    for point, values in zip(points, measured):
+    for x1, x2, values in points:
         for name, value in values.items():
-            interpolated = grid[name].at(*point)
-            records.append({"point": list(point), "table": name, "measured": value,
+            interpolated = grid[name].at(x1, x2)
+            records.append({"point": [x1, x2], "table": name, "measured": value,
                             "interpolated": interpolated, "error": value - interpolated,
                             "missed": bool(misses(name, value, interpolated))})
     return records
 
 
-def _refine_record(refined):
-    if refined is None:
-        return {}
-    return {"midpoints": len(refined.midpoints),
-            "evaluated": refined.evaluated,
-            "unmet": [{"table": m.name, "point": list(m.point), "error": m.error}
-                      for m in refined.unmet]}
+def _refine_job(job, evaluate, config):
+    refined = tables.refine(job.index_1, job.index_2, evaluate, misses,
+                            config["refine"]["max_points"])
+    first = next(iter(refined.tables.values()))
+    drawn = tables.draw_unseen(first.index_1, first.index_2, job.unseen,
+                               config["unseen"]["seed"], refined.avoid_1, refined.avoid_2) \
+        if job.unseen else []
+    values = evaluate(drawn) if drawn else []
+    unseen = compare_unseen([[x1, x2, v] for (x1, x2), v in zip(drawn, values)],
+                            refined.tables)
+    return {"tables": {name: table_record(t) for name, t in refined.tables.items()},
+            "refine": {"midpoints": len(refined.midpoints), "evaluated": refined.evaluated,
+                       "unmet": [{"table": m.name, "point": list(m.point), "error": m.error}
+                                 for m in refined.unmet]},
+            "unseen": unseen}
 
 
 # ----------------------------------------------------------------------------
-# Delay job
+# Delay evaluator
 # ----------------------------------------------------------------------------
 
-def _delay_job(job, bench, cell, config):
+def _delay_evaluator(job, bench, cell):
     arc = cell.arc(job.arc)
     states = arc_states(arc)
 
@@ -257,14 +250,15 @@ def _delay_job(job, bench, cell, config):
         return delay_point(bench, arc_state, slew, load)
 
     # slowest side state at the four grid corners
-    state = states[0]
-    extra = []
+    state, extra = states[0], []
     if len(states) > 1:
         corners = [(job.index_1[i], job.index_2[j]) for i in (0, -1) for j in (0, -1)]
-        values = {k: [measure(s, *c)["cell_rise"] + measure(s, *c)["cell_fall"] for c in corners]
-                  for k, s in enumerate(states)}
-        kept, extra = slowest_states(values, DELAY_PS * 1e-3)
-        state, extra = states[kept], [states[k] for k in extra]
+        values = {}
+        for k, candidate in enumerate(states):
+            found = [measure(candidate, *c) for c in corners]
+            values[k] = [f["cell_rise"] + f["cell_fall"] for f in found]
+        kept, others = slowest_states(values, DELAY_PS * 1e-3)
+        state, extra = states[kept], [states[k] for k in others]
 
     def evaluate(points):
         found = []
@@ -276,10 +270,7 @@ def _delay_job(job, bench, cell, config):
             found.append(values)
         return found
 
-    grid, refined = _evaluate_all(job, evaluate)
-    return {"tables": _grid_result(grid, job.index_1, job.index_2),
-            "state": state, "refine": _refine_record(refined),
-            "unseen": _unseen(job, grid, refined, evaluate, config["unseen"]["seed"])}
+    return evaluate, {"state": state}
 
 
 def arc_states(arc):
@@ -287,16 +278,15 @@ def arc_states(arc):
 
 
 # ----------------------------------------------------------------------------
-# Constraint job
+# Constraint evaluator
 # ----------------------------------------------------------------------------
 
-def _constraint_job(job, bench, cell, config, header):
+def _constraint_evaluator(job, bench, cell, config, header):
     arc = cell.arc(job.arc)
     limits = limits_from(config)
-    load = job.load
     names = list(job.tables) or ["rise_constraint", "fall_constraint"]
     solved = {name: {} for name in names}
-    logs = []
+    brackets = {"warm": 0, "cold": 0}
 
     def evaluate(points):
         found = []
@@ -306,23 +296,18 @@ def _constraint_job(job, bench, cell, config, header):
                 warm = warm_for(solved[name], related, constrained)
                 try:
                     value, log = constraint_module.constraint_point(
-                        bench, arc, related, constrained, name == "rise_constraint", load,
+                        bench, arc, related, constrained, name == "rise_constraint", job.load,
                         header["p"], limits, warm)
                 except constraint_module.SearchError as error:
                     raise CharError(f"{name} at related {related} ns, constrained "
                                     f"{constrained} ns: {error}") from None
                 solved[name][(related, constrained)] = value
-                logs.append({"table": name, "point": [related, constrained], **log})
+                brackets[log["bracket"]] += 1
                 values[name] = value
             found.append(values)
         return found
 
-    grid, refined = _evaluate_all(job, evaluate)
-    unseen = _unseen(job, grid, refined, evaluate, config["unseen"]["seed"])
-    brackets = {kind: sum(1 for l in logs if l["bracket"] == kind) for kind in ("warm", "cold")}
-    return {"tables": _grid_result(grid, job.index_1, job.index_2), "load": load,
-            "p": header["p"], "refine": _refine_record(refined), "unseen": unseen,
-            "brackets": brackets}
+    return evaluate, {"load": job.load, "p": header["p"], "brackets": brackets}
 
 
 def warm_for(solved, related, constrained):
@@ -347,7 +332,11 @@ def output_load_index(grids, cell):
 
 
 def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0, only=()):
-    """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids."""
+    """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids.
+
+    A refined table is one job. Otherwise a delay arc is one job, a constraint
+    arc one job a row, and its unseen points one more job."""
+    seed = settings()["unseen"]["seed"]
     jobs = []
     for name in cell_names:
         cell = cells_module.load(name)
@@ -363,9 +352,24 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
                     if only else ()
                 if only and not selected:
                     continue
-                jobs.append(Job(name, corner, netlist, "delay" if arc.is_delay else "constraint",
-                                arc.key, list(grid[0]), list(grid[1]), refine, unseen,
-                                selected, load))
+                index_1, index_2 = list(grid[0]), list(grid[1])
+                kind = "delay" if arc.is_delay else "constraint"
+                common = dict(cell=name, corner=corner, netlist=netlist, kind=kind,
+                              arc=arc.key, index_1=index_1, index_2=index_2,
+                              tables=selected, load=load)
+                if refine:
+                    jobs.append(Job(role="refine", unseen=unseen, **common))
+                    continue
+                rows = [[(x1, x2) for x2 in index_2] for x1 in index_1]
+                if kind == "delay":
+                    rows = [[p for row in rows for p in row]]
+                for row in rows:
+                    jobs.append(Job(role="grid", points=row, **common))
+                if unseen and not only:
+                    avoid_1 = [(a + b) / 2 for a, b in zip(index_1, index_1[1:])]
+                    avoid_2 = [(a + b) / 2 for a, b in zip(index_2, index_2[1:])]
+                    drawn = tables.draw_unseen(index_1, index_2, unseen, seed, avoid_1, avoid_2)
+                    jobs.append(Job(role="unseen", points=[list(p) for p in drawn], **common))
             if not only or f"{name}:capacitance" in only:
                 jobs.append(Job(name, corner, netlist, "capacitance"))
     return jobs
@@ -386,20 +390,83 @@ def planned_total(jobs, limits=None):
 # Pool
 # ----------------------------------------------------------------------------
 
+class _Progress:
+    def __init__(self, out, total):
+        self.out = out
+        self.total = total
+        self.done = []
+        self.lock = threading.Lock()
+
+    def finished(self, job, done):
+        with self.lock:
+            self.done.append(done)
+            print(f"[{len(self.done)} done, {self.total - len(self.done)} left] "
+                  f"{job.name}: {done['transients']} transients, {done['cached']} cached, "
+                  f"{done['seconds']:.0f} s on w{done['worker']}", file=self.out, flush=True)
+
+    def grow(self, count):
+        with self.lock:
+            self.total += count
+
+
+def _refine_in_pool(job, pool, progress, config):
+    """Refine one table in the parent; each round's points run as row jobs in the pool."""
+    transients = [0, 0]
+    extra = {}
+
+    def evaluate(points):
+        rows = {}
+        for point in points:
+            rows.setdefault(point[0], []).append(point)
+        subjobs = [Job(**{**job.__dict__, "role": "grid", "points": row, "unseen": 0})
+                   for row in rows.values()]
+        progress.grow(len(subjobs))
+        futures = [pool.submit(run_job, sub) for sub in subjobs]
+        found = {}
+        for sub, future in zip(subjobs, futures):
+            done = future.result()
+            progress.finished(sub, done)
+            transients[0] += done["transients"]
+            transients[1] += done["cached"]
+            for key, value in done["result"].items():
+                if key != "points":
+                    if key == "brackets" and key in extra:
+                        for kind, count in value.items():
+                            extra[key][kind] += count
+                    else:
+                        extra[key] = value
+            for x1, x2, values in done["result"]["points"]:
+                found[(x1, x2)] = values
+        return [found[tuple(p)] for p in points]
+
+    started = time.time()
+    result = _refine_job(job, evaluate, config)
+    result.update(extra)
+    return {"job": job.__dict__, "result": result, "transients": transients[0],
+            "cached": transients[1], "seconds": time.time() - started, "worker": "parent"}
+
+
 def run(jobs, workers=None, out=sys.stdout):
     """Run every job in worker processes; any failure stops the run."""
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
+    workers = max(1, workers or os.cpu_count() or 1)
     context = multiprocessing.get_context("spawn")
     queue = context.Queue()
     for index in range(workers):
         queue.put(index)
     run_root = ROOT / "build" / "run"
-    order = sorted(range(len(jobs)), key=lambda i: -planned_total([jobs[i]]))
+    config = settings()
+    refined = [job for job in jobs if job.role == "refine"]
+    direct = sorted((job for job in jobs if job.role != "refine"),
+                    key=lambda job: (-planned_total([job]), job.cell, job.corner))
+    progress = _Progress(out, len(direct))
     results = []
     started = time.time()
     with ProcessPoolExecutor(workers, mp_context=context, initializer=_init_worker,
-                             initargs=(queue, str(run_root))) as pool:
-        futures = {pool.submit(run_job, jobs[i]): jobs[i] for i in order}
+                             initargs=(queue, str(run_root))) as pool, \
+            ThreadPoolExecutor(max(1, len(refined))) as threads:
+        futures = {threads.submit(_refine_in_pool, job, pool, progress, config): job
+                   for job in refined}
+        futures.update({pool.submit(run_job, job): job for job in direct})
         for future in as_completed(futures):
             job = futures[future]
             try:
@@ -408,9 +475,11 @@ def run(jobs, workers=None, out=sys.stdout):
                 pool.shutdown(wait=False, cancel_futures=True)
                 raise CharError(f"job {job.name} failed: {error}") from error
             results.append(done)
-            print(f"[{len(results)}/{len(jobs)} done, {len(jobs) - len(results)} left] "
-                  f"{job.name}: {done['transients']} transients, {done['cached']} cached, "
-                  f"{done['seconds']:.0f} s on w{done['worker']}", file=out, flush=True)
+            if job.role != "refine":
+                progress.finished(job, done)
+            else:
+                print(f"refined {job.name}: {done['transients']} transients, "
+                      f"{done['seconds']:.0f} s", file=out, flush=True)
     print(f"run: {sum(r['transients'] for r in results)} transients, "
           f"{sum(r['cached'] for r in results)} cached, {time.time() - started:.0f} s wall",
           file=out, flush=True)
@@ -430,26 +499,60 @@ def store(results, merge=False):
     grouped = {}
     for done in results:
         job = done["job"]
-        key = (job["cell"], job["corner"], job["netlist"])
-        grouped.setdefault(key, []).append(done)
+        grouped.setdefault((job["cell"], job["corner"], job["netlist"]), []).append(done)
     paths = []
     for (cell, corner, netlist), items in sorted(grouped.items()):
         path = results_path(corner, netlist, cell)
-        data = json.loads(path.read_text()) if merge and path.exists() else \
-            {"cell": cell, "corner": corner, "netlist": netlist, "arcs": {}, "capacitance": {}}
         if merge and not path.exists():
             raise CharError(f"{path} is missing; a partial run needs a whole run first")
+        data = json.loads(path.read_text()) if merge else \
+            {"cell": cell, "corner": corner, "netlist": netlist, "arcs": {}, "capacitance": {}}
+
+        # capacitance and refined tables
+        points = {}
+        unseen = {}
         for done in items:
             job, result = done["job"], done["result"]
             if job["kind"] == "capacitance":
                 data["capacitance"] = result
                 continue
             entry = data["arcs"].setdefault(job["arc"], {"tables": {}})
-            entry["tables"].update(result["tables"])
-            for key in ("refine", "unseen", "state", "load", "p", "brackets"):
+            entry["kind"] = job["kind"]
+            for key in ("refine", "unseen", "state", "load", "p"):
                 if key in result:
                     entry[key] = result[key]
-            entry["kind"] = job["kind"]
+            if "brackets" in result:
+                total = entry.setdefault("brackets", {"warm": 0, "cold": 0})
+                for kind, count in result["brackets"].items():
+                    total[kind] += count
+            if job["role"] == "refine":
+                entry["tables"].update(result["tables"])
+            elif job["role"] == "grid":
+                points.setdefault(job["arc"], (job, {}))[1].update(
+                    {(x1, x2): values for x1, x2, values in result["points"]})
+            else:
+                unseen[job["arc"]] = result["points"]
+
+        # tables from grid points
+        for arc, (job, found) in points.items():
+            entry = data["arcs"][arc]
+            names = list(next(iter(found.values())))
+            for name in names:
+                try:
+                    values = [[found[(x1, x2)][name] for x2 in job["index_2"]]
+                              for x1 in job["index_1"]]
+                except KeyError as missing:
+                    raise CharError(f"{cell} {corner} {arc}: grid point {missing} "
+                                    "was not simulated") from None
+                entry["tables"][name] = {"index_1": job["index_1"], "index_2": job["index_2"],
+                                         "values": values}
+        for arc, drawn in unseen.items():
+            entry = data["arcs"][arc]
+            grid = {name: tables.Table(np.array(t["index_1"]), np.array(t["index_2"]),
+                                       np.array(t["values"]))
+                    for name, t in entry["tables"].items()}
+            entry["unseen"] = compare_unseen(drawn, grid)
+
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1, sort_keys=True))
         paths.append(path)

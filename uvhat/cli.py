@@ -41,11 +41,11 @@ def _output_path(out, corner, netlist, cell, validate):
     return Path(out) / "lib" / corner / f"{cell}.lib"
 
 
-def _committed_grids(args, validate):
+def _committed_grids(args, validating):
     from .kit import read_header
 
     def grid_of(cell, corner):
-        path = _output_path(args.grid_from, corner, args.netlist, cell, validate)
+        path = _output_path(args.grid_from, corner, args.netlist, cell, validating[corner])
         if not path.exists():
             raise FileNotFoundError(f"committed library {path} is missing")
         return read_header(path, [cell]).grids[cell]
@@ -73,30 +73,33 @@ def _char(args, validate):
     except (CornerError, KitNotFound) as error:
         print(f"uvhat: {error}", file=sys.stderr)
         return 2
+    validating = {}
     for corner in corners:
-        if corner.name in shipped and not validate:
+        ships = corner.name in shipped
+        if ships and not (validate or args.with_validation):
             kit = Kit()
             print(f"uvhat: {corner.name} ships as {kit.liberty_path(corner.name)}; "
                   "use 'uvhat validate' for a validation run", file=sys.stderr)
             return 2
-        if corner.name not in shipped and validate:
+        if not ships and validate:
             print(f"uvhat: {corner.name} does not ship; validation needs a shipped corner",
                   file=sys.stderr)
             return 2
+        validating[corner.name] = ships
 
     cell_names = args.cells.split(",") if args.cells else SAMPLE_CELLS
-    grid_of = _committed_grids(args, validate) if args.grid_from else _kit_grids()
+    grid_of = _committed_grids(args, validating) if args.grid_from else _kit_grids()
     only = tuple(args.only.split(",")) if args.only else ()
     jobs = char.plan_jobs(cell_names, [c.name for c in corners], args.netlist, grid_of,
                           refine=args.refine, unseen=args.unseen, only=only)
     total = char.planned_total(jobs)
     print(f"planned: {total} transients in {len(jobs)} jobs", flush=True)
-    if args.plan_only:
-        return 0
-    if args.max_transients and total > args.max_transients:
+    if args.max_transients is not None and total > args.max_transients:
         print(f"uvhat: {total} planned transients exceed the limit {args.max_transients}",
               file=sys.stderr)
         return 1
+    if args.plan_only:
+        return 0
 
     results = char.run(jobs, args.workers)
     paths = char.store(results, merge=bool(only))
@@ -105,6 +108,7 @@ def _char(args, validate):
     kit = Kit()
     command = "uvhat " + " ".join(sys.argv[1:])
     status = 0
+    written = []
     for path in paths:
         data = json.loads(path.read_text())
         cell = cells_module.load(data["cell"])
@@ -118,7 +122,8 @@ def _char(args, validate):
             if misses:
                 worst = max(misses, key=lambda m: abs(m["error"]))
                 left_out[key] = worst
-        if left_out and validate:
+        validation = validating[corner.name]
+        if left_out and validation:
             for key, worst in left_out.items():
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
                       f"{worst['table']} error {worst['error'] * 1e3:.2f} ps at {worst['point']}",
@@ -128,11 +133,15 @@ def _char(args, validate):
         for key, worst in left_out.items():
             print(f"left out: {cell.name} {corner.name} {key}: {worst['table']} error "
                   f"{worst['error'] * 1e3:.2f} ps at {worst['point']}")
-        target = _output_path(args.out, corner.name, data["netlist"], cell.name, validate)
-        liberty.write(target, cell, data, header, corner, kit.area(cell.name), command,
-                      validate_netlist=data["netlist"] if validate else None,
-                      left_out=tuple(left_out))
+        target = _output_path(args.out, corner.name, data["netlist"], cell.name, validation)
+        text = liberty.render(cell, data, header, corner, kit.area(cell.name), command,
+                              validate_netlist=data["netlist"] if validation else None,
+                              left_out=tuple(left_out))
         data["left_out"] = left_out
+        written.append((target, text, path, data))
+    for target, text, path, data in written:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
         path.write_text(json.dumps(data, indent=1, sort_keys=True))
         print(f"wrote {target}")
     return status
@@ -162,6 +171,8 @@ def _parser():
         run.add_argument("--only", help="comma-separated CELL:PIN:RELATED:TYPE:TABLE keys")
         run.add_argument("--plan-only", action="store_true")
         run.add_argument("--max-transients", type=int)
+        run.add_argument("--with-validation", action="store_true",
+                         help="run shipped corners as validation runs")
 
     for name in ("check-constraints", "check-temperature"):
         check = commands.add_parser(name, help="own check")
@@ -174,7 +185,19 @@ def main(argv=None):
     if args.command == "corners":
         return _corners(args)
     if args.command in ("char", "validate"):
-        return _char(args, validate=args.command == "validate")
+        from .char import CharError
+        from .kit import KitError
+        from .liberty import LibertyError
+        from .measure.waveform import MeasureError
+        from .ngspice import SpiceError
+        from .testbench import NetlistError
+        try:
+            return _char(args, validate=args.command == "validate")
+        except (CharError, KitError, LibertyError, MeasureError, SpiceError, NetlistError,
+                cells_module.CellError, FileNotFoundError) as error:
+            print(f"uvhat: {error}", file=sys.stderr)
+            print("uvhat: no Liberty was written for the failed run", file=sys.stderr)
+            return 1
     if args.command == "check-constraints":
         from .checks import constraint
         return constraint.main(args.rest)

@@ -67,9 +67,9 @@ def _template_name(kind, n1, n2):
 # Library
 # ----------------------------------------------------------------------------
 
-def write(path, cell, results, header, corner, area, command, validate_netlist=None,
-          left_out=()):
-    """Write one whole library holding one cell."""
+def render(cell, results, header, corner, area, command, validate_netlist=None,
+           left_out=()):
+    """Text of one whole library holding one cell."""
     arcs = {key: entry for key, entry in results["arcs"].items() if key not in left_out}
     for arc in cell.arcs:
         if arc.key not in arcs and arc.key not in left_out:
@@ -153,9 +153,7 @@ def write(path, cell, results, header, corner, area, command, validate_netlist=N
 
     lines += _cell(cell, arcs, results, area, header)
     lines.append("}")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-    return path
+    return "\n".join(lines) + "\n"
 
 
 def _cell(cell, arcs, results, area, header):

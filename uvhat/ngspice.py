@@ -212,6 +212,6 @@ class Session:
             return found[-1] if found else float("nan")
         if not found:
             raise SpiceError("ngspice printed no 'Doing analysis at TEMP' line")
-        if abs(found[-1] - temp) > 0.01:
+        if abs(found[-1] - temp) > 0.01 + 1e-9:
             raise SpiceError(f"analysis ran at {found[-1]} C, requested {temp} C")
         return found[-1]

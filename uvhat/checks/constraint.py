@@ -332,7 +332,8 @@ def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
     settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
     runs = [run.substitute(
         run=i, data=data_pin.lower(), data_pwl=pwl(wave, vdd), step=f"{max_step:.6g}",
-        stop=f"{plan.stop:.12g}", max_step=f"{max_step:.6g}",
+        stop=f"{plan.stop:.12g}", end=f"{plan.stop - max_step:.12g}",
+        max_step=f"{max_step:.6g}",
         related=point.related_pin.lower(), output=output, half=half,
         related_edge="rise" if kind.rising else "fall", data_edge="rise",
         output_edge=kind.output_edge, watch=f"{plan.watch:.12g}",

@@ -75,11 +75,12 @@ def search(probe, d, limits, warm=None):
             raise SearchError(f"bracket [-{half / 2:.3f}, {half / 2:.3f}] ns does not hold "
                               f"after {limits.max_widenings} widenings")
 
+    # the window follows the shrinking bracket
     failing, passing = bracket
     steps = 0
     while passing - failing > limits.resolution_ps * 1e-3 and steps < limits.max_bisections:
         middle = (passing + failing) / 2.0
-        if run(middle, bracket):
+        if run(middle, (failing, passing)):
             passing = middle
         else:
             failing = middle

@@ -9,12 +9,12 @@ meas tran data_q trig v($data)    val=$half $data_edge=1    td=$watch targ v($ou
 meas tran settle when v($output)=$settled $output_edge=1 td=$watch
 
 * output levels
-meas tran late_high max  v($output) from=$$&settle to=$stop
-meas tran late_low  min  v($output) from=$$&settle to=$stop
-meas tran high      max  v($output) from=0 to=$stop
-meas tran low       min  v($output) from=0 to=$stop
+meas tran late_high max  v($output) from=$$&settle to=$end
+meas tran late_low  min  v($output) from=$$&settle to=$end
+meas tran high      max  v($output) from=0 to=$end
+meas tran low       min  v($output) from=0 to=$end
 meas tran start     find v($output) at=$watch
-meas tran final     find v($output) at=$stop
+meas tran final     find v($output) at=$end
 
 * results
 echo "result $run skew $$&skew"
