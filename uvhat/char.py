@@ -141,13 +141,13 @@ def _session(job, config, kit, cell):
 
     corner = corner_module.parse(job.corner)
     key = (job.cell, corner.process, job.netlist)
-    if _WORKER.get("key") != key:
+    sessions = _WORKER.setdefault("sessions", {})
+    if key not in sessions:
         netlist = netlist_path(job.netlist, job.cell, kit)
         lines = circuit(cell, kit.models_path, corner.process, netlist, corner.vdd,
-                        config["spice"]["options"])
-        _WORKER["session"] = Session(lines, kit.models_path, ROOT / "build" / "cache")
-        _WORKER["key"] = key
-    return _WORKER["session"]
+                        config["spice"]["options"], title=" ".join(key))
+        sessions[key] = Session(lines, kit.models_path, ROOT / "build" / "cache")
+    return sessions[key]
 
 
 def netlist_path(kind, cell, kit):

@@ -50,6 +50,8 @@ class _Library:
         except OSError as error:
             raise SpiceError(f"libngspice cannot be loaded ({name}): {error}") from None
         self.lines = []
+        self.current = None
+        self.loaded = []           # circuit titles, newest first as ngspice numbers them
         self.exited = False
         self._callbacks = (_SEND_CHAR(self._char), _SEND_STAT(self._stat),
                            _EXIT(self._exit), _BG_THREAD(self._thread))
@@ -84,9 +86,20 @@ class _Library:
             raise SpiceError(f"ngspice refused the command: {line}")
 
     def circuit(self, lines):
+        title = lines[0].strip()
+        if title in self.loaded:
+            raise SpiceError(f"a circuit titled '{title}' is already loaded")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[l.encode() for l in lines], None)
         if self.lib.ngSpice_Circ(array) != 0:
             raise SpiceError("ngspice refused the circuit")
+        self.loaded.insert(0, title)
+
+    def select(self, title):
+        """Make a loaded circuit current; ngspice numbers circuits newest first."""
+        if self.current == title:
+            return
+        self.command(f"setcirc {self.loaded.index(title) + 1}")
+        self.current = title
 
     def vector(self, name):
         pointer = self.lib.ngGet_Vec_Info(name.encode())
@@ -165,9 +178,10 @@ class Session:
         self.transients = 0
         self.cached = 0
         self.cache = Cache(cache_folder, models_path, self.spice.version) if cache_folder else None
-        self.spice.command("remcirc")
+        self.title = self.circuit[0].strip()
         self.spice.lines.clear()
         self.spice.circuit(self.circuit)
+        self.spice.current = self.title
         errors = [l for l in self.spice.lines if l.startswith("stderr") and "rror" in l]
         if errors:
             raise SpiceError("circuit did not load: " + " | ".join(errors[:5]))
@@ -187,6 +201,7 @@ class Session:
                 self.cached += 1
                 return entry["values"], entry["temp"]
 
+        self.spice.select(self.title)
         self.spice.lines.clear()
         for line in sent:
             self.spice.command(line)

@@ -32,7 +32,7 @@ def read_netlist(path, cell):
     return subcircuit(path.read_text(), cell)
 
 
-def circuit(cell, models_path, process, netlist_path, vdd, options):
+def circuit(cell, models_path, process, netlist_path, vdd, options, title=None):
     """Lines of the testbench circuit: every input a PWL source, every output a capacitor."""
     ports, text = read_netlist(netlist_path, cell.name)
     pins = set(cell.inputs) | set(cell.outputs)
@@ -42,7 +42,7 @@ def circuit(cell, models_path, process, netlist_path, vdd, options):
     sources = "\n".join(f"v_{p.lower()} {p.lower()} 0 pwl(0 0 1e-9 0)" for p in cell.inputs)
     loads = "\n".join(f"c_{p.lower()} {p.lower()} 0 1e-15" for p in cell.outputs)
     deck = Template((DECKS / "cell.sp").read_text()).substitute(
-        title=f"{cell.name} testbench", models=models_path, process=process, netlist=text,
+        title=title or f"{cell.name} {process} testbench", models=models_path, process=process, netlist=text,
         vdd=f"{vdd:.4f}", sources=sources, loads=loads,
         ports=" ".join(p.lower() for p in ports), cell=cell.name, options=options)
     return deck.splitlines()

@@ -110,7 +110,7 @@ class Point:
     load:         float
 
 
-def text(value):
+def value_of(value):
     return getattr(value, "value", value)
 
 
@@ -123,7 +123,7 @@ def one(groups, what, path):
 
 
 def named(group, kind, name):
-    return [g for g in group.get_groups(kind) if g.args and text(g.args[0]) == name]
+    return [g for g in group.get_groups(kind) if g.args and value_of(g.args[0]) == name]
 
 
 def axis(table, name, template, where, path):
@@ -144,17 +144,17 @@ def unit(library, name, units, path):
         if len(values) != 1 or len(values[0]) != 2:
             raise CheckError(f"{path}: library lacks a capacitive_load_unit")
         scale, word = values[0]
-        factor = units.get(str(text(word)).lower())
+        factor = units.get(str(value_of(word)).lower())
         if factor is None:
             raise CheckError(f"{path}: capacitive_load_unit {word} is not ff or pf")
         return float(scale) * factor
-    if value is None or str(text(value)) not in units:
+    if value is None or str(value_of(value)) not in units:
         raise CheckError(f"{path}: library {name} is missing or unknown ({value})")
-    return units[str(text(value))]
+    return units[str(value_of(value))]
 
 
 def output_load(library, cell, outputs, path):
-    templates = {text(g.args[0]): g for g in library.get_groups("lu_table_template") if g.args}
+    templates = {value_of(g.args[0]): g for g in library.get_groups("lu_table_template") if g.args}
     loads = []
     for output in outputs:
         pin = one(named(cell, "pin", output), f"pin {output}", path)
@@ -163,10 +163,10 @@ def output_load(library, cell, outputs, path):
                 if table.group_name not in DELAY_TABLES:
                     continue
                 where = f"pin {output} {table.group_name}"
-                template = templates.get(text(table.args[0])) if table.args else None
+                template = templates.get(value_of(table.args[0])) if table.args else None
                 if template is None:
                     raise CheckError(f"{path}: {where} names no lu_table_template of the library")
-                variables = [text(template.get(f"variable_{i}")) for i in (1, 2, 3)]
+                variables = [value_of(template.get(f"variable_{i}")) for i in (1, 2, 3)]
                 if LOAD_AXIS not in variables:
                     raise CheckError(f"{path}: {where} has no {LOAD_AXIS} axis")
                 index = f"index_{variables.index(LOAD_AXIS) + 1}"
@@ -192,8 +192,8 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
 
     # constraint group
     timings = [t for t in pin.get_groups("timing")
-               if text(t.get("related_pin")) == related_pin
-               and text(t.get("timing_type")) == timing_type]
+               if value_of(t.get("related_pin")) == related_pin
+               and value_of(t.get("timing_type")) == timing_type]
     where = f"{cell} pin {data_pin} {timing_type} to {related_pin}"
     timing = one(timings, f"timing group {where}", path)
     degrade = timing.get("violation_delay_degrade_pct")
@@ -220,7 +220,7 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
                  related_slew=index_1[row] * time_scale,
                  data_slew=index_2[column] * time_scale,
                  value=float(values[row, column]) * time_scale,
-                 degrade=float(text(degrade)) / 100.0,
+                 degrade=float(value_of(degrade)) / 100.0,
                  load=output_load(library, group, outputs, path) * load_scale)
 
 
@@ -240,7 +240,7 @@ class Plan:
 def timeline(kind, related_ramp, data_ramp, offsets):
     """Waveforms as (time, fraction of vdd); data holds one waveform per offset."""
     gap, settle = GAP_NS * 1e-9, SETTLE_NS * 1e-9
-    distance = DISTANCE_NS * 1e-9 + related_ramp + data_ramp
+    d = DISTANCE_NS * 1e-9 + related_ramp + data_ramp
     idle, active = (0.0, 1.0) if kind.rising else (1.0, 0.0)
     related = [(0.0, idle)]
     prefix = [(0.0, kind.start_level)]
@@ -266,7 +266,7 @@ def timeline(kind, related_ramp, data_ramp, offsets):
     lead = max(offsets) if kind.setup else -min(offsets)
     edge = max(earliest + related_ramp / 2, earliest + data_ramp / 2 + lead)
     if old_data is not None:
-        edge = max(edge, old_data + distance)
+        edge = max(edge, old_data + d)
     related += [(edge - related_ramp / 2, idle), (edge + related_ramp / 2, active)]
 
     # data per offset
@@ -370,7 +370,8 @@ def run_deck(text, folder, limit=RUN_LIMIT_S):
     if done.returncode != 0:
         tail = " | ".join(done.stderr.strip().splitlines()[-3:])
         raise CheckError(f"ngspice exited with status {done.returncode}: {tail}")
-    failed = [l.strip() for l in output.splitlines() if "aborted" in l or "too small" in l]
+    failed = [line.strip() for line in output.splitlines()
+              if "aborted" in line or "too small" in line]
     if failed:
         raise CheckError("simulation failed: " + " | ".join(failed[:3]))
     return output
@@ -381,7 +382,7 @@ def read_results(output, runs, temp):
     found = {}
     for line in output.splitlines():
         line = line.strip()
-        if not line.startswith("result"):
+        if line.split()[:1] != ["result"]:
             continue
         match = RESULT.fullmatch(line)
         if match is None:
@@ -572,7 +573,10 @@ def arguments(argv):
 
 
 def main(argv) -> int:
-    options = arguments(argv)
+    try:
+        options = arguments(argv)
+    except SystemExit as exit:
+        return exit.code
     corners = []
     for entry in options.corner:
         name, separator, folder = entry.partition("=")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -31,6 +32,8 @@ LIMIT        = 0.05
 RAMP_NS      = 0.1
 GATE_FALL_NS = 1.0
 DATA_FALL_NS = 3.0
+# Hold the state for 1 us, because 20 ns after the last edge the supply current
+# is still a settling tail that differs by under 2 % between 27 C and 125 C.
 HOLD_NS      = 1000.0
 HOLD_STEP_NS = 1.0
 WINDOW_NS    = 2.0
@@ -38,6 +41,7 @@ LOAD         = 1e-15
 BAND         = 0.10
 RUN_LIMIT_S  = 300
 
+LOADS  = itertools.count(1)
 RESULT = re.compile(r"result\s+(\w+)(?:[ \t]+(\S+))?\s*")
 TEMP   = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
@@ -89,7 +93,8 @@ def session_currents(cell, corner, models, netlist_path):
     """VPWR current in one session: a run at 27 C, then the held state at the corner."""
     options, step = settings(), HOLD_STEP_NS * 1e-9
     waves, stop = stimulus()
-    lines = circuit(cell, models, corner.process, netlist_path, corner.vdd, options)
+    title = f"{cell.name} {corner.process} temperature check {next(LOADS)}"
+    lines = circuit(cell, models, corner.process, netlist_path, corner.vdd, options, title)
     session = Session(lines, models)
     output = cell.outputs[0].lower()
     controls = [*(f"alter @v_{pin.lower()}[pwl] = [ {pwl(wave, corner.vdd)} ]"
@@ -100,7 +105,7 @@ def session_currents(cell, corner, models, netlist_path):
 
     def measure(vectors):
         return {"current": average(vectors["time"], vectors["i(vvpwr)"], window, stop),
-                "held":    float(np.interp(stop, vectors["time"], vectors[f"v({output})"]))}
+                "held":    float(np.interp(window, vectors["time"], vectors[f"v({output})"]))}
 
     currents = {}
     for temp in (FIRST_TEMP, corner.temp):
@@ -165,7 +170,8 @@ def finish_fresh(process, limit=RUN_LIMIT_S):
 
 def read_fresh(output, temp):
     """Averaged VPWR current and final Q of the fresh deck."""
-    failed = [l.strip() for l in output.splitlines() if "aborted" in l or "too small" in l]
+    failed = [line.strip() for line in output.splitlines()
+              if "aborted" in line or "too small" in line]
     if failed:
         raise CheckError("fresh simulation failed: " + " | ".join(failed[:3]))
     temps = [float(m.group(1)) for m in TEMP.finditer(output)]
@@ -175,7 +181,7 @@ def read_fresh(output, temp):
     found = {}
     for line in output.splitlines():
         line = line.strip()
-        if not line.startswith("result"):
+        if line.split()[:1] != ["result"]:
             continue
         match = RESULT.fullmatch(line)
         if match is None or match.group(1) not in ("current", "held"):
@@ -250,7 +256,10 @@ def main(argv) -> int:
                                      description="in-session temperature check")
     parser.add_argument("--extracted", default="build/extracted",
                         help="folder of the extracted CELL.spice netlists")
-    options = parser.parse_args(argv)
+    try:
+        options = parser.parse_args(argv)
+    except SystemExit as exit:
+        return exit.code
 
     print(f"{CELL} at {CORNER}, GATE low holding Q = 1 with D = 0, "
           f"VPWR current averaged over the last {WINDOW_NS:g} ns of a {HOLD_NS:g} ns hold")

@@ -28,7 +28,7 @@ save i(vvpwr) v($output)
 tran $step $stop 0 $max_step
 
 meas tran current avg  i(vvpwr) from=$window to=$stop
-meas tran held    find v($output) at=$stop
+meas tran held    find v($output) at=$window
 
 echo "result current $$&current"
 echo "result held $$&held"

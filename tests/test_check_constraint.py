@@ -1,0 +1,286 @@
+# ----------------------------------------------------------------------------
+# test_check_constraint.py : independent constraint check
+# ----------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from uvhat import cells
+from uvhat.checks import constraint
+from uvhat.checks.constraint import (CheckError, Kind, boundary, check, main, passes,
+                                     read_point, read_results, timeline, within)
+from uvhat.kit import Kit, sliced_text
+
+DFRTP  = "sky130_fd_sc_hd__dfrtp_4"
+DLXTP  = "sky130_fd_sc_hd__dlxtp_1"
+CORNER = "tt_100C_1v80"
+VDD    = 1.8
+
+# run 0 of the tt_100C_1v80 dfrtp_4 setup_rising deck at the kit grid point
+FLOP_SETUP_RUN = """\
+Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+result 0 skew -3.66667E-09
+result 0 edge_q 4.96404E-10
+result 0 data_q 4.16307E-09
+result 0 settle 1.31249E-08
+result 0 late_high 1.8
+result 0 late_low 1.71064
+result 0 high 1.82905
+result 0 low -0.0144311
+result 0 start 2.01286E-08
+result 0 final 1.8
+"""
+
+# run 0 of the tt_100C_1v80 dlxtp_1 hold_falling deck, output never switching
+LATCH_HOLD_RUN = """\
+Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+result 0 skew 3.66667E-09
+result 0 edge_q 
+result 0 data_q 
+result 0 settle 
+result 0 late_high 
+result 0 late_low 
+result 0 high 0.000319631
+result 0 low -0.000117447
+result 0 start 1.53067E-08
+result 0 final 1.53448E-08
+"""
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit_folder(tmp_path_factory):
+    """The kit's tt_100C_1v80 Liberty, one file per cell, as the characteriser lays it out."""
+    source = Kit().liberty_path(CORNER)
+    text = source.read_text()
+    folder = tmp_path_factory.mktemp("lib")
+    for cell in (DFRTP, DLXTP):
+        (folder / f"{cell}.lib").write_text(sliced_text(text, [cell], source))
+    return folder
+
+
+def setup_point(folder):
+    cell = cells.load(DFRTP)
+    return read_point(folder / f"{DFRTP}.lib", DFRTP, "setup_rising", "CLK", cell.outputs)
+
+
+def group_of(text, timing_type):
+    """Span of the timing group of pin D with the given timing_type."""
+    end = text.index(f'timing_type : "{timing_type}"')
+    start = text.rindex("timing ()", 0, end)
+    return start, text.index("}", end)
+
+
+# ----------------------------------------------------------------------------
+# Limit and boundary
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("difference, passed", [(3.0, True), (-3.0, True), (3.1, False),
+                                                (-3.1, False), (0.0, True)])
+def test_limit_is_three_ps(difference, passed):
+    assert within(difference) is passed
+
+
+def test_boundary_same_in_both_orders():
+    results = [(k, k >= 2) for k in range(-6, 7)]
+    assert boundary(results) == 2
+    assert boundary(list(reversed(results))) == 2
+
+
+def test_boundary_skips_pass_below_a_failure():
+    results = [(-3, False), (-2, True), (-1, False), (0, True), (1, True), (2, True), (3, True)]
+    assert boundary(results) == 0
+    assert boundary(list(reversed(results))) == 0
+
+
+def test_boundary_none_when_largest_fails():
+    assert boundary([(-1, True), (0, True), (1, False)]) is None
+    assert boundary([(1, False), (0, True), (-1, True)]) is None
+
+
+def test_boundary_every_pass_gives_smallest():
+    assert boundary([(k, True) for k in range(6, -7, -1)]) == -6
+
+
+def test_boundary_repeated_step_fails():
+    with pytest.raises(CheckError, match="repeat"):
+        boundary([(0, True), (0, False), (1, True)])
+
+
+# ----------------------------------------------------------------------------
+# Pass conditions
+# ----------------------------------------------------------------------------
+
+def flop_setup_values():
+    return read_results(FLOP_SETUP_RUN, 1, 100.0)[0]
+
+
+def test_flop_setup_delay_limit():
+    kind = Kind.of("ff", "setup_rising")
+    values = flop_setup_values()
+    assert passes(kind, values, values["edge_q"], VDD)
+    assert not passes(kind, values, values["edge_q"] * (1 - 1e-6), VDD)
+
+
+def test_flop_setup_final_band():
+    kind = Kind.of("ff", "setup_rising")
+    values = flop_setup_values()
+    limit = values["edge_q"] * 1.1
+    assert passes(kind, dict(values, final=VDD * 0.9), limit, VDD)
+    assert not passes(kind, dict(values, final=VDD * 0.9 - 1e-6), limit, VDD)
+    assert not passes(kind, dict(values, edge_q=None), limit, VDD)
+
+
+def test_latch_hold_band():
+    kind = Kind.of("latch", "hold_falling")
+    values = read_results(LATCH_HOLD_RUN, 1, 100.0)[0]
+    assert passes(kind, values, None, VDD)
+    assert passes(kind, dict(values, high=VDD * 0.1), None, VDD)
+    assert not passes(kind, dict(values, high=VDD * 0.1 + 1e-6), None, VDD)
+    assert not passes(kind, dict(values, low=-VDD * 0.1 - 1e-6), None, VDD)
+
+
+def test_flop_hold_needs_settled_output():
+    kind = Kind.of("ff", "hold_rising")
+    values = dict(flop_setup_values(), late_high=VDD * 0.1, late_low=0.0)
+    limit = values["edge_q"] * 1.1
+    assert passes(kind, values, limit, VDD)
+    assert not passes(kind, dict(values, late_high=VDD * 0.1 + 1e-6), limit, VDD)
+    assert not passes(kind, dict(values, settle=None), limit, VDD)
+
+
+def test_kind_rejects_other_types():
+    with pytest.raises(CheckError, match="recovery_rising"):
+        Kind.of("ff", "recovery_rising")
+    with pytest.raises(CheckError, match="statetable"):
+        Kind.of("statetable", "setup_rising")
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def test_point_from_kit_table(kit_folder):
+    point = setup_point(kit_folder)
+    text = (kit_folder / f"{DFRTP}.lib").read_text()
+    start, end = group_of(text, "setup_rising")
+    table = text[text.index("rise_constraint", start):]
+    rows = re.findall(r'"([-0-9., ]+)"', table[table.index("values"):])
+    index = [float(v) for v in re.search(r'index_1\("([^"]+)"', table).group(1).split(",")]
+    assert point.related_slew == pytest.approx(index[1] * 1e-9)
+    assert point.value == pytest.approx(float(rows[1].split(",")[1]) * 1e-9)
+    assert point.degrade == pytest.approx(0.10)
+    assert point.load > 0
+
+
+def test_missing_table_fails(kit_folder, tmp_path):
+    text = (kit_folder / f"{DFRTP}.lib").read_text()
+    start, end = group_of(text, "setup_rising")
+    table = text.index("rise_constraint", start)
+    close = text.index("}", table)
+    (tmp_path / f"{DFRTP}.lib").write_text(text[:table] + text[close + 1:])
+    cell = cells.load(DFRTP)
+    with pytest.raises(CheckError, match="no rise_constraint"):
+        read_point(tmp_path / f"{DFRTP}.lib", DFRTP, "setup_rising", "CLK", cell.outputs)
+
+
+def test_missing_degrade_fails(kit_folder, tmp_path):
+    text = (kit_folder / f"{DFRTP}.lib").read_text()
+    start, end = group_of(text, "setup_rising")
+    group = re.sub(r"violation_delay_degrade_pct\s*:[^;]*;", "", text[start:end])
+    (tmp_path / f"{DFRTP}.lib").write_text(text[:start] + group + text[end:])
+    cell = cells.load(DFRTP)
+    with pytest.raises(CheckError, match="violation_delay_degrade_pct"):
+        read_point(tmp_path / f"{DFRTP}.lib", DFRTP, "setup_rising", "CLK", cell.outputs)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(CheckError, match="does not exist"):
+        read_point(tmp_path / f"{DFRTP}.lib", DFRTP, "setup_rising", "CLK", ["Q"])
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def test_results_read():
+    values = read_results(LATCH_HOLD_RUN, 1, 100.0)[0]
+    assert values["skew"] == pytest.approx(3.66667e-9)
+    assert values["edge_q"] is None
+    assert values["high"] == pytest.approx(0.000319631)
+
+
+def test_garbled_line_fails():
+    garbled = FLOP_SETUP_RUN.replace("edge_q 4.96404E-10", "edge_q 4.96.404E-10")
+    with pytest.raises(CheckError, match="garbled"):
+        read_results(garbled, 1, 100.0)
+
+
+def test_missing_line_fails():
+    missing = FLOP_SETUP_RUN.replace("result 0 final 1.8\n", "")
+    with pytest.raises(CheckError, match="no final"):
+        read_results(missing, 1, 100.0)
+
+
+def test_blank_required_value_fails():
+    blank = FLOP_SETUP_RUN.replace("result 0 start 2.01286E-08", "result 0 start ")
+    with pytest.raises(CheckError, match="did not measure start"):
+        read_results(blank, 1, 100.0)
+
+
+def test_missing_run_fails():
+    with pytest.raises(CheckError, match="run 1"):
+        read_results(FLOP_SETUP_RUN, 2, 100.0)
+
+
+def test_wrong_temperature_fails():
+    with pytest.raises(CheckError, match="27.0 C, requested 100.0 C"):
+        read_results(FLOP_SETUP_RUN.replace("TEMP = 100.000000", "TEMP = 27.000000"), 1, 100.0)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus and deck
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
+                                                    ("latch", "setup_falling"),
+                                                    ("latch", "hold_falling")])
+def test_timeline_keeps_ramps_apart(kit_folder, cell_kind, timing_type):
+    point = setup_point(kit_folder)
+    kind = Kind.of(cell_kind, timing_type)
+    ramp = point.related_slew / 0.6
+    offsets = constraint.offsets(point)
+    plan = timeline(kind, ramp, ramp, offsets)
+    edge = plan.related[-1][0] - ramp / 2
+    for wave, offset in zip(plan.data, offsets):
+        constraint.pwl(wave, VDD)
+        start = wave[-2][0]
+        assert start > plan.watch
+        middle = start + ramp / 2
+        assert (edge - middle if kind.setup else middle - edge) == pytest.approx(offset, abs=1e-15)
+        assert plan.stop >= wave[-1][0] + constraint.TAIL_NS * 1e-9
+    assert offsets[0] == pytest.approx(constraint.distance(point))
+
+
+def test_missing_netlist_fails(kit_folder, tmp_path):
+    outcome = check(DFRTP, "setup_rising", CORNER, kit_folder, tmp_path, "models.lib", tmp_path)
+    assert not outcome.passed
+    assert "signoff extract" in outcome.reason
+    assert "FAIL" in outcome.line()
+
+
+def test_malformed_corner_argument(capsys):
+    assert main(["--corner", "tt_100C_1v80"]) == 2
+    assert "NAME=FOLDER" in capsys.readouterr().err
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    assert main(["--corner", f"{CORNER}={tmp_path / 'none'}",
+                 "--extracted", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert output.count("FAIL") == len(constraint.CHECKS)
+    assert "does not exist" in output

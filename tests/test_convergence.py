@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_convergence.py : benches rerun with the maximum step halved
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from uvhat.cells import load
+from uvhat.char import limits_from, settings
+from uvhat.corner import parse
+from uvhat.kit import Kit, read_header
+from uvhat.measure.bench import Bench, delay_point
+from uvhat.measure.constraint import constraint_point
+from uvhat.ngspice import Session, SpiceError
+from uvhat.testbench import circuit
+
+ROOT      = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+CORNER    = parse("tt_100C_1v80")
+DFRTP     = "sky130_fd_sc_hd__dfrtp_4"
+DLXTP     = "sky130_fd_sc_hd__dlxtp_1"
+MOVE_PS   = 0.5
+
+# grid points
+DELAY_SLEW       = 0.12
+DELAY_LOAD       = 0.005
+RELATED_SLEW     = 0.5
+CONSTRAINED_SLEW = 0.5
+
+# benches grouped by cell
+BENCHES = [
+    (DFRTP, "Q:CLK:rising_edge"),
+    (DFRTP, "D:CLK:setup_rising"),
+    (DFRTP, "D:CLK:hold_rising"),
+    (DLXTP, "Q:D:combinational"),
+    (DLXTP, "Q:GATE:rising_edge"),
+    (DLXTP, "D:GATE:setup_falling"),
+    (DLXTP, "D:GATE:hold_falling"),
+]
+
+
+# ----------------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------------
+
+class Loader:
+    """Keeps the session of the last cell asked for; libngspice holds one circuit."""
+
+    def __init__(self):
+        self.kit    = Kit()
+        self.config = settings()
+        self.name   = None
+        self.loaded = None
+
+    def get(self, name):
+        if name == self.name:
+            return self.loaded
+        netlist = EXTRACTED / f"{name}.spice"
+        if not netlist.is_file():
+            pytest.fail(f"netlist build/extracted/{name}.spice is missing; "
+                        "run 'signoff extract signoff/sample.toml' from the repository root")
+        cell = load(name)
+        lines = circuit(cell, self.kit.models_path, CORNER.process, netlist, CORNER.vdd,
+                        self.config["spice"]["options"])
+        try:
+            session = Session(lines, self.kit.models_path, cache_folder=None)
+        except SpiceError as error:
+            pytest.fail(f"ngspice session for {name} did not open: {error}")
+        header = read_header(self.kit.liberty_path(CORNER.name), [name])
+        self.name, self.loaded = name, (cell, session, header)
+        return self.loaded
+
+
+@pytest.fixture(scope="module")
+def loader():
+    return Loader()
+
+
+def smallest_load(header, cell):
+    grids = header.grids[cell.name]
+    loads = [index_2 for (pin, related, timing_type, table), (index_1, index_2) in grids.items()
+             if table == "cell_rise" and index_2]
+    if not loads:
+        pytest.fail(f"{cell.name} has no cell_rise table in the {CORNER.name} header")
+    return loads[0][0]
+
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name, arc_key", BENCHES)
+def test_halved_step_moves_point_little(loader, name, arc_key):
+    cell, session, header = loader.get(name)
+    arc = cell.arc(arc_key)
+    coarse_ps = loader.config["spice"]["max_step_ps"]
+    limits = limits_from(loader.config)
+    push_out = header.violation_delay_degrade_pct / 100.0
+
+    def measure(step_ps):
+        bench = Bench(session, cell, CORNER.vdd, CORNER.temp, header.thresholds, step_ps)
+        if arc.is_delay:
+            return delay_point(bench, arc, DELAY_SLEW, DELAY_LOAD)
+        value, log = constraint_point(bench, arc, RELATED_SLEW, CONSTRAINED_SLEW, True,
+                                      smallest_load(header, cell), push_out, limits)
+        return {arc.timing_type: value}
+
+    coarse = measure(coarse_ps)
+    fine = measure(coarse_ps / 2.0)
+
+    assert set(coarse) == set(fine)
+    moves = {key: abs(fine[key] - coarse[key]) * 1e3 for key in coarse}
+    report = "; ".join(f"{key} {coarse[key] * 1e3:.3f} ps at {coarse_ps:g} ps step, "
+                       f"{fine[key] * 1e3:.3f} ps at {coarse_ps / 2.0:g} ps step, "
+                       f"moved {moves[key]:.3f} ps" for key in coarse)
+    print(f"{name} {arc_key}: {report}")
+    assert max(moves.values()) <= MOVE_PS, f"{name} {arc_key}: {report}"

@@ -1,0 +1,51 @@
+# UVHAT
+
+## 1. Design
+
+UVHAT re-characterises the sequential cells of sky130_fd_sc_hd at temperature and supply corners that the kit does not ship (125 C and beyond) and writes Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on the cell's Magic-extracted transistor netlist. The kit's shipped Liberty is read only for its header (units, thresholds, index grids, the ramp driver waveform and `violation_delay_degrade_pct`) and, at shipped corners, as the reference that signoff's reference check compares against.
+
+A run moves in one direction. A corner request is parsed and checked against the shipped corners, the cell description in `cells/CELL.toml` gives the arcs, the shipped header of the nearest corner of the same process gives the grids, worker processes simulate the jobs in libngspice sessions, and the Liberty writer assembles one library per cell and corner.
+
+The stages and their modules are listed in the following table.
+
+| stage       | module                        | output                                           |
+|-------------|-------------------------------|--------------------------------------------------|
+| corner      | `uvhat/corner.py`             | process, temperature and supply of a corner name |
+| kit header  | `uvhat/kit.py`                | units, thresholds, grids, areas                  |
+| cells       | `cells/*.toml`                | pins, state group, arcs                          |
+| simulation  | `uvhat/ngspice.py`            | measured values, echoed temperature, cache       |
+| decks       | `uvhat/decks/*.sp`            | testbench circuit and transient controls         |
+| measurement | `uvhat/measure/`              | delay, transition, setup, hold, capacitance      |
+| jobs        | `uvhat/char.py`               | worker pool, refinement rounds, results          |
+| tables      | `uvhat/tables.py`             | interpolation as OpenSTA does it, refinement     |
+| Liberty     | `uvhat/liberty.py`            | `lib/CORNER/CELL.lib`, `validate/CORNER_NETLIST/CELL.lib` |
+| own checks  | `uvhat/checks/`               | independent constraint check, temperature check  |
+
+The first slice holds sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (`lib/`) and at tt_100C_1v80 as a validation run (`validate/`). Every other part of the specification stands as a row in `signoff/pending`.
+
+## 2. Method
+
+Delay and transition follow the high-temperature cell library thesis, section 3.5.2: delay from the input's 50 % crossing to the output's 50 % crossing, transition from 20 % to 80 %, with a straight rail-to-rail input ramp whose 20 % to 80 % time is the index value. Setup and hold follow its section 3.5.3: a bisection on the data-to-clock offset until the clock-to-output delay first exceeds the reference delay t0 by the library's `violation_delay_degrade_pct` (10 %). The reference is taken with the data edge a distance d = 2 ns + both full ramps away, and is accepted only when a second reference 2 ns farther agrees within 0.5 ps. Bisection stops at 0.1 ps or after 24 steps.
+
+Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
+
+## 3. Setting up a machine
+
+Two commands set up and exercise a fresh machine from the repository root, after `pip install -e .[test]`:
+
+| command     | what it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make lib`  | the main job: both cells at both corners, refined grids, 8 unseen points a table |
+| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run signoff/sample.toml`, and the pending list |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## 4. Tools the project needs
+
+The machine must provide ngspice 45 with libngspice, OpenSTA (`sta`), Yosys, Magic and `signoff`. `signoff` is the project's sign-off: `signoff extract` writes the extracted netlists that UVHAT characterises, and `signoff run` judges the written Liberty. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
+
+InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import there, so `uvhat/ngspice.py` binds libngspice with ctypes.
+
+## 5. Open items
+
+`signoff/pending` lists every cell, arc, corner, study, check and figure of the specification that is not built or not met yet, with its reason. CI prints it on every run. No release is cut while it holds a row.
