@@ -120,9 +120,10 @@ class ConstraintBench:
     def reference(self):
         if not self.is_setup and self.cell.kind == "latch":
             return None
-        first = self._simulate(self.d, (self.d, self.d), reference=True)
+        # both references share one timeline; only the data distance differs
         far = self.d + self.limits.confirm_ns
-        second = self._simulate(far, (far, far), reference=True)
+        first = self._simulate(self.d, (self.d, far), reference=True)
+        second = self._simulate(far, (self.d, far), reference=True)
         if first is None or second is None:
             raise SearchError("reference run did not take the new value")
         if abs(first - second) > self.limits.confirm_ps * 1e-3:
