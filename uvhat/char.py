@@ -84,6 +84,7 @@ class Job:
     unseen:    int = 0
     tables:    tuple = ()
     load:      float = 0.0
+    hint:      dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -116,7 +117,15 @@ def planned(job, cell, limits):
     if job.kind == "delay":
         return len(points)
     per_table = len(job.tables) or 2
+    if job.hint:
+        return per_table * len(points) * warm_transients(limits)
     return per_table * sum(search_transients(x1, x2, limits) for x1, x2 in points)
+
+
+def warm_transients(limits):
+    """Planned transients of one search whose warm bracket holds."""
+    steps = math.ceil(math.log2(limits.warm_min_ps / limits.resolution_ps))
+    return 2 + 2 + min(steps, limits.max_bisections)
 
 
 # ----------------------------------------------------------------------------
@@ -287,13 +296,20 @@ def _constraint_evaluator(job, bench, cell, config, header):
     names = list(job.tables) or ["rise_constraint", "fall_constraint"]
     solved = {name: {} for name in names}
     brackets = {"warm": 0, "cold": 0}
+    hints = {name: tables.Table(np.array(job.index_1), np.array(job.index_2),
+                                np.array(job.hint[name]))
+             for name in names if name in job.hint}
 
     def evaluate(points):
         found = []
         for related, constrained in points:
             values = {}
             for name in names:
-                warm = warm_for(solved[name], related, constrained)
+                warm = None
+                if name in hints:
+                    warm = (hints[name].at(related, constrained), 0.0)
+                if warm is None:
+                    warm = warm_for(solved[name], related, constrained)
                 try:
                     value, log = constraint_module.constraint_point(
                         bench, arc, related, constrained, name == "rise_constraint", job.load,
@@ -324,6 +340,26 @@ def warm_for(solved, related, constrained):
 # Planning
 # ----------------------------------------------------------------------------
 
+def committed_values(path, cell):
+    """Table values of one committed library, keyed (pin, related, type, table)."""
+    from liberty.parser import parse_liberty
+    library = parse_liberty(Path(path).read_text())
+    found = {}
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = (str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'),
+                       str(timing["timing_type"]).strip('"'))
+                for table in timing.groups:
+                    if table.group_name.endswith("constraint"):
+                        found[(*key, table.group_name)] = table.get_array("values").tolist()
+    if not found:
+        raise CharError(f"{path} holds no constraint table of {cell}")
+    return found
+
+
 def output_load_index(grids, cell):
     for (pin, related, timing_type, table), (index_1, index_2) in grids.items():
         if table == "cell_rise" and index_2:
@@ -331,8 +367,12 @@ def output_load_index(grids, cell):
     raise CharError(f"{cell.name} has no delay table to take the load axis from")
 
 
-def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0, only=()):
+def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0, only=(),
+              hint_of=None):
     """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids.
+
+    hint_of(cell, corner) gives committed constraint values by the same keys; a
+    search then starts from a warm bracket about the committed value.
 
     A refined table is one job. Otherwise a delay arc is one job, a constraint
     arc one job a row, and its unseen points one more job."""
@@ -342,6 +382,7 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
         cell = cells_module.load(name)
         for corner in corner_names:
             grids = grid_of(name, corner)
+            hints = hint_of(name, corner) if hint_of else {}
             load = output_load_index(grids, cell)[0]
             for arc in cell.arcs:
                 first = arc.tables[0]
@@ -354,9 +395,13 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
                     continue
                 index_1, index_2 = list(grid[0]), list(grid[1])
                 kind = "delay" if arc.is_delay else "constraint"
+                hint = {t: hints[(arc.pin, arc.related_pin, arc.timing_type, t)]
+                        for t in arc.tables
+                        if kind == "constraint" and (arc.pin, arc.related_pin,
+                                                     arc.timing_type, t) in hints}
                 common = dict(cell=name, corner=corner, netlist=netlist, kind=kind,
                               arc=arc.key, index_1=index_1, index_2=index_2,
-                              tables=selected, load=load)
+                              tables=selected, load=load, hint=hint)
                 if refine:
                     jobs.append(Job(role="refine", unseen=unseen, **common))
                     continue

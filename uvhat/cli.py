@@ -90,8 +90,13 @@ def _char(args, validate):
     cell_names = args.cells.split(",") if args.cells else SAMPLE_CELLS
     grid_of = _committed_grids(args, validating) if args.grid_from else _kit_grids()
     only = tuple(args.only.split(",")) if args.only else ()
+    hint_of = None
+    if args.grid_from:
+        def hint_of(cell, corner):
+            path = _output_path(args.grid_from, corner, args.netlist, cell, validating[corner])
+            return char.committed_values(path, cell)
     jobs = char.plan_jobs(cell_names, [c.name for c in corners], args.netlist, grid_of,
-                          refine=args.refine, unseen=args.unseen, only=only)
+                          refine=args.refine, unseen=args.unseen, only=only, hint_of=hint_of)
     total = char.planned_total(jobs)
     print(f"planned: {total} transients in {len(jobs)} jobs", flush=True)
     if args.max_transients is not None and total > args.max_transients:
