@@ -11,7 +11,8 @@ NEW_CORNERS  := ss_125C_1v60
 SAMPLE_LIMIT := 6000
 SAMPLE       := build/sample
 
-.PHONY: lib sample test unit checks check-constraints check-temperature signoff extract \
+.PHONY: lib sample test unit checks check-accuracy check-constraints check-temperature \
+        signoff extract \
         fault-setup fault-latch
 
 # extracted netlists
@@ -22,6 +23,7 @@ extract:
 lib: extract
 	$(UVHAT) char $(VALIDATION) $(NEW_CORNERS) --with-validation --cells $(CELLS) \
 	    --refine --unseen 8 --workers $(WORKERS)
+	$(UVHAT) accuracy --write $(VALIDATION) $(NEW_CORNERS)
 
 # CI sample on the committed index values
 sample: extract
@@ -38,7 +40,10 @@ check-constraints:
 check-temperature:
 	$(UVHAT) check-temperature --extracted build/extracted
 
-checks: check-constraints check-temperature
+check-accuracy:
+	$(UVHAT) accuracy $(VALIDATION) $(NEW_CORNERS)
+
+checks: check-accuracy check-constraints check-temperature
 
 signoff:
 	signoff run signoff/sample.toml

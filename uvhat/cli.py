@@ -152,6 +152,25 @@ def _char(args, validate):
     return status
 
 
+def _accuracy(args):
+    from . import report
+    if not args.write:
+        return report.main_check(args.corners)
+    shipped = {c.name for c in corner_module.shipped()}
+    for corner in args.corners:
+        folder = _output_path(ROOT, corner, args.netlist, "x", corner in shipped).parent
+        libraries = sorted(folder.glob("*.lib"))
+        if not libraries:
+            print(f"uvhat: no library under {folder}", file=sys.stderr)
+            return 1
+        try:
+            print(f"wrote {report.write(corner, args.netlist, libraries, args.command)}")
+        except report.ReportError as error:
+            print(f"uvhat: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
@@ -179,6 +198,12 @@ def _parser():
         run.add_argument("--with-validation", action="store_true",
                          help="run shipped corners as validation runs")
 
+    accuracy = commands.add_parser("accuracy", help="write or check accuracy reports")
+    accuracy.add_argument("corners", nargs="+")
+    accuracy.add_argument("--write", action="store_true")
+    accuracy.add_argument("--netlist", default="extracted")
+    accuracy.add_argument("--command", default="make lib")
+
     for name in ("check-constraints", "check-temperature"):
         check = commands.add_parser(name, help="own check")
         check.add_argument("rest", nargs=argparse.REMAINDER)
@@ -203,6 +228,8 @@ def main(argv=None):
             print(f"uvhat: {error}", file=sys.stderr)
             print("uvhat: no Liberty was written for the failed run", file=sys.stderr)
             return 1
+    if args.command == "accuracy":
+        return _accuracy(args)
     if args.command == "check-constraints":
         from .checks import constraint
         return constraint.main(args.rest)

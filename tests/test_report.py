@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# test_report.py : accuracy report writing and its check
+# ----------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from uvhat import report
+
+
+def results(error_ps, table="rise_constraint", measured=0.2):
+    error = error_ps * 1e-3
+    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "ss_125C_1v60",
+            "netlist": "extracted", "capacitance": {}, "left_out": {},
+            "arcs": {"D:GATE:setup_falling": {
+                "tables": {table: {"index_1": [0.01, 2.5, 5.0], "index_2": [0.01, 2.5, 5.0],
+                                   "values": [[0.1] * 3] * 3}},
+                "refine": {"midpoints": 12, "unmet": []},
+                "unseen": [{"table": table, "point": [1.0, 1.0], "measured": measured,
+                            "interpolated": measured - error, "error": error,
+                            "missed": False}]}}}
+
+
+def build(tmp_path, data):
+    folder = tmp_path / "build" / "results" / "ss_125C_1v60_extracted"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__dlxtp_1.json").write_text(json.dumps(data))
+    library = tmp_path / "lib" / "ss_125C_1v60" / "sky130_fd_sc_hd__dlxtp_1.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("library (x) { }\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("plan:leakage  not built yet\n")
+    return report.write("ss_125C_1v60", "extracted", [library], "make lib", tmp_path), library
+
+
+def test_report_within_its_bound_passes(tmp_path):
+    path, _ = build(tmp_path, results(3.0))
+    assert report.check(path, tmp_path, set()) == []
+
+
+def test_written_table_just_past_its_bound_fails(tmp_path):
+    path, _ = build(tmp_path, results(3.01))
+    problems = report.check(path, tmp_path, set())
+    assert len(problems) == 1 and "misses 3 ps" in problems[0]
+
+
+@pytest.mark.parametrize("error_ps, measured, fails", [
+    (5.1, 0.100, True),      # past 5 %, past 2 ps
+    (4.9, 0.100, False),     # inside 5 %
+    (2.1, 0.030, True),      # past 2 ps, past 5 %
+    (1.9, 0.030, False),     # inside 2 ps
+])
+def test_delay_bound_is_5_percent_or_2_ps(tmp_path, error_ps, measured, fails):
+    path, _ = build(tmp_path, results(error_ps, table="cell_rise", measured=measured))
+    assert bool(report.check(path, tmp_path, set())) == fails
+
+
+def test_changed_library_fails_its_hash(tmp_path):
+    path, library = build(tmp_path, results(1.0))
+    library.write_text("library (y) { }\n")
+    assert any("differs" in p for p in report.check(path, tmp_path, set()))
+
+
+def test_left_out_arc_must_stand_on_pending(tmp_path):
+    data = results(5.0)
+    data["left_out"] = {"D:GATE:setup_falling": {}}
+    path, _ = build(tmp_path, data)
+    assert any("not on signoff/pending" in p for p in report.check(path, tmp_path, set()))
+    key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/ss_125C_1v60/D:GATE:setup_falling"
+    assert report.check(path, tmp_path, {key}) == []
+
+
+def test_missing_section_or_garbled_line_fails(tmp_path):
+    path, _ = build(tmp_path, results(1.0))
+    text = path.read_text()
+    path.write_text(text.replace("## 3. Left out", "## 3. Other"))
+    assert any("missing" in p for p in report.check(path, tmp_path, set()))
+    path.write_text(text.replace("| met |", "| met | extra |"))
+    assert any("unparsed" in p for p in report.check(path, tmp_path, set()))
+
+
+def test_table_without_unseen_points_cannot_be_reported(tmp_path):
+    data = results(1.0)
+    data["arcs"]["D:GATE:setup_falling"]["unseen"] = []
+    with pytest.raises(report.ReportError):
+        build(tmp_path, data)
