@@ -59,7 +59,7 @@ def probe_bench(cell):
 
 @pytest.fixture(scope="module")
 def measured():
-    """Rise and fall capacitance of A in each fixed probe; one circuit at a time."""
+    """Rise and fall capacitance of A in each fixed probe."""
     return {name: capacitance_point(probe_bench(probe_cell(name)), "A", [{}], SLEW)
             for name in PROBE_PF}
 

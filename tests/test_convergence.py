@@ -28,7 +28,7 @@ DELAY_LOAD       = 0.005
 RELATED_SLEW     = 0.5
 CONSTRAINED_SLEW = 0.5
 
-# benches grouped by cell
+# benches
 BENCHES = [
     (DFRTP, "Q:CLK:rising_edge"),
     (DFRTP, "D:CLK:setup_rising"),
@@ -45,31 +45,31 @@ BENCHES = [
 # ----------------------------------------------------------------------------
 
 class Loader:
-    """Keeps the session of the last cell asked for; libngspice holds one circuit."""
+    """One session per cell, loaded on first use."""
 
     def __init__(self):
         self.kit    = Kit()
         self.config = settings()
-        self.name   = None
-        self.loaded = None
+        self.loaded = {}
 
     def get(self, name):
-        if name == self.name:
-            return self.loaded
+        if name in self.loaded:
+            return self.loaded[name]
         netlist = EXTRACTED / f"{name}.spice"
         if not netlist.is_file():
             pytest.fail(f"netlist build/extracted/{name}.spice is missing; "
                         "run 'signoff extract signoff/sample.toml' from the repository root")
         cell = load(name)
         lines = circuit(cell, self.kit.models_path, CORNER.process, netlist, CORNER.vdd,
-                        self.config["spice"]["options"])
+                        self.config["spice"]["options"],
+                        title=f"{name} {CORNER.process} convergence test")
         try:
             session = Session(lines, self.kit.models_path, cache_folder=None)
         except SpiceError as error:
             pytest.fail(f"ngspice session for {name} did not open: {error}")
         header = read_header(self.kit.liberty_path(CORNER.name), [name])
-        self.name, self.loaded = name, (cell, session, header)
-        return self.loaded
+        self.loaded[name] = (cell, session, header)
+        return self.loaded[name]
 
 
 @pytest.fixture(scope="module")
@@ -79,7 +79,7 @@ def loader():
 
 def smallest_load(header, cell):
     grids = header.grids[cell.name]
-    loads = [index_2 for (pin, related, timing_type, table), (index_1, index_2) in grids.items()
+    loads = [index_2 for (_, _, _, table), (_, index_2) in grids.items()
              if table == "cell_rise" and index_2]
     if not loads:
         pytest.fail(f"{cell.name} has no cell_rise table in the {CORNER.name} header")
@@ -103,8 +103,8 @@ def test_halved_step_moves_point_little(loader, name, arc_key):
         bench = Bench(session, cell, CORNER.vdd, CORNER.temp, header.thresholds, step_ps)
         if arc.is_delay:
             return delay_point(bench, arc, DELAY_SLEW, DELAY_LOAD)
-        value, log = constraint_point(bench, arc, RELATED_SLEW, CONSTRAINED_SLEW, True,
-                                      smallest_load(header, cell), push_out, limits)
+        value, _ = constraint_point(bench, arc, RELATED_SLEW, CONSTRAINED_SLEW, True,
+                                    smallest_load(header, cell), push_out, limits)
         return {arc.timing_type: value}
 
     coarse = measure(coarse_ps)

@@ -37,6 +37,8 @@ def text(value):
 
 
 def read_cell(liberty_path, cell_name):
+    if not liberty_path.is_file():
+        pytest.fail(f"Liberty file {liberty_path} is missing")
     library = parse_liberty(liberty_path.read_text())
     cells = [c for c in library.get_groups("cell") if c.args[0] == cell_name]
     if len(cells) != 1:

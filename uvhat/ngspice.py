@@ -62,6 +62,8 @@ class _Library:
                                        self._callbacks[3], None)
         if status != 0:
             raise SpiceError(f"ngSpice_Init returned {status}")
+        # ngspice sets its own OpenMP thread count, which OMP_NUM_THREADS does not override
+        self.command("set num_threads=1")
         self.command("version -f")
         version = [l for l in self.lines if "ngspice-" in l]
         self.version = version[0].split("**")[-1].strip() if version else "unknown"

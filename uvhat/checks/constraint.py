@@ -449,7 +449,7 @@ def passes(kind, values, limit, vdd):
             and near(values["late_low"], 0.0, vdd))
 
 
-def sound(kind, values, offset, vdd, run):
+def confirm_run(kind, values, offset, vdd, run):
     skew = values["skew"] if not kind.setup else -values["skew"]
     if abs(skew - offset) > SKEW_PS * 1e-12:
         raise CheckError(f"run {run} placed D at {skew * 1e12:.2f} ps, "
@@ -527,7 +527,7 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
         output = run_deck(text, Path(run_folder) / f"{corner_name}_{cell_name}_{timing_type}")
         results = read_results(output, len(plan.offsets), corner.temp)
         for run, (values, offset) in enumerate(zip(results, plan.offsets)):
-            sound(kind, values, offset, corner.vdd, run)
+            confirm_run(kind, values, offset, corner.vdd, run)
 
         # reference
         reference = results[0]

@@ -59,15 +59,35 @@ def crossing(time, value, level, rising, after=0.0, before=None):
         if before is not None and time[i - 1] > before:
             return None
         if above[i] and not above[i - 1]:
-            v0, v1 = value[i - 1], value[i]
-            t0, t1 = time[i - 1], time[i]
-            t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            t = _between(time, value, level, i)
             if t < after:
                 continue
             if before is not None and t > before:
                 return None
             return float(t)
     return None
+
+
+def _between(time, value, level, i):
+    """Crossing between samples i - 1 and i, from a cubic through four samples.
+
+    A cubic is used because with a 10 ps maximum step a straight line between
+    two samples misplaces 20 % and 80 % crossings of fast edges by tenths of a
+    picosecond; the straight line is kept where the cubic has no root there."""
+    t0, t1 = time[i - 1], time[i]
+    v0, v1 = value[i - 1], value[i]
+    linear = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    lo, hi = max(i - 2, 0), min(i + 2, len(time))
+    if hi - lo < 4:
+        return float(linear)
+    scale = t1 - t0
+    shifted = (np.asarray(time[lo:hi]) - t0) / scale
+    coefficients = np.polyfit(shifted, np.asarray(value[lo:hi]) - level, 3)
+    roots = [r.real for r in np.roots(coefficients)
+             if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1.0 + 1e-9]
+    if len(roots) != 1:
+        return float(linear)
+    return float(t0 + roots[0] * scale)
 
 
 def level_at(time, value, when):
@@ -98,8 +118,7 @@ def _last_crossing_before(time, value, level, rising, limit):
     above = value[:stop] >= level if rising else value[:stop] <= level
     for i in range(stop - 1, 0, -1):
         if above[i] and not above[i - 1]:
-            v0, v1 = value[i - 1], value[i]
-            return float(time[i - 1] + (level - v0) * (time[i] - time[i - 1]) / (v1 - v0))
+            return _between(time, value, level, i)
     return None
 
 

@@ -1,4 +1,7 @@
-* constraint_run.sp : one offset of the constraint check, run $run
+* offset run $run
+* ----------------------------------------------------------------------------
+* constraint_run.sp : one offset of the constraint check
+* ----------------------------------------------------------------------------
 alter @v_$data[pwl] = [ $data_pwl ]
 tran $step $stop 0 $max_step
 
