@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -10,7 +11,6 @@ from uvhat import cells
 from uvhat.checks import constraint
 from uvhat.checks.constraint import (CheckError, Kind, boundary, check, main, passes,
                                      read_point, read_results, timeline, within)
-from uvhat.kit import Kit, sliced_text
 
 DFRTP  = "sky130_fd_sc_hd__dfrtp_4"
 DLXTP  = "sky130_fd_sc_hd__dlxtp_1"
@@ -53,13 +53,12 @@ result 0 final 1.53448E-08
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def kit_folder(tmp_path_factory):
-    """The kit's tt_100C_1v80 Liberty, one file per cell, as the characteriser lays it out."""
-    source = Kit().liberty_path(CORNER)
-    text = source.read_text()
+def written_folder(tmp_path_factory):
+    """The committed tt_100C_1v80 validation libraries, copied to a folder of their own."""
+    source = Path(__file__).resolve().parent.parent / "validate" / f"{CORNER}_extracted"
     folder = tmp_path_factory.mktemp("lib")
     for cell in (DFRTP, DLXTP):
-        (folder / f"{cell}.lib").write_text(sliced_text(text, [cell], source))
+        (folder / f"{cell}.lib").write_text((source / f"{cell}.lib").read_text())
     return folder
 
 
@@ -164,21 +163,21 @@ def test_kind_rejects_other_types():
 # Liberty
 # ----------------------------------------------------------------------------
 
-def test_point_from_kit_table(kit_folder):
-    point = setup_point(kit_folder)
-    text = (kit_folder / f"{DFRTP}.lib").read_text()
+def test_point_from_written_table(written_folder):
+    point = setup_point(written_folder)
+    text = (written_folder / f"{DFRTP}.lib").read_text()
     start, end = group_of(text, "setup_rising")
     table = text[text.index("rise_constraint", start):]
     rows = re.findall(r'"([-0-9., ]+)"', table[table.index("values"):])
-    index = [float(v) for v in re.search(r'index_1\("([^"]+)"', table).group(1).split(",")]
+    index = [float(v) for v in re.search(r'index_1 ?\("([^"]+)"', table).group(1).split(",")]
     assert point.related_slew == pytest.approx(index[1] * 1e-9)
     assert point.value == pytest.approx(float(rows[1].split(",")[1]) * 1e-9)
     assert point.degrade == pytest.approx(0.10)
     assert point.load > 0
 
 
-def test_missing_table_fails(kit_folder, tmp_path):
-    text = (kit_folder / f"{DFRTP}.lib").read_text()
+def test_missing_table_fails(written_folder, tmp_path):
+    text = (written_folder / f"{DFRTP}.lib").read_text()
     start, end = group_of(text, "setup_rising")
     table = text.index("rise_constraint", start)
     close = text.index("}", table)
@@ -188,8 +187,8 @@ def test_missing_table_fails(kit_folder, tmp_path):
         read_point(tmp_path / f"{DFRTP}.lib", DFRTP, "setup_rising", "CLK", cell.outputs)
 
 
-def test_missing_degrade_fails(kit_folder, tmp_path):
-    text = (kit_folder / f"{DFRTP}.lib").read_text()
+def test_missing_degrade_fails(written_folder, tmp_path):
+    text = (written_folder / f"{DFRTP}.lib").read_text()
     start, end = group_of(text, "setup_rising")
     group = re.sub(r"violation_delay_degrade_pct\s*:[^;]*;", "", text[start:end])
     (tmp_path / f"{DFRTP}.lib").write_text(text[:start] + group + text[end:])
@@ -249,8 +248,8 @@ def test_wrong_temperature_fails():
 @pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
                                                     ("latch", "setup_falling"),
                                                     ("latch", "hold_falling")])
-def test_timeline_keeps_ramps_apart(kit_folder, cell_kind, timing_type):
-    point = setup_point(kit_folder)
+def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type):
+    point = setup_point(written_folder)
     kind = Kind.of(cell_kind, timing_type)
     ramp = point.related_slew / 0.6
     offsets = constraint.offsets(point)
@@ -266,8 +265,8 @@ def test_timeline_keeps_ramps_apart(kit_folder, cell_kind, timing_type):
     assert offsets[0] == pytest.approx(constraint.distance(point))
 
 
-def test_missing_netlist_fails(kit_folder, tmp_path):
-    outcome = check(DFRTP, "setup_rising", CORNER, kit_folder, tmp_path, "models.lib", tmp_path)
+def test_missing_netlist_fails(written_folder, tmp_path):
+    outcome = check(DFRTP, "setup_rising", CORNER, written_folder, tmp_path, "models.lib", tmp_path)
     assert not outcome.passed
     assert "signoff extract" in outcome.reason
     assert "FAIL" in outcome.line()
