@@ -23,7 +23,7 @@ The eleven findings of the architecture's design review are listed in the follow
    * - 1
      - A 1 ps maximum step makes each transient several times dearer, so a job overruns its budget.
      - high
-     - The maximum step is 10 ps (``uvhat/settings.toml``) and the PWL corners of every ramp are breakpoints.
+     - The maximum step is 10 ps (``uvhat/settings.toml``) and the PWL corners of every ramp are breakpoints. With ngspice's default ``trtol`` the halved-step test failed on five of seven benches at tt_100C_1v80 (dlxtp_1 D to Q fall_transition moved 1.256 ps, dfrtp_4 CLK to Q rise_transition 1.113 ps, dlxtp_1 setup_falling 0.615 ps). ``trtol=0.5`` now refines the step at edges only, and crossings are placed on a cubic through four samples; all seven benches then pass.
      - ``tests/test_convergence.py`` reruns one delay and one constraint point of every bench with the step halved and fails above 0.5 ps.
    * - 2
      - A CI sample with refinement at five corner and netlist pairs costs about 24,000 transients.
