@@ -109,3 +109,21 @@ def test_failed_simulation_inside_a_search_is_an_error():
         return offset >= 0.2
     with pytest.raises(SpiceError):
         search(probe, 2.0, LIMITS)
+
+
+def test_narrow_bracket_about_a_committed_value():
+    probe, calls = boundary(0.3004)
+    value, log = search(probe, 2.0, LIMITS, warm=(0.3, 0.0), narrow=(0.3, 0.001))
+    assert log["bracket"] == "narrow"
+    assert value == pytest.approx(0.3004, abs=1e-4)
+    assert log["probes"] == 2 + math.ceil(math.log2(2.0 / 0.1))
+
+
+def test_narrow_bracket_that_misses_falls_back():
+    probe, calls = boundary(0.3020)    # 2 ps past the committed value
+    value, log = search(probe, 2.0, LIMITS, warm=(0.3, 0.0), narrow=(0.3, 0.001))
+    assert log["bracket"] == "warm"
+    assert value == pytest.approx(0.3020, abs=1e-4)
+    probe, calls = boundary(0.5)
+    value, log = search(probe, 2.0, LIMITS, warm=(0.3, 0.0), narrow=(0.3, 0.001))
+    assert log["bracket"] == "cold"

@@ -47,6 +47,7 @@ def limits_from(config):
         max_bisections = search["max_bisections"],
         max_widenings  = search["max_widenings"],
         warm_min_ps    = search["warm_min_width_ps"],
+        hint_ps        = search["hint_ps"],
         stand_fraction = search["stand_fraction"])
 
 
@@ -123,8 +124,8 @@ def planned(job, cell, limits):
 
 
 def warm_transients(limits):
-    """Planned transients of one search whose warm bracket holds."""
-    steps = math.ceil(math.log2(limits.warm_min_ps / limits.resolution_ps))
+    """Planned transients of one search whose narrow bracket holds."""
+    steps = math.ceil(math.log2(2 * limits.hint_ps / limits.resolution_ps))
     return 2 + 2 + min(steps, limits.max_bisections)
 
 
@@ -295,7 +296,7 @@ def _constraint_evaluator(job, bench, cell, config, header):
     limits = limits_from(config)
     names = list(job.tables) or ["rise_constraint", "fall_constraint"]
     solved = {name: {} for name in names}
-    brackets = {"warm": 0, "cold": 0}
+    brackets = {"narrow": 0, "warm": 0, "cold": 0}
     hints = {name: tables.Table(np.array(job.index_1), np.array(job.index_2),
                                 np.array(job.hint[name]))
              for name in names if name in job.hint}
@@ -305,15 +306,17 @@ def _constraint_evaluator(job, bench, cell, config, header):
         for related, constrained in points:
             values = {}
             for name in names:
-                warm = None
+                warm, narrow = None, None
                 if name in hints:
-                    warm = (hints[name].at(related, constrained), 0.0)
+                    centre = hints[name].at(related, constrained)
+                    narrow = (centre, limits.hint_ps * 1e-3)
+                    warm = (centre, 0.0)
                 if warm is None:
                     warm = warm_for(solved[name], related, constrained)
                 try:
                     value, log = constraint_module.constraint_point(
                         bench, arc, related, constrained, name == "rise_constraint", job.load,
-                        header["p"], limits, warm)
+                        header["p"], limits, warm, narrow)
                 except constraint_module.SearchError as error:
                     raise CharError(f"{name} at related {related} ns, constrained "
                                     f"{constrained} ns: {error}") from None
@@ -477,7 +480,7 @@ def _refine_in_pool(job, pool, progress, config):
                 if key != "points":
                     if key == "brackets" and key in extra:
                         for kind, count in value.items():
-                            extra[key][kind] += count
+                            extra[key][kind] = extra[key].get(kind, 0) + count
                     else:
                         extra[key] = value
             for x1, x2, values in done["result"]["points"]:
@@ -567,9 +570,9 @@ def store(results, merge=False):
                 if key in result:
                     entry[key] = result[key]
             if "brackets" in result:
-                total = entry.setdefault("brackets", {"warm": 0, "cold": 0})
+                total = entry.setdefault("brackets", {})
                 for kind, count in result["brackets"].items():
-                    total[kind] += count
+                    total[kind] = total.get(kind, 0) + count
             if job["role"] == "refine":
                 entry["tables"].update(result["tables"])
             elif job["role"] == "grid":

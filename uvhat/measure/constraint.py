@@ -21,6 +21,7 @@ class Limits:
     max_bisections: int   = 24
     max_widenings:  int   = 3
     warm_min_ps:    float = 100.0
+    hint_ps:        float = 1.0     # half-width about a committed value
     stand_fraction: float = 0.10
 
 
@@ -44,10 +45,12 @@ def warm_bracket(neighbours):
     return centre, abs(v2 - v1)
 
 
-def search(probe, d, limits, warm=None):
+def search(probe, d, limits, warm=None, narrow=None):
     """Smallest passing offset; probe(offset, span) returns True where the cell passes.
 
-    Offsets grow toward the safe side: a larger setup or hold offset passes."""
+    Offsets grow toward the safe side: a larger setup or hold offset passes.
+    narrow is a (centre, half-width) bracket tried before the warm one, for a
+    rebuild that starts from a committed value."""
     log = {"probes": 0, "bracket": "cold"}
 
     def run(offset, span):
@@ -55,7 +58,13 @@ def search(probe, d, limits, warm=None):
         return probe(offset, span)
 
     bracket = None
-    if warm is not None:
+    if narrow is not None:
+        centre, half = narrow
+        span = (centre - half, centre + half)
+        if run(span[1], span) and not run(span[0], span):
+            bracket = span
+            log["bracket"] = "narrow"
+    if bracket is None and warm is not None:
         centre, half = warm
         half = max(half, limits.warm_min_ps * 1e-3 / 2.0)
         span = (centre - half, centre + half)
@@ -219,11 +228,11 @@ class ConstraintBench:
 
 
 def constraint_point(bench, arc, related_slew, constrained_slew, data_rises, load,
-                     push_out, limits, warm=None):
+                     push_out, limits, warm=None, narrow=None):
     """One setup or hold value, in ns, with the search's record."""
     point = ConstraintBench(bench, arc, related_slew, constrained_slew, data_rises, load,
                             push_out, limits)
     t0 = point.reference()
-    value, log = search(point.probe, point.d, limits, warm)
+    value, log = search(point.probe, point.d, limits, warm, narrow)
     log["t0"] = t0
     return value, log
