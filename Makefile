@@ -52,8 +52,6 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test: unit sample checks signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 # planted faults: each remakes only the table it must move
 fault-setup: extract
