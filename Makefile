@@ -47,6 +47,7 @@ checks: check-accuracy check-constraints check-temperature
 
 signoff:
 	signoff run signoff/sample.toml
+	signoff run signoff/library.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests
