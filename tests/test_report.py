@@ -85,3 +85,18 @@ def test_table_without_unseen_points_cannot_be_reported(tmp_path):
     data["arcs"]["D:GATE:setup_falling"]["unseen"] = []
     with pytest.raises(report.ReportError):
         build(tmp_path, data)
+
+
+def test_constraints_at_a_validation_corner_are_reported_only(tmp_path):
+    folder = tmp_path / "build" / "results" / "tt_100C_1v80_extracted"
+    folder.mkdir(parents=True)
+    (folder / "cell.json").write_text(json.dumps(results(5.0)))
+    library = tmp_path / "validate" / "tt_100C_1v80_extracted" / "cell.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("library (x) { }\n")
+    path = report.write("tt_100C_1v80", "extracted", [library], "make lib", tmp_path,
+                        validation=True)
+    assert "reported only" in path.read_text()
+    assert report.check(path, tmp_path, set()) == []
+    path.write_text(path.read_text().replace("rise_constraint", "cell_rise"))
+    assert any("unknown bound" in p for p in report.check(path, tmp_path, set()))

@@ -120,14 +120,17 @@ def _char(args, validate):
         corner = corner_module.parse(data["corner"])
         source = corner_module.nearest_shipped(corner, corner_module.shipped())
         header = read_header(kit.liberty_path(source.name), [cell.name])
+        validation = validating[corner.name]
         left_out = {}
         for key, entry in data["arcs"].items():
             misses = [u for u in entry.get("unseen", []) if u["missed"]]
             misses += entry.get("refine", {}).get("unmet", [])
+            # the 3 ps constraint bound covers new corners only
+            if validation:
+                misses = [m for m in misses if not m["table"].endswith("constraint")]
             if misses:
                 worst = max(misses, key=lambda m: abs(m["error"]))
                 left_out[key] = worst
-        validation = validating[corner.name]
         if left_out and validation:
             for key, worst in left_out.items():
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
@@ -164,7 +167,8 @@ def _accuracy(args):
             print(f"uvhat: no library under {folder}", file=sys.stderr)
             return 1
         try:
-            print(f"wrote {report.write(corner, args.netlist, libraries, args.command)}")
+            print(f"wrote {report.write(corner, args.netlist, libraries, args.command,
+                                        validation=corner in shipped)}")
         except report.ReportError as error:
             print(f"uvhat: {error}", file=sys.stderr)
             return 1

@@ -24,11 +24,15 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def bound_text(table):
-    return "3 ps" if table.endswith("constraint") else "5 % or 2 ps"
+def bound_text(table, validation=False):
+    if table.endswith("constraint"):
+        return "reported only" if validation else "3 ps"
+    return "5 % or 2 ps"
 
 
-def within(table, error_ps, error_pct):
+def within(table, error_ps, error_pct, bound):
+    if bound == "reported only":
+        return True
     if table.endswith("constraint"):
         return abs(error_ps) <= char.CONSTRAINT_PS
     return abs(error_ps) <= char.DELAY_PS or abs(error_pct) <= char.DELAY_PCT
@@ -38,7 +42,7 @@ def within(table, error_ps, error_pct):
 # Writing
 # ----------------------------------------------------------------------------
 
-def rows_of(data):
+def rows_of(data, validation=False):
     """One row a table: grid, refinement and unseen figures of one results file."""
     rows = []
     left_out = data.get("left_out", {})
@@ -60,16 +64,17 @@ def rows_of(data):
                 "worst_ps": worst["error"] * 1e3,
                 "worst_pct": 100.0 * worst["error"] / abs(worst["measured"])
                 if worst["measured"] else float("inf"),
+                "bound": bound_text(table, validation),
                 "result": "left out" if arc in left_out else "met"})
     return rows
 
 
-def write(corner, netlist, libraries, command, root=ROOT):
+def write(corner, netlist, libraries, command, root=ROOT, validation=False):
     """Write reports/accuracy_CORNER.md from the results of a library build."""
     root = Path(root)
     rows = []
     for path in sorted((root / "build" / "results" / f"{corner}_{netlist}").glob("*.json")):
-        rows += rows_of(json.loads(path.read_text()))
+        rows += rows_of(json.loads(path.read_text()), validation)
     if not rows:
         raise ReportError(f"no results of {corner} {netlist} under build/results")
     lines = [f"# Accuracy at {corner}",
@@ -97,7 +102,7 @@ def write(corner, netlist, libraries, command, root=ROOT):
     for r in rows:
         lines.append(f"| {r['cell']} | {r['arc']} | {r['table']} | {r['grid']} | "
                      f"{r['midpoints']} | {r['worst_midpoint_ps']:.3f} | {r['unseen']} | "
-                     f"{r['worst_ps']:.3f} | {r['worst_pct']:.2f} | {bound_text(r['table'])} | "
+                     f"{r['worst_ps']:.3f} | {r['worst_pct']:.2f} | {r['bound']} | "
                      f"{r['result']} |")
     left = [r for r in rows if r["result"] == "left out"]
     lines += ["", "## 3. Left out", ""]
@@ -161,9 +166,14 @@ def check(path, root=ROOT, pending=None):
             rows += 1
             cell, arc, table = found.group(1), found.group(2), found.group(3)
             error_ps, error_pct = float(found.group(8)), float(found.group(9))
-            if found.group(11) == "met" and not within(table, error_ps, error_pct):
+            bound = found.group(10).strip()
+            if bound not in ("3 ps", "5 % or 2 ps", "reported only") or \
+                    (bound == "reported only" and not table.endswith("constraint")):
+                problems.append(f"{path}:{number}: unknown bound '{bound}' for {table}")
+                continue
+            if found.group(11) == "met" and not within(table, error_ps, error_pct, bound):
                 problems.append(f"{path}:{number}: {cell} {arc} {table} is written but its "
-                                f"worst unseen point misses {bound_text(table)} "
+                                f"worst unseen point misses {bound} "
                                 f"({error_ps:.3f} ps, {error_pct:.2f} %)")
             if found.group(11) == "left out" and pending is not None:
                 corner = Path(path).stem.removeprefix("accuracy_")
