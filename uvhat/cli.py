@@ -167,8 +167,9 @@ def _accuracy(args):
             print(f"uvhat: no library under {folder}", file=sys.stderr)
             return 1
         try:
-            print(f"wrote {report.write(corner, args.netlist, libraries, args.command,
-                                        validation=corner in shipped)}")
+            written = report.write(corner, args.netlist, libraries, args.command,
+                                   validation=corner in shipped)
+            print(f"wrote {written}")
         except report.ReportError as error:
             print(f"uvhat: {error}", file=sys.stderr)
             return 1
