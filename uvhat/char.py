@@ -358,8 +358,6 @@ def committed_values(path, cell):
                 for table in timing.groups:
                     if table.group_name.endswith("constraint"):
                         found[(*key, table.group_name)] = table.get_array("values").tolist()
-    if not found:
-        raise CharError(f"{path} holds no constraint table of {cell}")
     return found
 
 
@@ -371,11 +369,13 @@ def output_load_index(grids, cell):
 
 
 def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0, only=(),
-              hint_of=None):
+              hint_of=None, pending=None):
     """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids.
 
     hint_of(cell, corner) gives committed constraint values by the same keys; a
-    search then starts from a warm bracket about the committed value.
+    search then starts from a narrow bracket about the committed value. With
+    pending given, an arc absent from the committed grids is skipped only when
+    it stands on the pending list as plan:accuracy:CELL/CORNER/ARC.
 
     A refined table is one job. Otherwise a delay arc is one job, a constraint
     arc one job a row, and its unseen points one more job."""
@@ -390,6 +390,9 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
             for arc in cell.arcs:
                 first = arc.tables[0]
                 grid = grids.get((arc.pin, arc.related_pin, arc.timing_type, first))
+                if grid is None and pending is not None and \
+                        f"plan:accuracy:{name}/{corner}/{arc.key}" in pending:
+                    continue
                 if grid is None:
                     raise CharError(f"no grid for {name} {arc.key} {first} at {corner}")
                 selected = tuple(t for t in arc.tables if f"{name}:{arc.key}:{t}" in only) \

@@ -48,7 +48,7 @@ def _committed_grids(args, validating):
         path = _output_path(args.grid_from, corner, args.netlist, cell, validating[corner])
         if not path.exists():
             raise FileNotFoundError(f"committed library {path} is missing")
-        return read_header(path, [cell]).grids[cell]
+        return read_header(path, [cell], require_constraints=False).grids[cell]
     return grid_of
 
 
@@ -95,8 +95,13 @@ def _char(args, validate):
         def hint_of(cell, corner):
             path = _output_path(args.grid_from, corner, args.netlist, cell, validating[corner])
             return char.committed_values(path, cell)
+    pending = None
+    if args.grid_from:
+        from .report import pending_keys
+        pending = pending_keys(Path(args.grid_from) / "signoff" / "pending")
     jobs = char.plan_jobs(cell_names, [c.name for c in corners], args.netlist, grid_of,
-                          refine=args.refine, unseen=args.unseen, only=only, hint_of=hint_of)
+                          refine=args.refine, unseen=args.unseen, only=only, hint_of=hint_of,
+                          pending=pending)
     total = char.planned_total(jobs)
     print(f"planned: {total} transients in {len(jobs)} jobs", flush=True)
     if args.max_transients is not None and total > args.max_transients:
@@ -131,6 +136,14 @@ def _char(args, validate):
             if misses:
                 worst = max(misses, key=lambda m: abs(m["error"]))
                 left_out[key] = worst
+        for arc in cell.arcs:
+            if arc.key not in data["arcs"]:
+                if pending is None or \
+                        f"plan:accuracy:{cell.name}/{corner.name}/{arc.key}" not in pending:
+                    raise char.CharError(f"{cell.name} {corner.name} {arc.key} was not "
+                                         "measured and stands on no pending row")
+                left_out[arc.key] = {"table": "all", "error": float("nan"),
+                                     "point": "committed library leaves it out"}
         if left_out and validation:
             for key, worst in left_out.items():
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
@@ -167,7 +180,7 @@ def _accuracy(args):
             print(f"uvhat: no library under {folder}", file=sys.stderr)
             return 1
         try:
-            written = report.write(corner, args.netlist, libraries, args.command,
+            written = report.write(corner, args.netlist, libraries, args.made_by,
                                    validation=corner in shipped)
             print(f"wrote {written}")
         except report.ReportError as error:
@@ -207,7 +220,7 @@ def _parser():
     accuracy.add_argument("corners", nargs="+")
     accuracy.add_argument("--write", action="store_true")
     accuracy.add_argument("--netlist", default="extracted")
-    accuracy.add_argument("--command", default="make lib")
+    accuracy.add_argument("--made-by", default="make lib")
 
     for name in ("check-constraints", "check-temperature"):
         check = commands.add_parser(name, help="own check")

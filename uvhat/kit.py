@@ -296,7 +296,7 @@ def pin_limits(cell, name, path):
 # Header reader
 # ----------------------------------------------------------------------------
 
-def read_header(liberty_path, cells) -> Header:
+def read_header(liberty_path, cells, require_constraints=True) -> Header:
     path  = Path(liberty_path)
     cells = list(dict.fromkeys(cells))
     try:
@@ -365,6 +365,8 @@ def read_header(liberty_path, cells) -> Header:
 
     # constraint push-out
     values = sorted({value for value, _ in degrade})
+    if not values and not require_constraints:
+        values = [float("nan")]
     if not values:
         raise KitError(f"{path}: cells {', '.join(cells) or 'none'} have no "
                        "constraint timing group with violation_delay_degrade_pct")
