@@ -32,10 +32,10 @@ sample: extract
 	    --max-transients $(SAMPLE_LIMIT)
 
 # own checks on the sample
+# ss_125C_1v60 holds no constraint arc yet (signoff/pending)
 check-constraints:
 	$(UVHAT) check-constraints --extracted build/extracted \
-	    --corner $(VALIDATION)=$(SAMPLE)/validate/$(VALIDATION)_extracted \
-	    --corner $(NEW_CORNERS)=$(SAMPLE)/lib/$(NEW_CORNERS)
+	    --corner $(VALIDATION)=$(SAMPLE)/validate/$(VALIDATION)_extracted
 
 check-temperature:
 	$(UVHAT) check-temperature --extracted build/extracted
@@ -56,11 +56,11 @@ test: unit sample checks signoff
 
 # planted faults: each remakes only the table it must move
 fault-setup: extract
-	$(UVHAT) char $(NEW_CORNERS) --cells sky130_fd_sc_hd__dfrtp_4 --grid-from . \
-	    --out $(SAMPLE) --workers $(WORKERS) \
+	$(UVHAT) char $(VALIDATION) --with-validation --cells sky130_fd_sc_hd__dfrtp_4 \
+	    --grid-from . --out $(SAMPLE) --workers $(WORKERS) \
 	    --only sky130_fd_sc_hd__dfrtp_4:D:CLK:setup_rising:rise_constraint
 
 fault-latch: extract
-	$(UVHAT) char $(NEW_CORNERS) --cells sky130_fd_sc_hd__dlxtp_1 --grid-from . \
-	    --out $(SAMPLE) --workers $(WORKERS) \
+	$(UVHAT) char $(VALIDATION) --with-validation --cells sky130_fd_sc_hd__dlxtp_1 \
+	    --grid-from . --out $(SAMPLE) --workers $(WORKERS) \
 	    --only sky130_fd_sc_hd__dlxtp_1:D:GATE:setup_falling:rise_constraint

@@ -223,12 +223,21 @@ def _parser():
     accuracy.add_argument("--made-by", default="make lib")
 
     for name in ("check-constraints", "check-temperature"):
-        check = commands.add_parser(name, help="own check")
-        check.add_argument("rest", nargs=argparse.REMAINDER)
+        commands.add_parser(name, help="own check; its options are its own")
     return parser
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+
+    # own checks take their own arguments
+    if argv[:1] == ["check-constraints"]:
+        from .checks import constraint
+        return constraint.main(argv[1:])
+    if argv[:1] == ["check-temperature"]:
+        from .checks import temperature
+        return temperature.main(argv[1:])
+
     args = _parser().parse_args(argv)
     if args.command == "corners":
         return _corners(args)
@@ -248,12 +257,6 @@ def main(argv=None):
             return 1
     if args.command == "accuracy":
         return _accuracy(args)
-    if args.command == "check-constraints":
-        from .checks import constraint
-        return constraint.main(args.rest)
-    if args.command == "check-temperature":
-        from .checks import temperature
-        return temperature.main(args.rest)
     return 2
 
 
