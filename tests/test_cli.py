@@ -127,3 +127,28 @@ def test_missing_netlist_writes_no_liberty(capsys, tmp_path, monkeypatch):
     from uvhat.testbench import NetlistError
     with pytest.raises(NetlistError, match="none.spice"):
         char.run_job(jobs[-1])
+
+
+# ----------------------------------------------------------------------------
+# Arcs absent from the committed library
+# ----------------------------------------------------------------------------
+
+def delay_only(grids):
+    def grid_of(cell, corner):
+        return {k: v for k, v in grids(cell, corner).items() if not k[3].endswith("constraint")}
+    return grid_of
+
+
+def test_absent_arc_is_skipped_only_when_pending():
+    cell = "sky130_fd_sc_hd__dlxtp_1"
+    grid_of = delay_only(cli._kit_grids())
+    with pytest.raises(char.CharError, match="no grid"):
+        char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=set())
+    pending = {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling",
+               f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:hold_falling"}
+    jobs = char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=pending)
+    assert {job.arc for job in jobs} == {"Q:D:combinational", "Q:GATE:rising_edge", ""}
+    with pytest.raises(char.CharError, match="hold_falling"):
+        char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of,
+                       pending=set(list(pending)[:1]) if "setup" in list(pending)[0]
+                       else {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling"})

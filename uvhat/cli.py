@@ -142,8 +142,8 @@ def _char(args, validate):
                         f"plan:accuracy:{cell.name}/{corner.name}/{arc.key}" not in pending:
                     raise char.CharError(f"{cell.name} {corner.name} {arc.key} was not "
                                          "measured and stands on no pending row")
-                left_out[arc.key] = {"table": "all", "error": float("nan"),
-                                     "point": "committed library leaves it out"}
+                left_out[arc.key] = {"table": "all", "error": None, "point": None,
+                                     "pending": True}
         if left_out and validation:
             for key, worst in left_out.items():
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
@@ -152,6 +152,10 @@ def _char(args, validate):
             status = 1
             left_out = {}
         for key, worst in left_out.items():
+            if worst.get("pending"):
+                print(f"left out: {cell.name} {corner.name} {key}: the committed library "
+                      "leaves it out and it stands on signoff/pending")
+                continue
             print(f"left out: {cell.name} {corner.name} {key}: {worst['table']} error "
                   f"{worst['error'] * 1e3:.2f} ps at {worst['point']}")
         target = _output_path(args.out, corner.name, data["netlist"], cell.name, validation)
