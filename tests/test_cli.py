@@ -148,7 +148,6 @@ def test_absent_arc_is_skipped_only_when_pending():
                f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:hold_falling"}
     jobs = char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=pending)
     assert {job.arc for job in jobs} == {"Q:D:combinational", "Q:GATE:rising_edge", ""}
+    setup_only = {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling"}
     with pytest.raises(char.CharError, match="hold_falling"):
-        char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of,
-                       pending=set(list(pending)[:1]) if "setup" in list(pending)[0]
-                       else {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling"})
+        char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=setup_only)
