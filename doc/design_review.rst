@@ -108,5 +108,5 @@ The cases below were found by reading the plan. The table gives the outcome of e
    * - 4
      - CI is budgeted on the kit's grids but rebuilds the refined grids, so the sample may pass 6,000 transients and 60 minutes.
      - high
-     - The planned count of ``make sample`` is taken on the committed, refined index values and includes its unseen points. ``make sample`` fails above 6,000.
-     - The ``planned:`` line of ``make sample``; ``tests/test_cli.py``.
+     - The case holds, and it is still open. The planned count of ``make sample`` is taken on the committed, refined index values and includes its unseen points, and ``make sample`` fails above 6,000. A rebuild starts each search from a narrow bracket of 1 ps about the committed value, so a constraint point costs about 9 transients instead of about 21. The sample planned 4,256 transients on the grids of the first ``make lib``, but only because the four ss_125C_1v60 constraint arcs missed their bound at 12 by 12 points and were left out. Written, they would add about 10,400 transients. The tt_100C_1v80 constraint tables were refined to 6 to 9 points an axis.
+     - The ``planned:`` line of ``make sample``; ``tests/test_cli.py``; ``plan:budget:sample-constraints-ss`` in ``signoff/pending``.
