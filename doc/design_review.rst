@@ -33,7 +33,7 @@ The eleven findings of the architecture's design review are listed in the follow
    * - 3
      - A planted fault that changes the measurement sources makes a fault build recharacterise everything.
      - high
-     - Each fault build remakes only the table it must move (``make fault-setup``, ``make fault-latch``) with ``uvhat char --only``, which merges into the sample's results. The temperature fault needs no build, because its catcher runs the patched session itself.
+     - Each fault build remakes only the table it must move (``make fault-setup``, ``make fault-latch``) with ``uvhat char --only``, which merges into the sample's results. The temperature fault needs no build, because its catcher runs the patched session itself. The wrong-edge build simulates its 8 by 7 table again (504 planned transients), which took about 5 minutes on the one core that the fault run gave it, more than the 3 minutes of the plan.
      - The three ``[[fault]]`` entries of ``signoff/sample.toml``, run by ``signoff run`` in CI.
    * - 4
      - At ss_125C_1v60 with 5 ns slews a reference 2 ns away lies inside the push-out window, and a narrow warm bracket cannot follow the grid's large steps.
@@ -54,7 +54,7 @@ The eleven findings of the architecture's design review are listed in the follow
      - The wrong-edge push-out fault moves the table and the unseen points together, and a cache keyed by deck text alone can return values of the old code.
      - high
      - The independent constraint check runs a fresh batch deck with hand-written ``.meas`` lines and no session or cache. The cache key holds the hash of ``uvhat/measure/`` and ``uvhat/decks/`` and a label of the measurement, so one transient measured two ways gives two entries.
-     - ``uvhat check-constraints`` in ``make test``; ``tests/test_session.py`` (source hash); the ``t0_wrong_edge`` faults.
+     - ``uvhat check-constraints`` in ``make test``; ``tests/test_session.py`` (source hash); the ``t0_wrong_edge_independent`` fault. Signoff's arcs check was also run as a catcher of this fault and did not catch it: it compares setup only roughly, and the cell still works at the optimistic setup (81.6 ps against 100.0 ps for dfrtp_4 at 0.5 ns clock and data slews, tt_100C_1v80).
    * - 8
      - Leakage from a short transient hold is not the DC value, and with extracted junctions stacking cuts little.
      - high
