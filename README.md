@@ -49,3 +49,14 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 ## 5. Open items
 
 `signoff/pending` lists every cell, arc, corner, study, check and figure of the specification that is not built or not met yet, with its reason. CI prints it on every run. No release is cut while it holds a row.
+
+## 6. Figures of the runs
+
+The figures below were measured on this project's 8-core machine. The first `make lib` ran with an empty cache, and the sample ran with part of its transients already cached by an earlier run.
+
+| run          | transients                   | wall time                 |
+|--------------|------------------------------|---------------------------|
+| `make lib`   | 76,766                       | 3,757 s with 8 workers    |
+| `make sample`| 4,256 planned, 3,368 simulated | 236 s with 8 workers    |
+
+The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`. At ss_125C_1v60 the four setup and hold arcs miss the specification's 3 ps bound after refinement to 12 points an axis, so they are left out of `lib/ss_125C_1v60` and stand on `signoff/pending`.
