@@ -49,8 +49,19 @@ signoff:
 	signoff run signoff/sample.toml
 	signoff run signoff/library.toml
 
-unit:
-	$(PYTHON) -m pytest -q tests
+# the slow ngspice tests run in two groups beside the quick ones
+SLOW_A := tests/test_convergence.py tests/test_capacitance_hand.py
+SLOW_B := tests/test_memory.py tests/test_search_ss.py tests/test_check_temperature.py
+
+unit: extract
+	@mkdir -p build/unit
+	@$(PYTHON) -m pytest -q -p no:cacheprovider $(SLOW_A) > build/unit/slow_a.txt 2>&1 & a=$$!; \
+	 $(PYTHON) -m pytest -q -p no:cacheprovider $(SLOW_B) > build/unit/slow_b.txt 2>&1 & b=$$!; \
+	 $(PYTHON) -m pytest -q -p no:cacheprovider tests $(addprefix --ignore=,$(SLOW_A) $(SLOW_B)) \
+	     > build/unit/quick.txt 2>&1; q=$$?; \
+	 wait $$a; sa=$$?; wait $$b; sb=$$?; \
+	 cat build/unit/quick.txt build/unit/slow_a.txt build/unit/slow_b.txt; \
+	 test $$q -eq 0 -a $$sa -eq 0 -a $$sb -eq 0
 
 test: unit sample checks signoff
 
