@@ -4,7 +4,7 @@
 
 PYTHON       ?= python3
 UVHAT        ?= uvhat
-WORKERS      ?= $(shell nproc)
+WORKERS      ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 CELLS        := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1
 VALIDATION   := tt_100C_1v80
 NEW_CORNERS  := ss_125C_1v60
