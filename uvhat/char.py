@@ -23,7 +23,6 @@ from .kit import Kit
 from .measure import constraint as constraint_module
 from .measure.bench import Bench, capacitance_point, delay_point
 from .measure.sides import slowest_states
-from .measure.waveform import full_ramp
 
 ROOT     = Path(__file__).resolve().parent.parent
 SETTINGS = Path(__file__).resolve().parent / "settings.toml"

@@ -6,7 +6,6 @@ import datetime
 import subprocess
 from pathlib import Path
 
-from .kit import text_of
 from .tables import Table, format_index, format_values
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -357,6 +357,8 @@ def run_deck(text, folder, limit=RUN_LIMIT_S):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "check.sp").write_text(text)
+    # ngspice sets its own OpenMP thread count; only .spiceinit reaches it in time
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=environment,
@@ -594,7 +596,7 @@ def main(argv) -> int:
     jobs = [(cell, timing, name, folder) for name, folder in corners for cell, timing in CHECKS]
     with tempfile.TemporaryDirectory(prefix="uvhat_constraint_") as scratch:
         run_folder = options.run_folder or scratch
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
             outcomes = list(pool.map(
                 lambda job: check(*job, options.extracted, models, run_folder), jobs))
 

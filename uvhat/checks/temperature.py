@@ -146,6 +146,8 @@ def fresh_deck(cell, corner, models, netlist_path):
 def start_fresh(text, folder):
     folder = Path(folder)
     (folder / "temperature.sp").write_text(text)
+    # ngspice sets its own OpenMP thread count; only .spiceinit reaches it in time
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         return subprocess.Popen(["ngspice", "-b", "temperature.sp"], cwd=folder,

@@ -54,9 +54,11 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 The figures below were measured on this project's 8-core machine. The first `make lib` ran with an empty cache, and the sample ran with part of its transients already cached by an earlier run.
 
-| run          | transients                   | wall time                 |
-|--------------|------------------------------|---------------------------|
-| `make lib`   | 76,766                       | 3,757 s with 8 workers    |
-| `make sample`| 4,256 planned, 3,368 simulated | 236 s with 8 workers    |
+| run                                  | transients                     | wall time              |
+|--------------------------------------|--------------------------------|------------------------|
+| `make lib`                           | 76,766                         | 3,757 s with 8 workers |
+| `make sample`                        | 4,256 planned, 3,368 simulated | 236 s with 8 workers   |
+| `make sample` in `.ci/run` on 2 cores | 4,256 planned, 4,166 simulated | 685 s with 2 workers   |
+| unit tests in `.ci/run` on 2 cores   | 255 tests                      | 369 s                  |
 
 The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`. At ss_125C_1v60 the four setup and hold arcs miss the specification's 3 ps bound after refinement to 12 points an axis, so they are left out of `lib/ss_125C_1v60` and stand on `signoff/pending`.
