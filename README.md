@@ -36,7 +36,7 @@ Two commands set up and exercise a fresh machine from the repository root, after
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make lib`  | the main job: both cells at both corners, refined grids, 8 unseen points a table |
-| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run signoff/sample.toml`, and the pending list |
+| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run` on `signoff/sample.toml` (the fresh sample, with the planted faults) and on `signoff/library.toml` (the committed libraries) |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -61,4 +61,4 @@ The figures below were measured on this project's 8-core machine. The first `mak
 | `make sample` in `.ci/run` on 2 cores | 4,256 planned, 4,166 simulated | 685 s with 2 workers   |
 | unit tests in `.ci/run` on 2 cores   | 255 tests                      | 369 s                  |
 
-The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`. At ss_125C_1v60 the four setup and hold arcs miss the specification's 3 ps bound after refinement to 12 points an axis, so they are left out of `lib/ss_125C_1v60` and stand on `signoff/pending`.
+Signoff's reference check put the committed tt_100C_1v80 tables at a median of 4.33 % from the kit's (`signoff run signoff/library.toml`, constraints 12.6 % and not judged). The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`. At ss_125C_1v60 the four setup and hold arcs miss the specification's 3 ps bound after refinement to 12 points an axis, so they are left out of `lib/ss_125C_1v60` and stand on `signoff/pending`.
