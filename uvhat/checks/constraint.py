@@ -18,6 +18,7 @@ from string import Template
 from liberty.parser import parse_liberty
 
 from uvhat import cells
+from uvhat.checks import failed_lines, result_lines
 from uvhat.corner import parse as parse_corner
 from uvhat.kit import Kit
 from uvhat.testbench import read_netlist
@@ -372,8 +373,7 @@ def run_deck(text, folder, limit=RUN_LIMIT_S):
     if done.returncode != 0:
         tail = " | ".join(done.stderr.strip().splitlines()[-3:])
         raise CheckError(f"ngspice exited with status {done.returncode}: {tail}")
-    failed = [line.strip() for line in output.splitlines()
-              if "aborted" in line or "too small" in line]
+    failed = failed_lines(output)
     if failed:
         raise CheckError("simulation failed: " + " | ".join(failed[:3]))
     return output
@@ -382,10 +382,7 @@ def run_deck(text, folder, limit=RUN_LIMIT_S):
 def read_results(output, runs, temp):
     """Measured values per run; a crossing that ngspice did not find is None."""
     found = {}
-    for line in output.splitlines():
-        line = line.strip()
-        if line.split()[:1] != ["result"]:
-            continue
+    for line in result_lines(output):
         match = RESULT.fullmatch(line)
         if match is None:
             raise CheckError(f"garbled ngspice result line: {line!r}")

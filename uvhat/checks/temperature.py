@@ -17,6 +17,7 @@ from string import Template
 import numpy as np
 
 from uvhat import cells
+from uvhat.checks import failed_lines, result_lines
 from uvhat.corner import parse as parse_corner
 from uvhat.kit import Kit
 from uvhat.ngspice import Session
@@ -172,8 +173,7 @@ def finish_fresh(process, limit=RUN_LIMIT_S):
 
 def read_fresh(output, temp):
     """Averaged VPWR current and final Q of the fresh deck."""
-    failed = [line.strip() for line in output.splitlines()
-              if "aborted" in line or "too small" in line]
+    failed = failed_lines(output)
     if failed:
         raise CheckError("fresh simulation failed: " + " | ".join(failed[:3]))
     temps = [float(m.group(1)) for m in TEMP.finditer(output)]
@@ -181,10 +181,7 @@ def read_fresh(output, temp):
         raise CheckError(f"fresh deck reported analysis temperatures {temps}, requested {temp} C")
 
     found = {}
-    for line in output.splitlines():
-        line = line.strip()
-        if line.split()[:1] != ["result"]:
-            continue
+    for line in result_lines(output):
         match = RESULT.fullmatch(line)
         if match is None or match.group(1) not in ("current", "held"):
             raise CheckError(f"garbled ngspice result line: {line!r}")
