@@ -10,7 +10,8 @@ import pytest
 from uvhat import cells
 from uvhat.checks import constraint
 from uvhat.checks.constraint import (CheckError, Kind, boundary, check, main, passes,
-                                     read_point, read_results, timeline, within)
+                                     read_point, read_results, runs, timeline, within)
+from uvhat.corner import parse as parse_corner
 
 DFRTP  = "sky130_fd_sc_hd__dfrtp_4"
 DLXTP  = "sky130_fd_sc_hd__dlxtp_1"
@@ -245,6 +246,19 @@ def test_wrong_temperature_fails():
 # Stimulus and deck
 # ----------------------------------------------------------------------------
 
+KINDS = [(DFRTP, "setup_rising"), (DFRTP, "hold_rising"),
+         (DLXTP, "setup_falling"), (DLXTP, "hold_falling")]
+
+
+def point_of(folder, cell_name, timing_type):
+    cell = cells.load(cell_name)
+    related = [a.related_pin for a in cell.arcs
+               if a.pin == cell.data_pin and a.timing_type == timing_type]
+    point = read_point(folder / f"{cell_name}.lib", cell_name, timing_type, related[0],
+                       cell.outputs, cell.data_pin)
+    return cell, Kind.of(cell.kind, timing_type), point
+
+
 @pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
                                                     ("latch", "setup_falling"),
                                                     ("latch", "hold_falling")])
@@ -253,16 +267,78 @@ def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type):
     kind = Kind.of(cell_kind, timing_type)
     ramp = point.related_slew / 0.6
     offsets = constraint.offsets(point)
-    plan = timeline(kind, ramp, ramp, offsets)
-    edge = plan.related[-1][0] - ramp / 2
-    for wave, offset in zip(plan.data, offsets):
-        constraint.pwl(wave, VDD)
-        start = wave[-2][0]
-        assert start > plan.watch
+    for offset in offsets:
+        probe = timeline(kind, ramp, ramp, offset)
+        edge = probe.related[-1][0] - ramp / 2
+        constraint.pwl(probe.related, VDD)
+        constraint.pwl(probe.data, VDD)
+        start = probe.data[-2][0]
+        assert start > probe.watch
         middle = start + ramp / 2
         assert (edge - middle if kind.setup else middle - edge) == pytest.approx(offset, abs=1e-15)
-        assert plan.stop >= wave[-1][0] + constraint.TAIL_NS * 1e-9
+        assert probe.stop >= probe.data[-1][0] + constraint.TAIL_NS * 1e-9
+        assert probe.stop >= probe.related[-1][0] + constraint.TAIL_NS * 1e-9
     assert offsets[0] == pytest.approx(constraint.distance(point))
+
+
+def numbered(text):
+    return re.sub(r"\b(run|result) \d+\b", r"\1 N", text)
+
+
+@pytest.mark.parametrize("cell_name, timing_type", KINDS)
+def test_offset_gives_one_run_text(written_folder, cell_name, timing_type):
+    cell, kind, point = point_of(written_folder, cell_name, timing_type)
+    corner = parse_corner(CORNER)
+    d, v, ps = constraint.distance(point), point.value, 1e-12
+    first  = runs(point, kind, corner, cell, [d, v - ps, v, v + ps], cell.data_pin)
+    second = runs(point, kind, corner, cell, [d, v + 5 * ps, v], cell.data_pin)
+    alone  = runs(point, kind, corner, cell, [v], cell.data_pin)
+    assert first[1][2] == second[1][2]
+    assert numbered(first[1][2]) == numbered(alone[1][0])
+
+    # both sources and the stop of its own probe
+    probe, text = first[0][2], first[1][2]
+    assert probe == alone[0][0]
+    related, data = point.related_pin.lower(), cell.data_pin.lower()
+    assert f"alter @v_{related}[pwl] = [ {constraint.pwl(probe.related, VDD)} ]" in text
+    assert f"alter @v_{data}[pwl] = [ {constraint.pwl(probe.data, VDD)} ]" in text
+    assert re.search(rf"^tran \S+ {probe.stop:.12g} 0 ", text, re.M)
+    assert re.search(r"^tran \S+ (\S+) ", first[1][0], re.M).group(1) != f"{probe.stop:.12g}"
+
+
+@pytest.mark.parametrize("cell_name, timing_type", KINDS)
+@pytest.mark.parametrize("offset", [-0.5e-9, 0.5e-9])
+@pytest.mark.parametrize("slews", ["point", "widest"])
+def test_capture_window_after_settle(written_folder, cell_name, timing_type, offset, slews):
+    cell, kind, point = point_of(written_folder, cell_name, timing_type)
+    if slews == "point":
+        related_ramp, data_ramp = point.related_slew / 0.6, point.data_slew / 0.6
+    else:
+        related_ramp = data_ramp = 1.5e-9 / 0.6
+    probe = timeline(kind, related_ramp, data_ramp, offset)
+    shared = timeline(kind, related_ramp, data_ramp, constraint.distance(point))
+    assert (probe.related[:-2], probe.data[:-2]) == (shared.related[:-2], shared.data[:-2])
+    state_end = max(probe.related[-3][0], probe.data[-3][0])
+    capture = min(probe.related[-2][0], probe.data[-2][0])
+    assert probe.watch - state_end >= constraint.SETTLE_NS * 1e-9 - 1e-18
+    assert capture == pytest.approx(probe.watch + constraint.GAP_NS * 1e-9, abs=1e-18)
+    assert capture - state_end >= constraint.SETTLE_NS * 1e-9
+    which = probe.data if (offset > 0) == kind.setup else probe.related
+    assert which[-2][0] == pytest.approx(capture, abs=1e-18)
+
+
+def test_deck_alters_both_sources_each_run(written_folder):
+    cell, kind, point = point_of(written_folder, DFRTP, "hold_rising")
+    corner = parse_corner(CORNER)
+    ports = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    text, probes = constraint.deck(point, kind, corner, ports, "* netlist", "models.lib",
+                                   cell, cell.data_pin)
+    assert text.startswith(f"* {DFRTP} hold_rising constraint check at {CORNER}\n")
+    assert len(probes) == 2 * constraint.STEPS + 2
+    assert text.count("alter @v_clk[pwl]") == len(probes)
+    assert text.count("alter @v_d[pwl]") == len(probes)
+    stops = re.findall(r"^tran \S+ (\S+) ", text, re.M)
+    assert stops == [f"{probe.stop:.12g}" for probe in probes]
 
 
 def test_missing_netlist_fails(written_folder, tmp_path):

@@ -94,6 +94,11 @@ class Kind:
     def start_level(self):
         return 1.0 if self.flop and not self.setup else 0.0
 
+    @property
+    def related_levels(self):
+        """Idle and active level of the related pin, as fractions of vdd."""
+        return (0.0, 1.0) if self.rising else (1.0, 0.0)
+
 
 # ----------------------------------------------------------------------------
 # Liberty point
@@ -229,54 +234,52 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
 # Stimulus
 # ----------------------------------------------------------------------------
 
-@dataclass
-class Plan:
+@dataclass(frozen=True)
+class Probe:
+    offset:  float
     related: list
     data:    list
-    offsets: list
     watch:   float
     stop:    float
 
 
-def timeline(kind, related_ramp, data_ramp, offsets):
-    """Waveforms as (time, fraction of vdd); data holds one waveform per offset."""
-    gap, settle = GAP_NS * 1e-9, SETTLE_NS * 1e-9
-    d = DISTANCE_NS * 1e-9 + related_ramp + data_ramp
-    idle, active = (0.0, 1.0) if kind.rising else (1.0, 0.0)
+def state(kind, related_ramp, data_ramp):
+    """State-setting waveforms of every run, as (time, fraction of vdd), and the watch time."""
+    settle = SETTLE_NS * 1e-9
+    idle, active = kind.related_levels
     related = [(0.0, idle)]
-    prefix = [(0.0, kind.start_level)]
-    old_data = None
-    t = gap
+    data    = [(0.0, kind.start_level)]
+    t = GAP_NS * 1e-9
 
     # state pulse
     if kind.flop:
         related += [(t, idle), (t + related_ramp, active)]
         t += 2 * related_ramp + settle
         related += [(t, active), (t + related_ramp, idle)]
-        t += related_ramp + settle
+        t += related_ramp
 
     # data back to the old value
     if kind.flop and not kind.setup:
-        prefix += [(t, 1.0), (t + data_ramp, 0.0)]
-        old_data = t + data_ramp / 2
-        t += data_ramp + settle
+        t += settle
+        data += [(t, 1.0), (t + data_ramp, 0.0)]
+        t += data_ramp
 
-    # active edge
-    watch = t
-    earliest = watch + gap
-    lead = max(offsets) if kind.setup else -min(offsets)
-    edge = max(earliest + related_ramp / 2, earliest + data_ramp / 2 + lead)
-    if old_data is not None:
-        edge = max(edge, old_data + d)
-    related += [(edge - related_ramp / 2, idle), (edge + related_ramp / 2, active)]
+    return related, data, t + settle
 
-    # data per offset
-    data = []
-    for offset in offsets:
-        middle = edge - offset if kind.setup else edge + offset
-        data.append(prefix + [(middle - data_ramp / 2, 0.0), (middle + data_ramp / 2, 1.0)])
-    last = max(edge + related_ramp / 2, *(wave[-1][0] for wave in data))
-    return Plan(related, data, list(offsets), watch, last + TAIL_NS * 1e-9)
+
+def timeline(kind, related_ramp, data_ramp, offset):
+    """Waveforms and stop time of one offset, from the point and that offset alone."""
+    related, data, watch = state(kind, related_ramp, data_ramp)
+    idle, active = kind.related_levels
+
+    # capture window
+    lead   = offset if kind.setup else -offset
+    edge   = watch + GAP_NS * 1e-9 + max(related_ramp / 2, lead + data_ramp / 2)
+    middle = edge - lead
+    related = related + [(edge - related_ramp / 2, idle), (edge + related_ramp / 2, active)]
+    data    = data + [(middle - data_ramp / 2, 0.0), (middle + data_ramp / 2, 1.0)]
+    last = max(edge + related_ramp / 2, middle + data_ramp / 2)
+    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9)
 
 
 def pwl(wave, vdd):
@@ -304,41 +307,56 @@ def settings():
     return data["spice"]["options"], data["spice"]["max_step_ps"] * 1e-12
 
 
-def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
-    options, max_step = settings()
+def runs(point, kind, corner, cell, offsets, data_pin="D"):
+    """Probe and deck text of each offset; a run's text depends on its own offset alone."""
+    _, max_step = settings()
     vdd = corner.vdd
-    plan = timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offsets(point))
     outputs = cell.outputs
     if len(outputs) != 1:
         raise CheckError(f"{cell.name} has outputs {outputs}, expected one")
-    output = outputs[0].lower()
+    run = Template((DECKS / "constraint_run.sp").read_text())
+    settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
+    probes = [timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offset)
+              for offset in offsets]
+    texts = [run.substitute(
+        run          = i,
+        related      = point.related_pin.lower(),
+        data         = data_pin.lower(),
+        output       = outputs[0].lower(),
+        related_pwl  = pwl(probe.related, vdd),
+        data_pwl     = pwl(probe.data, vdd),
+        step         = f"{max_step:.6g}",
+        max_step     = f"{max_step:.6g}",
+        stop         = f"{probe.stop:.12g}",
+        end          = f"{probe.stop - max_step:.12g}",
+        watch        = f"{probe.watch:.12g}",
+        half         = f"{vdd / 2:.6g}",
+        settled      = f"{settled * vdd:.6g}",
+        related_edge = "rise" if kind.rising else "fall",
+        data_edge    = "rise",
+        output_edge  = kind.output_edge) for i, probe in enumerate(probes)]
+    return probes, texts
 
-    # inputs
+
+def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
+    options, _ = settings()
+    vdd = corner.vdd
+    probes, texts = runs(point, kind, corner, cell, offsets(point), data_pin)
+    output = cell.outputs[0].lower()
+
+    # inputs as in run 0
     arc = cell.arc(f"{data_pin}:{point.related_pin}:{point.timing_type}")
     sources = []
     for pin in cell.inputs:
         node = pin.lower()
         if pin == data_pin:
-            sources.append(f"v_{node} {node} 0 pwl({pwl(plan.data[0], vdd)})")
+            sources.append(f"v_{node} {node} 0 pwl({pwl(probes[0].data, vdd)})")
         elif pin == point.related_pin:
-            sources.append(f"v_{node} {node} 0 pwl({pwl(plan.related, vdd)})")
+            sources.append(f"v_{node} {node} 0 pwl({pwl(probes[0].related, vdd)})")
         elif pin in arc.side:
             sources.append(f"v_{node} {node} 0 {float(arc.side[pin]) * vdd:.6g}")
         else:
             raise CheckError(f"{cell.name} arc {arc.key} gives no level for input {pin}")
-
-    # runs
-    run = Template((DECKS / "constraint_run.sp").read_text())
-    half = f"{vdd / 2:.6g}"
-    settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
-    runs = [run.substitute(
-        run=i, data=data_pin.lower(), data_pwl=pwl(wave, vdd), step=f"{max_step:.6g}",
-        stop=f"{plan.stop:.12g}", end=f"{plan.stop - max_step:.12g}",
-        max_step=f"{max_step:.6g}",
-        related=point.related_pin.lower(), output=output, half=half,
-        related_edge="rise" if kind.rising else "fall", data_edge="rise",
-        output_edge=kind.output_edge, watch=f"{plan.watch:.12g}",
-        settled=f"{settled * vdd:.6g}") for i, wave in enumerate(plan.data)]
 
     text = Template((DECKS / "constraint.sp").read_text()).substitute(
         title=f"{cell.name} {point.timing_type} constraint check at {corner.name}",
@@ -346,8 +364,8 @@ def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
         sources="\n".join(sources), output=output, load=f"{point.load:.6g}",
         ports=" ".join(p.lower() for p in ports), cell=cell.name, options=options,
         temp=f"{corner.temp:.4f}", related=point.related_pin.lower(),
-        data=data_pin.lower(), runs="\n".join(runs))
-    return text, plan
+        data=data_pin.lower(), runs="\n".join(texts))
+    return text, probes
 
 
 # ----------------------------------------------------------------------------
@@ -522,11 +540,11 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
         outcome.value = point.value
 
         ports, netlist = read_netlist(Path(extracted) / f"{cell_name}.spice", cell_name)
-        text, plan = deck(point, kind, corner, ports, netlist, models, cell, cell.data_pin)
+        text, probes = deck(point, kind, corner, ports, netlist, models, cell, cell.data_pin)
         output = run_deck(text, Path(run_folder) / f"{corner_name}_{cell_name}_{timing_type}")
-        results = read_results(output, len(plan.offsets), corner.temp)
-        for run, (values, offset) in enumerate(zip(results, plan.offsets)):
-            confirm_run(kind, values, offset, corner.vdd, run)
+        results = read_results(output, len(probes), corner.temp)
+        for run, (values, probe) in enumerate(zip(results, probes)):
+            confirm_run(kind, values, probe.offset, corner.vdd, run)
 
         # reference
         reference = results[0]

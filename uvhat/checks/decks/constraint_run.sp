@@ -2,6 +2,7 @@
 * ----------------------------------------------------------------------------
 * constraint_run.sp : one offset of the constraint check
 * ----------------------------------------------------------------------------
+alter @v_$related[pwl] = [ $related_pwl ]
 alter @v_$data[pwl] = [ $data_pwl ]
 tran $step $stop 0 $max_step
 
