@@ -50,7 +50,7 @@ signoff:
 	signoff run signoff/library.toml
 
 # the slow ngspice tests run in two groups beside the quick ones
-SLOW_A := tests/test_convergence.py tests/test_capacitance_hand.py
+SLOW_A := tests/test_convergence.py tests/test_capacitance_hand.py tests/test_stop_time.py
 SLOW_B := tests/test_memory.py tests/test_search_ss.py tests/test_check_temperature.py
 
 unit: extract

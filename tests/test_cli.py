@@ -72,14 +72,16 @@ def test_planned_count_is_printed_and_capped(capsys):
     assert status == 1 and "exceed" in err
 
 
+# a 3 by 3 constraint table: 3 lines of 2 cold and 1 warm search, and 4 references a line
 BENCH_COUNTS = {
-    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "Q:CLK:rising_edge"):   49,
-    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "D:CLK:setup_rising"):  374,
-    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "D:CLK:hold_rising"):   394,
-    ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "Q:D:combinational"):   49,
-    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:setup_falling"): 394,
-    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", ""):                    12,
-    ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", ""):                    4,
+    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "Q:CLK:rising_edge", ()):                      49,
+    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "D:CLK:setup_rising", ("rise_constraint",)):   144,
+    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "D:CLK:hold_rising", ("fall_constraint",)):    144,
+    ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "Q:D:combinational", ()):                      49,
+    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:setup_falling", ("rise_constraint",)): 144,
+    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:hold_falling", ("rise_constraint",)):  132,
+    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "", ()):                                       12,
+    ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "", ()):                                       4,
 }
 
 
@@ -88,10 +90,94 @@ def test_each_bench_count_is_pinned_on_the_kit_grid():
                           ["tt_100C_1v80", "ss_125C_1v60"], "extracted", cli._kit_grids())
     counts = {}
     for job in jobs:
-        key = (job.cell, job.corner, job.arc)
+        key = (job.cell, job.corner, job.arc, job.tables)
         counts[key] = counts.get(key, 0) + char.planned_total([job])
     for key, expected in BENCH_COUNTS.items():
         assert counts[key] == expected, key
+
+
+def test_latch_setup_lines_are_columns_and_flop_lines_rows():
+    jobs = char.plan_jobs(["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"],
+                          ["ss_125C_1v60"], "extracted", cli._kit_grids())
+    for job in jobs:
+        if job.kind != "constraint":
+            continue
+        held = 1 if job.arc == "D:GATE:setup_falling" else 0
+        assert len({p[held] for p in job.points}) == 1, job.name
+        assert len(job.tables) == 1
+
+
+def test_committed_values_make_every_search_narrow():
+    grid_of = cli._kit_grids()
+
+    def hint_of(cell, corner):
+        return {key: [[0.1] * len(index_2)] * len(index_1)
+                for key, (index_1, index_2) in grid_of(cell, corner).items()
+                if key[3].endswith("constraint") and index_2}
+    jobs = char.plan_jobs(["sky130_fd_sc_hd__dlxtp_1"], ["ss_125C_1v60"], "extracted",
+                          grid_of, hint_of=hint_of)
+    setup = [j for j in jobs if j.arc == "D:GATE:setup_falling" and j.role == "grid"]
+    # 3 columns of 3 narrow searches, 4 references a column
+    assert sum(char.planned_total([j]) for j in setup) == 2 * 3 * (3 * 2 + 4)
+
+
+# ----------------------------------------------------------------------------
+# Price and running count
+# ----------------------------------------------------------------------------
+
+def test_price_of_one_window_by_hand():
+    # dfrtp_4 setup at tt_100C_1v80, 0.5 ns slews, offset 0, load 0.0005 pF:
+    # state pulse to 2.37167 ns, window from 4.37167 ns, clock mid 4.78833 ns,
+    # last edge end 5.205 ns, 2.005 ns settle taken as 201 steps of 10 ps. The
+    # references take D at 0.01 ns (d = 2.85 ns, clock mid 7.23 ns) and at
+    # 0.5 ns (d = 3.66667 ns, clock mid 8.455 ns), each again 2 ns farther.
+    job = char.Job("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "extracted", "constraint",
+                   "D:CLK:setup_rising", [0.5], [0.01, 0.5], points=[[0.5, 0.5]],
+                   tables=("rise_constraint",), load=0.0005,
+                   hint={"rise_constraint": [[0.0, 0.0]]})
+    cell = char.cells_module.load(job.cell)
+    windows = char.windows(job, cell, char.limits_from(char.settings()))
+    ready = 0.2 + 0.05 / 0.6 + 2.005 + 0.05 / 0.6 + 2.0
+    low = ready + (2.0 + 0.5 / 0.6 + 0.01 / 0.6) + 0.01 / 1.2 + 0.5 / 1.2 + 2.01
+    high = ready + (2.0 + 0.5 / 0.6 + 0.5 / 0.6) + 0.5 / 1.2 + 0.5 / 1.2 + 2.01
+    assert windows[:4] == pytest.approx([low, low + 2.0, high, high + 2.0], abs=1e-9)
+    assert windows[4:] == pytest.approx([7.215, 7.215], abs=1e-9)
+    plan = char.settings()["price"]
+    assert char.price([job]) == pytest.approx(
+        6 * plan["seconds_per_run"] + plan["ms_per_ns"][job.cell] * 1e-3 * sum(windows))
+
+
+def test_a_cell_without_a_price_is_refused(monkeypatch):
+    config = char.settings()
+    config["price"]["ms_per_ns"].pop("sky130_fd_sc_hd__dlxtp_1")
+    monkeypatch.setattr(char, "settings", lambda: config)
+    jobs = char.plan_jobs(["sky130_fd_sc_hd__dlxtp_1"], ["tt_100C_1v80"], "extracted",
+                          cli._kit_grids())
+    with pytest.raises(char.CharError, match="no price"):
+        char.price(jobs)
+
+
+def test_running_count_stops_just_past_the_cap():
+    import multiprocessing
+    counter = multiprocessing.get_context("spawn").Value("q", 0)
+    cap = char.TransientCap(counter, 6000)
+    counter.value = 5999
+    cap("a")
+    with pytest.raises(char.CharError, match="transient 6001 passed the limit 6000 in job b$"):
+        cap("b")
+
+
+def test_running_count_names_the_job_of_a_real_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("UVHAT_CACHE", str(tmp_path / "cache"))
+    jobs = [j for j in char.plan_jobs(["sky130_fd_sc_hd__dlxtp_1"], ["tt_100C_1v80"],
+                                      "extracted", cli._kit_grids()) if j.kind == "capacitance"]
+    assert char.planned_total(jobs) == 4
+    with pytest.raises(char.CharError, match="transient 4 passed the limit 3 in job "
+                                             "sky130_fd_sc_hd__dlxtp_1 tt_100C_1v80"):
+        char.run(jobs, workers=1, out=open("/dev/null", "w"), cap=3)
+    monkeypatch.setenv("UVHAT_CACHE", str(tmp_path / "cache_2"))
+    results = char.run(jobs, workers=1, out=open("/dev/null", "w"), cap=4)
+    assert sum(r["transients"] for r in results) == 4
 
 
 # ----------------------------------------------------------------------------
@@ -103,7 +189,7 @@ def no_liberty(folder):
 
 
 def test_failed_simulation_writes_no_liberty(capsys, tmp_path, monkeypatch):
-    def failing(jobs, workers=None, out=None):
+    def failing(jobs, workers=None, out=None, cap=None):
         raise char.CharError("job x failed: simulation failed: timestep too small")
     monkeypatch.setattr(char, "run", failing)
     status, _, err = run(capsys, "char", "ss_125C_1v60", "--out", str(tmp_path))

@@ -74,5 +74,28 @@ def test_missing_arc_or_capacitance_is_refused(header):
 def test_left_out_arc_is_not_written(header):
     data = results()
     del data["arcs"]["D:GATE:hold_falling"]
-    text = render(header, data=data, left_out=("D:GATE:hold_falling",))
+    text = render(header, data=data, left_out=("D:GATE:hold_falling:rise_constraint",
+                                               "D:GATE:hold_falling:fall_constraint"))
     assert "hold_falling" not in text
+
+
+def test_left_out_table_leaves_the_other_table_of_its_arc(header):
+    data = results()
+    data["arcs"]["D:GATE:setup_falling"]["tables"]["fall_constraint"]["index_1"] = [0.01, 1.0, 5.0]
+    text = render(header, data=data, left_out=("D:GATE:setup_falling:rise_constraint",))
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "D"][0]
+    setup = [t for t in pin.get_groups("timing")
+             if str(t["timing_type"]).strip('"') == "setup_falling"][0]
+    assert [g.group_name for g in setup.groups] == ["fall_constraint"]
+    assert setup.groups[0].get_array("index_1").tolist() == [[0.01, 1.0, 5.0]]
+    hold = [t for t in pin.get_groups("timing")
+            if str(t["timing_type"]).strip('"') == "hold_falling"][0]
+    assert sorted(g.group_name for g in hold.groups) == ["fall_constraint", "rise_constraint"]
+
+
+def test_table_missing_without_being_left_out_is_refused(header):
+    data = results()
+    del data["arcs"]["D:GATE:setup_falling"]["tables"]["fall_constraint"]
+    with pytest.raises(liberty.LibertyError, match="fall_constraint"):
+        render(header, data=data, left_out=("D:GATE:setup_falling:rise_constraint",))

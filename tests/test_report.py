@@ -64,7 +64,7 @@ def test_changed_library_fails_its_hash(tmp_path):
 
 def test_left_out_arc_must_stand_on_pending(tmp_path):
     data = results(5.0)
-    data["left_out"] = {"D:GATE:setup_falling": {}}
+    data["left_out"] = {"D:GATE:setup_falling:rise_constraint": {}}
     path, _ = build(tmp_path, data)
     assert any("not on signoff/pending" in p for p in report.check(path, tmp_path, set()))
     key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/ss_125C_1v60/D:GATE:setup_falling"
@@ -100,3 +100,58 @@ def test_constraints_at_a_validation_corner_are_reported_only(tmp_path):
     assert report.check(path, tmp_path, set()) == []
     path.write_text(path.read_text().replace("rise_constraint", "cell_rise"))
     assert any("unknown bound" in p for p in report.check(path, tmp_path, set()))
+
+
+def placed(error_ps, capped=0, worst_final_ps=1.2):
+    """Results of one constraint table placed by curvature."""
+    data = results(error_ps)
+    entry = data["arcs"]["D:GATE:setup_falling"]
+    del entry["refine"]
+    entry["placement"] = {"rise_constraint": {
+        "initial": [14, 13], "grown": [2, 0], "scans": 48, "evaluated": 300,
+        "worst_final": worst_final_ps * 1e-3, "unmet": [],
+        "checks": [{"table": "rise_constraint", "kind": "centre", "round": 0}] * 61}}
+    entry["searches"] = {"rise_constraint": {"narrow": 0, "warm": 290, "cold": 10,
+                                             "capped": capped, "probes": 3000,
+                                             "references": 40}}
+    return data
+
+
+def table_line(path):
+    return [l for l in path.read_text().splitlines() if l.startswith("| sky130")][0]
+
+
+def test_placed_table_reports_its_checks_and_capped_searches(tmp_path):
+    path, _ = build(tmp_path, placed(2.5, capped=3))
+    cells = [c.strip() for c in table_line(path).strip("|").split("|")]
+    assert cells[4:7] == ["curvature", "61", "1.200"]
+    assert cells[10] == "3"
+    assert report.check(path, tmp_path, set()) == []
+
+
+def test_midpoint_table_reports_its_worst_unmet_midpoint(tmp_path):
+    data = results(1.0, table="cell_rise", measured=0.5)
+    data["arcs"]["D:GATE:setup_falling"]["refine"] = {
+        "midpoints": 40, "unmet": [{"table": "cell_rise", "error": 0.0031},
+                                   {"table": "cell_rise", "error": -0.0042}]}
+    path, _ = build(tmp_path, data)
+    cells = [c.strip() for c in table_line(path).strip("|").split("|")]
+    assert cells[4:7] == ["midpoints", "40", "4.200"]
+
+
+def test_garbled_capped_count_fails(tmp_path):
+    path, _ = build(tmp_path, placed(1.0))
+    text = path.read_text()
+    path.write_text(text.replace("| 0 | 3 ps |", "| x | 3 ps |"))
+    assert any("unparsed" in p for p in report.check(path, tmp_path, set()))
+
+
+def test_left_out_table_key_on_pending(tmp_path):
+    data = placed(3.5)
+    data["left_out"] = {"D:GATE:setup_falling:rise_constraint": {}}
+    path, _ = build(tmp_path, data)
+    key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/ss_125C_1v60/D:GATE:setup_falling"
+    assert report.check(path, tmp_path, {f"{key}:rise_constraint"}) == []
+    assert any("not on signoff/pending" in p
+               for p in report.check(path, tmp_path, {f"{key}:fall_constraint"}))
+    assert "- sky130_fd_sc_hd__dlxtp_1 D:GATE:setup_falling rise_constraint" in path.read_text()

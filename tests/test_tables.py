@@ -337,3 +337,152 @@ def test_unseen_bad_count():
         draw_unseen(GRID_1, GRID_2, -1, 1)
     with pytest.raises(TableError, match="avoid_2 given"):
         draw_unseen(GRID_1, None, 4, 1, avoid_2=[0.01])
+
+
+# ----------------------------------------------------------------------------
+# Curvature placement
+# ----------------------------------------------------------------------------
+
+from uvhat.tables import Density, allocate, check_cells, curvature, place, scan_points
+
+SHARE = math.sqrt(8.0 * 1e-3)          # 1 ps an axis
+SHIPPED = [0.01, 2.5, 5.0]
+
+
+def constraint_like(x1, x2):
+    """Setup-like surface: steep below 0.3 ns in both axes, nearly straight above."""
+    return 0.2 * math.sqrt(x1 + 0.02) - 0.15 * math.sqrt(x2 + 0.05) + 0.01 * x1 * x2
+
+
+def single(function, name="rise_constraint"):
+    return Counter(lambda x1, x2: {name: function(x1, x2)})
+
+
+def test_scan_points_hold_both_ends_and_grow_geometrically():
+    points = scan_points(0.01, 5.0, 13)
+    assert points[0] == 0.01 and points[-1] == 5.0 and len(points) == 13
+    ratios = [b / a for a, b in zip(points, points[1:])]
+    assert max(ratios) == pytest.approx(min(ratios))
+
+
+@pytest.mark.parametrize("low, high, count", [(0.0, 5.0, 13), (5.0, 0.01, 13), (0.01, 5.0, 2)])
+def test_scan_of_a_bad_range_or_count_is_refused(low, high, count):
+    with pytest.raises(TableError):
+        scan_points(low, high, count)
+
+
+def test_curvature_of_a_parabola_on_unequal_steps():
+    x = [0.1, 0.3, 0.35, 1.2, 2.0]
+    at, second = curvature(x, [3.0 * v * v - v for v in x])
+    assert at.tolist() == [0.3, 0.35, 1.2]
+    assert second == pytest.approx([6.0, 6.0, 6.0])
+
+
+@pytest.mark.parametrize("x, values", [([0.1, 0.2, 0.3], [1.0, 2.0]),
+                                       ([0.1, 0.2, 0.3], [1.0, float("nan"), 2.0]),
+                                       ([0.1, 0.2], [1.0, 2.0])])
+def test_garbled_scan_is_refused(x, values):
+    with pytest.raises(TableError):
+        curvature(x, values)
+
+
+def test_density_share_follows_the_curvature():
+    x = scan_points(0.01, 5.0, 13)
+    steep = Density.of(0.01, 5.0, [(x, [math.sqrt(v) for v in x])])
+    # sqrt has |f''| = x^-1.5 / 4: the share per ns is far larger low
+    assert steep.share(0.01, 0.3) / 0.29 > 5 * steep.share(0.3, 5.0) / 4.7
+    low, high = 0.5, 4.0
+    points = steep.split(low, high, 3)
+    assert steep.share(low, points[0]) == pytest.approx(steep.share(points[1], high), rel=1e-6)
+
+
+def test_scans_of_one_axis_must_share_points():
+    with pytest.raises(TableError, match="share"):
+        Density.of(0.01, 5.0, [([0.01, 1.0, 5.0], [0, 1, 0]), ([0.01, 2.0, 5.0], [0, 1, 0])])
+
+
+def test_allocate_keeps_fixed_values_and_stops_at_the_share():
+    x = scan_points(0.01, 5.0, 13)
+    density = Density.of(0.01, 5.0, [(x, [0.3 * math.sqrt(v) for v in x])])
+    axis = allocate(density, SHIPPED, SHARE, 20)
+    assert set(SHIPPED) <= set(axis) and axis == sorted(axis)
+    parts = [density.share(a, b) for a, b in zip(axis, axis[1:])]
+    assert max(parts) <= SHARE and len(axis) < 20
+    # a share just under the largest part needs one more point
+    assert len(allocate(density, SHIPPED, max(parts) * 0.9999, 20)) == len(axis) + 1
+    assert len(allocate(density, SHIPPED, SHARE, len(axis) - 1)) == len(axis) - 1
+
+
+def test_allocate_refuses_too_many_fixed_values():
+    x = scan_points(0.01, 5.0, 13)
+    density = Density.of(0.01, 5.0, [(x, x)])
+    with pytest.raises(TableError):
+        allocate(density, SHIPPED, SHARE, 2)
+
+
+@pytest.mark.parametrize("size_1, size_2", [(4, 4), (6, 3), (3, 6), (2, 2)])
+def test_check_cells_cover_diagonals_and_lowest_lines(size_1, size_2):
+    cells = check_cells(size_1, size_2)
+    cells_1, cells_2 = size_1 - 1, size_2 - 1
+    assert all(0 <= i < cells_1 and 0 <= j < cells_2 for i, j in cells)
+    assert {(0, j) for j in range(cells_2)} <= set(cells)
+    assert {(i, 0) for i in range(cells_1)} <= set(cells)
+    assert (cells_1 - 1, cells_2 - 1) in cells and (cells_1 - 1, 0) in cells
+    assert (0, cells_2 - 1) in cells
+
+
+def test_check_cells_of_a_gridless_table_are_refused():
+    with pytest.raises(TableError):
+        check_cells(1, 4)
+
+
+def test_placed_grid_meets_its_centres_and_keeps_shipped_values():
+    evaluate = single(constraint_like)
+    placed = place(SHIPPED, SHIPPED, evaluate, beyond(0.003), scan_count=13, axis_share=SHARE)
+    assert set(SHIPPED) <= set(placed.index_1.tolist()) and set(SHIPPED) <= set(placed.index_2)
+    assert placed.unmet == [] and max(abs(c.error) for c in placed.final) <= 0.003
+    assert len(evaluate.points) == len(set(evaluate.points))
+    # denser where the surface curves
+    assert sum(placed.index_1 < 0.3) > sum(placed.index_1 > 2.5)
+    rng = np.random.default_rng(3)
+    for _ in range(200):
+        x1, x2 = np.exp(rng.uniform(np.log(0.01), np.log(5.0), 2))
+        assert abs(placed.table.at(x1, x2) - constraint_like(x1, x2)) <= 0.003
+
+
+def test_missed_centre_grows_the_axis_that_curves():
+    # curved along index_2 alone: only that axis may grow
+    def surface(x1, x2):
+        return 0.05 * x1 + 0.4 * math.sqrt(x2 + 0.01)
+    coarse = math.sqrt(8.0 * 0.02)
+    placed = place(SHIPPED, SHIPPED, single(surface), beyond(0.001), scan_count=13,
+                   axis_share=coarse, max_points=20)
+    assert placed.grown[0] == 0 and placed.grown[1] > 0
+    assert placed.initial[0] == len(placed.index_1)
+    assert placed.grown[1] % 2 == 0 or len(placed.index_2) == 20
+
+
+def test_axis_full_at_max_points_leaves_the_miss_unmet():
+    def surface(x1, x2):
+        return math.sqrt(x1 + 1e-4) + math.sqrt(x2 + 1e-4)
+    placed = place(SHIPPED, SHIPPED, single(surface), beyond(1e-6), scan_count=13,
+                   axis_share=SHARE, max_points=8)
+    assert len(placed.index_1) == 8 and len(placed.index_2) == 8
+    assert len(placed.unmet) == 1
+    worst = max((c for c in placed.final if c.missed), key=lambda c: abs(c.error))
+    assert placed.unmet[0].error == worst.error
+
+
+def test_placement_takes_one_table():
+    both = Counter(lambda x1, x2: {"rise_constraint": x1, "fall_constraint": x2})
+    with pytest.raises(TableError, match="one table"):
+        place(SHIPPED, SHIPPED, both, beyond(0.003), scan_count=13, axis_share=SHARE)
+
+
+def test_placement_refuses_a_short_axis_or_a_garbled_value():
+    with pytest.raises(TableError):
+        place([0.01], SHIPPED, single(constraint_like), beyond(0.003), scan_count=13,
+              axis_share=SHARE)
+    with pytest.raises(TableError):
+        place(SHIPPED, SHIPPED, single(lambda x1, x2: float("nan")), beyond(0.003),
+              scan_count=13, axis_share=SHARE)

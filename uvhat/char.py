@@ -21,8 +21,9 @@ from . import corner as corner_module
 from . import tables
 from .kit import Kit
 from .measure import constraint as constraint_module
-from .measure.bench import Bench, capacitance_point, delay_point
+from .measure.bench import Bench, capacitance_point, delay_point, settle_time
 from .measure.sides import slowest_states
+from .pending import covered
 
 ROOT     = Path(__file__).resolve().parent.parent
 SETTINGS = Path(__file__).resolve().parent / "settings.toml"
@@ -36,18 +37,23 @@ def settings():
     return tomllib.loads(SETTINGS.read_text())
 
 
+def default_workers():
+    return len(os.sched_getaffinity(0))
+
+
 def limits_from(config):
     search = config["search"]
     return constraint_module.Limits(
-        settle_ns      = search["settle_ns"],
-        confirm_ns     = search["confirm_ns"],
-        confirm_ps     = search["confirm_ps"],
-        resolution_ps  = search["resolution_ps"],
-        max_bisections = search["max_bisections"],
-        max_widenings  = search["max_widenings"],
-        warm_min_ps    = search["warm_min_width_ps"],
-        hint_ps        = search["hint_ps"],
-        stand_fraction = search["stand_fraction"])
+        settle_ns         = search["settle_ns"],
+        confirm_ns        = search["confirm_ns"],
+        confirm_ps        = search["confirm_ps"],
+        resolution_ps     = search["resolution_ps"],
+        max_bisections    = search["max_bisections"],
+        max_widenings     = search["max_widenings"],
+        warm_min_ps       = search["warm_min_width_ps"],
+        rebuilt_ps        = search["rebuilt_ps"],
+        rebuilt_pct       = search["rebuilt_pct"],
+        stand_fraction    = search["stand_fraction"])
 
 
 # ----------------------------------------------------------------------------
@@ -85,47 +91,173 @@ class Job:
     tables:    tuple = ()
     load:      float = 0.0
     hint:      dict = field(default_factory=dict)
+    guess:     list = field(default_factory=list)     # [x1, x2, value] warm centres
 
     @property
     def name(self):
         what = f"{self.arc} {self.role}" if self.arc else "capacitance"
-        if self.role == "grid" and self.kind == "constraint":
-            what += f" row {self.points[0][0]:g}"
+        if self.kind == "constraint" and self.tables:
+            what += f" {self.tables[0]}"
+        if self.role == "grid" and self.kind == "constraint" and self.points:
+            if len(self.points) == 1:
+                what += f" point {self.points[0][0]:g}, {self.points[0][1]:g}"
+            elif len({p[0] for p in self.points}) == 1:
+                what += f" row {self.points[0][0]:g}"
+            else:
+                what += f" column {self.points[0][1]:g}"
         return f"{self.cell} {self.corner} {self.netlist} {what}"
 
 
-def search_transients(x1, x2, limits):
-    """Planned transients of one cold search: references, bracket ends, bisection."""
-    d = constraint_module.distance(x1, x2, limits)
-    steps = math.ceil(math.log2(2 * d / (limits.resolution_ps * 1e-3)))
-    return 2 + 2 + min(steps, limits.max_bisections)
+def line_axis(cell, arc):
+    """Axis held constant along one job's points: t0's sharing axis, else the row."""
+    return constraint_module.shared_axis(cell.kind, arc.timing_type) or 1
 
 
-def planned(job, cell, limits):
-    """Transient count of a job before refinement's insertions and retries."""
+def lines_of(points, axis):
+    """Points grouped by their value on the held axis, in order of first appearance."""
+    lines = {}
+    for point in points:
+        lines.setdefault(point[axis - 1], []).append(tuple(point))
+    return list(lines.values())
+
+
+# ----------------------------------------------------------------------------
+# Planned count and price
+# ----------------------------------------------------------------------------
+
+def plan_settings():
+    return settings()["plan"]
+
+
+def search_count(bracket, plan):
+    """Planned transients of one search, references apart."""
+    return {"narrow": plan["narrow_probes"], "warm": plan["warm_probes"],
+            "cold": plan["cold_probes"]}[bracket]
+
+
+def _constraint_searches(job, cell):
+    """(point, bracket, new reference) of each planned search of a constraint job."""
+    arc = cell.arc(job.arc)
+    axis = constraint_module.shared_axis(cell.kind, arc.timing_type)
+    found = []
+    if job.role == "refine":
+        return found
+    for line in lines_of(job.points, line_axis(cell, arc)):
+        references = set()
+        for k, point in enumerate(line):
+            if job.hint:
+                bracket = "narrow"
+            elif job.guess or (job.role == "grid" and k >= 2):
+                bracket = "warm"
+            else:
+                bracket = "cold"
+            key = None if axis is None else point[axis - 1]
+            found.append((point, bracket, key is not None and key not in references))
+            if key is not None:
+                references.add(key)
+    return found
+
+
+def planned(job, cell, limits, plan=None):
+    """Transient count of a job before placement's growth and retries."""
+    plan = plan or plan_settings()
     if job.kind == "capacitance":
         return sum(len(cell.states.get(pin, [{}])) for pin in cell.inputs)
-    points = list(job.points)
-    if job.role == "refine":
-        n1, n2 = len(job.index_1), len(job.index_2)
-        mids = [((a + b) / 2, x2) for a, b in zip(job.index_1, job.index_1[1:])
-                for x2 in job.index_2]
-        mids += [(x1, (a + b) / 2) for a, b in zip(job.index_2, job.index_2[1:])
-                 for x1 in job.index_1]
-        points = [(x1, x2) for x1 in job.index_1 for x2 in job.index_2] + mids
-        points += [(job.index_1[n1 // 2], job.index_2[n2 // 2])] * job.unseen
     if job.kind == "delay":
-        return len(points)
-    per_table = len(job.tables) or 2
-    if job.hint:
-        return per_table * len(points) * warm_transients(limits)
-    return per_table * sum(search_transients(x1, x2, limits) for x1, x2 in points)
+        if job.role != "refine":
+            return len(job.points)
+        n1, n2 = len(job.index_1), len(job.index_2)
+        mids = (n1 - 1) * n2 + (n2 - 1) * n1
+        return n1 * n2 + mids + job.unseen
+    if job.role == "refine":
+        size = plan["placed_points"]
+        scans = 4 * settings()["place"]["scan_points"] - 4
+        checks = len(tables.check_cells(size, size))
+        searches = scans + size * size + checks + job.unseen
+        return searches * plan["warm_probes"] + 4 * (2 * size + job.unseen)
+    return sum(search_count(bracket, plan) + (4 if new else 0)
+               for _, bracket, new in _constraint_searches(job, cell))
 
 
-def warm_transients(limits):
-    """Planned transients of one search whose narrow bracket holds."""
-    steps = math.ceil(math.log2(2 * limits.hint_ps / limits.resolution_ps))
-    return 2 + 2 + min(steps, limits.max_bisections)
+class _PriceBench:
+    """Stands in for a Bench to read each transient's window without simulating."""
+
+    def __init__(self, cell, vdd):
+        self.cell     = cell
+        self.vdd      = vdd
+        self.max_step = settings()["spice"]["max_step_ps"] * 1e-12
+        self.windows  = []
+
+    def settle(self, load):
+        return settle_time(self.cell, load)
+
+    def retry(self, attempt):
+        return attempt(1.0)
+
+    def transient(self, waves, loads, stop, nodes, measure, label):
+        self.windows.append(stop)
+        return {}
+
+
+def windows(job, cell, limits, plan=None):
+    """Planned transient windows of a job, ns, each from its own timeline."""
+    plan = plan or plan_settings()
+    corner = corner_module.parse(job.corner)
+    bench = _PriceBench(cell, corner.vdd)
+    if job.kind == "capacitance":
+        slew = settings()["capacitance"]["slew_ns"]
+        for pin in cell.inputs:
+            capacitance_point(bench, pin, cell.states.get(pin, [{}]), slew)
+        return bench.windows
+    if job.kind == "delay":
+        arc = cell.arc(job.arc)
+        points = job.points or [(x1, x2) for x1 in job.index_1 for x2 in job.index_2]
+        count = planned(job, cell, limits, plan)
+        for slew, load in points:
+            delay_point(bench, arc, slew, load)
+        return (bench.windows * math.ceil(count / max(len(points), 1)))[:count]
+    arc = cell.arc(job.arc)
+    data_rises = (job.tables or ("rise_constraint",))[0] == "rise_constraint"
+    if job.role == "refine":
+        middle = (job.index_1[len(job.index_1) // 2], job.index_2[len(job.index_2) // 2])
+        searches = [(middle, "warm", False)] * planned(job, cell, limits, plan)
+        count_each = False
+    else:
+        searches, count_each = _constraint_searches(job, cell), True
+    hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
+                        np.array(job.hint[job.tables[0]])) if job.hint else None
+    found = []
+    for (x1, x2), bracket, new in searches:
+        point = constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises, job.load,
+                                                  0.0, limits)
+        centre = hint.at(x1, x2) if hint is not None else 0.0
+        if new:
+            other = job.index_2 if point.reference_axis == 1 else job.index_1
+            for end in (min(other), max(other)):
+                reference = point.reference_bench(end)
+                found += [reference.timeline(reference.d).stop,
+                          reference.timeline(reference.d + limits.confirm_ns).stop]
+        count = search_count(bracket, plan) if count_each else 1
+        found += [point.timeline(centre).stop] * count
+    return found
+
+
+def price(jobs, plan=None):
+    """Planned seconds of simulation, each transient priced from its window."""
+    plan = plan or plan_settings()
+    config = settings()
+    limits = limits_from(config)
+    rates = config["price"]["ms_per_ns"]
+    loaded = {}
+    total = 0.0
+    for job in jobs:
+        cell = loaded.setdefault(job.cell, cells_module.load(job.cell))
+        if job.cell not in rates:
+            raise CharError(f"no price for {job.cell} in settings.toml [price]")
+        found = windows(job, cell, limits, plan)
+        total += len(found) * config["price"]["seconds_per_run"] + \
+            rates[job.cell] * 1e-3 * sum(found)
+    return total
 
 
 # ----------------------------------------------------------------------------
@@ -135,13 +267,33 @@ def warm_transients(limits):
 _WORKER = {}
 
 
-def _init_worker(queue, run_root):
+class TransientCap:
+    """Running transient count shared by the workers; passing the cap stops the job."""
+
+    def __init__(self, counter, cap):
+        self.counter = counter
+        self.cap     = cap
+
+    def __call__(self, job_name):
+        with self.counter.get_lock():
+            self.counter.value += 1
+            count = self.counter.value
+        if self.cap is not None and count > self.cap:
+            raise CharError(f"transient {count} passed the limit {self.cap} in job {job_name}")
+
+
+def _init_worker(queue, run_root, counter=None, cap=None):
     index = queue.get()
     folder = Path(run_root) / f"w{index}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["OMP_NUM_THREADS"] = "1"
     os.chdir(folder)
     _WORKER["index"] = index
+    _WORKER["cap"] = TransientCap(counter, cap) if counter is not None else None
+
+
+def cache_folder():
+    return Path(os.environ.get("UVHAT_CACHE") or ROOT / "build" / "cache")
 
 
 def _session(job, config, kit, cell):
@@ -155,8 +307,11 @@ def _session(job, config, kit, cell):
         netlist = netlist_path(job.netlist, job.cell, kit)
         lines = circuit(cell, kit.models_path, corner.process, netlist, corner.vdd,
                         config["spice"]["options"], title=" ".join(key))
-        sessions[key] = Session(lines, kit.models_path, ROOT / "build" / "cache")
-    return sessions[key]
+        sessions[key] = Session(lines, kit.models_path, cache_folder())
+    session = sessions[key]
+    cap = _WORKER.get("cap")
+    session.counted = (lambda: cap(job.name)) if cap else None
+    return session
 
 
 def netlist_path(kind, cell, kit):
@@ -228,7 +383,16 @@ def compare_unseen(points, grid):
     return records
 
 
+def _check_record(check):
+    return {"table": check.name, "kind": check.kind, "round": check.round,
+            "point": list(check.point),
+            "measured": check.measured, "interpolated": check.interpolated,
+            "error": check.error, "missed": check.missed}
+
+
 def _refine_job(job, evaluate, config):
+    if job.kind == "constraint":
+        return _place_job(job, evaluate, config)
     refined = tables.refine(job.index_1, job.index_2, evaluate, misses,
                             config["refine"]["max_points"])
     first = next(iter(refined.tables.values()))
@@ -242,6 +406,31 @@ def _refine_job(job, evaluate, config):
             "refine": {"midpoints": len(refined.midpoints), "evaluated": refined.evaluated,
                        "unmet": [{"table": m.name, "point": list(m.point), "error": m.error}
                                  for m in refined.unmet]},
+            "unseen": unseen}
+
+
+def _place_job(job, evaluate, config):
+    """One constraint table placed by curvature, then its unseen points."""
+    place = config["place"]
+    share = math.sqrt(8.0 * place["axis_error_ps"] * 1e-3)
+    placed = tables.place(job.index_1, job.index_2, evaluate, misses,
+                          scan_count=place["scan_points"], axis_share=share,
+                          grow_by=place["grow_points"], max_points=place["max_points"])
+    avoid_1 = [(a + b) / 2 for a, b in zip(placed.index_1, placed.index_1[1:])]
+    avoid_2 = [(a + b) / 2 for a, b in zip(placed.index_2, placed.index_2[1:])]
+    drawn = tables.draw_unseen(placed.index_1, placed.index_2, job.unseen,
+                               config["unseen"]["seed"], sorted({*avoid_1, *placed.avoid_1}),
+                               sorted({*avoid_2, *placed.avoid_2})) if job.unseen else []
+    values = evaluate(drawn) if drawn else []
+    unseen = compare_unseen([[x1, x2, v] for (x1, x2), v in zip(drawn, values)],
+                            {placed.name: placed.table})
+    return {"tables": {placed.name: table_record(placed.table)},
+            "placement": {placed.name: {
+                "initial": list(placed.initial), "grown": placed.grown,
+                "scans": placed.scans, "evaluated": placed.evaluated,
+                "worst_final": max(abs(c.error) for c in placed.final),
+                "checks": [_check_record(c) for c in placed.checks],
+                "unmet": [_check_record(c) for c in placed.unmet]}},
             "unseen": unseen}
 
 
@@ -290,52 +479,77 @@ def arc_states(arc):
 # Constraint evaluator
 # ----------------------------------------------------------------------------
 
+SEARCH_KINDS = ("narrow", "warm", "cold", "capped", "probes", "references")
+
+
 def _constraint_evaluator(job, bench, cell, config, header):
     arc = cell.arc(job.arc)
     limits = limits_from(config)
-    names = list(job.tables) or ["rise_constraint", "fall_constraint"]
-    solved = {name: {} for name in names}
-    brackets = {"narrow": 0, "warm": 0, "cold": 0}
-    hints = {name: tables.Table(np.array(job.index_1), np.array(job.index_2),
-                                np.array(job.hint[name]))
-             for name in names if name in job.hint}
+    if len(job.tables) != 1:
+        raise CharError(f"{job.name}: a constraint job holds one table, not {job.tables}")
+    name = job.tables[0]
+    solved = {}
+    shared = {}
+    searches = {kind: 0 for kind in SEARCH_KINDS}
+    hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
+                        np.array(job.hint[name])) if name in job.hint else None
+    guesses = {(x1, x2): value for x1, x2, value in job.guess}
+    axis = constraint_module.shared_axis(cell.kind, arc.timing_type)
+    other = job.index_2 if axis == 1 else job.index_1
+    span = (min(other), max(other)) if axis is not None else None
 
     def evaluate(points):
         found = []
         for related, constrained in points:
-            values = {}
-            for name in names:
-                warm, narrow = None, None
-                if name in hints:
-                    centre = hints[name].at(related, constrained)
-                    narrow = (centre, limits.hint_ps * 1e-3)
-                    warm = (centre, 0.0)
-                if warm is None:
-                    warm = warm_for(solved[name], related, constrained)
-                try:
-                    value, log = constraint_module.constraint_point(
-                        bench, arc, related, constrained, name == "rise_constraint", job.load,
-                        header["p"], limits, warm, narrow)
-                except constraint_module.SearchError as error:
-                    raise CharError(f"{name} at related {related} ns, constrained "
-                                    f"{constrained} ns: {error}") from None
-                solved[name][(related, constrained)] = value
-                brackets[log["bracket"]] += 1
-                values[name] = value
-            found.append(values)
+            narrow = hint.at(related, constrained) if hint is not None else None
+            warm = warm_for(solved, related, constrained)
+            if warm is None and (related, constrained) in guesses:
+                warm = (guesses[(related, constrained)], 0.0)
+            try:
+                value, log = constraint_module.constraint_point(
+                    bench, arc, related, constrained, name == "rise_constraint", job.load,
+                    header["p"], limits, warm, narrow, span, shared)
+            except constraint_module.SearchError as error:
+                raise CharError(f"{name} at related {related} ns, constrained "
+                                f"{constrained} ns: {error}") from None
+            solved[(related, constrained)] = value
+            searches[log["bracket"]] += 1
+            searches["capped"] += int(log["capped"])
+            searches["probes"] += log["probes"]
+            searches["references"] += log["references"]
+            found.append({name: value})
         return found
 
-    return evaluate, {"load": job.load, "p": header["p"], "brackets": brackets}
+    return evaluate, {"load": job.load, "p": header["p"], "searches": {name: searches}}
+
+
+def guess(known, point):
+    """Likely value at a point from known points: along its row or column, else the nearest."""
+    x1, x2 = point
+    for axis, at, other in ((1, x1, x2), (0, x2, x1)):
+        line = [(p[axis], v) for p, v in known.items() if p[1 - axis] == at]
+        if len(line) >= 2:
+            line.sort(key=lambda item: abs(item[0] - other))
+            (xa, va), (xb, vb) = line[:2]
+            if xa != xb:
+                return vb + (vb - va) * (other - xb) / (xb - xa)
+    if not known:
+        return None
+    nearest = min(known, key=lambda p: (math.log(p[0] / x1)) ** 2 + (math.log(p[1] / x2)) ** 2)
+    return known[nearest]
 
 
 def warm_for(solved, related, constrained):
-    """Warm bracket from the two solved points nearest along the constrained axis."""
-    row = sorted((x2, v) for (x1, x2), v in solved.items() if x1 == related)
-    if len(row) < 2:
-        return None
-    row.sort(key=lambda item: abs(item[0] - constrained))
-    (xa, va), (xb, vb) = sorted(row[:2])
-    return constraint_module.warm_bracket([(xa, va), (xb, vb), constrained])
+    """Warm bracket from the two solved points nearest along the row, else the column."""
+    for axis, at, other in ((1, related, constrained), (0, constrained, related)):
+        line = sorted((point[axis], value) for point, value in solved.items()
+                      if point[1 - axis] == at)
+        if len(line) < 2:
+            continue
+        line.sort(key=lambda item: abs(item[0] - other))
+        (xa, va), (xb, vb) = sorted(line[:2])
+        return constraint_module.warm_bracket([(xa, va), (xb, vb), other])
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -372,12 +586,14 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
     """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids.
 
     hint_of(cell, corner) gives committed constraint values by the same keys; a
-    search then starts from a narrow bracket about the committed value. With
-    pending given, an arc absent from the committed grids is skipped only when
-    it stands on the pending list as plan:accuracy:CELL/CORNER/ARC.
+    search then starts from the committed value. With pending given, an arc
+    absent from the committed grids is skipped only when it stands on the
+    pending list as plan:accuracy:CELL/CORNER/ARC.
 
-    A refined table is one job. Otherwise a delay arc is one job, a constraint
-    arc one job a row, and its unseen points one more job."""
+    A refined delay arc is one job and a placed constraint table one job.
+    Otherwise a delay arc is one job, a constraint table one job a line of
+    points that share t0 (a row, or a column for the latch's setup), and its
+    unseen points one more job."""
     seed = settings()["unseen"]["seed"]
     jobs = []
     for name in cell_names:
@@ -387,39 +603,51 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
             hints = hint_of(name, corner) if hint_of else {}
             load = output_load_index(grids, cell)[0]
             for arc in cell.arcs:
-                first = arc.tables[0]
-                grid = grids.get((arc.pin, arc.related_pin, arc.timing_type, first))
-                if grid is None and pending is not None and \
-                        f"plan:accuracy:{name}/{corner}/{arc.key}" in pending:
-                    continue
-                if grid is None:
-                    raise CharError(f"no grid for {name} {arc.key} {first} at {corner}")
-                selected = tuple(t for t in arc.tables if f"{name}:{arc.key}:{t}" in only) \
-                    if only else ()
-                if only and not selected:
-                    continue
-                index_1, index_2 = list(grid[0]), list(grid[1])
                 kind = "delay" if arc.is_delay else "constraint"
-                hint = {t: hints[(arc.pin, arc.related_pin, arc.timing_type, t)]
-                        for t in arc.tables
-                        if kind == "constraint" and (arc.pin, arc.related_pin,
-                                                     arc.timing_type, t) in hints}
-                common = dict(cell=name, corner=corner, netlist=netlist, kind=kind,
-                              arc=arc.key, index_1=index_1, index_2=index_2,
-                              tables=selected, load=load, hint=hint)
-                if refine:
-                    jobs.append(Job(role="refine", unseen=unseen, **common))
-                    continue
-                rows = [[(x1, x2) for x2 in index_2] for x1 in index_1]
-                if kind == "delay":
-                    rows = [[p for row in rows for p in row]]
-                for row in rows:
-                    jobs.append(Job(role="grid", points=row, **common))
-                if unseen and not only:
-                    avoid_1 = [(a + b) / 2 for a, b in zip(index_1, index_1[1:])]
-                    avoid_2 = [(a + b) / 2 for a, b in zip(index_2, index_2[1:])]
-                    drawn = tables.draw_unseen(index_1, index_2, unseen, seed, avoid_1, avoid_2)
-                    jobs.append(Job(role="unseen", points=[list(p) for p in drawn], **common))
+                selected = tuple(t for t in arc.tables if f"{name}:{arc.key}:{t}" in only) \
+                    if only else arc.tables
+                # a table absent from the committed grids must stand on the pending list
+                if pending is not None:
+                    selected = tuple(
+                        t for t in selected
+                        if (arc.pin, arc.related_pin, arc.timing_type, t) in grids or
+                        not covered(pending, name, corner, arc.key, t))
+                groups = [(t,) for t in selected] if kind == "constraint" else \
+                    ([selected] if selected else [])
+                for group in groups:
+                    grid = grids.get((arc.pin, arc.related_pin, arc.timing_type, group[0]))
+                    if grid is None:
+                        raise CharError(f"no grid for {name} {arc.key} {group[0]} at {corner}")
+                    index_1, index_2 = list(grid[0]), list(grid[1])
+                    hint = {t: hints[(arc.pin, arc.related_pin, arc.timing_type, t)]
+                            for t in group
+                            if kind == "constraint" and (arc.pin, arc.related_pin,
+                                                         arc.timing_type, t) in hints}
+                    common = dict(cell=name, corner=corner, netlist=netlist, kind=kind,
+                                  arc=arc.key, index_1=index_1, index_2=index_2,
+                                  tables=group if kind == "constraint" or only else (),
+                                  load=load, hint=hint)
+                    if refine:
+                        jobs.append(Job(role="refine", unseen=unseen, **common))
+                        continue
+                    points = [(x1, x2) for x1 in index_1 for x2 in index_2]
+                    lines = lines_of(points, line_axis(cell, arc)) if kind == "constraint" \
+                        else [points]
+                    for line in lines:
+                        jobs.append(Job(role="grid", points=[list(p) for p in line], **common))
+                    if unseen and not only:
+                        avoid_1 = [(a + b) / 2 for a, b in zip(index_1, index_1[1:])]
+                        avoid_2 = [(a + b) / 2 for a, b in zip(index_2, index_2[1:])]
+                        drawn = tables.draw_unseen(index_1, index_2, unseen, seed,
+                                                   avoid_1, avoid_2)
+                        # an unseen point starts warm about the committed table's value
+                        centres = []
+                        if hint:
+                            committed = tables.Table(np.array(index_1), np.array(index_2),
+                                                     np.array(hint[group[0]]))
+                            centres = [[x1, x2, committed.at(x1, x2)] for x1, x2 in drawn]
+                        jobs.append(Job(role="unseen", points=[list(p) for p in drawn],
+                                        **{**common, "hint": {}, "guess": centres}))
             if not only or f"{name}:capacitance" in only:
                 jobs.append(Job(name, corner, netlist, "capacitance"))
     return jobs
@@ -427,12 +655,13 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
 
 def planned_total(jobs, limits=None):
     limits = limits or limits_from(settings())
+    plan = plan_settings()
     loaded = {}
     total = 0
     for job in jobs:
         if job.cell not in loaded:
             loaded[job.cell] = cells_module.load(job.cell)
-        total += planned(job, loaded[job.cell], limits)
+        total += planned(job, loaded[job.cell], limits, plan)
     return total
 
 
@@ -459,17 +688,36 @@ class _Progress:
             self.total += count
 
 
+def _merge_extra(extra, result):
+    for key, value in result.items():
+        if key == "points":
+            continue
+        if key == "searches":
+            for table, counts in value.items():
+                total = extra.setdefault("searches", {}).setdefault(
+                    table, {kind: 0 for kind in SEARCH_KINDS})
+                for kind, count in counts.items():
+                    total[kind] = total.get(kind, 0) + count
+        else:
+            extra[key] = value
+
+
 def _refine_in_pool(job, pool, progress, config):
-    """Refine one table in the parent; each round's points run as row jobs in the pool."""
+    """Refine one table in the parent; each round's points run as line jobs in the pool."""
     transients = [0, 0]
     extra = {}
+    cell = cells_module.load(job.cell)
+    axis = line_axis(cell, cell.arc(job.arc)) if job.kind == "constraint" else 1
+
+    known = {}
 
     def evaluate(points):
-        rows = {}
-        for point in points:
-            rows.setdefault(point[0], []).append(point)
-        subjobs = [Job(**{**job.__dict__, "role": "grid", "points": row, "unseen": 0})
-                   for row in rows.values()]
+        subjobs = []
+        for line in lines_of(points, axis):
+            centres = [[*p, guess(known, p)] for p in line] if job.kind == "constraint" else []
+            subjobs.append(Job(**{**job.__dict__, "role": "grid", "unseen": 0,
+                                  "points": [list(p) for p in line],
+                                  "guess": [c for c in centres if c[2] is not None]}))
         progress.grow(len(subjobs))
         futures = [pool.submit(run_job, sub) for sub in subjobs]
         found = {}
@@ -478,31 +726,31 @@ def _refine_in_pool(job, pool, progress, config):
             progress.finished(sub, done)
             transients[0] += done["transients"]
             transients[1] += done["cached"]
-            for key, value in done["result"].items():
-                if key != "points":
-                    if key == "brackets" and key in extra:
-                        for kind, count in value.items():
-                            extra[key][kind] = extra[key].get(kind, 0) + count
-                    else:
-                        extra[key] = value
+            _merge_extra(extra, done["result"])
             for x1, x2, values in done["result"]["points"]:
                 found[(x1, x2)] = values
+                if job.kind == "constraint":
+                    known[(x1, x2)] = values[job.tables[0]]
         return [found[tuple(p)] for p in points]
 
     started = time.time()
     result = _refine_job(job, evaluate, config)
-    result.update(extra)
+    _merge_extra(result, extra)
     return {"job": job.__dict__, "result": result, "transients": transients[0],
             "cached": transients[1], "seconds": time.time() - started, "worker": "parent"}
 
 
-def run(jobs, workers=None, out=sys.stdout):
-    """Run every job in worker processes; any failure stops the run."""
-    workers = max(1, workers or os.cpu_count() or 1)
+def run(jobs, workers=None, out=sys.stdout, cap=None):
+    """Run every job in worker processes; any failure stops the run.
+
+    cap is the most transients the whole run may simulate; the job whose
+    transient passes it fails and names itself."""
+    workers = max(1, workers or default_workers())
     context = multiprocessing.get_context("spawn")
     queue = context.Queue()
     for index in range(workers):
         queue.put(index)
+    counter = context.Value("q", 0)
     run_root = ROOT / "build" / "run"
     config = settings()
     refined = [job for job in jobs if job.role == "refine"]
@@ -512,7 +760,7 @@ def run(jobs, workers=None, out=sys.stdout):
     results = []
     started = time.time()
     with ProcessPoolExecutor(workers, mp_context=context, initializer=_init_worker,
-                             initargs=(queue, str(run_root))) as pool, \
+                             initargs=(queue, str(run_root), counter, cap)) as pool, \
             ThreadPoolExecutor(max(1, len(refined))) as threads:
         futures = {threads.submit(_refine_in_pool, job, pool, progress, config): job
                    for job in refined}
@@ -544,6 +792,12 @@ def results_path(corner, netlist, cell):
     return ROOT / "build" / "results" / f"{corner}_{netlist}" / f"{cell}.json"
 
 
+def _merge_unseen(entry, records):
+    """Unseen records of one job replace those of the same tables."""
+    names = {r["table"] for r in records}
+    entry["unseen"] = [r for r in entry.get("unseen", []) if r["table"] not in names] + records
+
+
 def store(results, merge=False):
     """Group job results by cell and corner into build/results JSON files."""
     grouped = {}
@@ -558,7 +812,7 @@ def store(results, merge=False):
         data = json.loads(path.read_text()) if merge else \
             {"cell": cell, "corner": corner, "netlist": netlist, "arcs": {}, "capacitance": {}}
 
-        # capacitance and refined tables
+        # capacitance, refined and placed tables
         points = {}
         unseen = {}
         for done in items:
@@ -568,23 +822,24 @@ def store(results, merge=False):
                 continue
             entry = data["arcs"].setdefault(job["arc"], {"tables": {}})
             entry["kind"] = job["kind"]
-            for key in ("refine", "unseen", "state", "load", "p"):
+            for key in ("refine", "state", "load", "p"):
                 if key in result:
                     entry[key] = result[key]
-            if "brackets" in result:
-                total = entry.setdefault("brackets", {})
-                for kind, count in result["brackets"].items():
-                    total[kind] = total.get(kind, 0) + count
+            for key in ("placement", "searches"):
+                if key in result:
+                    entry.setdefault(key, {}).update(result[key])
             if job["role"] == "refine":
                 entry["tables"].update(result["tables"])
+                _merge_unseen(entry, result.get("unseen", []))
             elif job["role"] == "grid":
-                points.setdefault(job["arc"], (job, {}))[1].update(
+                group = (job["arc"], tuple(job["tables"]))
+                points.setdefault(group, (job, {}))[1].update(
                     {(x1, x2): values for x1, x2, values in result["points"]})
             else:
-                unseen[job["arc"]] = result["points"]
+                unseen.setdefault(job["arc"], []).extend(result["points"])
 
         # tables from grid points
-        for arc, (job, found) in points.items():
+        for (arc, _), (job, found) in points.items():
             entry = data["arcs"][arc]
             names = list(next(iter(found.values())))
             for name in names:
@@ -601,7 +856,7 @@ def store(results, merge=False):
             grid = {name: tables.Table(np.array(t["index_1"]), np.array(t["index_2"]),
                                        np.array(t["values"]))
                     for name, t in entry["tables"].items()}
-            entry["unseen"] = compare_unseen(drawn, grid)
+            _merge_unseen(entry, compare_unseen(drawn, grid))
 
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1, sort_keys=True))

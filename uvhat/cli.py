@@ -10,6 +10,7 @@ from pathlib import Path
 from . import cells as cells_module
 from . import corner as corner_module
 from .corner import CornerError, KitNotFound
+from .pending import covered, pending_keys
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -97,13 +98,15 @@ def _char(args, validate):
             return char.committed_values(path, cell)
     pending = None
     if args.grid_from:
-        from .report import pending_keys
         pending = pending_keys(Path(args.grid_from) / "signoff" / "pending")
     jobs = char.plan_jobs(cell_names, [c.name for c in corners], args.netlist, grid_of,
                           refine=args.refine, unseen=args.unseen, only=only, hint_of=hint_of,
                           pending=pending)
     total = char.planned_total(jobs)
-    print(f"planned: {total} transients in {len(jobs)} jobs", flush=True)
+    priced = char.price(jobs)
+    workers = args.workers or char.default_workers()
+    print(f"planned: {total} transients in {len(jobs)} jobs, priced at {priced:.0f} s of "
+          f"simulation ({priced / workers / 60:.1f} min on {workers} workers)", flush=True)
     if args.max_transients is not None and total > args.max_transients:
         print(f"uvhat: {total} planned transients exceed the limit {args.max_transients}",
               file=sys.stderr)
@@ -111,7 +114,7 @@ def _char(args, validate):
     if args.plan_only:
         return 0
 
-    results = char.run(jobs, args.workers)
+    results = char.run(jobs, workers, cap=args.max_transients)
     paths = char.store(results, merge=bool(only))
 
     # libraries
@@ -128,26 +131,33 @@ def _char(args, validate):
         validation = validating[corner.name]
         left_out = {}
         for key, entry in data["arcs"].items():
+            arc = cell.arc(key)
             misses = [u for u in entry.get("unseen", []) if u["missed"]]
             misses += entry.get("refine", {}).get("unmet", [])
+            misses += [u for placed in entry.get("placement", {}).values()
+                       for u in placed["unmet"]]
             # the 3 ps constraint bound covers new corners only
             if validation:
                 misses = [m for m in misses if not m["table"].endswith("constraint")]
-            if misses:
-                worst = max(misses, key=lambda m: abs(m["error"]))
-                left_out[key] = worst
+            # a delay arc is left out whole, a constraint table alone
+            for table in arc.tables:
+                found = misses if arc.is_delay else [m for m in misses if m["table"] == table]
+                if found:
+                    left_out[f"{key}:{table}"] = max(found, key=lambda m: abs(m["error"]))
         for arc in cell.arcs:
-            if arc.key not in data["arcs"]:
-                if pending is None or \
-                        f"plan:accuracy:{cell.name}/{corner.name}/{arc.key}" not in pending:
-                    raise char.CharError(f"{cell.name} {corner.name} {arc.key} was not "
-                                         "measured and stands on no pending row")
-                left_out[arc.key] = {"table": "all", "error": None, "point": None,
-                                     "pending": True}
+            for table in arc.tables:
+                if table in data["arcs"].get(arc.key, {}).get("tables", {}):
+                    continue
+                if pending is None or not covered(pending, cell.name, corner.name, arc.key,
+                                                  table):
+                    raise char.CharError(f"{cell.name} {corner.name} {arc.key} {table} was "
+                                         "not measured and stands on no pending row")
+                left_out[f"{arc.key}:{table}"] = {"table": table, "error": None,
+                                                  "point": None, "pending": True}
         if left_out and validation:
             for key, worst in left_out.items():
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
-                      f"{worst['table']} error {worst['error'] * 1e3:.2f} ps at {worst['point']}",
+                      f"error {worst['error'] * 1e3:.2f} ps at {worst['point']}",
                       file=sys.stderr)
             status = 1
             left_out = {}

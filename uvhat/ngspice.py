@@ -179,6 +179,7 @@ class Session:
         self.echo_check = echo_check
         self.transients = 0
         self.cached = 0
+        self.counted = None        # called after each simulated transient
         self.cache = Cache(cache_folder, models_path, self.spice.version) if cache_folder else None
         self.title = self.circuit[0].strip()
         self.spice.lines.clear()
@@ -210,6 +211,8 @@ class Session:
         self.transients += 1
         output = list(self.spice.lines)
         try:
+            if self.counted is not None:
+                self.counted()
             failed = [l for l in output if l.startswith("stderr") and
                       ("rror" in l or "aborted" in l or "too small" in l)]
             if failed:

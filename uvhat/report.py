@@ -9,11 +9,14 @@ import re
 from pathlib import Path
 
 from . import char
+from .pending import covered, pending_keys
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TABLE_HEAD = ("| cell | arc | table | grid | midpoints | worst midpoint (ps) | unseen points "
-              "| worst unseen (ps) | worst unseen (%) | bound | result |")
+TABLE_HEAD = ("| cell | arc | table | grid | grid method | checks | worst check (ps) "
+              "| unseen points | worst unseen (ps) | worst unseen (%) | capped searches "
+              "| bound | result |")
+COLUMNS = TABLE_HEAD.count("|") - 1
 
 
 class ReportError(RuntimeError):
@@ -43,29 +46,42 @@ def within(table, error_ps, error_pct, bound):
 # ----------------------------------------------------------------------------
 
 def rows_of(data, validation=False):
-    """One row a table: grid, refinement and unseen figures of one results file."""
+    """One row a table: grid, checks and unseen figures of one results file.
+
+    A delay table's checks are its refinement midpoints and its worst check
+    the worst midpoint that still missed; a constraint table's checks are the
+    centres and edge midpoints of its placement and its worst check the worst
+    centre of the final grid."""
     rows = []
     left_out = data.get("left_out", {})
     for arc, entry in sorted(data["arcs"].items()):
         for table, grid in sorted(entry["tables"].items()):
-            refine = entry.get("refine", {})
             unseen = [u for u in entry.get("unseen", []) if u["table"] == table]
             if not unseen:
                 raise ReportError(f"{data['cell']} {data['corner']} {arc} {table} "
                                   "has no unseen points")
             worst = max(unseen, key=lambda u: abs(u["error"]))
-            unmet = [u for u in refine.get("unmet", []) if u["table"] == table]
+            placed = entry.get("placement", {}).get(table)
+            if placed is not None:
+                method, checks = "curvature", len(placed["checks"])
+                worst_check = placed["worst_final"] * 1e3
+            else:
+                refine = entry.get("refine", {})
+                unmet = [u for u in refine.get("unmet", []) if u["table"] == table]
+                method, checks = "midpoints", refine.get("midpoints", 0)
+                worst_check = max([abs(u["error"]) * 1e3 for u in unmet], default=0.0)
+            searches = entry.get("searches", {}).get(table, {})
             rows.append({
                 "cell": data["cell"], "arc": arc, "table": table,
                 "grid": f"{len(grid['index_1'])}x{len(grid['index_2'])}",
-                "midpoints": refine.get("midpoints", 0),
-                "worst_midpoint_ps": max([abs(u["error"]) * 1e3 for u in unmet], default=0.0),
+                "method": method, "checks": checks, "worst_check_ps": worst_check,
                 "unseen": len(unseen),
                 "worst_ps": worst["error"] * 1e3,
                 "worst_pct": 100.0 * worst["error"] / abs(worst["measured"])
                 if worst["measured"] else float("inf"),
+                "capped": searches.get("capped", 0) if table.endswith("constraint") else 0,
                 "bound": bound_text(table, validation),
-                "result": "left out" if arc in left_out else "met"})
+                "result": "left out" if f"{arc}:{table}" in left_out else "met"})
     return rows
 
 
@@ -93,23 +109,27 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
     lines += ["",
               "## 2. Tables",
               "",
-              "Each table's final grid, its refinement midpoints, the worst midpoint that still "
-              "missed, and its worst unseen point are listed in the following table. "
+              "Each table's final grid, how it was grown, its checks, its worst check, its "
+              "worst unseen point and its searches that stopped at the step cap are listed in "
+              "the following table. Delay tables are refined at midpoints, and the worst check "
+              "is the worst midpoint that still missed. Constraint tables are placed by "
+              "curvature, and the worst check is the worst cell centre of the final grid. "
               "Errors are measured minus interpolated.",
               "",
               TABLE_HEAD,
-              "|" + "---|" * 11]
+              "|" + "---|" * COLUMNS]
     for r in rows:
         lines.append(f"| {r['cell']} | {r['arc']} | {r['table']} | {r['grid']} | "
-                     f"{r['midpoints']} | {r['worst_midpoint_ps']:.3f} | {r['unseen']} | "
-                     f"{r['worst_ps']:.3f} | {r['worst_pct']:.2f} | {r['bound']} | "
-                     f"{r['result']} |")
+                     f"{r['method']} | {r['checks']} | {r['worst_check_ps']:.3f} | "
+                     f"{r['unseen']} | {r['worst_ps']:.3f} | {r['worst_pct']:.2f} | "
+                     f"{r['capped']} | {r['bound']} | {r['result']} |")
     left = [r for r in rows if r["result"] == "left out"]
     lines += ["", "## 3. Left out", ""]
     if left:
-        lines.append("The arcs below miss their bound and are left out of the library.")
+        lines += ["The tables below miss their bound and are left out of the library.", ""]
+        lines += [f"- {r['cell']} {r['arc']} {r['table']}" for r in left]
     else:
-        lines.append("No arc is left out.")
+        lines.append("No table is left out.")
     lines.append("")
     path = root / "reports" / f"accuracy_{corner}.md"
     path.parent.mkdir(exist_ok=True)
@@ -126,8 +146,9 @@ def _commit():
 # Check
 # ----------------------------------------------------------------------------
 
-ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+x\d+) \| (\d+) \| ([-0-9.]+) \| (\d+) \| "
-                 r"([-0-9.]+) \| ([-0-9.]+|inf) \| ([^|]+) \| (met|left out) \|$")
+ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+x\d+) \| (midpoints|curvature) \| "
+                 r"(\d+) \| ([-0-9.]+) \| (\d+) \| ([-0-9.]+) \| ([-0-9.]+|inf) \| (\d+) \| "
+                 r"([^|]+) \| (met|left out) \|$")
 
 
 def check(path, root=ROOT, pending=None):
@@ -165,22 +186,22 @@ def check(path, root=ROOT, pending=None):
                 continue
             rows += 1
             cell, arc, table = found.group(1), found.group(2), found.group(3)
-            error_ps, error_pct = float(found.group(8)), float(found.group(9))
-            bound = found.group(10).strip()
+            error_ps, error_pct = float(found.group(9)), float(found.group(10))
+            bound = found.group(12).strip()
+            result = found.group(13)
             if bound not in ("3 ps", "5 % or 2 ps", "reported only") or \
                     (bound == "reported only" and not table.endswith("constraint")):
                 problems.append(f"{path}:{number}: unknown bound '{bound}' for {table}")
                 continue
-            if found.group(11) == "met" and not within(table, error_ps, error_pct, bound):
+            if result == "met" and not within(table, error_ps, error_pct, bound):
                 problems.append(f"{path}:{number}: {cell} {arc} {table} is written but its "
                                 f"worst unseen point misses {bound} "
                                 f"({error_ps:.3f} ps, {error_pct:.2f} %)")
-            if found.group(11) == "left out" and pending is not None:
+            if result == "left out" and pending is not None:
                 corner = Path(path).stem.removeprefix("accuracy_")
-                key = f"plan:accuracy:{cell}/{corner}/{arc}"
-                if key not in pending:
-                    problems.append(f"{path}:{number}: {key} is left out but not on "
-                                    "signoff/pending")
+                if not covered(pending, cell, corner, arc, table):
+                    problems.append(f"{path}:{number}: plan:accuracy:{cell}/{corner}/{arc}:"
+                                    f"{table} is left out but not on signoff/pending")
         else:
             problems.append(f"{path}:{number}: table line outside a known section")
     for name, seen in sections.items():
@@ -191,14 +212,6 @@ def check(path, root=ROOT, pending=None):
     if not rows:
         problems.append(f"{path}: no table is listed")
     return problems
-
-
-def pending_keys(path):
-    keys = set()
-    for line in Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            keys.add(line.split()[0])
-    return keys
 
 
 def main_check(corners, root=ROOT):

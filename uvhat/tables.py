@@ -293,6 +293,293 @@ def refine(index_1, index_2, evaluate: Evaluate, misses: Misses,
 
 
 # ----------------------------------------------------------------------------
+# Curvature placement
+# ----------------------------------------------------------------------------
+
+DENSITY_SAMPLES = 2001
+
+
+def scan_points(low: float, high: float, count: int) -> list[float]:
+    """Points of an axis scan, evenly spaced in the logarithm, both ends included."""
+    if count < 3:
+        raise TableError(f"a scan needs at least 3 points to show curvature, got {count}")
+    if not (0.0 < low < high) or not math.isfinite(high):
+        raise TableError(f"scan range must be positive and increasing: {low}, {high}")
+    points = np.exp(np.linspace(math.log(low), math.log(high), count))
+    points[0], points[-1] = low, high
+    return [float(x) for x in points]
+
+
+def curvature(x, values) -> tuple[np.ndarray, np.ndarray]:
+    """|f''| at the interior points of one scan, by second divided differences."""
+    x = _axis(x, "scan")
+    f = np.array(values, dtype=float)
+    if f.shape != x.shape or x.size < 3:
+        raise TableError(f"scan of {x.size} points has {f.size} values; needs at least 3")
+    if not np.all(np.isfinite(f)):
+        raise TableError("scan holds a value that is not finite")
+    h1, h2 = x[1:-1] - x[:-2], x[2:] - x[1:-1]
+    second = 2.0 * ((f[2:] - f[1:-1]) / h2 - (f[1:-1] - f[:-2]) / h1) / (h1 + h2)
+    return x[1:-1], np.abs(second)
+
+
+@dataclass
+class Density:
+    """sqrt|f''| along one axis, linear between scan points, and its running integral."""
+    x:     np.ndarray
+    total: np.ndarray
+
+    @classmethod
+    def of(cls, low: float, high: float, scans: Sequence[tuple[Sequence[float], Sequence[float]]]):
+        nodes, curves = None, []
+        for x, values in scans:
+            at, second = curvature(x, values)
+            if nodes is None:
+                nodes = at
+            elif at.shape != nodes.shape or not np.allclose(at, nodes, rtol=0, atol=1e-12):
+                raise TableError("scans of one axis must share their points")
+            curves.append(second)
+        if nodes is None:
+            raise TableError("no scan to take the curvature from")
+        root = np.sqrt(np.max(curves, axis=0))
+        # a floor keeps the integral strictly increasing where a scan is straight
+        root = np.maximum(root, 1e-3 * float(np.max(root)) + 1e-12)
+        x = np.geomspace(low, high, DENSITY_SAMPLES)
+        x[0], x[-1] = low, high
+        density = np.interp(x, nodes, root)
+        total = np.concatenate([[0.0], np.cumsum((density[1:] + density[:-1]) / 2 * np.diff(x))])
+        return cls(x, total)
+
+    def at(self, x: float) -> float:
+        return float(np.interp(x, self.x, self.total))
+
+    def inverse(self, level: float) -> float:
+        return float(np.interp(level, self.total, self.x))
+
+    def share(self, a: float, b: float) -> float:
+        return self.at(b) - self.at(a)
+
+    def split(self, a: float, b: float, parts: int) -> list[float]:
+        """Points that cut [a, b] into parts of equal share."""
+        start, size = self.at(a), self.share(a, b)
+        return [self.inverse(start + size * k / parts) for k in range(1, parts)]
+
+
+def allocate(density: Density, fixed: Sequence[float], share: float, max_points: int) -> list[float]:
+    """Axis holding the fixed values, with points added where the largest share lies.
+
+    Points are added one at a time to the interval between fixed values whose
+    parts hold the largest share, until no part holds more than share or the
+    axis holds max_points."""
+    fixed = [float(x) for x in _axis(fixed, "fixed values")]
+    if len(fixed) < 2:
+        raise TableError("an axis needs at least its two end values")
+    if len(fixed) > max_points:
+        raise TableError(f"{len(fixed)} fixed values exceed max_points {max_points}")
+    if not share > 0.0:
+        raise TableError(f"share must be positive, got {share}")
+    shares = [density.share(a, b) for a, b in zip(fixed, fixed[1:])]
+    added = [0] * len(shares)
+    while len(fixed) + sum(added) < max_points:
+        parts = [s / (n + 1) for s, n in zip(shares, added)]
+        widest = int(np.argmax(parts))
+        if parts[widest] <= share:
+            break
+        added[widest] += 1
+    axis = list(fixed)
+    for (a, b), n in zip(zip(fixed, fixed[1:]), added):
+        axis += density.split(a, b, n + 1)
+    return sorted(axis)
+
+
+def check_cells(size_1: int, size_2: int) -> list[tuple[int, int]]:
+    """Cells (i, j) on both diagonals and along the lowest row and column of a grid."""
+    cells_1, cells_2 = size_1 - 1, size_2 - 1
+    if cells_1 < 1 or cells_2 < 1:
+        raise TableError(f"a {size_1} by {size_2} grid has no cells")
+    longest = max(cells_1, cells_2)
+    found = set()
+    for k in range(longest):
+        i = round(k * (cells_1 - 1) / (longest - 1)) if longest > 1 else 0
+        j = round(k * (cells_2 - 1) / (longest - 1)) if longest > 1 else 0
+        found |= {(i, j), (i, cells_2 - 1 - j)}
+    found |= {(0, j) for j in range(cells_2)}
+    found |= {(i, 0) for i in range(cells_1)}
+    return sorted(found)
+
+
+def _centre(axis_1, axis_2, i, j) -> Point:
+    return ((axis_1[i] + axis_1[i + 1]) / 2.0, (axis_2[j] + axis_2[j + 1]) / 2.0)
+
+
+@dataclass
+class Check:
+    kind:         str        # centre, edge_1 or edge_2
+    round:        int
+    cell:         tuple[int, int]
+    point:        Point
+    name:         str
+    measured:     float
+    interpolated: float
+    missed:       bool
+
+    @property
+    def error(self) -> float:
+        return self.measured - self.interpolated
+
+
+@dataclass
+class Placed:
+    index_1:   np.ndarray
+    index_2:   np.ndarray
+    table:     Table
+    name:      str
+    initial:   tuple[int, int]
+    checks:    list[Check]
+    unmet:     list[Check]
+    grown:     list[int]
+    evaluated: int
+    scans:     int
+
+    @property
+    def final(self) -> list[Check]:
+        last = max(c.round for c in self.checks)
+        return [c for c in self.checks if c.round == last and c.kind == "centre"]
+
+    @property
+    def avoid_1(self) -> tuple[float, ...]:
+        return tuple(sorted({c.point[0] for c in self.checks}))
+
+    @property
+    def avoid_2(self) -> tuple[float, ...]:
+        return tuple(sorted({c.point[1] for c in self.checks}))
+
+
+def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: int,
+          axis_share: float, grow_by: int = 2, max_points: int = 20) -> Placed:
+    """Constraint grid placed by measured curvature and grown where a centre misses.
+
+    Each axis is scanned at the lowest and highest value of the other axis, its
+    points are placed by equal shares of the integral of sqrt|f''| with the
+    given index values kept, and the grid is checked at the centres of the
+    cells on both diagonals and along the lowest row and column. A missed
+    centre is charged to the axis whose edge midpoint of that cell misses more,
+    and that axis gains grow_by points in its worst intervals. axis_share is
+    the share of the integral one interval may hold, sqrt(8 e) for an axis
+    error e. evaluate takes a list of points and returns one dict of a single
+    table's value per point."""
+    shipped_1 = [float(x) for x in _axis(index_1, "index_1")]
+    shipped_2 = [float(x) for x in _axis(index_2, "index_2")]
+    for label, axis in (("index_1", shipped_1), ("index_2", shipped_2)):
+        if len(axis) < 2:
+            raise TableError(f"{label} needs at least 2 values to be placed")
+        if len(axis) > max_points:
+            raise TableError(f"{label} holds {len(axis)} points, more than max_points {max_points}")
+    if grow_by < 1:
+        raise TableError(f"grow_by must be at least 1, got {grow_by}")
+    store = _Store(evaluate)
+
+    # axis scans at the lowest and highest value of the other axis
+    scan_1 = scan_points(shipped_1[0], shipped_1[-1], scan_count)
+    scan_2 = scan_points(shipped_2[0], shipped_2[-1], scan_count)
+    lines_1 = [[(x1, x2) for x1 in scan_1] for x2 in (shipped_2[0], shipped_2[-1])]
+    lines_2 = [[(x1, x2) for x2 in scan_2] for x1 in (shipped_1[0], shipped_1[-1])]
+    store.run([p for line in lines_1 + lines_2 for p in line])
+    if len(store.names) != 1:
+        raise TableError(f"placement takes one table at a time, evaluate gave {store.names}")
+    name = store.names[0]
+    scans = len(store.results)
+
+    def values(line):
+        return [store.results[p][name] for p in line]
+
+    density_1 = Density.of(shipped_1[0], shipped_1[-1], [(scan_1, values(l)) for l in lines_1])
+    density_2 = Density.of(shipped_2[0], shipped_2[-1], [(scan_2, values(l)) for l in lines_2])
+    axis_1 = allocate(density_1, shipped_1, axis_share, max_points)
+    axis_2 = allocate(density_2, shipped_2, axis_share, max_points)
+    initial = (len(axis_1), len(axis_2))
+
+    checks: list[Check] = []
+    grown = [0, 0]
+    for round_ in range(2 * max_points):
+
+        # grid and centres, one batch
+        cells = check_cells(len(axis_1), len(axis_2))
+        centres = [_centre(axis_1, axis_2, i, j) for i, j in cells]
+        store.run(_grid(axis_1, axis_2) + centres)
+        table = store.table(name, axis_1, axis_2)
+        missed = []
+        for cell, point in zip(cells, centres):
+            measured = store.results[point][name]
+            interpolated = table.at(*point)
+            check = Check("centre", round_, cell, point, name, measured, interpolated,
+                          bool(misses(name, measured, interpolated)))
+            checks.append(check)
+            if check.missed:
+                missed.append(check)
+        if not missed:
+            unmet = []
+            break
+
+        # edge midpoints charge each missed centre to an axis
+        edges = {}
+        for check in missed:
+            i, j = check.cell
+            edges[check.cell] = (((axis_1[i] + axis_1[i + 1]) / 2.0, axis_2[j]),
+                                 (axis_1[i], (axis_2[j] + axis_2[j + 1]) / 2.0))
+        store.run([p for pair in edges.values() for p in pair])
+        worst = ({}, {})
+        for check in missed:
+            errors = []
+            for axis, point in enumerate(edges[check.cell]):
+                measured = store.results[point][name]
+                interpolated = table.at(*point)
+                checks.append(Check(f"edge_{axis + 1}", round_, check.cell, point, name,
+                                    measured, interpolated,
+                                    bool(misses(name, measured, interpolated))))
+                errors.append(abs(measured - interpolated))
+            charged = [a for a in (0, 1) if errors[a] >= 0.5 * max(errors)]
+            for axis in charged:
+                interval = check.cell[axis]
+                size = abs(check.error)
+                worst[axis][interval] = max(size, worst[axis].get(interval, 0.0))
+
+        # growth in the worst intervals of each charged axis
+        inserted = False
+        for axis, (values_, density) in enumerate(((axis_1, density_1), (axis_2, density_2))):
+            if not worst[axis]:
+                continue
+            room = min(grow_by, max_points - len(values_))
+            if room <= 0:
+                continue
+            ranked = [i for i, _ in sorted(worst[axis].items(), key=lambda item: -item[1])]
+            parts = {i: 1 for i in ranked[:room]}
+            parts[ranked[0]] += room - len(parts)
+            for i, extra in parts.items():
+                values_ += density.split(values_[i], values_[i + 1], extra + 1)
+            values_.sort()
+            grown[axis] += room
+            inserted = True
+        if not inserted:
+            unmet = missed
+            break
+    else:
+        raise TableError(f"placement of {name} did not settle in {2 * max_points} rounds")
+
+    worst_unmet = [max(unmet, key=lambda c: abs(c.error))] if unmet else []
+    return Placed(index_1   = np.array(axis_1),
+                  index_2   = np.array(axis_2),
+                  table     = table,
+                  name      = name,
+                  initial   = initial,
+                  checks    = checks,
+                  unmet     = worst_unmet,
+                  grown     = grown,
+                  evaluated = len(store.results),
+                  scans     = scans)
+
+
+# ----------------------------------------------------------------------------
 # Unseen points
 # ----------------------------------------------------------------------------
 

@@ -2,6 +2,7 @@
 # bench.py : transient benches of delay, transition and capacitance
 # ----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 from string import Template
 
@@ -13,6 +14,25 @@ FAST_SLEW_NS   = 0.05     # edges that set a state, not measured
 MARGIN_NS      = 0.2      # gap between unrelated edges
 SETTLED_FRAC   = 0.02     # output within 2 % of its rail at a phase end
 MAX_RETRIES    = 3        # doublings of the settle time
+
+
+def settle_time(cell, load):
+    """Time an output needs to settle after its input edge, ns."""
+    return 2.0 + cell.settle_ns_per_pf * load
+
+
+def stop_time(waves, stop, max_step):
+    """Stop placed a whole number of maximum steps after the last breakpoint, ns.
+
+    ngspice steps 1, 2, 4 and 8 ps after a breakpoint and then max_step. Where
+    the stop lies on that pattern, rounding in the summed steps leaves the
+    final step a few hundred ulps short of tstop, a step of about 2e-22 s that
+    fails with 'Timestep too small'. A whole number of max steps ends on a
+    clipped 5 ps step instead."""
+    last = max(t for wave in waves.values() for t, _ in wave.points)
+    if stop <= last:
+        return stop
+    return last + math.ceil((stop - last) / max_step - 1e-9) * max_step
 
 
 def template(name):
@@ -54,6 +74,7 @@ class Bench:
             alters.append(f"alter @v_{pin.lower()}[pwl] = [ {points} ]")
         for pin in self.cell.outputs:
             alters.append(f"alter c_{pin.lower()} = {loads.get(pin, 0.0) * 1e-12:.6e}")
+        stop = stop_time(waves, stop, self.max_step * 1e9)
         text = self.controls.substitute(vdd=f"{self.vdd:.6f}", alters="\n".join(alters),
                                         step=f"{self.max_step:.3e}", stop=f"{stop * 1e-9:.6e}",
                                         max_step=f"{self.max_step:.3e}")
@@ -66,7 +87,7 @@ class Bench:
         return values
 
     def settle(self, load):
-        return 2.0 + self.cell.settle_ns_per_pf * load
+        return settle_time(self.cell, load)
 
     def retry(self, attempt):
         """Run attempt(settle_scale) and double the settle time while it says so."""

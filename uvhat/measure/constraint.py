@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# constraint.py : setup and hold by bisection with a push-out criterion
+# constraint.py : setup and hold by a bracketed push-out search
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
 
-from .bench import FAST_SLEW_NS, MARGIN_NS
+from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
 from .waveform import MeasureError, Wave, crossing, full_ramp, level_at, stays
 
 
@@ -14,20 +14,34 @@ class SearchError(MeasureError):
 
 @dataclass
 class Limits:
-    settle_ns:      float = 2.0     # gap between the two ramps of the reference
-    confirm_ns:     float = 2.0     # extra distance of the second reference
-    confirm_ps:     float = 0.5     # agreement of the two references
-    resolution_ps:  float = 0.1
-    max_bisections: int   = 24
-    max_widenings:  int   = 3
-    warm_min_ps:    float = 100.0
-    hint_ps:        float = 1.0     # half-width about a committed value
-    stand_fraction: float = 0.10
+    settle_ns:         float = 2.0     # reference gap; state edges end this long before the window
+    confirm_ns:        float = 2.0     # extra distance of the second reference
+    confirm_ps:        float = 0.5     # agreement of the two references
+    resolution_ps:     float = 0.1
+    max_bisections:    int   = 24
+    max_widenings:     int   = 3
+    warm_min_ps:       float = 100.0
+    rebuilt_ps:        float = 0.5     # widest rebuild bracket, or rebuilt_pct of the value
+    rebuilt_pct:       float = 1.0
+    stand_fraction:    float = 0.10
+
+
+@dataclass(frozen=True)
+class Probe:
+    passed:   bool
+    residual: float = None    # delay minus its limit, ns, where a delay was measured
 
 
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
+
+def shared_axis(cell_kind, timing_type):
+    """Axis t0 is timed along: 1 (related) for a flop, 2 (constrained) for a latch setup."""
+    if cell_kind != "latch":
+        return 1
+    return 2 if timing_type.startswith("setup") else None
+
 
 def distance(related_slew, constrained_slew, limits):
     """Reference distance d: both full ramps finished before the other starts."""
@@ -45,137 +59,245 @@ def warm_bracket(neighbours):
     return centre, abs(v2 - v1)
 
 
+def _rebuild_bracket(run, value, resolution, limits):
+    """Bracket [v - resolution, v] about a committed value, widened fourfold up to tolerance."""
+    tolerance = max(limits.rebuilt_ps * 1e-3, limits.rebuilt_pct / 100.0 * abs(value))
+    step = resolution
+    if run(value).passed:
+        passing = value
+        while True:
+            trial = value - step
+            if not run(trial).passed:
+                return trial, passing
+            passing = trial
+            if step >= tolerance:
+                return None
+            step = min(4.0 * step, tolerance)
+    failing = value
+    while True:
+        trial = value + step
+        if run(trial).passed:
+            return failing, trial
+        failing = trial
+        if step >= tolerance:
+            return None
+        step = min(4.0 * step, tolerance)
+
+
 def search(probe, d, limits, warm=None, narrow=None):
-    """Smallest passing offset; probe(offset, span) returns True where the cell passes.
+    """Smallest passing offset in ns, with the search's record.
 
-    Offsets grow toward the safe side: a larger setup or hold offset passes.
-    narrow is a (centre, half-width) bracket tried before the warm one, for a
-    rebuild that starts from a committed value."""
-    log = {"probes": 0, "bracket": "cold"}
+    probe(offset) returns a Probe. Offsets grow toward the safe side: a larger
+    setup or hold offset passes. narrow is a committed value, warm a (centre,
+    half-width) pair from solved neighbours; either falls back to the cold
+    bracket [-d, d] when it does not hold."""
+    log = {"probes": 0, "bracket": "cold", "steps": 0, "false_position": 0, "capped": False}
+    seen = {}
 
-    def run(offset, span):
-        log["probes"] += 1
-        return probe(offset, span)
+    def run(offset):
+        if offset not in seen:
+            log["probes"] += 1
+            seen[offset] = probe(offset)
+        return seen[offset]
 
+    resolution = limits.resolution_ps * 1e-3
     bracket = None
     if narrow is not None:
-        centre, half = narrow
-        span = (centre - half, centre + half)
-        if run(span[1], span) and not run(span[0], span):
-            bracket = span
+        bracket = _rebuild_bracket(run, narrow, resolution, limits)
+        if bracket is not None:
             log["bracket"] = "narrow"
     if bracket is None and warm is not None:
         centre, half = warm
         half = max(half, limits.warm_min_ps * 1e-3 / 2.0)
-        span = (centre - half, centre + half)
-        if run(span[1], span) and not run(span[0], span):
-            bracket = span
+        if run(centre + half).passed and not run(centre - half).passed:
+            bracket = (centre - half, centre + half)
             log["bracket"] = "warm"
-
     if bracket is None:
         half = d
         for _ in range(limits.max_widenings + 1):
-            span = (-half, half)
-            if run(span[1], span) and not run(span[0], span):
-                bracket = span
+            if run(half).passed and not run(-half).passed:
+                bracket = (-half, half)
                 break
             half *= 2.0
         else:
             raise SearchError(f"bracket [-{half / 2:.3f}, {half / 2:.3f}] ns does not hold "
                               f"after {limits.max_widenings} widenings")
 
-    # the window follows the shrinking bracket
+    # false position (Illinois) where both ends have a delay, midpoint otherwise
     failing, passing = bracket
-    steps = 0
-    while passing - failing > limits.resolution_ps * 1e-3 and steps < limits.max_bisections:
-        middle = (passing + failing) / 2.0
-        if run(middle, (failing, passing)):
-            passing = middle
+    fail_residual = _usable(seen[failing].residual, above=True)
+    pass_residual = _usable(seen[passing].residual, above=False)
+    kept = None
+    while passing - failing > resolution * (1.0 + 1e-9):
+        if log["steps"] >= limits.max_bisections:
+            log["capped"] = True
+            break
+        trial = None
+        if fail_residual is not None and pass_residual is not None and \
+                passing - failing >= 2.0 * resolution:
+            trial = failing + fail_residual * (passing - failing) / (fail_residual - pass_residual)
+            trial = min(max(trial, failing + resolution), passing - resolution)
+            log["false_position"] += 1
+        if trial is None:
+            trial = (failing + passing) / 2.0
+        found = run(trial)
+        log["steps"] += 1
+        if found.passed:
+            passing, pass_residual = trial, _usable(found.residual, above=False)
+            if kept == "pass" and fail_residual is not None:
+                fail_residual /= 2.0
+            kept = "pass"
         else:
-            failing = middle
-        steps += 1
-    log["steps"] = steps
+            failing, fail_residual = trial, _usable(found.residual, above=True)
+            if kept == "fail" and pass_residual is not None:
+                pass_residual /= 2.0
+            kept = "fail"
     return passing, log
+
+
+def _usable(residual, above):
+    """Residual of a bracket end for false position: positive when failing, else not above 0."""
+    if residual is None:
+        return None
+    if above:
+        return residual if residual > 0.0 else None
+    return residual if residual <= 0.0 else None
 
 
 # ----------------------------------------------------------------------------
 # Constraint bench
 # ----------------------------------------------------------------------------
 
+@dataclass
+class Timeline:
+    waves:  dict
+    stop:   float
+    origin: float     # edge the delay is timed from
+    watch:  float     # first edge of the capture window
+
+
 class ConstraintBench:
-    """One grid point of a setup or hold table."""
+    """One grid point of a setup or hold table; one offset gives one deck."""
 
     def __init__(self, bench, arc, related_slew, constrained_slew, data_rises, load,
                  push_out, limits):
-        self.bench      = bench
-        self.arc        = arc
-        self.cell       = bench.cell
-        self.vdd        = bench.vdd
-        self.r_related  = full_ramp(related_slew)
-        self.r_data     = full_ramp(constrained_slew)
-        self.fast       = full_ramp(FAST_SLEW_NS)
-        self.old        = 0.0 if data_rises else 1.0
-        self.new        = 1.0 - self.old
-        self.load       = load
-        self.push_out   = push_out
-        self.limits     = limits
-        self.is_setup   = arc.timing_type.startswith("setup")
-        self.rising     = arc.timing_type.endswith("rising")
-        self.settle     = bench.settle(load)
-        self.d          = distance(related_slew, constrained_slew, limits)
-        self.t0         = None
+        self.bench            = bench
+        self.arc              = arc
+        self.cell             = bench.cell
+        self.vdd              = bench.vdd
+        self.related_slew     = related_slew
+        self.constrained_slew = constrained_slew
+        self.data_rises       = data_rises
+        self.r_related        = full_ramp(related_slew)
+        self.r_data           = full_ramp(constrained_slew)
+        self.fast             = full_ramp(FAST_SLEW_NS)
+        self.old              = 0.0 if data_rises else 1.0
+        self.new              = 1.0 - self.old
+        self.load             = load
+        self.push_out         = push_out
+        self.limits           = limits
+        self.is_setup         = arc.timing_type.startswith("setup")
+        self.rising           = arc.timing_type.endswith("rising")
+        self.settle           = bench.settle(load)
+        self.d                = distance(related_slew, constrained_slew, limits)
 
     # reference delay
-    def reference(self):
-        if not self.is_setup and self.cell.kind == "latch":
-            return None
-        # both references share one timeline; only the data distance differs
-        far = self.d + self.limits.confirm_ns
-        first = self._simulate(self.d, (self.d, far), reference=True)
-        second = self._simulate(far, (self.d, far), reference=True)
-        if first is None or second is None:
+    @property
+    def has_reference(self):
+        return self.reference_axis is not None
+
+    @property
+    def reference_axis(self):
+        return shared_axis(self.cell.kind, self.arc.timing_type)
+
+    @property
+    def other_slew(self):
+        """Slew of the pin that t0 is not timed from."""
+        return self.constrained_slew if self.reference_axis == 1 else self.related_slew
+
+    def reference_bench(self, other):
+        """Bench of a reference run with the other pin at slew 'other'."""
+        related, constrained = (self.related_slew, other) if self.reference_axis == 1 \
+            else (other, self.constrained_slew)
+        return ConstraintBench(self.bench, self.arc, related, constrained, self.data_rises,
+                               self.load, self.push_out, self.limits)
+
+    def _reference_at(self, other):
+        bench = self.reference_bench(other)
+        far = bench.d + self.limits.confirm_ns
+        first, second = bench.measure(bench.d), bench.measure(far)
+        if not first["settled"] or not second["settled"]:
             raise SearchError("reference run did not take the new value")
-        if abs(first - second) > self.limits.confirm_ps * 1e-3:
-            raise SearchError(f"reference {first:.5f} ns and confirmation {second:.5f} ns "
-                              f"differ by more than {self.limits.confirm_ps} ps")
-        self.t0 = first
-        return first
+        if abs(first["delay"] - second["delay"]) > self.limits.confirm_ps * 1e-3:
+            raise SearchError(f"reference {first['delay']:.5f} ns and confirmation "
+                              f"{second['delay']:.5f} ns differ by more than "
+                              f"{self.limits.confirm_ps} ps")
+        return first["delay"]
 
-    def probe(self, offset, span):
-        return self._simulate(offset, span, reference=False)
+    def reference(self, span=None, shared=None):
+        """t0 in ns, each reference confirmed 2 ns farther.
 
-    # stimulus and measurement
-    def _simulate(self, offset, span, reference):
+        Without span, t0 is measured at the point's own slews. With span, the
+        (lowest, highest) slew of the other pin in the table, t0 is measured at
+        both and taken on the straight line between them, so that one line of
+        the table shares two references; shared maps each line to its pair."""
+        if not self.has_reference:
+            return None
+        other = self.other_slew
+        if span is None:
+            return self._reference_at(other)
+        low, high = span
+        if not low <= other <= high or not low < high:
+            raise SearchError(f"slew {other} ns lies outside the reference span {span}")
+        key = (self.related_slew if self.reference_axis == 1 else self.constrained_slew,
+               low, high)
+        if shared is not None and key in shared:
+            ends = shared[key]
+        else:
+            ends = (self._reference_at(low), self._reference_at(high))
+            if shared is not None:
+                shared[key] = ends
+        return ends[0] + (ends[1] - ends[0]) * (other - low) / (high - low)
+
+    # one offset
+    def probe(self, offset, limit):
+        found = self.measure(offset)
+        if "held" in found:
+            return Probe(found["held"])
+        if found["delay"] is None:
+            return Probe(False)
+        residual = found["delay"] - limit if limit is not None else None
+        passed = found["settled"] and (limit is None or found["delay"] <= limit)
+        return Probe(bool(passed), residual)
+
+    def timeline(self, offset):
+        """Stimulus of one probe, a function of the point and the offset alone."""
         vdd, cell, arc = self.vdd, self.cell, self.arc
         related_idle, related_active = (0.0, vdd) if self.rising else (vdd, 0.0)
         waves = {pin: Wave(vdd * level) for pin, level in arc.side.items()}
         data = Wave(vdd * self.old)
+        related = Wave(related_idle)
         waves[arc.pin] = data
-        out = cell.outputs[0]
-
-        # initial state
-        if cell.kind == "latch":
-            related = Wave(related_idle)
-            ready = MARGIN_NS
-        else:
-            start = self.new if not self.is_setup else self.old
-            data.points = [(0.0, vdd * start)]
-            related = Wave(related_idle)
-            t = related.ramp(MARGIN_NS, self.fast, related_active) + self.fast / 2 + self.settle
-            ready = related.ramp(t, self.fast, related_idle) + self.fast / 2 + MARGIN_NS
-            if not self.is_setup:
-                data.ramp(ready, self.fast, vdd * self.old)
-                ready += self.fast + MARGIN_NS
         waves[arc.related_pin] = related
 
-        # edges at offset from the related edge
+        # state: an open latch follows D from the start; a flop takes one pulse
+        if cell.kind == "latch":
+            ready = MARGIN_NS
+        else:
+            start = self.old if self.is_setup else self.new
+            data.points = [(0.0, vdd * start)]
+            t = related.ramp(MARGIN_NS, self.fast, related_active) + self.fast / 2 + self.settle
+            last = related.ramp(t, self.fast, related_idle) + self.fast / 2
+            if not self.is_setup:
+                last = data.ramp(last + MARGIN_NS, self.fast, vdd * self.old) + self.fast / 2
+            ready = last + self.limits.settle_ns
+
+        # capture window starts at ready
         if self.is_setup:
-            lead = max(max(span), 0.0)
-            edge_mid = ready + max(self.r_related / 2, lead + self.r_data / 2) + MARGIN_NS
+            edge_mid = ready + max(self.r_related / 2, offset + self.r_data / 2)
             data_mid = edge_mid - offset
         else:
-            lag = max(-min(span), 0.0)
-            edge_mid = ready + max(self.r_related / 2, lag + self.r_data / 2) + MARGIN_NS
+            edge_mid = ready + max(self.r_related / 2, self.r_data / 2 - offset)
             data_mid = edge_mid + offset
         events = sorted([(edge_mid - self.r_related / 2, "related"),
                          (data_mid - self.r_data / 2, "data")])
@@ -184,55 +306,59 @@ class ConstraintBench:
                 related.ramp(start, self.r_related, related_active)
             else:
                 data.ramp(start, self.r_data, vdd * self.new)
-        last = max(edge_mid + self.r_related / 2, data_mid + self.r_data / 2)
-        stop = last + self.settle
+        stop = max(edge_mid + self.r_related / 2, data_mid + self.r_data / 2) + self.settle
+        stop = stop_time(waves, stop, self.bench.max_step * 1e9)
+        origin = data_mid if cell.kind == "latch" else edge_mid
+        return Timeline(waves, stop, origin, events[0][0])
 
+    def measure(self, offset):
+        """Output delay and settling at one offset, before any limit is applied."""
+        plan = self.timeline(offset)
+        vdd, stop, origin, watch = self.vdd, plan.stop, plan.origin, plan.watch
+        out = self.cell.outputs[0]
         node = f"v({out.lower()})"
-        limit = None if reference else self.t0 * (1.0 + self.push_out) if self.t0 else None
         stand = self.limits.stand_fraction * vdd
-        mid = vdd / 2.0
         captured = self.new if self.is_setup else self.old
         rising = captured > 0.5
-        kind = cell.kind
+        target = vdd * captured
+        holds_latch = self.cell.kind == "latch" and not self.is_setup
         is_setup = self.is_setup
-        origin = data_mid if kind == "latch" else edge_mid
-        watch_from = min(edge_mid - self.r_related / 2, data_mid - self.r_data / 2)
 
         def measure(vectors):
             time, value = vectors["time"], vectors[node]
-            target = vdd * captured
-            if kind == "latch" and not is_setup:
-                held = stays(time, value, -stand, stand, 0.0, stop) if captured == 0.0 \
-                    else stays(time, value, vdd - stand, vdd + stand, 0.0, stop)
-                return {"pass": held, "delay": None}
-            t50 = crossing(time, value, mid, rising, after=watch_from, before=stop)
+            if holds_latch:
+                band = (-stand, stand) if captured == 0.0 else (vdd - stand, vdd + stand)
+                return {"held": stays(time, value, *band, 0.0, stop)}
+            t50 = crossing(time, value, vdd / 2.0, rising, after=watch, before=stop)
             if t50 is None:
-                return {"pass": False, "delay": None}
-            delay = t50 - origin
-            settled = abs(level_at(time, value, stop) - target) <= stand
-            if not is_setup:
+                return {"delay": None, "settled": False}
+            if is_setup:
+                settled = abs(level_at(time, value, stop) - target) <= stand
+            else:
                 band = (target - stand, target + stand)
                 entered = crossing(time, value, band[0] if rising else band[1], rising,
                                    after=t50, before=stop)
                 settled = entered is not None and stays(time, value, *band, entered, stop)
-            passed = settled and (limit is None or delay <= limit)
-            return {"pass": bool(passed), "delay": delay}
+            return {"delay": t50 - origin, "settled": bool(settled)}
 
-        label = (f"constraint {arc.timing_type} reference={reference} limit={limit!r} "
-                 f"captured={captured} origin={origin:.6f} watch={watch_from:.6f} "
-                 f"stop={stop:.6f} stand={stand:.6f}")
-        values = self.bench.transient(waves, {out: self.load}, stop, [node], measure, label)
-        if reference:
-            return values["delay"] if values["pass"] else None
-        return values["pass"]
+        label = (f"constraint {self.arc.timing_type} captured={captured} origin={origin:.6f} "
+                 f"watch={watch:.6f} stop={stop:.6f} stand={stand:.6f}")
+        return self.bench.transient(plan.waves, {out: self.load}, stop, [node], measure, label)
 
 
 def constraint_point(bench, arc, related_slew, constrained_slew, data_rises, load,
-                     push_out, limits, warm=None, narrow=None):
-    """One setup or hold value, in ns, with the search's record."""
+                     push_out, limits, warm=None, narrow=None, span=None, shared=None):
+    """One setup or hold value, in ns, with the search's record.
+
+    span and shared share t0 along the line it is timed along (see
+    ConstraintBench.reference); without span t0 is the point's own."""
     point = ConstraintBench(bench, arc, related_slew, constrained_slew, data_rises, load,
                             push_out, limits)
-    t0 = point.reference()
-    value, log = search(point.probe, point.d, limits, warm, narrow)
+    before = point.bench.session.transients
+    t0 = point.reference(span, shared)
+    references = point.bench.session.transients - before
+    limit = t0 * (1.0 + push_out) if t0 is not None else None
+    value, log = search(lambda offset: point.probe(offset, limit), point.d, limits, warm, narrow)
     log["t0"] = t0
+    log["references"] = references
     return value, log
