@@ -237,3 +237,85 @@ def test_absent_arc_is_skipped_only_when_pending():
     setup_only = {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling"}
     with pytest.raises(char.CharError, match="hold_falling"):
         char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=setup_only)
+
+
+# ----------------------------------------------------------------------------
+# Cells of one corner
+# ----------------------------------------------------------------------------
+
+def test_cells_at_one_corner_replace_the_cell_list_there(capsys):
+    both = planned_count(capsys, "--cells", "sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1")[1]
+    latch_at_ss = planned_count(capsys, "--cells",
+                                "sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1",
+                                "--cells-at", "ss_125C_1v60=sky130_fd_sc_hd__dlxtp_1")[1]
+    jobs = char.plan_jobs(["sky130_fd_sc_hd__dfrtp_4"], ["ss_125C_1v60"], "extracted",
+                          cli._kit_grids())
+    assert both - latch_at_ss == char.planned_total(jobs)
+
+
+@pytest.mark.parametrize("entry", ["ss_125C_1v60", "ff_125C_1v95=sky130_fd_sc_hd__dlxtp_1",
+                                   "ss_125C_1v60="])
+def test_garbled_cells_at_is_refused(capsys, entry):
+    status, _, err = run(capsys, "char", *SAMPLE, "--plan-only", "--cells-at", entry)
+    assert status == 2 and "--cells-at" in err
+
+
+# ----------------------------------------------------------------------------
+# Stored results
+# ----------------------------------------------------------------------------
+
+def grid_result(row, capped):
+    job = char.Job("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "extracted", "constraint",
+                   "D:GATE:hold_falling", [0.01, 5.0], [0.01, 5.0], role="grid",
+                   points=[[row, 0.01], [row, 5.0]], tables=("rise_constraint",))
+    counts = {kind: 0 for kind in char.SEARCH_KINDS}
+    counts.update(capped=capped, cold=2, probes=30)
+    return {"job": job.__dict__, "transients": 30, "cached": 0, "seconds": 1, "worker": 0,
+            "result": {"points": [[row, 0.01, {"rise_constraint": 0.1}],
+                                  [row, 5.0, {"rise_constraint": 0.2}]],
+                       "load": 0.0005, "p": 0.1, "searches": {"rise_constraint": counts}}}
+
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_search_counts_of_line_jobs_add_up(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: tmp_path / "r.json")
+    results = [grid_result(0.01, order[0]), grid_result(5.0, order[1])]
+    path, = char.store(results)
+    import json
+    searches = json.loads(path.read_text())["arcs"]["D:GATE:hold_falling"]["searches"]
+    assert searches["rise_constraint"]["capped"] == 1
+    assert searches["rise_constraint"]["cold"] == 4 and searches["rise_constraint"]["probes"] == 60
+
+
+class RaisingPool:
+    """Stands in for the worker pool; every job raises the given error."""
+
+    def __init__(self, error):
+        self.error = error
+
+    def submit(self, function, job):
+        from concurrent.futures import Future
+        future = Future()
+        future.set_exception(self.error)
+        return future
+
+
+def placement_job():
+    return char.Job("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "extracted", "constraint",
+                    "D:GATE:hold_falling", [0.01, 2.5, 5.0], [0.01, 2.5, 5.0], role="refine",
+                    unseen=8, tables=("fall_constraint",), load=0.0005)
+
+
+def test_table_whose_search_fails_is_left_out_by_name():
+    progress = char._Progress(open("/dev/null", "w"), 0)
+    error = char.CharError("fall_constraint at related 5.0 ns: bracket does not hold")
+    done = char._refine_in_pool(placement_job(), RaisingPool(error), progress, char.settings())
+    assert done["result"]["tables"] == {}
+    assert "bracket does not hold" in done["result"]["failed"]["fall_constraint"]
+
+
+def test_transient_cap_is_not_taken_for_a_failed_table():
+    progress = char._Progress(open("/dev/null", "w"), 0)
+    error = char.CapError("transient 6001 passed the limit 6000 in job x")
+    with pytest.raises(char.CapError):
+        char._refine_in_pool(placement_job(), RaisingPool(error), progress, char.settings())

@@ -155,3 +155,34 @@ def test_left_out_table_key_on_pending(tmp_path):
     assert any("not on signoff/pending" in p
                for p in report.check(path, tmp_path, {f"{key}:fall_constraint"}))
     assert "- sky130_fd_sc_hd__dlxtp_1 D:GATE:setup_falling rise_constraint" in path.read_text()
+
+
+def test_table_that_could_not_be_built_is_listed_and_must_be_pending(tmp_path):
+    data = placed(1.0)
+    data["arcs"]["D:GATE:setup_falling"]["failed"] = {
+        "fall_constraint": "CharError: fall_constraint at related 5.0 ns: bracket does not hold"}
+    path, _ = build(tmp_path, data)
+    assert "- sky130_fd_sc_hd__dlxtp_1 D:GATE:setup_falling fall_constraint: not built, " \
+           "CharError" in path.read_text()
+    key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/ss_125C_1v60/D:GATE:setup_falling"
+    assert any("not on signoff/pending" in p for p in report.check(path, tmp_path, set()))
+    assert report.check(path, tmp_path, {f"{key}:fall_constraint"}) == []
+
+
+def test_written_table_still_on_pending_fails(tmp_path):
+    path, _ = build(tmp_path, placed(1.0))
+    key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/ss_125C_1v60/D:GATE:setup_falling"
+    for pending in ({key}, {f"{key}:rise_constraint"}):
+        assert any("still stands on signoff/pending" in p
+                   for p in report.check(path, tmp_path, pending))
+    assert report.check(path, tmp_path, {f"{key}:fall_constraint"}) == []
+
+
+def test_garbled_left_out_line_fails(tmp_path):
+    data = placed(3.5)
+    data["left_out"] = {"D:GATE:setup_falling:rise_constraint": {}}
+    path, _ = build(tmp_path, data)
+    text = path.read_text()
+    path.write_text(text.replace("- sky130_fd_sc_hd__dlxtp_1 D:GATE:setup_falling rise_constraint:",
+                                 "- sky130_fd_sc_hd__dlxtp_1 rise_constraint"))
+    assert any("unparsed left-out line" in p for p in report.check(path, tmp_path, set()))

@@ -76,8 +76,8 @@ class Cell:
     def search(self, arc, related, constrained, warm=None, narrow=None, shared=None):
         before = self.session.transients
         value, log = constraint_point(self.bench, self.cell.arc(arc), related, constrained,
-                                      True, self.load, self.push_out, self.limits, warm,
-                                      narrow, shared)
+                                      True, self.load, self.push_out, self.limits, warm=warm,
+                                      narrow=narrow, shared=shared)
         return value, log, self.session.transients - before
 
 

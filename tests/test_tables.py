@@ -486,3 +486,33 @@ def test_placement_refuses_a_short_axis_or_a_garbled_value():
     with pytest.raises(TableError):
         place(SHIPPED, SHIPPED, single(lambda x1, x2: float("nan")), beyond(0.003),
               scan_count=13, axis_share=SHARE)
+
+
+def wavy(x1, x2):
+    """Zero at every grid line and cell centre of the 3 by 3 shipped grid, 10 ps between."""
+    return 0.01 * math.sin(2.0 * math.pi * (x1 - 0.01) / 2.49) + 0.02 * x2
+
+
+def test_unseen_miss_grows_the_grid_and_new_points_are_drawn():
+    # one interior scan point and a share no interval can pass add no points
+    plain = place(SHIPPED, SHIPPED, single(wavy), beyond(0.003), scan_count=3, axis_share=100.0)
+    assert plain.unmet == [] and plain.grown == [0, 0] and len(plain.index_1) == 3
+    placed = place(SHIPPED, SHIPPED, single(wavy), beyond(0.003), scan_count=3,
+                   axis_share=100.0, unseen=8, seed=20261219)
+    used = [c for c in placed.checks if c.kind == "unseen"]
+    assert used and all(c.missed for c in used if c.round == 0)
+    assert placed.grown[0] > 0
+    assert len(placed.unseen) == 8
+    assert not {c.point for c in used} & {c.point for c in placed.unseen}
+    for check in placed.unseen:
+        assert check.interpolated == pytest.approx(placed.table.at(*check.point))
+
+
+def test_unseen_points_use_their_own_evaluation():
+    grid = single(constraint_like)
+    own = single(lambda x1, x2: constraint_like(x1, x2) + 0.01)
+    placed = place(SHIPPED, SHIPPED, grid, beyond(0.003), scan_count=13, axis_share=SHARE,
+                   max_points=12, unseen=4, seed=1, evaluate_unseen=own)
+    assert len(own.points) >= 4 and not set(own.points) & set(grid.points)
+    assert all(c.error == pytest.approx(0.01, abs=0.003) for c in placed.unseen)
+    assert all(c.missed for c in placed.unseen)

@@ -23,6 +23,8 @@ from .kit import Kit
 from .measure import constraint as constraint_module
 from .measure.bench import Bench, capacitance_point, delay_point, settle_time
 from .measure.sides import slowest_states
+from .measure.waveform import MeasureError
+from .ngspice import SpiceError
 from .pending import covered
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -30,6 +32,10 @@ SETTINGS = Path(__file__).resolve().parent / "settings.toml"
 
 
 class CharError(RuntimeError):
+    pass
+
+
+class CapError(CharError):
     pass
 
 
@@ -170,11 +176,14 @@ def planned(job, cell, limits, plan=None):
         mids = (n1 - 1) * n2 + (n2 - 1) * n1
         return n1 * n2 + mids + job.unseen
     if job.role == "refine":
+        # scans start cold; a scan, grid row or centre is a line of 4 references,
+        # an unseen point has its own 2
         size = plan["placed_points"]
-        scans = 4 * settings()["place"]["scan_points"] - 4
+        count = settings()["place"]["scan_points"]
         checks = len(tables.check_cells(size, size))
-        searches = scans + size * size + checks + job.unseen
-        return searches * plan["warm_probes"] + 4 * (2 * size + job.unseen)
+        searches = (4 * count - 4) * plan["cold_probes"] + \
+            (size * size + checks + job.unseen) * plan["warm_probes"]
+        return searches + 4 * (count + 2 + size + checks) + 2 * job.unseen
     return sum(search_count(bracket, plan) + (4 if new else 0)
                for _, bracket, new in _constraint_searches(job, cell))
 
@@ -238,6 +247,9 @@ def windows(job, cell, limits, plan=None):
                 found += [reference.timeline(reference.d).stop,
                           reference.timeline(reference.d + limits.confirm_ns).stop]
         count = search_count(bracket, plan) if count_each else 1
+        if bracket == "cold" and count >= 2:
+            found += [point.timeline(point.d).stop, point.timeline(-point.d).stop]
+            count -= 2
         found += [point.timeline(centre).stop] * count
     return found
 
@@ -279,7 +291,7 @@ class TransientCap:
             self.counter.value += 1
             count = self.counter.value
         if self.cap is not None and count > self.cap:
-            raise CharError(f"transient {count} passed the limit {self.cap} in job {job_name}")
+            raise CapError(f"transient {count} passed the limit {self.cap} in job {job_name}")
 
 
 def _init_worker(queue, run_root, counter=None, cap=None):
@@ -390,9 +402,9 @@ def _check_record(check):
             "error": check.error, "missed": check.missed}
 
 
-def _refine_job(job, evaluate, config):
+def _refine_job(job, evaluate, config, evaluate_unseen=None):
     if job.kind == "constraint":
-        return _place_job(job, evaluate, config)
+        return _place_job(job, evaluate, config, evaluate_unseen)
     refined = tables.refine(job.index_1, job.index_2, evaluate, misses,
                             config["refine"]["max_points"])
     first = next(iter(refined.tables.values()))
@@ -409,20 +421,16 @@ def _refine_job(job, evaluate, config):
             "unseen": unseen}
 
 
-def _place_job(job, evaluate, config):
-    """One constraint table placed by curvature, then its unseen points."""
+def _place_job(job, evaluate, config, evaluate_unseen=None):
+    """One constraint table placed by curvature and judged on its unseen points."""
     place = config["place"]
     share = math.sqrt(8.0 * place["axis_error_ps"] * 1e-3)
     placed = tables.place(job.index_1, job.index_2, evaluate, misses,
                           scan_count=place["scan_points"], axis_share=share,
-                          grow_by=place["grow_points"], max_points=place["max_points"])
-    avoid_1 = [(a + b) / 2 for a, b in zip(placed.index_1, placed.index_1[1:])]
-    avoid_2 = [(a + b) / 2 for a, b in zip(placed.index_2, placed.index_2[1:])]
-    drawn = tables.draw_unseen(placed.index_1, placed.index_2, job.unseen,
-                               config["unseen"]["seed"], sorted({*avoid_1, *placed.avoid_1}),
-                               sorted({*avoid_2, *placed.avoid_2})) if job.unseen else []
-    values = evaluate(drawn) if drawn else []
-    unseen = compare_unseen([[x1, x2, v] for (x1, x2), v in zip(drawn, values)],
+                          grow_by=place["grow_points"], max_points=place["max_points"],
+                          unseen=job.unseen, seed=config["unseen"]["seed"],
+                          evaluate_unseen=evaluate_unseen)
+    unseen = compare_unseen([[*c.point, {c.name: c.measured}] for c in placed.unseen],
                             {placed.name: placed.table})
     return {"tables": {placed.name: table_record(placed.table)},
             "placement": {placed.name: {
@@ -494,9 +502,10 @@ def _constraint_evaluator(job, bench, cell, config, header):
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[name])) if name in job.hint else None
     guesses = {(x1, x2): value for x1, x2, value in job.guess}
+    # a grid line shares t0 between its ends; an unseen point takes its own
     axis = constraint_module.shared_axis(cell.kind, arc.timing_type)
     other = job.index_2 if axis == 1 else job.index_1
-    span = (min(other), max(other)) if axis is not None else None
+    span = (min(other), max(other)) if axis is not None and job.role != "unseen" else None
 
     def evaluate(points):
         found = []
@@ -711,11 +720,11 @@ def _refine_in_pool(job, pool, progress, config):
 
     known = {}
 
-    def evaluate(points):
+    def evaluate(points, role="grid"):
         subjobs = []
         for line in lines_of(points, axis):
             centres = [[*p, guess(known, p)] for p in line] if job.kind == "constraint" else []
-            subjobs.append(Job(**{**job.__dict__, "role": "grid", "unseen": 0,
+            subjobs.append(Job(**{**job.__dict__, "role": role, "unseen": 0,
                                   "points": [list(p) for p in line],
                                   "guess": [c for c in centres if c[2] is not None]}))
         progress.grow(len(subjobs))
@@ -734,7 +743,15 @@ def _refine_in_pool(job, pool, progress, config):
         return [found[tuple(p)] for p in points]
 
     started = time.time()
-    result = _refine_job(job, evaluate, config)
+    try:
+        result = _refine_job(job, evaluate, config,
+                             lambda points: evaluate(points, role="unseen"))
+    except CapError:
+        raise
+    except (CharError, tables.TableError, MeasureError, SpiceError) as error:
+        # a table that cannot be built is left out and named; the others go on
+        result = {"tables": {}, "failed": {name: f"{type(error).__name__}: {error}"
+                                           for name in job.tables}}
     _merge_extra(result, extra)
     return {"job": job.__dict__, "result": result, "transients": transients[0],
             "cached": transients[1], "seconds": time.time() - started, "worker": "parent"}
@@ -825,9 +842,14 @@ def store(results, merge=False):
             for key in ("refine", "state", "load", "p"):
                 if key in result:
                     entry[key] = result[key]
-            for key in ("placement", "searches"):
+            for key in ("placement", "failed"):
                 if key in result:
                     entry.setdefault(key, {}).update(result[key])
+            for table, counts in result.get("searches", {}).items():
+                total = entry.setdefault("searches", {}).setdefault(
+                    table, {kind: 0 for kind in SEARCH_KINDS})
+                for kind, count in counts.items():
+                    total[kind] = total.get(kind, 0) + count
             if job["role"] == "refine":
                 entry["tables"].update(result["tables"])
                 _merge_unseen(entry, result.get("unseen", []))

@@ -99,9 +99,19 @@ def _char(args, validate):
     pending = None
     if args.grid_from:
         pending = pending_keys(Path(args.grid_from) / "signoff" / "pending")
-    jobs = char.plan_jobs(cell_names, [c.name for c in corners], args.netlist, grid_of,
-                          refine=args.refine, unseen=args.unseen, only=only, hint_of=hint_of,
-                          pending=pending)
+    cells_at = {}
+    for entry in args.cells_at or []:
+        corner_name, separator, names = entry.partition("=")
+        if not separator or corner_name not in validating or not names:
+            print(f"uvhat: --cells-at {entry!r} is not CORNER=CELL,... for a requested corner",
+                  file=sys.stderr)
+            return 2
+        cells_at[corner_name] = names.split(",")
+    jobs = []
+    for corner in corners:
+        jobs += char.plan_jobs(cells_at.get(corner.name, cell_names), [corner.name],
+                               args.netlist, grid_of, refine=args.refine, unseen=args.unseen,
+                               only=only, hint_of=hint_of, pending=pending)
     total = char.planned_total(jobs)
     priced = char.price(jobs)
     workers = args.workers or char.default_workers()
@@ -148,6 +158,11 @@ def _char(args, validate):
             for table in arc.tables:
                 if table in data["arcs"].get(arc.key, {}).get("tables", {}):
                     continue
+                failed = data["arcs"].get(arc.key, {}).get("failed", {}).get(table)
+                if failed:
+                    left_out[f"{arc.key}:{table}"] = {"table": table, "error": None,
+                                                      "point": None, "failed": failed}
+                    continue
                 if pending is None or not covered(pending, cell.name, corner.name, arc.key,
                                                   table):
                     raise char.CharError(f"{cell.name} {corner.name} {arc.key} {table} was "
@@ -156,12 +171,16 @@ def _char(args, validate):
                                                   "point": None, "pending": True}
         if left_out and validation:
             for key, worst in left_out.items():
+                found = worst.get("failed") or \
+                    f"error {worst['error'] * 1e3:.2f} ps at {worst['point']}"
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
-                      f"error {worst['error'] * 1e3:.2f} ps at {worst['point']}",
-                      file=sys.stderr)
+                      f"{found}", file=sys.stderr)
             status = 1
             left_out = {}
         for key, worst in left_out.items():
+            if worst.get("failed"):
+                print(f"left out: {cell.name} {corner.name} {key}: {worst['failed']}")
+                continue
             if worst.get("pending"):
                 print(f"left out: {cell.name} {corner.name} {key}: the committed library "
                       "leaves it out and it stands on signoff/pending")
@@ -218,6 +237,8 @@ def _parser():
         run = commands.add_parser(name, help="characterise cells at corners")
         run.add_argument("corners", nargs="+")
         run.add_argument("--cells", help="comma-separated cell names")
+        run.add_argument("--cells-at", action="append", metavar="CORNER=CELLS",
+                         help="cells of one corner, in place of --cells there")
         run.add_argument("--netlist", default="extracted", choices=("extracted", "plain"))
         run.add_argument("--grid-from", help="take index values from libraries under this root")
         run.add_argument("--refine", action="store_true")

@@ -85,12 +85,23 @@ def rows_of(data, validation=False):
     return rows
 
 
+def failed_of(data):
+    """Tables that could not be built, with the error that stopped them."""
+    return [(data["cell"], arc, table, message)
+            for arc, entry in sorted(data["arcs"].items())
+            for table, message in sorted(entry.get("failed", {}).items())
+            if table not in entry["tables"]]
+
+
 def write(corner, netlist, libraries, command, root=ROOT, validation=False):
     """Write reports/accuracy_CORNER.md from the results of a library build."""
     root = Path(root)
     rows = []
+    failed = []
     for path in sorted((root / "build" / "results" / f"{corner}_{netlist}").glob("*.json")):
-        rows += rows_of(json.loads(path.read_text()), validation)
+        data = json.loads(path.read_text())
+        rows += rows_of(data, validation)
+        failed += failed_of(data)
     if not rows:
         raise ReportError(f"no results of {corner} {netlist} under build/results")
     lines = [f"# Accuracy at {corner}",
@@ -125,9 +136,13 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
                      f"{r['capped']} | {r['bound']} | {r['result']} |")
     left = [r for r in rows if r["result"] == "left out"]
     lines += ["", "## 3. Left out", ""]
-    if left:
-        lines += ["The tables below miss their bound and are left out of the library.", ""]
-        lines += [f"- {r['cell']} {r['arc']} {r['table']}" for r in left]
+    if left or failed:
+        lines += ["The tables below miss their bound or could not be built, and are left out "
+                  "of the library.", ""]
+        lines += [f"- {r['cell']} {r['arc']} {r['table']}: worst unseen {r['worst_ps']:.3f} ps, "
+                  f"worst check {r['worst_check_ps']:.3f} ps" for r in left]
+        lines += [f"- {cell} {arc} {table}: not built, {message}"
+                  for cell, arc, table, message in failed]
     else:
         lines.append("No table is left out.")
     lines.append("")
@@ -146,6 +161,7 @@ def _commit():
 # Check
 # ----------------------------------------------------------------------------
 
+LEFT = re.compile(r"^- (\S+) (\S+) (\S+): .+$")
 ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+x\d+) \| (midpoints|curvature) \| "
                  r"(\d+) \| ([-0-9.]+) \| (\d+) \| ([-0-9.]+) \| ([-0-9.]+|inf) \| (\d+) \| "
                  r"([^|]+) \| (met|left out) \|$")
@@ -164,6 +180,17 @@ def check(path, root=ROOT, pending=None):
             section = line.strip()
             if section in sections:
                 sections[section] = True
+            continue
+        if section == "## 3. Left out" and line.startswith("- "):
+            found = LEFT.match(line)
+            if not found:
+                problems.append(f"{path}:{number}: unparsed left-out line")
+                continue
+            corner = Path(path).stem.removeprefix("accuracy_")
+            cell, arc, table = found.groups()
+            if pending is not None and not covered(pending, cell, corner, arc, table):
+                problems.append(f"{path}:{number}: plan:accuracy:{cell}/{corner}/{arc}:{table} "
+                                "is left out but not on signoff/pending")
             continue
         if not line.startswith("|") or line.startswith("|---") or line.startswith("| library") \
                 or line.startswith("| cell"):
@@ -193,6 +220,11 @@ def check(path, root=ROOT, pending=None):
                     (bound == "reported only" and not table.endswith("constraint")):
                 problems.append(f"{path}:{number}: unknown bound '{bound}' for {table}")
                 continue
+            corner = Path(path).stem.removeprefix("accuracy_")
+            if result == "met" and pending is not None and \
+                    covered(pending, cell, corner, arc, table):
+                problems.append(f"{path}:{number}: {cell} {arc} {table} is written but still "
+                                "stands on signoff/pending")
             if result == "met" and not within(table, error_ps, error_pct, bound):
                 problems.append(f"{path}:{number}: {cell} {arc} {table} is written but its "
                                 f"worst unseen point misses {bound} "

@@ -437,37 +437,35 @@ class Placed:
     initial:   tuple[int, int]
     checks:    list[Check]
     unmet:     list[Check]
+    unseen:    list[Check]
     grown:     list[int]
     evaluated: int
     scans:     int
 
     @property
     def final(self) -> list[Check]:
-        last = max(c.round for c in self.checks)
+        last = max(c.round for c in self.checks if c.kind == "centre")
         return [c for c in self.checks if c.round == last and c.kind == "centre"]
-
-    @property
-    def avoid_1(self) -> tuple[float, ...]:
-        return tuple(sorted({c.point[0] for c in self.checks}))
-
-    @property
-    def avoid_2(self) -> tuple[float, ...]:
-        return tuple(sorted({c.point[1] for c in self.checks}))
 
 
 def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: int,
-          axis_share: float, grow_by: int = 2, max_points: int = 20) -> Placed:
-    """Constraint grid placed by measured curvature and grown where a centre misses.
+          axis_share: float, grow_by: int = 2, max_points: int = 20, unseen: int = 0,
+          seed: int = 0, evaluate_unseen: Evaluate | None = None) -> Placed:
+    """Constraint grid placed by measured curvature and grown where a check misses.
 
     Each axis is scanned at the lowest and highest value of the other axis, its
     points are placed by equal shares of the integral of sqrt|f''| with the
     given index values kept, and the grid is checked at the centres of the
-    cells on both diagonals and along the lowest row and column. A missed
-    centre is charged to the axis whose edge midpoint of that cell misses more,
-    and that axis gains grow_by points in its worst intervals. axis_share is
-    the share of the integral one interval may hold, sqrt(8 e) for an axis
-    error e. evaluate takes a list of points and returns one dict of a single
-    table's value per point."""
+    cells on both diagonals and along the lowest row and column, then at
+    'unseen' points drawn with the seed away from every point simulated so far.
+    A missed centre or unseen point is charged to the axis whose edge midpoint
+    of its cell misses more (to both where the smaller is at least half the
+    larger), and that axis gains grow_by points in its worst intervals, up to
+    max_points. Unseen points that made the grid grow become checks, and new
+    ones are drawn on the grown grid. axis_share is the share of the integral
+    one interval may hold, sqrt(8 e) for an axis error e. evaluate takes a list
+    of points and returns one dict of a single table's value per point;
+    evaluate_unseen, where given, measures the unseen points."""
     shipped_1 = [float(x) for x in _axis(index_1, "index_1")]
     shipped_2 = [float(x) for x in _axis(index_2, "index_2")]
     for label, axis in (("index_1", shipped_1), ("index_2", shipped_2)):
@@ -478,6 +476,7 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
     if grow_by < 1:
         raise TableError(f"grow_by must be at least 1, got {grow_by}")
     store = _Store(evaluate)
+    drawn_store = _Store(evaluate_unseen or evaluate)
 
     # axis scans at the lowest and highest value of the other axis
     scan_1 = scan_points(shipped_1[0], shipped_1[-1], scan_count)
@@ -488,45 +487,33 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
     if len(store.names) != 1:
         raise TableError(f"placement takes one table at a time, evaluate gave {store.names}")
     name = store.names[0]
-    scans = len(store.results)
+    scanned = set(store.results)
+    scans = len(scanned)
 
     def values(line):
         return [store.results[p][name] for p in line]
 
-    density_1 = Density.of(shipped_1[0], shipped_1[-1], [(scan_1, values(l)) for l in lines_1])
-    density_2 = Density.of(shipped_2[0], shipped_2[-1], [(scan_2, values(l)) for l in lines_2])
-    axis_1 = allocate(density_1, shipped_1, axis_share, max_points)
-    axis_2 = allocate(density_2, shipped_2, axis_share, max_points)
-    initial = (len(axis_1), len(axis_2))
+    densities = (Density.of(shipped_1[0], shipped_1[-1], [(scan_1, values(l)) for l in lines_1]),
+                 Density.of(shipped_2[0], shipped_2[-1], [(scan_2, values(l)) for l in lines_2]))
+    axes = (allocate(densities[0], shipped_1, axis_share, max_points),
+            allocate(densities[1], shipped_2, axis_share, max_points))
+    initial = (len(axes[0]), len(axes[1]))
 
     checks: list[Check] = []
     grown = [0, 0]
-    for round_ in range(2 * max_points):
+    drawn: list[Check] = []
 
-        # grid and centres, one batch
-        cells = check_cells(len(axis_1), len(axis_2))
-        centres = [_centre(axis_1, axis_2, i, j) for i, j in cells]
-        store.run(_grid(axis_1, axis_2) + centres)
-        table = store.table(name, axis_1, axis_2)
-        missed = []
-        for cell, point in zip(cells, centres):
-            measured = store.results[point][name]
-            interpolated = table.at(*point)
-            check = Check("centre", round_, cell, point, name, measured, interpolated,
-                          bool(misses(name, measured, interpolated)))
-            checks.append(check)
-            if check.missed:
-                missed.append(check)
-        if not missed:
-            unmet = []
-            break
+    def cell_of(point):
+        return tuple(min(max(int(np.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+                     for axis, x in zip(axes, point))
 
-        # edge midpoints charge each missed centre to an axis
+    def charge(missed, table, round_):
+        """Edge midpoints of each missed cell, and the worst miss per axis and interval."""
         edges = {}
         for check in missed:
             i, j = check.cell
-            edges[check.cell] = (((axis_1[i] + axis_1[i + 1]) / 2.0, axis_2[j]),
-                                 (axis_1[i], (axis_2[j] + axis_2[j + 1]) / 2.0))
+            edges[check.cell] = (((axes[0][i] + axes[0][i + 1]) / 2.0, axes[1][j]),
+                                 (axes[0][i], (axes[1][j] + axes[1][j + 1]) / 2.0))
         store.run([p for pair in edges.values() for p in pair])
         worst = ({}, {})
         for check in missed:
@@ -538,44 +525,87 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
                                     measured, interpolated,
                                     bool(misses(name, measured, interpolated))))
                 errors.append(abs(measured - interpolated))
-            charged = [a for a in (0, 1) if errors[a] >= 0.5 * max(errors)]
-            for axis in charged:
-                interval = check.cell[axis]
-                size = abs(check.error)
-                worst[axis][interval] = max(size, worst[axis].get(interval, 0.0))
+            for axis in (0, 1):
+                if errors[axis] >= 0.5 * max(errors):
+                    interval = check.cell[axis]
+                    worst[axis][interval] = max(abs(check.error), worst[axis].get(interval, 0.0))
+        return worst
 
-        # growth in the worst intervals of each charged axis
+    def grow(worst):
         inserted = False
-        for axis, (values_, density) in enumerate(((axis_1, density_1), (axis_2, density_2))):
+        for axis in (0, 1):
             if not worst[axis]:
                 continue
-            room = min(grow_by, max_points - len(values_))
+            room = min(grow_by, max_points - len(axes[axis]))
             if room <= 0:
                 continue
             ranked = [i for i, _ in sorted(worst[axis].items(), key=lambda item: -item[1])]
             parts = {i: 1 for i in ranked[:room]}
             parts[ranked[0]] += room - len(parts)
             for i, extra in parts.items():
-                values_ += density.split(values_[i], values_[i + 1], extra + 1)
-            values_.sort()
+                axes[axis].extend(densities[axis].split(axes[axis][i], axes[axis][i + 1],
+                                                        extra + 1))
+            axes[axis].sort()
             grown[axis] += room
             inserted = True
-        if not inserted:
+        return inserted
+
+    unmet: list[Check] = []
+    for round_ in range(4 * max_points):
+
+        # grid and centres, one batch
+        cells = check_cells(len(axes[0]), len(axes[1]))
+        centres = [_centre(axes[0], axes[1], i, j) for i, j in cells]
+        store.run(_grid(axes[0], axes[1]) + centres)
+        table = store.table(name, axes[0], axes[1])
+        missed = []
+        for cell, point in zip(cells, centres):
+            measured = store.results[point][name]
+            interpolated = table.at(*point)
+            check = Check("centre", round_, cell, point, name, measured, interpolated,
+                          bool(misses(name, measured, interpolated)))
+            checks.append(check)
+            if check.missed:
+                missed.append(check)
+        if missed:
+            if grow(charge(missed, table, round_)):
+                continue
             unmet = missed
+        if not unseen:
             break
+
+        # unseen points away from the midlines and every check; the scans lie on
+        # the grid's outer lines
+        simulated = [p for p in [*store.results, *drawn_store.results] if p not in scanned]
+        avoid = [sorted({p[k] for p in simulated} - set(axes[k]) |
+                        {(a + b) / 2.0 for a, b in zip(axes[k], axes[k][1:])})
+                 for k in (0, 1)]
+        points = draw_unseen(axes[0], axes[1], unseen, seed, avoid[0], avoid[1])
+        drawn_store.run(points)
+        drawn = []
+        for point in points:
+            measured = drawn_store.results[point][name]
+            interpolated = table.at(*point)
+            drawn.append(Check("unseen", round_, cell_of(point), point, name, measured,
+                               interpolated, bool(misses(name, measured, interpolated))))
+        missed = [c for c in drawn if c.missed]
+        if unmet or not missed or not grow(charge(missed, table, round_)):
+            break
+        checks += drawn
     else:
-        raise TableError(f"placement of {name} did not settle in {2 * max_points} rounds")
+        raise TableError(f"placement of {name} did not settle in {4 * max_points} rounds")
 
     worst_unmet = [max(unmet, key=lambda c: abs(c.error))] if unmet else []
-    return Placed(index_1   = np.array(axis_1),
-                  index_2   = np.array(axis_2),
+    return Placed(index_1   = np.array(axes[0]),
+                  index_2   = np.array(axes[1]),
                   table     = table,
                   name      = name,
                   initial   = initial,
                   checks    = checks,
                   unmet     = worst_unmet,
+                  unseen    = drawn,
                   grown     = grown,
-                  evaluated = len(store.results),
+                  evaluated = len(store.results) + len(drawn_store.results),
                   scans     = scans)
 
 
