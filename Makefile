@@ -10,6 +10,7 @@ VALIDATION   := tt_100C_1v80
 NEW_CORNERS  := ss_125C_1v60
 SAMPLE_LIMIT := 6000
 SAMPLE       := build/sample
+SAMPLE_NEW   := sky130_fd_sc_hd__dlxtp_1
 
 .PHONY: lib sample test unit checks check-accuracy check-constraints check-temperature \
         signoff extract \
@@ -25,17 +26,21 @@ lib: extract
 	    --refine --unseen 8 --workers $(WORKERS)
 	$(UVHAT) accuracy --write $(VALIDATION) $(NEW_CORNERS)
 
-# CI sample on the committed index values
+# CI sample on the committed index values: every cell at the validation corner,
+# the latch alone at the new corner
 sample: extract
 	$(UVHAT) char $(VALIDATION) $(NEW_CORNERS) --with-validation --cells $(CELLS) \
+	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW) \
 	    --grid-from . --unseen 4 --out $(SAMPLE) --workers $(WORKERS) \
 	    --max-transients $(SAMPLE_LIMIT)
 
-# own checks on the sample
-# ss_125C_1v60 holds no constraint arc yet (signoff/pending)
+# own checks on the sample: both cells at the validation corner, the latch
+# alone at the new corner, as the sample builds them
 check-constraints:
 	$(UVHAT) check-constraints --extracted build/extracted \
-	    --corner $(VALIDATION)=$(SAMPLE)/validate/$(VALIDATION)_extracted
+	    --corner $(VALIDATION)=$(SAMPLE)/validate/$(VALIDATION)_extracted \
+	    --corner $(NEW_CORNERS)=$(SAMPLE)/lib/$(NEW_CORNERS) \
+	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW)
 
 check-temperature:
 	$(UVHAT) check-temperature --extracted build/extracted
@@ -47,6 +52,7 @@ checks: check-accuracy check-constraints check-temperature
 
 signoff:
 	signoff run signoff/sample.toml
+	signoff run signoff/sample_tt.toml
 	signoff run signoff/library.toml
 
 # the slow ngspice tests run in two groups beside the quick ones
@@ -65,10 +71,12 @@ unit: extract
 
 test: unit sample checks signoff
 
-# planted faults: each remakes only the table it must move
+# planted faults: each remakes only the table it must move; the wrong-edge
+# reference changes the measurement sources, so its table is remade on the
+# kit's 3 by 3 grid to stay within a fault run's minutes
 fault-setup: extract
 	$(UVHAT) char $(VALIDATION) --with-validation --cells sky130_fd_sc_hd__dfrtp_4 \
-	    --grid-from . --out $(SAMPLE) --workers $(WORKERS) \
+	    --out $(SAMPLE) --workers $(WORKERS) \
 	    --only sky130_fd_sc_hd__dfrtp_4:D:CLK:setup_rising:rise_constraint
 
 fault-latch: extract

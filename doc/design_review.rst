@@ -4,7 +4,7 @@ UVHAT design review
 1. Scope
 --------
 
-This table holds the findings of the design review of the UVHAT architecture and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
+This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, and the cases of the review of the constraint build that followed it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -110,3 +110,128 @@ The cases below were found by reading the plan. The table gives the outcome of e
      - high
      - The case holds, and it is still open. The planned count of ``make sample`` is taken on the committed, refined index values and includes its unseen points, and ``make sample`` fails above 6,000. A rebuild starts each search from a narrow bracket of 1 ps about the committed value, so a constraint point costs about 9 transients instead of about 21. The sample planned 4,256 transients on the grids of the first ``make lib``, but only because the four ss_125C_1v60 constraint arcs missed their bound at 12 by 12 points and were left out. Written, they would add about 10,400 transients. The tt_100C_1v80 constraint tables were refined to 6 to 9 points an axis.
      - The ``planned:`` line of ``make sample``; ``tests/test_cli.py``; ``plan:budget:sample-constraints-ss`` in ``signoff/pending``.
+
+4. Findings of the review of the constraint method
+--------------------------------------------------
+
+The constraint method was changed after the first library build missed the specification's 3 ps bound at ss_125C_1v60, and the change was reviewed once. Its six findings are listed in the following table with their state in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 12
+     - A rebuild that confirms a committed value with a 1 ps bracket costs at least 4 transients a point, and a moved value falls back to a cold search while the printed plan stays under 6,000.
+     - high
+     - A rebuild probes v and v - 0.1 ps (2 transients), widens fourfold up to the rebuild tolerance (0.5 ps or 1 %, whichever is larger), then falls back to the warm and the cold bracket. ``uvhat char`` counts simulated transients across its workers as they run and stops the job that passes ``--max-transients``.
+     - ``tests/test_search.py`` (committed value confirmed in two probes, moved value widened, value past the tolerance cold); ``tests/test_cli.py`` (running count just past 6,000, a real run stopped at 3 of 4 transients and naming its job).
+   * - 13
+     - t0 shared along the row is wrong for the latch's setup, whose t0 is timed from D.
+     - high
+     - t0 is shared along the axis its delay is timed from: the row for the flop, the column for the latch's setup, whose jobs are columns. A line measures t0 at both of its ends and takes it on the straight line between them, because the flop's setup t0 at ss_125C_1v60 moved by 0.6 ps along the row (section 5, case 12). An unseen point takes its own t0.
+     - ``tests/test_search_ss.py`` (t0 at both ends of each bench's line, the line's t0 against the own t0 from 0.05 to 2.5 ns); ``tests/test_cli.py`` (latch setup lines are columns).
+   * - 14
+     - A timeline fixed for the whole bracket makes the stimulus of one offset depend on the search, and a long cold bracket lengthens every run.
+     - medium
+     - The stimulus of a probe is a function of the point and the offset alone. Every state-setting edge ends 2 ns before the first edge of the capture window, and each window is taken from the probe's own timeline. The independent check builds each offset's run the same way.
+     - ``tests/test_search_ss.py`` (one offset sent from a cold and a narrow search gives one deck; setup and hold searched cold, warm and narrow agree within 0.1 ps); ``tests/test_check_constraint.py`` (one run text an offset).
+   * - 15
+     - One merge path per corner lets libraries of different sets overwrite each other.
+     - high
+     - Not built yet. ``uvhat merge`` is part of the next build.
+     - ``plan:merge`` in ``signoff/pending``.
+   * - 16
+     - The leakage check's 0.1 nW floor passes an entry written at half its value.
+     - medium
+     - Not built yet. The bound of the pending row is 5 % or 0.0001 nW.
+     - ``plan:check:leakage`` in ``signoff/pending``.
+   * - 17
+     - A search that stops at its 24-step cap does not say so.
+     - low
+     - The search record carries ``capped``, the results sum it per table, and the accuracy report has a column of capped searches.
+     - ``tests/test_search.py`` (cap reached and recorded); ``tests/test_report.py`` (capped column); ``tests/test_cli.py`` (counts of line jobs add up).
+
+5. Cases of the review of the constraint build
+----------------------------------------------
+
+The build of the changed method was reviewed once more by working cases through the code, and two cases were found while it was built. The table below gives the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - Nothing keeps the CI sample under 6,000 transients once the committed grids grow.
+     - high
+     - The sample rebuilds the latch alone at ss_125C_1v60. A unit test plans the Makefile's sample on the committed libraries and fails above 6,000 transients or 20 priced minutes on 2 workers.
+     - ``tests/test_cli.py`` (sample of the committed libraries fits its budget); the ``planned:`` line of ``make sample`` in CI.
+   * - 2
+     - The sample with the latch alone at the new corner was not wired into the Makefile and the signoff configurations.
+     - high
+     - ``--cells-at`` sets the cells of one corner. ``signoff/sample.toml`` judges dlxtp_1 at both corners and ``signoff/sample_tt.toml`` judges dfrtp_4 at tt_100C_1v80, each with its ``[[rebuilt]]`` entries.
+     - ``tests/test_cli.py`` (cells of one corner, garbled ``--cells-at``); ``signoff run`` on both sample configurations in CI.
+   * - 3
+     - One search that cannot bracket its point ends the whole library build with nothing stored.
+     - medium
+     - A placed table whose search or placement fails is left out by name with its error, and the other tables are written. The accuracy report lists it and its check requires its pending row. A validation corner still fails the run, and the transient cap still stops it.
+     - ``tests/test_cli.py`` (failed table left out by name, cap not taken for a failed table); ``tests/test_report.py`` (unbuilt table listed and pending).
+   * - 4
+     - A table whose centres pass but whose unseen point misses is never grown.
+     - medium
+     - An unseen point that misses is charged to its cell like a centre, the grid grows, and new unseen points are drawn away from every point simulated so far.
+     - ``tests/test_tables.py`` (unseen miss grows the grid and new points are drawn).
+   * - 5
+     - An error of the shared t0 shifts grid and unseen values alike, so no figure sees it.
+     - medium
+     - Unseen points are searched with their own t0.
+     - ``tests/test_tables.py`` (unseen points use their own evaluation); ``tests/test_search_ss.py`` (line t0 against own t0 from 0.05 ns).
+   * - 6
+     - The independent constraint check does not run at ss_125C_1v60.
+     - medium
+     - The check runs at both corners on the sample's cells (``--cells-at``), at the middle point of each table, on the written table of an arc.
+     - ``make check-constraints`` in CI; ``tests/test_check_constraint.py``.
+   * - 7
+     - A written table that still stands on the pending list passes the accuracy check.
+     - low
+     - The check fails such a table. The measured error in a pending row is written from the report and is not compared by the check.
+     - ``tests/test_report.py`` (written table still on pending fails).
+   * - 8
+     - The stored search counts of a table keep only its last line job.
+     - low
+     - The counts are summed per table.
+     - ``tests/test_cli.py`` (counts of line jobs add up).
+   * - 9
+     - The planner prices scans as warm and cold searches at offset 0.
+     - low
+     - Scans are planned cold, and a cold search is priced with its two bracket-end windows.
+     - ``tests/test_cli.py`` (price of one window by hand).
+   * - 10
+     - The README described the charging of a missed centre differently from the code.
+     - low
+     - README section 2.3 states the rule of the code.
+     - Not tested; the text was read against ``tables.place``.
+   * - 11
+     - ``warm_bracket`` with two entries raises IndexError, and one test passed ``shared`` into ``span``.
+     - low
+     - The test now passes its brackets by name. The guard is left as it is, because every caller passes three entries and a change to ``uvhat/measure/`` would discard the cache of the library build.
+     - ``tests/test_search_ss.py``.
+   * - 12
+     - The dfrtp_4 setup t0 at 2.5 ns clock slew, ss_125C_1v60, is 1217.827 ps with D at 0.01 ns and 1217.229 ps with D at 5 ns, so one t0 shared along the row misses the 0.5 ps of the method, and the setup found with either differs by 0.31 ps.
+     - medium
+     - t0 is taken on the straight line between the references at both ends of the row, which came within 0.07 ps of the own t0 at 1.0 and 2.5 ns. The test of one t0 along the row stays as a listed miss.
+     - ``tests/test_search_ss.py`` (strict xfail of one t0 along the row for the flop setup; line t0 against own t0).
+   * - 13
+     - A dfrtp_4 hold probe at 3.6 ns slews, ss_125C_1v60, stopped 2.005 ns after its last edge and aborted with 'Timestep too small'. Its stop lay on ngspice's step pattern after a breakpoint, and the summed 10 ps steps fell 127 ulps short of it.
+     - high
+     - Every transient stops a whole number of maximum steps after its last breakpoint, so the run ends on a clipped 5 ps step. The tolerances are unchanged.
+     - ``tests/test_stop_time.py`` (the probe's deck aborts with its old stop and completes with the moved one).

@@ -147,6 +147,24 @@ def test_price_of_one_window_by_hand():
         6 * plan["seconds_per_run"] + plan["ms_per_ns"][job.cell] * 1e-3 * sum(windows))
 
 
+def test_cold_search_is_priced_at_its_bracket_ends():
+    job = char.Job("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "extracted", "constraint",
+                   "D:CLK:setup_rising", [0.5], [0.01, 0.5], role="unseen",
+                   points=[[0.5, 0.5]], tables=("rise_constraint",), load=0.0005)
+    cell = char.cells_module.load(job.cell)
+    limits = char.limits_from(char.settings())
+    windows = char.windows(job, cell, limits)
+    plan = char.plan_settings()
+    assert len(windows) == 4 + plan["cold_probes"]
+    # bracket ends at +d and -d, d = 3.66667 ns: the clock mid at ready + d + r / 2,
+    # then ready + r / 2 where D leads by -d
+    ready = 0.2 + 0.05 / 0.6 + 2.005 + 0.05 / 0.6 + 2.0
+    d = 2.0 + 2 * 0.5 / 0.6
+    assert windows[4] == pytest.approx(ready + d + 0.5 / 1.2 + 0.5 / 1.2 + 2.01, abs=1e-9)
+    assert windows[5] == pytest.approx(ready + 0.5 / 1.2 + d + 0.5 / 1.2 + 2.01, abs=1e-9)
+    assert windows[6:] == pytest.approx([7.215] * (plan["cold_probes"] - 2), abs=1e-9)
+
+
 def test_a_cell_without_a_price_is_refused(monkeypatch):
     config = char.settings()
     config["price"]["ms_per_ns"].pop("sky130_fd_sc_hd__dlxtp_1")
@@ -319,3 +337,23 @@ def test_transient_cap_is_not_taken_for_a_failed_table():
     error = char.CapError("transient 6001 passed the limit 6000 in job x")
     with pytest.raises(char.CapError):
         char._refine_in_pool(placement_job(), RaisingPool(error), progress, char.settings())
+
+
+# ----------------------------------------------------------------------------
+# CI sample on the committed libraries
+# ----------------------------------------------------------------------------
+
+def test_sample_of_the_committed_libraries_fits_its_budget(capsys):
+    import shlex
+    from pathlib import Path
+    makefile = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    variables = dict(re.findall(r"^(\w+)\s*:=\s*(.+)$", makefile, re.M))
+    status, out, err = run(capsys, "char", variables["VALIDATION"], variables["NEW_CORNERS"],
+                           "--with-validation", "--cells", variables["CELLS"],
+                           "--cells-at", f"{variables['NEW_CORNERS']}={variables['SAMPLE_NEW']}",
+                           "--grid-from", ".", "--unseen", "4", "--workers", "2",
+                           "--max-transients", variables["SAMPLE_LIMIT"], "--plan-only")
+    found = re.search(r"planned: (\d+) transients .* \(([0-9.]+) min on 2 workers\)", out)
+    assert status == 0 and found, out + err
+    # 25 minutes of the CI budget with a fifth to spare
+    assert int(found.group(1)) <= 6000 and float(found.group(2)) <= 20.0, found.group(0)

@@ -176,7 +176,7 @@ def test_t0_of_a_line_follows_the_own_t0(flop, latch, name, arc, axis):
     low, high = ends(cell, arc, axis, 2.5)
     span = (low[2 - axis], high[2 - axis])
     shared = {}
-    for middle in (1.0, 2.5):
+    for middle in (0.05, 0.1, 0.3, 1.0, 2.5):
         slews = (2.5, middle) if axis == 1 else (middle, 2.5)
         point = cell.point(arc, *slews)
         line = point.reference(span, shared)

@@ -21,6 +21,7 @@ from uvhat import cells
 from uvhat.checks import failed_lines, result_lines
 from uvhat.corner import parse as parse_corner
 from uvhat.kit import Kit
+from uvhat.pending import covered, pending_keys
 from uvhat.testbench import read_netlist
 
 DECKS    = Path(__file__).resolve().parent / "decks"
@@ -33,8 +34,8 @@ CHECKS = (
     ("sky130_fd_sc_hd__dlxtp_1", "hold_falling"),
 )
 
-TABLE       = "rise_constraint"
-POINT       = (1, 1)
+TABLES      = ("rise_constraint", "fall_constraint")
+PENDING     = "signoff/pending"
 STEP_PS     = 1.0
 STEPS       = 6
 LIMIT_PS    = 3.0
@@ -63,36 +64,66 @@ class CheckError(RuntimeError):
     pass
 
 
+class LeftOut(CheckError):
+    """Neither constraint table of an arc is in the library."""
+
+
 # ----------------------------------------------------------------------------
 # Kinds
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Kind:
-    flop:   bool
-    setup:  bool
-    rising: bool
+    flop:        bool
+    setup:       bool
+    rising:      bool
+    data_rising: bool = True
 
     @classmethod
-    def of(cls, cell_kind, timing_type):
+    def of(cls, cell_kind, timing_type, table="rise_constraint"):
         if cell_kind not in ("ff", "latch"):
             raise CheckError(f"cell kind {cell_kind!r} is neither ff nor latch")
         match = re.fullmatch(r"(setup|hold)_(rising|falling)", timing_type)
         if match is None:
             raise CheckError(f"timing_type {timing_type!r} is not a setup or hold type")
-        return cls(cell_kind == "ff", match.group(1) == "setup", match.group(2) == "rising")
+        if table not in TABLES:
+            raise CheckError(f"table {table!r} is neither {' nor '.join(TABLES)}")
+        return cls(cell_kind == "ff", match.group(1) == "setup", match.group(2) == "rising",
+                   table == "rise_constraint")
 
     @property
     def name(self):
-        return f"{'flop' if self.flop else 'latch'} {'setup' if self.setup else 'hold'}"
+        return (f"{'flop' if self.flop else 'latch'} {'setup' if self.setup else 'hold'}, "
+                f"data {'rising' if self.data_rising else 'falling'}")
+
+    @property
+    def data_edge(self):
+        return "rise" if self.data_rising else "fall"
+
+    @property
+    def old_level(self):
+        """Level of D before its edge in the capture window."""
+        return 0.0 if self.data_rising else 1.0
+
+    @property
+    def new_level(self):
+        return 1.0 - self.old_level
 
     @property
     def output_edge(self):
-        return "fall" if self.flop and not self.setup else "rise"
+        """Output edge of a capture; for a latch hold, of the failure."""
+        flop_hold = self.flop and not self.setup
+        return "rise" if self.data_rising != flop_hold else "fall"
 
     @property
     def start_level(self):
-        return 1.0 if self.flop and not self.setup else 0.0
+        """Level of D and of the output at time 0 and at the watch time."""
+        return self.new_level if self.flop and not self.setup else self.old_level
+
+    @property
+    def captured_level(self):
+        """Output level of a passing run."""
+        return self.new_level if self.setup else self.old_level
 
     @property
     def related_levels(self):
@@ -114,6 +145,7 @@ class Point:
     value:        float
     degrade:      float
     load:         float
+    table:        str = "rise_constraint"
 
 
 def value_of(value):
@@ -141,6 +173,11 @@ def axis(table, name, template, where, path):
         except (ValueError, TypeError):
             raise CheckError(f"{path}: {where} has a malformed {name}") from None
     raise CheckError(f"{path}: {where} lacks {name}")
+
+
+def middle_index(index_1, index_2):
+    """Row and column of the checked point: index n // 2 of each axis."""
+    return len(index_1) // 2, len(index_2) // 2
 
 
 def unit(library, name, units, path):
@@ -201,16 +238,26 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
                if value_of(t.get("related_pin")) == related_pin
                and value_of(t.get("timing_type")) == timing_type]
     where = f"{cell} pin {data_pin} {timing_type} to {related_pin}"
+    if not timings:
+        raise LeftOut(f"{path}: no timing group {where}")
     timing = one(timings, f"timing group {where}", path)
+
+    # rise_constraint, else fall_constraint
+    present = [name for name in TABLES if timing.get_groups(name)]
+    if not present:
+        raise LeftOut(f"{path}: {where} holds no {' or '.join(TABLES)}")
+    name = present[0]
     degrade = timing.get("violation_delay_degrade_pct")
     if degrade is None:
         raise CheckError(f"{path}: {where} lacks violation_delay_degrade_pct")
-    table = one(timing.get_groups(TABLE), f"{TABLE} in {where}", path)
+    table = one(timing.get_groups(name), f"{name} in {where}", path)
 
     # grid point
-    where = f"{where} {TABLE}"
+    where = f"{where} {name}"
     index_1 = axis(table, "index_1", None, where, path)
     index_2 = axis(table, "index_2", None, where, path)
+    if not index_1 or not index_2:
+        raise CheckError(f"{path}: {where} has an empty axis")
     try:
         values = table.get_array("values")
     except (KeyError, ValueError, TypeError):
@@ -218,16 +265,15 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
     if values.shape != (len(index_1), len(index_2)):
         raise CheckError(f"{path}: {where} values are {values.shape}, "
                          f"indices {len(index_1)} by {len(index_2)}")
-    row, column = POINT
-    if len(index_1) <= row or len(index_2) <= column:
-        raise CheckError(f"{path}: {where} has no point {POINT}")
+    row, column = middle_index(index_1, index_2)
 
     return Point(cell=cell, timing_type=timing_type, related_pin=related_pin,
                  related_slew=index_1[row] * time_scale,
                  data_slew=index_2[column] * time_scale,
                  value=float(values[row, column]) * time_scale,
                  degrade=float(value_of(degrade)) / 100.0,
-                 load=output_load(library, group, outputs, path) * load_scale)
+                 load=output_load(library, group, outputs, path) * load_scale,
+                 table=name)
 
 
 # ----------------------------------------------------------------------------
@@ -261,7 +307,7 @@ def state(kind, related_ramp, data_ramp):
     # data back to the old value
     if kind.flop and not kind.setup:
         t += settle
-        data += [(t, 1.0), (t + data_ramp, 0.0)]
+        data += [(t, kind.start_level), (t + data_ramp, kind.old_level)]
         t += data_ramp
 
     return related, data, t + settle
@@ -277,7 +323,8 @@ def timeline(kind, related_ramp, data_ramp, offset):
     edge   = watch + GAP_NS * 1e-9 + max(related_ramp / 2, lead + data_ramp / 2)
     middle = edge - lead
     related = related + [(edge - related_ramp / 2, idle), (edge + related_ramp / 2, active)]
-    data    = data + [(middle - data_ramp / 2, 0.0), (middle + data_ramp / 2, 1.0)]
+    data    = data + [(middle - data_ramp / 2, kind.old_level),
+                      (middle + data_ramp / 2, kind.new_level)]
     last = max(edge + related_ramp / 2, middle + data_ramp / 2)
     return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9)
 
@@ -333,7 +380,7 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
         half         = f"{vdd / 2:.6g}",
         settled      = f"{settled * vdd:.6g}",
         related_edge = "rise" if kind.rising else "fall",
-        data_edge    = "rise",
+        data_edge    = kind.data_edge,
         output_edge  = kind.output_edge) for i, probe in enumerate(probes)]
     return probes, texts
 
@@ -455,15 +502,16 @@ def delay(kind, values):
 
 def passes(kind, values, limit, vdd):
     """Pass condition at one offset; limit is t0 (1 + p), None for the latch hold."""
+    captured = kind.captured_level * vdd
     if not kind.flop and not kind.setup:
-        return near(values["high"], 0.0, vdd) and near(values["low"], 0.0, vdd)
+        return near(values["high"], captured, vdd) and near(values["low"], captured, vdd)
     measured = delay(kind, values)
     if measured is None or limit is None or measured > limit:
         return False
     if kind.setup:
-        return near(values["final"], vdd, vdd)
-    return (values["settle"] is not None and near(values["late_high"], 0.0, vdd)
-            and near(values["late_low"], 0.0, vdd))
+        return near(values["final"], captured, vdd)
+    return (values["settle"] is not None and near(values["late_high"], captured, vdd)
+            and near(values["late_low"], captured, vdd))
 
 
 def confirm_run(kind, values, offset, vdd, run):
@@ -503,11 +551,13 @@ class Outcome:
     cell:       str
     timing:     str
     corner:     str
+    table:      str = ""
     point:      str = ""
     value:      float = None
     boundary:   float = None
     difference: float = None
     passed:     bool = False
+    left_out:   bool = False
     reason:     str = ""
 
     def line(self):
@@ -515,27 +565,43 @@ class Outcome:
         found = f"{self.boundary * 1e9:9.4f}" if self.boundary is not None else f"{'-':>9}"
         difference = f"{self.difference:6.1f}" if self.difference is not None else f"{'-':>6}"
         verdict = "PASS" if self.passed else "FAIL"
-        reason = f"  {self.reason}" if self.reason else ""
-        return (f"{self.cell:<26} {self.timing:<14} {self.corner:<13} {self.point:<12} "
-                f"{value} {found} {difference}  {verdict}{reason}")
+        if self.left_out:
+            verdict = self.reason
+        elif self.reason:
+            verdict += f"  {self.reason}"
+        return (f"{self.cell:<26} {self.timing:<14} {self.table or '-':<16} {self.corner:<13} "
+                f"{self.point or '-':<20} {value} {found} {difference}  {verdict}")
 
 
-HEADING = (f"{'cell':<26} {'timing_type':<14} {'corner':<13} {'point (ns)':<12} "
-           f"{'table ns':>9} {'bound ns':>9} {'ps':>6}  result")
+HEADING = (f"{'cell':<26} {'timing_type':<14} {'table':<16} {'corner':<13} "
+           f"{'point (ns)':<20} {'value ns':>9} {'bound ns':>9} {'ps':>6}  result")
 
 
-def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder):
+def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder,
+          pending=frozenset(), pending_name=PENDING):
+    """One arc at one corner; pending holds the keys of the pending list named pending_name."""
     outcome = Outcome(cell_name, timing_type, corner_name)
     try:
         corner = parse_corner(corner_name)
         cell = cells.load(cell_name)
-        kind = Kind.of(cell.kind, timing_type)
-        related = [a.related_pin for a in cell.arcs
-                   if a.pin == cell.data_pin and a.timing_type == timing_type]
-        if len(related) != 1:
-            raise CheckError(f"{cell_name} describes {len(related)} {timing_type} arcs")
-        point = read_point(Path(folder) / f"{cell_name}.lib", cell_name, timing_type,
-                           related[0], cell.outputs, cell.data_pin)
+        arcs = [a for a in cell.arcs if a.pin == cell.data_pin and a.timing_type == timing_type]
+        if len(arcs) != 1:
+            raise CheckError(f"{cell_name} describes {len(arcs)} {timing_type} arcs")
+        arc = arcs[0]
+
+        # table, or both left out on the pending list
+        try:
+            point = read_point(Path(folder) / f"{cell_name}.lib", cell_name, timing_type,
+                               arc.related_pin, cell.outputs, cell.data_pin)
+        except LeftOut as missing:
+            if all(covered(pending, cell_name, corner_name, arc.key, t) for t in TABLES):
+                outcome.left_out = True
+                outcome.reason = f"left out, on {pending_name}"
+                return outcome
+            raise LeftOut(f"{missing}, and {pending_name} does not cover "
+                          f"{' and '.join(TABLES)} of {arc.key}") from None
+        kind = Kind.of(cell.kind, timing_type, point.table)
+        outcome.table = point.table
         outcome.point = f"{point.related_slew * 1e9:g}, {point.data_slew * 1e9:g}"
         outcome.value = point.value
 
@@ -582,11 +648,36 @@ def arguments(argv):
                                      description="independent constraint check")
     parser.add_argument("--corner", action="append", required=True, metavar="NAME=FOLDER",
                         help="corner and the folder holding its CELL.lib files")
+    parser.add_argument("--cells-at", action="append", default=[], metavar="NAME=CELL,CELL",
+                        help="cells checked at one corner, in place of every checked cell")
     parser.add_argument("--extracted", default="build/extracted",
                         help="folder of the extracted CELL.spice netlists")
+    parser.add_argument("--pending", default=PENDING,
+                        help="pending list that may cover a left-out constraint arc")
     parser.add_argument("--run-folder", default=None,
                         help="folder that keeps the decks and outputs")
     return parser.parse_args(argv)
+
+
+def chosen_cells(entries, names):
+    """Cells of each corner named by --cells-at, from entries NAME=CELL,CELL."""
+    known = list(dict.fromkeys(cell for cell, _ in CHECKS))
+    chosen = {}
+    for entry in entries:
+        name, separator, listed = entry.partition("=")
+        picked = listed.split(",")
+        if not separator or not all(picked) or len(set(picked)) != len(picked):
+            raise CheckError(f"--cells-at {entry!r} is not NAME=CELL,CELL")
+        if name not in names:
+            raise CheckError(f"--cells-at {entry!r} names no --corner NAME")
+        if name in chosen:
+            raise CheckError(f"--cells-at {entry!r} repeats corner {name}")
+        unknown = [cell for cell in picked if cell not in known]
+        if unknown:
+            raise CheckError(f"--cells-at {entry!r}: {', '.join(unknown)} is not one of "
+                             f"{', '.join(known)}")
+        chosen[name] = picked
+    return chosen
 
 
 def main(argv) -> int:
@@ -601,25 +692,39 @@ def main(argv) -> int:
             print(f"--corner {entry!r} is not NAME=FOLDER", file=sys.stderr)
             return 2
         corners.append((name, folder))
+    try:
+        chosen = chosen_cells(options.cells_at, [name for name, _ in corners])
+    except CheckError as error:
+        print(error, file=sys.stderr)
+        return 2
 
+    try:
+        pending = pending_keys(options.pending)
+    except OSError as error:
+        print(f"FAIL  pending list {options.pending} not read: {error}")
+        return 1
     try:
         models = Kit().models_path
     except Exception as error:
         print(f"FAIL  models not found: {error}")
         return 1
 
-    jobs = [(cell, timing, name, folder) for name, folder in corners for cell, timing in CHECKS]
+    jobs = [(cell, timing, name, folder) for name, folder in corners for cell, timing in CHECKS
+            if cell in chosen.get(name, [cell])]
     with tempfile.TemporaryDirectory(prefix="uvhat_constraint_") as scratch:
         run_folder = options.run_folder or scratch
         with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
             outcomes = list(pool.map(
-                lambda job: check(*job, options.extracted, models, run_folder), jobs))
+                lambda job: check(*job, options.extracted, models, run_folder,
+                                  pending, options.pending), jobs))
 
     print(HEADING)
     for outcome in outcomes:
         print(outcome.line())
-    failed = sum(not o.passed for o in outcomes)
-    print(f"constraint check: {len(outcomes) - failed} passed, {failed} failed")
+    passed   = sum(o.passed for o in outcomes)
+    left_out = sum(o.left_out for o in outcomes)
+    failed   = len(outcomes) - passed - left_out
+    print(f"constraint check: {passed} passed, {left_out} left out, {failed} failed")
     return 1 if failed else 0
 
 

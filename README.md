@@ -25,9 +25,25 @@ The first slice holds sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlxtp_1 at s
 
 ## 2. Method
 
-Delay and transition follow the high-temperature cell library thesis, section 3.5.2: delay from the input's 50 % crossing to the output's 50 % crossing, transition from 20 % to 80 %, with a straight rail-to-rail input ramp whose 20 % to 80 % time is the index value. Setup and hold follow its section 3.5.3: a bisection on the data-to-clock offset until the clock-to-output delay first exceeds the reference delay t0 by the library's `violation_delay_degrade_pct` (10 %). The reference is taken with the data edge a distance d = 2 ns + both full ramps away, and is accepted only when a second reference 2 ns farther agrees within 0.5 ps. Bisection stops at 0.1 ps or after 24 steps.
+### 2.1 Delay and transition
 
-Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
+Delay and transition follow the high-temperature cell library thesis, section 3.5.2: delay from the input's 50 % crossing to the output's 50 % crossing, transition from 20 % to 80 %, with a straight rail-to-rail input ramp whose 20 % to 80 % time is the index value. Delay tables start from the shipped grid and gain midpoints where the bilinear value misses 5 % or 2 ps, up to 12 points an axis.
+
+### 2.2 Setup and hold
+
+Setup and hold follow the thesis's section 3.5.3: a search on the data-to-clock offset for the point where the clock-to-output delay first exceeds the reference delay t0 by the library's `violation_delay_degrade_pct` (10 %). The stimulus of one probe is a function of the grid point and the offset alone. A flop first takes its old value with one clock pulse, a flop's hold bench then returns D to the old value, and every such state-setting edge ends 2 ns before the first edge of the capture window. The window of each transient is taken from its own timeline, and its stop lies a whole number of 10 ps steps after its last breakpoint, because a stop on ngspice's step pattern ended one dfrtp_4 hold probe at ss_125C_1v60 with 'Timestep too small'.
+
+The reference t0 is measured with the other edge a distance d = 2 ns plus both full ramps away and is confirmed by a second reference 2 ns farther within 0.5 ps. A flop's t0 is timed from the clock and a latch's setup t0 from D, so one line of a table along the other pin's slew shares its references. They are measured at both ends of that line, and t0 is taken on the straight line between them, because the dfrtp_4 setup t0 at ss_125C_1v60 moves by 0.6 ps from a 0.01 ns to a 5 ns D slew.
+
+The search starts from a committed value v with the bracket [v - 0.1 ps, v] and widens it fourfold up to the rebuild tolerance (1 % or 0.5 ps), from solved neighbours with a bracket of at least 100 ps, and otherwise from [-d, d], widened to twice its width at most 3 times. Inside the bracket each step is a false-position (Illinois) step on the delay residual where both ends have a delay, and the midpoint otherwise. The search stops at 0.1 ps or after 24 steps, and a search stopped by the step cap is counted in the accuracy report.
+
+### 2.3 Constraint grids
+
+Each constraint table is placed by measured curvature. Both axes are scanned at 13 points, evenly spaced in the logarithm, at the lowest and highest value of the other axis. The second differences of the scans give |f''|, and each axis keeps its shipped values and gains points where an interval holds the largest share of the integral of sqrt|f''|, until no interval holds more than sqrt(8 x 1 ps). The grid is checked at the centres of the cells on both diagonals and along the lowest row and column. A centre that misses 3 ps is charged to the axis whose edge midpoint of that cell misses more, and that axis gains two points in its worst intervals, up to 20 points. Each table carries its own index values.
+
+### 2.4 Accuracy and caching
+
+Every written table is checked on 8 unseen points a table (4 in CI), drawn with a fixed seed away from the grid and its checks. Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
 
 ## 3. Setting up a machine
 
@@ -35,8 +51,10 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make lib`  | the main job: both cells at both corners, refined grids, 8 unseen points a table |
-| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run` on `signoff/sample.toml` (the fresh sample, with the planted faults) and on `signoff/library.toml` (the committed libraries) |
+| `make lib`  | the main job: both cells at both corners, delay grids refined at midpoints, constraint grids placed by curvature, 8 unseen points a table |
+| `make test` | unit tests, the CI sample on the committed grids, the own checks, and `signoff run` on `signoff/sample.toml` and `signoff/sample_tt.toml` (the fresh sample, with the planted faults) and on `signoff/library.toml` (the committed libraries) |
+
+The CI sample rebuilds both cells at tt_100C_1v80 and dlxtp_1 alone at ss_125C_1v60, because both cells at ss_125C_1v60 pass its limit of 6,000 planned transients. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cell built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners.
 
 `.ci/run` installs what CI needs and calls `make test`.
 
