@@ -155,14 +155,18 @@ def test_cold_search_is_priced_at_its_bracket_ends():
     limits = char.limits_from(char.settings())
     windows = char.windows(job, cell, limits)
     plan = char.plan_settings()
-    assert len(windows) == 4 + plan["cold_probes"]
+    # an unseen point has its own 2 references, at d and 2 ns farther
+    assert len(windows) == 2 + plan["cold_probes"]
+    assert char.planned_total([job]) == 2 + plan["cold_probes"]
     # bracket ends at +d and -d, d = 3.66667 ns: the clock mid at ready + d + r / 2,
     # then ready + r / 2 where D leads by -d
     ready = 0.2 + 0.05 / 0.6 + 2.005 + 0.05 / 0.6 + 2.0
     d = 2.0 + 2 * 0.5 / 0.6
-    assert windows[4] == pytest.approx(ready + d + 0.5 / 1.2 + 0.5 / 1.2 + 2.01, abs=1e-9)
-    assert windows[5] == pytest.approx(ready + 0.5 / 1.2 + d + 0.5 / 1.2 + 2.01, abs=1e-9)
-    assert windows[6:] == pytest.approx([7.215] * (plan["cold_probes"] - 2), abs=1e-9)
+    high = ready + d + 0.5 / 1.2 + 0.5 / 1.2 + 2.01
+    assert windows[:2] == pytest.approx([high, high + 2.0], abs=1e-9)
+    assert windows[2] == pytest.approx(high, abs=1e-9)
+    assert windows[3] == pytest.approx(ready + 0.5 / 1.2 + d + 0.5 / 1.2 + 2.01, abs=1e-9)
+    assert windows[4:] == pytest.approx([7.215] * (plan["cold_probes"] - 2), abs=1e-9)
 
 
 def test_a_cell_without_a_price_is_refused(monkeypatch):

@@ -142,7 +142,10 @@ def search_count(bracket, plan):
 
 
 def _constraint_searches(job, cell):
-    """(point, bracket, new reference) of each planned search of a constraint job."""
+    """(point, bracket, references) of each planned search of a constraint job.
+
+    references is 'line' where the point opens a line of 4 references, 'own'
+    for an unseen point's 2, and None otherwise."""
     arc = cell.arc(job.arc)
     axis = constraint_module.shared_axis(cell.kind, arc.timing_type)
     found = []
@@ -158,9 +161,14 @@ def _constraint_searches(job, cell):
             else:
                 bracket = "cold"
             key = None if axis is None else point[axis - 1]
-            found.append((point, bracket, key is not None and key not in references))
-            if key is not None:
+            if key is None:
+                kind = None
+            elif job.role == "unseen":
+                kind = "own"
+            else:
+                kind = "line" if key not in references else None
                 references.add(key)
+            found.append((point, bracket, kind))
     return found
 
 
@@ -184,8 +192,8 @@ def planned(job, cell, limits, plan=None):
         searches = (4 * count - 4) * plan["cold_probes"] + \
             (size * size + checks + job.unseen) * plan["warm_probes"]
         return searches + 4 * (count + 2 + size + checks) + 2 * job.unseen
-    return sum(search_count(bracket, plan) + (4 if new else 0)
-               for _, bracket, new in _constraint_searches(job, cell))
+    return sum(search_count(bracket, plan) + {"line": 4, "own": 2, None: 0}[kind]
+               for _, bracket, kind in _constraint_searches(job, cell))
 
 
 class _PriceBench:
@@ -229,20 +237,21 @@ def windows(job, cell, limits, plan=None):
     data_rises = (job.tables or ("rise_constraint",))[0] == "rise_constraint"
     if job.role == "refine":
         middle = (job.index_1[len(job.index_1) // 2], job.index_2[len(job.index_2) // 2])
-        searches = [(middle, "warm", False)] * planned(job, cell, limits, plan)
+        searches = [(middle, "warm", None)] * planned(job, cell, limits, plan)
         count_each = False
     else:
         searches, count_each = _constraint_searches(job, cell), True
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[job.tables[0]])) if job.hint else None
     found = []
-    for (x1, x2), bracket, new in searches:
+    for (x1, x2), bracket, kind in searches:
         point = constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises, job.load,
                                                   0.0, limits)
         centre = hint.at(x1, x2) if hint is not None else 0.0
-        if new:
+        if kind is not None:
             other = job.index_2 if point.reference_axis == 1 else job.index_1
-            for end in (min(other), max(other)):
+            ends = (min(other), max(other)) if kind == "line" else (point.other_slew,)
+            for end in ends:
                 reference = point.reference_bench(end)
                 found += [reference.timeline(reference.d).stop,
                           reference.timeline(reference.d + limits.confirm_ns).stop]
