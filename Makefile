@@ -18,7 +18,7 @@ SAMPLE_NEW   := sky130_fd_sc_hd__dlxtp_1
 
 # extracted netlists
 extract:
-	signoff extract signoff/sample.toml
+	signoff extract signoff/library.toml
 
 # main job: refined grids and unseen points at every corner
 lib: extract

@@ -235,3 +235,8 @@ The build of the changed method was reviewed once more by working cases through 
      - high
      - Every transient stops a whole number of maximum steps after its last breakpoint, so the run ends on a clipped 5 ps step. The tolerances are unchanged.
      - ``tests/test_stop_time.py`` (the probe's deck aborts with its old stop and completes with the moved one).
+   * - 14
+     - The planted wrong-edge fault timed t0 from the falling CLK edge of the state pulse. With one timeline an offset, the two references of a point sit at different distances from that edge, so the patched build stopped on its own 0.5 ps confirmation, which signoff counts as no catch.
+     - medium
+     - The fault now times t0 from the start of the active CLK ramp, which inflates t0 by half the ramp at both references. Its build remakes the dfrtp_4 setup rise_constraint table on the kit's 3 by 3 grid, and the independent check fails it (no stepped offset within 6 ps of 81.6 ps passes at 0.5 ns slews, tt_100C_1v80).
+     - ``t0_wrong_edge_independent`` in ``signoff/sample_tt.toml``, run by ``signoff run`` in CI.

@@ -58,7 +58,7 @@ class Loader:
         netlist = EXTRACTED / f"{name}.spice"
         if not netlist.is_file():
             pytest.fail(f"netlist build/extracted/{name}.spice is missing; "
-                        "run 'signoff extract signoff/sample.toml' from the repository root")
+                        "run 'signoff extract signoff/library.toml' from the repository root")
         cell = load(name)
         lines = circuit(cell, self.kit.models_path, CORNER.process, netlist, CORNER.vdd,
                         self.config["spice"]["options"],

@@ -83,7 +83,7 @@ def test_resident_size_stays_flat():
         pytest.fail("/proc/self/status is missing; resident size cannot be read")
     if not (EXTRACTED / f"{DLXTP}.spice").is_file():
         pytest.fail(f"netlist build/extracted/{DLXTP}.spice is missing; "
-                    "run 'signoff extract signoff/sample.toml' from the repository root")
+                    "run 'signoff extract signoff/library.toml' from the repository root")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1",
                        PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT),

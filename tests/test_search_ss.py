@@ -48,7 +48,7 @@ class Cell:
         netlist = EXTRACTED / f"{name}.spice"
         if not netlist.is_file():
             pytest.fail(f"netlist build/extracted/{name}.spice is missing; "
-                        "run 'signoff extract signoff/sample.toml' from the repository root")
+                        "run 'signoff extract signoff/library.toml' from the repository root")
         kit, config = Kit(), settings()
         self.cell = load(name)
         self.limits = limits_from(config)

@@ -53,7 +53,7 @@ def bench():
     netlist = EXTRACTED / f"{DFRTP}.spice"
     if not netlist.is_file():
         pytest.fail(f"netlist build/extracted/{DFRTP}.spice is missing; "
-                    "run 'signoff extract signoff/sample.toml' from the repository root")
+                    "run 'signoff extract signoff/library.toml' from the repository root")
     kit, config = Kit(), settings()
     cell = load(DFRTP)
     lines = circuit(cell, kit.models_path, CORNER.process, netlist, CORNER.vdd,
