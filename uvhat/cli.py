@@ -171,8 +171,10 @@ def _char(args, validate):
                                                   "point": None, "pending": True}
         if left_out and validation:
             for key, worst in left_out.items():
-                found = worst.get("failed") or \
-                    f"error {worst['error'] * 1e3:.2f} ps at {worst['point']}"
+                if worst.get("failed") or worst.get("pending"):
+                    found = worst.get("failed") or "left out of the committed library"
+                else:
+                    found = f"error {worst['error'] * 1e3:.2f} ps at {worst['point']}"
                 print(f"uvhat: validation cell {cell.name} at {corner.name} misses on {key}: "
                       f"{found}", file=sys.stderr)
             status = 1
