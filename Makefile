@@ -12,7 +12,8 @@ SAMPLE_LIMIT := 6000
 SAMPLE       := build/sample
 SAMPLE_NEW   := sky130_fd_sc_hd__dlxtp_1
 
-.PHONY: lib sample test unit checks check-accuracy check-constraints check-temperature \
+.PHONY: lib sample test unit checks check-accuracy check-constraints check-constraints-library \
+        check-temperature \
         signoff extract \
         fault-setup fault-latch
 
@@ -42,13 +43,18 @@ check-constraints:
 	    --corner $(NEW_CORNERS)=$(SAMPLE)/lib/$(NEW_CORNERS) \
 	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW)
 
+# the committed libraries of the new corner, every cell
+check-constraints-library:
+	$(UVHAT) check-constraints --extracted build/extracted \
+	    --corner $(NEW_CORNERS)=lib/$(NEW_CORNERS)
+
 check-temperature:
 	$(UVHAT) check-temperature --extracted build/extracted
 
 check-accuracy:
 	$(UVHAT) accuracy $(VALIDATION) $(NEW_CORNERS)
 
-checks: check-accuracy check-constraints check-temperature
+checks: check-accuracy check-constraints check-constraints-library check-temperature
 
 signoff:
 	signoff run signoff/sample.toml

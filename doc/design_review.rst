@@ -198,8 +198,8 @@ The build of the changed method was reviewed once more by working cases through 
    * - 6
      - The independent constraint check does not run at ss_125C_1v60.
      - medium
-     - The check runs at both corners on the sample's cells (``--cells-at``), at the middle point of each table, on the written table of an arc.
-     - ``make check-constraints`` in CI; ``tests/test_check_constraint.py``.
+     - The check runs at both corners on the sample's cells (``--cells-at``), at the middle point of each table, on the written table of an arc, and once more on every committed library of ss_125C_1v60.
+     - ``make check-constraints`` and ``make check-constraints-library`` in CI; ``tests/test_check_constraint.py``.
    * - 7
      - A written table that still stands on the pending list passes the accuracy check.
      - low
