@@ -70,13 +70,24 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ## 6. Figures of the runs
 
-The figures below were measured on this project's 8-core machine. The first `make lib` ran with an empty cache, and the sample ran with part of its transients already cached by an earlier run.
+The figures below were measured on this project's 8-core machine at the commit of the committed libraries. The library build ran on 6 cores with an empty cache, while CI ran on the other two.
 
-| run                                  | transients                     | wall time              |
-|--------------------------------------|--------------------------------|------------------------|
-| `make lib`                           | 76,766                         | 3,757 s with 8 workers |
-| `make sample`                        | 4,256 planned, 3,368 simulated | 236 s with 8 workers   |
-| `make sample` in `.ci/run` on 2 cores | 4,256 planned, 4,166 simulated | 685 s with 2 workers   |
-| unit tests in `.ci/run` on 2 cores   | 255 tests                      | 369 s                  |
+| run                                             | transients                      | wall time               |
+|-------------------------------------------------|---------------------------------|-------------------------|
+| `make lib`                                      | 59,214 planned, 49,590 simulated | 2,605 s with 6 workers  |
+| `make sample` in `.ci/run` on 2 cores           | 4,581 planned, 4,551 simulated  | 662 s with 2 workers    |
+| unit tests in `.ci/run` on 2 cores, three groups | 410 tests                      | 473 s (slowest group)   |
+| `.ci/run` on 2 cores, empty HOME                | all of the above, own checks, three `signoff run` | 1,487 s |
 
-Signoff's reference check put the committed tt_100C_1v80 tables at a median of 4.33 % from the kit's (`signoff run signoff/library.toml`, constraints 12.6 % and not judged). The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`. At ss_125C_1v60 the four setup and hold arcs miss the specification's 3 ps bound after refinement to 12 points an axis, so they are left out of `lib/ss_125C_1v60` and stand on `signoff/pending`.
+The transients of that `make lib` split by cell and corner as follows, with the worker time they took.
+
+| cell                      | corner        | transients | worker time (s) |
+|---------------------------|---------------|------------|-----------------|
+| sky130_fd_sc_hd__dfrtp_4  | tt_100C_1v80  | 7,690      | 3,057           |
+| sky130_fd_sc_hd__dfrtp_4  | ss_125C_1v60  | 15,687     | 7,833           |
+| sky130_fd_sc_hd__dlxtp_1  | tt_100C_1v80  | 8,690      | 1,270           |
+| sky130_fd_sc_hd__dlxtp_1  | ss_125C_1v60  | 17,523     | 3,430           |
+
+Every ss_125C_1v60 setup and hold table met the specification's 3 ps bound on its 8 unseen points (worst 1.44 ps, dlxtp_1 setup_falling fall_constraint) on grids of 13 to 17 points an axis placed by curvature, none of which needed growth. The libraries of this empty-cache build equal the committed ones, which were built from a cache partly filled by an interrupted run of the same measurement sources, in every line but the command and commit comments.
+
+Signoff's reference check put the committed tt_100C_1v80 tables at a median of 4.33 % from the kit's for delay and slew (`signoff run signoff/library.toml`). Its constraint median, reported and not judged, was 12.64 % for the libraries of the first build and is 12.11 % for the committed ones. The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`.
