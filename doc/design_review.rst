@@ -159,7 +159,7 @@ The constraint method was changed after the first library build missed the speci
 5. Cases of the review of the constraint build
 ----------------------------------------------
 
-The build of the changed method was reviewed once more by working cases through the code, and two cases were found while it was built. The table below gives the outcome of each.
+The build of the changed method was reviewed once more by working cases through the code (cases 1 to 11), and three cases were found while it was built (cases 12 to 14). The table below gives the outcome of each.
 
 .. list-table::
    :header-rows: 1
