@@ -223,8 +223,8 @@ The build of the changed method was reviewed once more by working cases through 
    * - 11
      - ``warm_bracket`` with two entries raises IndexError, and one test passed ``shared`` into ``span``.
      - low
-     - The test now passes its brackets by name. The guard is left as it is, because every caller passes three entries and a change to ``uvhat/measure/`` would discard the cache of the library build.
-     - ``tests/test_search_ss.py``.
+     - The guard takes three entries, and the test passes its brackets by name. The guard was mended after the library build, whose every caller passed three entries.
+     - ``tests/test_search.py`` (two entries give no bracket); ``tests/test_search_ss.py``.
    * - 12
      - The dfrtp_4 setup t0 at 2.5 ns clock slew, ss_125C_1v60, is 1217.827 ps with D at 0.01 ns and 1217.229 ps with D at 5 ns, so one t0 shared along the row misses the 0.5 ps of the method, and the setup found with either differs by 0.31 ps.
      - medium

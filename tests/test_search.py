@@ -214,7 +214,5 @@ def test_failed_simulation_inside_a_search_is_an_error():
         search(probe, 2.0, LIMITS)
 
 
-@pytest.mark.xfail(strict=True, raises=IndexError,
-                   reason="listed miss: warm_bracket guards fewer than 2 entries, not 3")
 def test_warm_bracket_of_two_entries_is_none():
     assert warm_bracket([(0.5, 0.2), (1.0, 0.3)]) is None

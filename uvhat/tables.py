@@ -138,8 +138,7 @@ def format_values(table: Table) -> list[str]:
 # ----------------------------------------------------------------------------
 
 @dataclass
-class Midpoint:
-    axis:         int
+class Compared:
     point:        Point
     name:         str
     measured:     float
@@ -149,6 +148,11 @@ class Midpoint:
     @property
     def error(self) -> float:
         return self.measured - self.interpolated
+
+
+@dataclass
+class Midpoint(Compared):
+    axis: int = 0
 
 
 @dataclass
@@ -254,7 +258,7 @@ def refine(index_1, index_2, evaluate: Evaluate, misses: Misses,
                 measured     = store.results[point][name]
                 interpolated = tables[name].at(*point)
                 missed       = bool(misses(name, measured, interpolated))
-                records.append(Midpoint(axis, point, name, measured, interpolated, missed))
+                records.append(Midpoint(point, name, measured, interpolated, missed, axis))
                 if missed:
                     value = point[axis - 1]
                     size  = abs(measured - interpolated)
@@ -413,19 +417,10 @@ def _centre(axis_1, axis_2, i, j) -> Point:
 
 
 @dataclass
-class Check:
-    kind:         str        # centre, edge_1 or edge_2
-    round:        int
-    cell:         tuple[int, int]
-    point:        Point
-    name:         str
-    measured:     float
-    interpolated: float
-    missed:       bool
-
-    @property
-    def error(self) -> float:
-        return self.measured - self.interpolated
+class Check(Compared):
+    kind:  str = "centre"            # centre, edge_1, edge_2 or unseen
+    round: int = 0
+    cell:  tuple[int, int] = (0, 0)
 
 
 @dataclass
@@ -521,9 +516,9 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
             for axis, point in enumerate(edges[check.cell]):
                 measured = store.results[point][name]
                 interpolated = table.at(*point)
-                checks.append(Check(f"edge_{axis + 1}", round_, check.cell, point, name,
-                                    measured, interpolated,
-                                    bool(misses(name, measured, interpolated))))
+                checks.append(Check(point, name, measured, interpolated,
+                                    bool(misses(name, measured, interpolated)),
+                                    f"edge_{axis + 1}", round_, check.cell))
                 errors.append(abs(measured - interpolated))
             for axis in (0, 1):
                 if errors[axis] >= 0.5 * max(errors):
@@ -562,8 +557,8 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
         for cell, point in zip(cells, centres):
             measured = store.results[point][name]
             interpolated = table.at(*point)
-            check = Check("centre", round_, cell, point, name, measured, interpolated,
-                          bool(misses(name, measured, interpolated)))
+            check = Check(point, name, measured, interpolated,
+                          bool(misses(name, measured, interpolated)), "centre", round_, cell)
             checks.append(check)
             if check.missed:
                 missed.append(check)
@@ -586,8 +581,9 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
         for point in points:
             measured = drawn_store.results[point][name]
             interpolated = table.at(*point)
-            drawn.append(Check("unseen", round_, cell_of(point), point, name, measured,
-                               interpolated, bool(misses(name, measured, interpolated))))
+            drawn.append(Check(point, name, measured, interpolated,
+                               bool(misses(name, measured, interpolated)), "unseen", round_,
+                               cell_of(point)))
         missed = [c for c in drawn if c.missed]
         if unmet or not missed or not grow(charge(missed, table, round_)):
             break

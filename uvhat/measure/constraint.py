@@ -49,8 +49,8 @@ def distance(related_slew, constrained_slew, limits):
 
 
 def warm_bracket(neighbours):
-    """Centre and half-width from the two nearest solved neighbours (axis, value) pairs."""
-    if len(neighbours) < 2:
+    """Centre and half-width from two solved (axis, value) pairs and the axis value sought."""
+    if len(neighbours) < 3:
         return None
     (x1, v1), (x2, v2), x3 = neighbours[0], neighbours[1], neighbours[2]
     if x2 == x1:
