@@ -4,7 +4,7 @@ UVHAT design review
 1. Scope
 --------
 
-This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, and the cases of the review of the constraint build that followed it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
+This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, the cases of the review of the constraint build that followed it, and the cases of the review of the clock-gate, scan-flop and enable-flop build. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -143,8 +143,8 @@ The constraint method was changed after the first library build missed the speci
    * - 15
      - One merge path per corner lets libraries of different sets overwrite each other.
      - high
-     - Not built yet. ``uvhat merge`` is part of the next build.
-     - ``plan:merge`` in ``signoff/pending``.
+     - ``uvhat merge DIR`` joins the per-cell files of one set into ``DIR/merged/LIBRARY.lib`` under the library name that the files declare and writes nothing outside DIR. The sample, the committed set and the plain and extracted validation runs of one corner therefore keep separate files. It refuses differing headers, a template name with other indices or variables, a driver waveform off the writer's ramp, a cell held twice, an empty folder and a garbled file, and it writes nothing when any set fails. Cells are written in name order, each under the command, commit and date of its run. ``make merge`` and ``make merge-sample`` run it on the committed and the sample sets.
+     - ``tests/test_merge.py`` (identical headers give the same bytes in either file order, a differing threshold or template fails and writes nothing, the sample, committed, plain and extracted sets of one corner give four files at four paths, a missing or empty folder and a garbled file fail, OpenSTA and Yosys read a merged file without a warning, each committed merged file equals the merge of its set).
    * - 16
      - The leakage check's 0.1 nW floor passes an entry written at half its value.
      - medium
@@ -240,3 +240,108 @@ The build of the changed method was reviewed once more by working cases through 
      - medium
      - The fault now times t0 from the start of the active CLK ramp, which inflates t0 by half the ramp at both references. Its build remakes the dfrtp_4 setup rise_constraint table on the kit's 3 by 3 grid, and the independent check fails it (no stepped offset within 6 ps of 81.6 ps passes at 0.5 ns slews, tt_100C_1v80).
      - ``t0_wrong_edge_independent`` in ``signoff/sample_tt.toml``, run by ``signoff run`` in CI.
+
+6. Cases of the review of the clock-gate, scan-flop and enable-flop build
+-------------------------------------------------------------------------
+
+A helper that had not worked on the change read the code of the four new cells, the function-driven constraint benches, the side-state choice, the merge and the readers check, worked cases through it and ran some of them on one core. Its cases (1 to 15) and the cases that the library build and the tests found afterwards (16 to 18) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - A placed constraint table whose line search fails stopped the whole build. The job runner returned the failure as a result, and the refinement thread then failed on the missing point with an error that it did not catch.
+     - high
+     - The refinement thread raises the line's failure as a characterisation error, and the table is left out by name as before.
+     - ``tests/test_cli.py`` (a placed table and a grid line whose search fails, driven through the real job runner).
+   * - 2
+     - ``make sample`` rebuilt all six cells at tt_100C_1v80, 16,917 planned transients against the 6,000 cap, and the budget test read an unexpanded make variable.
+     - high
+     - The sample has its own cell lists (``SAMPLE_TT`` and ``SAMPLE_NEW``), and ``CELLS`` is for ``make lib`` alone. The budget test loads every listed cell.
+     - ``tests/test_cli.py`` (the sample of the committed libraries fits its budget); the ``planned:`` line of ``make sample`` in CI.
+   * - 3
+     - The planner charged the side-state choice of a table to every line job, priced none of it, and planned one state where two are swept. A delay arc with several states chose them again in every line job.
+     - medium
+     - The constraint choice is planned and priced once a table, and each line is planned in every legal state as the bound. Delay states are chosen once per refined arc before its lines go out. A rebuild still passes the table's value (the maximum over states) as the narrow hint of every state, so the faster state falls back to a warm or cold search. No sample cell has a table with two states, so this cost is outside CI and is left.
+     - ``tests/test_cli.py`` (each bench's count pinned on the kit grid).
+   * - 4
+     - A side state slower than the kept one by up to 3 ps at one corner was dropped, and the unseen points, searched in the kept states, could not show it.
+     - medium
+     - A state slower by more than the 0.1 ps search resolution at one corner is swept as well, and the element-wise maximum is written.
+     - ``tests/test_cell_kinds.py`` (slower level kept in both orders; a level 0.11 ps slower at one corner is swept, 0.09 ps is not).
+   * - 5
+     - In a partial rebuild a table whose side-state choice or placement failed kept its earlier values.
+     - medium
+     - The results store removes a table that any later job of the run failed, whatever the job's role.
+     - ``tests/test_cli.py`` (a stored table is removed when a later sides, refine or grid job fails).
+   * - 6
+     - ``signoff/library.toml`` read the per-cell files, and OpenSTA warns (Warning 1140) when two files declare one library.
+     - medium
+     - The configuration reads the merged file of each committed set.
+     - ``signoff run signoff/library.toml`` in CI.
+   * - 7
+     - The readers check was not part of ``make checks``, and it reads no Liberty with OpenSTA.
+     - medium
+     - ``check-readers`` is part of ``make checks``. OpenSTA's reading of every configured Liberty file is signoff's liberty check, which the project does not repeat. SPEF and SDF are not written yet, and their reading stands with the path study on ``signoff/pending``.
+     - ``make checks`` in CI; ``tests/test_readers.py``.
+   * - 8
+     - At the validation corners the constraint tables are kept on the kit's grid, which the architecture does not state.
+     - medium
+     - Kept. Their figures at validation corners are reported and not judged, their 3 ps bound applies to new corners only, and the kit's grid is the one the reference tables use. Delay and transition tables are refined at every corner as before. The rule is stated in the README and in the accuracy report. The architecture text is outside the repository and still describes placement at every corner.
+     - ``reports/accuracy_tt_100C_1v80.md`` (grid method column).
+   * - 9
+     - GCLK of both clock gates was written without ``max_capacitance``.
+     - low
+     - Every output found in the shipped header's limits gets its ``max_capacitance``, with ``function`` or ``state_function``.
+     - ``tests/test_cell_kinds.py`` (Liberty of a clock gate).
+   * - 10
+     - ``spaced`` guards a fixed 15 ps pattern, which is 1.5 maximum steps only at the 10 ps step; the halved-step test runs at 5 ps unguarded.
+     - low
+     - The pattern is 1.5 maximum steps at any step, which leaves every deck at the 10 ps step unchanged.
+     - ``tests/test_cell_kinds.py`` (a gap on the 5 ps pattern gets a point, one on the old 15 ps pattern does not).
+   * - 11
+     - ``pulse_measure`` raises when no sample lies between GCLK's 90 % crossing and the clock's return, which would leave a table out instead of failing one probe.
+     - low
+     - With no sample between them, the level at the clock's return decides. Where samples lie between them the rule is unchanged.
+     - ``tests/test_cell_kinds.py`` (a 90 % crossing with no sample before the clock returns).
+   * - 12
+     - The delay side-state choice ranked states by the sum of rise and fall delay, so a state slower on one edge only could be dropped.
+     - low
+     - Each of the four tables is compared alone at the four corners, and a state slower by more than 2 ps in any of them is swept.
+     - ``tests/test_cell_kinds.py`` (states slower on opposite edges, in both orders, are both swept).
+   * - 13
+     - The four new cells have no CLK ``min_pulse_width`` arc and no pending row for it.
+     - low
+     - Each stands on ``signoff/pending`` as ``plan:arc:CELL/min_pulse_width``.
+     - ``signoff/pending``.
+   * - 14
+     - Texts lag the code: the architecture's clock-gate rule names the rise delay only, and the readers case library claims the writer's form.
+     - low
+     - The case library's comment is corrected. The architecture text is outside the repository.
+     - Not tested; the texts were read against the code.
+   * - 15
+     - The independent constraint check covered one clock-gate case.
+     - medium
+     - It now checks dlclkp_1 at three points: setup with GATE rising (enabled), setup with GATE falling (disabled, GCLK must stand), and hold with GATE falling (enabled, the pulse-cut case). The enable flop's stand test is not in the sample and has no independent point.
+     - ``make check-constraints`` in CI; ``tests/test_check_clock_gate.py``.
+   * - 16
+     - The dlclkp_1 hold table with GATE falling failed at ss_125C_1v60 (0.028 ns, 0.01 ns), and both sdlclkp_4 hold tables with the input falling at tt_100C_1v80 (1.5 ns, 0.01 ns), because t0 and its confirmation differed by 0.55 and 0.57 ps. The clock returned r + 2 ns + 40 ns/pF x load after its rise, which for the smallest load met GATE's edge at the reference distance d, and the returning latch moved GCLK's fall. Found by the library build, and a validation table may not be left out.
+     - high
+     - The clock returns once both the clock edge and the constrained edge have ended and the output has settled. The two failing points then confirmed their references (t0 of 169.16 and 148.12 ps for dlclkp_1, 290.96 and 506.23 ps for sdlclkp_4). The clock gates were built again with the change, and the other cells, whose decks it does not change, were written from the stored results of the same build.
+     - The library build; ``tests/test_search_cells.py`` (the cut-pulse hold search of dlclkp_1 at ss_125C_1v60).
+   * - 17
+     - The dlclkp_1 hold point with GATE falling moves 1.007 ps between a 10 ps and a 5 ps maximum step at tt_100C_1v80 (0.5 ns, 0.5 ns), twice the halved-step test's 0.5 ps. GATE falling just before the enable latch closes is a race: 0.5 ps either side of the boundary the pulse holds in full (its least level 1.655 V) or collapses (0 V), with no push-out between them, so the boundary moves with the integration of the race.
+     - medium
+     - Open. The written value is about 1 ps early at that point. The case stays in the halved-step test as a strict expected failure and on ``signoff/pending``. sdlclkp_4 shares the race and was not rerun at 5 ps.
+     - ``tests/test_convergence.py`` (the dlclkp_1 hold bench with GATE falling, a listed miss).
+   * - 18
+     - A library build with every cell spent most of its time loading circuits: ngspice's load time grew with each circuit one process had loaded (10 s, 30 s, 60 s and 105 s for four cells at tt_100C_1v80, and removing a circuit did not bring it back).
+     - high
+     - Each circuit has its own pool of worker processes, at most four circuits are open at once, and a slot limit keeps the running tasks at the worker count.
+     - The library build; ``tests/test_cli.py`` (a real run through the pools).

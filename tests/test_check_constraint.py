@@ -664,10 +664,10 @@ def test_cells_at_limits_one_corner(tmp_path, capsys):
                  "--cells-at", f"{OTHER}={DLXTP}",
                  "--extracted", str(tmp_path), "--pending", str(PENDING)]) == 1
     output = capsys.readouterr().out
-    expected = [(cell, timing, CORNER) for cell, timing in constraint.CHECKS]
+    expected = [(cell, timing, CORNER) for cell, timing, _ in constraint.CHECKS]
     expected += [(DLXTP, "setup_falling", OTHER), (DLXTP, "hold_falling", OTHER)]
     assert lines_of(output) == expected
-    assert "0 passed, 0 left out, 6 failed" in output
+    assert f"0 passed, 0 left out, {len(expected)} failed" in output
 
 
 def test_cells_at_both_corners(tmp_path, capsys):

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from uvhat import char, cli
+from uvhat import cells, char, cli
 from uvhat.kit import Kit
 
 SAMPLE = ["tt_100C_1v80", "ss_125C_1v60", "--with-validation"]
@@ -353,11 +353,132 @@ def test_sample_of_the_committed_libraries_fits_its_budget(capsys):
     makefile = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
     variables = dict(re.findall(r"^(\w+)\s*:=\s*(.+)$", makefile, re.M))
     status, out, err = run(capsys, "char", variables["VALIDATION"], variables["NEW_CORNERS"],
-                           "--with-validation", "--cells", variables["CELLS"],
+                           "--with-validation", "--cells", variables["SAMPLE_TT"],
                            "--cells-at", f"{variables['NEW_CORNERS']}={variables['SAMPLE_NEW']}",
                            "--grid-from", ".", "--unseen", "4", "--workers", "2",
                            "--max-transients", variables["SAMPLE_LIMIT"], "--plan-only")
+    for name in variables["SAMPLE_TT"].split(",") + variables["SAMPLE_NEW"].split(","):
+        assert cells.load(name).name == name
     found = re.search(r"planned: (\d+) transients .* \(([0-9.]+) min on 2 workers\)", out)
     assert status == 0 and found, out + err
     # 25 minutes of the CI budget with a fifth to spare
     assert int(found.group(1)) <= 6000 and float(found.group(2)) <= 20.0, found.group(0)
+
+
+# ----------------------------------------------------------------------------
+# Failed tables through the real job runner
+# ----------------------------------------------------------------------------
+
+class InlinePool:
+    """Stands in for the worker pool; runs each job in this process."""
+
+    def submit(self, function, job):
+        from concurrent.futures import Future
+        future = Future()
+        try:
+            future.set_result(function(job))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
+class QuietSession:
+    transients = 0
+    cached     = 0
+    counted    = None
+
+
+def failing_search(monkeypatch):
+    from uvhat.measure import constraint
+
+    def fail(*arguments, **keywords):
+        raise constraint.SearchError("bracket does not hold")
+    monkeypatch.setattr(char, "_session", lambda *arguments: QuietSession())
+    monkeypatch.setattr(constraint, "constraint_point", fail)
+
+
+def test_placed_table_whose_line_fails_in_the_runner_is_left_out(monkeypatch):
+    failing_search(monkeypatch)
+    progress = char._Progress(open("/dev/null", "w"), 0)
+    done = char._refine_in_pool(placement_job(), InlinePool(), progress, char.settings())
+    assert done["result"]["tables"] == {}
+    assert "bracket does not hold" in done["result"]["failed"]["fall_constraint"]
+
+
+def test_grid_line_that_fails_returns_its_table_as_failed(monkeypatch):
+    failing_search(monkeypatch)
+    job = char.Job("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "extracted", "constraint",
+                   "D:GATE:hold_falling", [0.01, 5.0], [0.01, 5.0], role="grid",
+                   points=[[0.01, 0.01], [0.01, 5.0]], tables=("rise_constraint",), load=0.0005)
+    done = char.run_job(job)
+    assert done["result"]["points"] == []
+    assert "bracket does not hold" in done["result"]["failed"]["rise_constraint"]
+
+
+@pytest.mark.parametrize("role", ["sides", "refine", "grid"])
+def test_stored_table_is_removed_when_a_later_job_fails(tmp_path, monkeypatch, role):
+    import json
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: tmp_path / "r.json")
+    char.store([grid_result(0.01, 0), grid_result(5.0, 0)])
+    job = char.Job("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "extracted", "constraint",
+                   "D:GATE:hold_falling", [0.01, 5.0], [0.01, 5.0], role=role,
+                   points=[], tables=("rise_constraint",))
+    failed = {"job": job.__dict__, "transients": 1, "cached": 0, "seconds": 1, "worker": 0,
+              "result": {"points": [], "tables": {},
+                         "failed": {"rise_constraint": "SearchError: bracket"}}}
+    path, = char.store([failed], merge=True)
+    entry = json.loads(path.read_text())["arcs"]["D:GATE:hold_falling"]
+    assert "rise_constraint" not in entry["tables"]
+    assert entry["failed"]["rise_constraint"] == "SearchError: bracket"
+
+
+# ----------------------------------------------------------------------------
+# Libraries written again from stored results
+# ----------------------------------------------------------------------------
+
+def stored_latch():
+    """Results of dlxtp_1 at ss_125C_1v60 on small grids, with unseen points that meet."""
+    grid = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.01, 0.1]}
+    delay = {name: {**grid, "values": [[0.1 + 0.01 * i + 0.02 * j for j in range(3)]
+                                       for i in range(3)]}
+             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    slews = {"index_1": [0.01, 2.5, 5.0], "index_2": [0.01, 2.5, 5.0]}
+    constraint = {name: {**slews, "values": [[0.2, 0.3, 0.4]] * 3}
+                  for name in ("rise_constraint", "fall_constraint")}
+
+    def unseen(names):
+        return [{"point": [0.3, 0.05], "table": name, "measured": 0.2, "interpolated": 0.2,
+                 "error": 0.0, "missed": False} for name in names]
+    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "ss_125C_1v60", "netlist": "extracted",
+            "capacitance": {"D": {"rise_capacitance": 0.0021, "fall_capacitance": 0.0019},
+                            "GATE": {"rise_capacitance": 0.0020, "fall_capacitance": 0.0018}},
+            "arcs": {"Q:D:combinational": {"tables": delay, "unseen": unseen(delay)},
+                     "Q:GATE:rising_edge": {"tables": delay, "unseen": unseen(delay)},
+                     "D:GATE:setup_falling": {"tables": constraint, "p": 0.1,
+                                              "unseen": unseen(constraint)},
+                     "D:GATE:hold_falling": {"tables": constraint, "p": 0.1,
+                                             "unseen": unseen(constraint)}}}
+
+
+def test_libraries_are_written_from_stored_results_without_a_run(capsys, tmp_path, monkeypatch):
+    import json
+    path = tmp_path / "stored.json"
+    path.write_text(json.dumps(stored_latch()))
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: path)
+
+    def no_run(*arguments, **keywords):
+        raise AssertionError("a stored-results write simulated")
+    monkeypatch.setattr(char, "run", no_run)
+    status, out, err = run(capsys, "char", "ss_125C_1v60", "--cells", "sky130_fd_sc_hd__dlxtp_1",
+                           "--from-results", "--out", str(tmp_path))
+    assert status == 0, err
+    written = tmp_path / "lib" / "ss_125C_1v60" / "sky130_fd_sc_hd__dlxtp_1.lib"
+    assert written.exists() and 'cell ("sky130_fd_sc_hd__dlxtp_1")' in written.read_text()
+
+
+def test_missing_stored_results_write_nothing(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: tmp_path / "none.json")
+    status, _, err = run(capsys, "char", "ss_125C_1v60", "--cells", "sky130_fd_sc_hd__dlxtp_1",
+                         "--from-results", "--out", str(tmp_path))
+    assert status == 1 and "no stored results" in err
+    assert not (tmp_path / "lib").exists()

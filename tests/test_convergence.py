@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from uvhat.cells import load
+from uvhat.cells import Arc, load
 from uvhat.char import limits_from, settings
 from uvhat.corner import parse
 from uvhat.kit import Kit, read_header
@@ -20,6 +20,9 @@ EXTRACTED = ROOT / "build" / "extracted"
 CORNER    = parse("tt_100C_1v80")
 DFRTP     = "sky130_fd_sc_hd__dfrtp_4"
 DLXTP     = "sky130_fd_sc_hd__dlxtp_1"
+DLCLKP    = "sky130_fd_sc_hd__dlclkp_1"
+EDFXTP    = "sky130_fd_sc_hd__edfxtp_1"
+SDFXTP    = "sky130_fd_sc_hd__sdfxtp_1"
 MOVE_PS   = 0.5
 
 # grid points
@@ -28,15 +31,24 @@ DELAY_LOAD       = 0.005
 RELATED_SLEW     = 0.5
 CONSTRAINED_SLEW = 0.5
 
-# benches
+# benches, with the constrained pin rising unless named; each arc in its first side state
 BENCHES = [
-    (DFRTP, "Q:CLK:rising_edge"),
-    (DFRTP, "D:CLK:setup_rising"),
-    (DFRTP, "D:CLK:hold_rising"),
-    (DLXTP, "Q:D:combinational"),
-    (DLXTP, "Q:GATE:rising_edge"),
-    (DLXTP, "D:GATE:setup_falling"),
-    (DLXTP, "D:GATE:hold_falling"),
+    (DFRTP,  "Q:CLK:rising_edge",      True),
+    (DFRTP,  "D:CLK:setup_rising",     True),
+    (DFRTP,  "D:CLK:hold_rising",      True),
+    (DLXTP,  "Q:D:combinational",      True),
+    (DLXTP,  "Q:GATE:rising_edge",     True),
+    (DLXTP,  "D:GATE:setup_falling",   True),
+    (DLXTP,  "D:GATE:hold_falling",    True),
+    (DLCLKP, "GCLK:CLK:combinational", True),
+    (DLCLKP, "GATE:CLK:setup_rising",  True),
+    pytest.param(DLCLKP, "GATE:CLK:hold_rising", False, marks=pytest.mark.xfail(
+        strict=True, reason="GATE falling before the enable latch closes is a latch race: "
+        "at tt_100C_1v80 (0.5 ns, 0.5 ns) the pulse holds in full or collapses, and the "
+        "boundary moved 1.007 ps from a 10 ps to a 5 ps step; listed on signoff/pending")),
+    (DLCLKP, "GATE:CLK:hold_rising",   True),
+    (EDFXTP, "DE:CLK:hold_rising",     True),
+    (SDFXTP, "Q:CLK:rising_edge",      True),
 ]
 
 
@@ -91,10 +103,12 @@ def smallest_load(header, cell):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name, arc_key", BENCHES)
-def test_halved_step_moves_point_little(loader, name, arc_key):
+@pytest.mark.parametrize("name, arc_key, rises", BENCHES)
+def test_halved_step_moves_point_little(loader, name, arc_key, rises):
     cell, session, header = loader.get(name)
     arc = cell.arc(arc_key)
+    state = arc.states[0]
+    arc = Arc(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, state)
     coarse_ps = loader.config["spice"]["max_step_ps"]
     limits = limits_from(loader.config)
     push_out = header.violation_delay_degrade_pct / 100.0
@@ -103,7 +117,7 @@ def test_halved_step_moves_point_little(loader, name, arc_key):
         bench = Bench(session, cell, CORNER.vdd, CORNER.temp, header.thresholds, step_ps)
         if arc.is_delay:
             return delay_point(bench, arc, DELAY_SLEW, DELAY_LOAD)
-        value, _ = constraint_point(bench, arc, RELATED_SLEW, CONSTRAINED_SLEW, True,
+        value, _ = constraint_point(bench, arc, RELATED_SLEW, CONSTRAINED_SLEW, rises,
                                     smallest_load(header, cell), push_out, limits)
         return {arc.timing_type: value}
 

@@ -186,3 +186,17 @@ def test_garbled_left_out_line_fails(tmp_path):
     path.write_text(text.replace("- sky130_fd_sc_hd__dlxtp_1 D:GATE:setup_falling rise_constraint:",
                                  "- sky130_fd_sc_hd__dlxtp_1 rise_constraint"))
     assert any("unparsed left-out line" in p for p in report.check(path, tmp_path, set()))
+
+
+def test_side_state_section_is_read_and_a_garbled_line_fails(tmp_path):
+    from uvhat import report
+    text = "\n".join(["## 4. Side states", "", "| cell | arc | table | side states swept |",
+                      "|---|---|---|---|",
+                      "| sky130_fd_sc_hd__edfxtp_1 | DE:CLK:setup_rising | rise_constraint | "
+                      "D=0, IQ=1; D=1, IQ=0 |"])
+    good = tmp_path / "accuracy_ss_125C_1v60.md"
+    good.write_text(text)
+    assert not [p for p in report.check(good, tmp_path) if "side-state" in p or "outside" in p]
+    bad = tmp_path / "accuracy_tt_100C_1v80.md"
+    bad.write_text(text + " extra |\n")
+    assert any("unparsed side-state line" in p for p in report.check(bad, tmp_path))

@@ -2,6 +2,8 @@
 # cells.py : cell descriptions read from cells/CELL.toml
 # ----------------------------------------------------------------------------
 
+import itertools
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +13,8 @@ CELLS = ROOT / "cells"
 
 DELAY_TYPES      = ("combinational", "rising_edge", "falling_edge")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+KINDS            = {"ff": "ff", "latch": "latch", "clock_gate": "statetable"}
+DATA             = "data"     # side level of the pin a delay bench toggles
 
 
 class CellError(ValueError):
@@ -24,6 +28,12 @@ class Arc:
     timing_type:  str
     timing_sense: str = ""
     side:         dict = field(default_factory=dict)
+    sides:        list = field(default_factory=list)
+
+    @property
+    def states(self):
+        """Legal side states of the arc; the table is taken at the slowest."""
+        return [dict(state) for state in self.sides] if self.sides else [dict(self.side)]
 
     @property
     def key(self):
@@ -51,6 +61,13 @@ class Cell:
     data_pin:         str
     states:           dict
     source:           Path = None
+    gating:           str = ""
+
+    @property
+    def state_names(self):
+        if self.kind == "clock_gate":
+            return [self.group["internal"]]
+        return list(self.group["names"])
 
     @property
     def inputs(self):
@@ -59,6 +76,20 @@ class Cell:
     @property
     def outputs(self):
         return [p for p, d in self.pins.items() if d["direction"] == "output"]
+
+    @property
+    def internals(self):
+        return [p for p, d in self.pins.items() if d["direction"] == "internal"]
+
+    def next_state(self, levels):
+        """Stored value after the active edge, from pin levels and the state now."""
+        if self.kind == "ff":
+            if "clear" in self.group and evaluate(self.group["clear"], levels):
+                return 0
+            return evaluate(self.group["next_state"], levels)
+        if self.kind == "latch":
+            return levels[self.group["data_in"]]
+        return evaluate(self.group["enable"], levels)
 
     def arc(self, key):
         for arc in self.arcs:
@@ -78,22 +109,31 @@ def load(name, folder=None):
     try:
         pins = data["pins"]
         for pin, attributes in pins.items():
-            if attributes.get("direction") not in ("input", "output"):
-                raise CellError(f"{path}: pin {pin} has no input or output direction")
+            if attributes.get("direction") not in ("input", "output", "internal"):
+                raise CellError(f"{path}: pin {pin} has no input, output or internal direction")
         arcs = [Arc(**entry) for entry in data["arc"]]
         kind = data["kind"]
-        if kind not in ("ff", "latch"):
-            raise CellError(f"{path}: kind must be ff or latch")
+        if kind not in KINDS:
+            raise CellError(f"{path}: kind must be one of {', '.join(KINDS)}")
         for arc in arcs:
             if arc.timing_type not in DELAY_TYPES + CONSTRAINT_TYPES:
                 raise CellError(f"{path}: unknown timing_type {arc.timing_type}")
-            for pin in (arc.pin, arc.related_pin, *arc.side):
+            stored = data.get(KINDS[kind], {}).get("names", [])[:1]
+            for state in arc.states:
+                for pin, level in state.items():
+                    if pin not in pins and pin not in stored:
+                        raise CellError(f"{path}: arc {arc.key} names unknown pin {pin}")
+                    if level not in (0, 1, DATA):
+                        raise CellError(f"{path}: arc {arc.key} sets {pin} to {level!r}")
+            for pin in (arc.pin, arc.related_pin):
                 if pin not in pins:
                     raise CellError(f"{path}: arc {arc.key} names unknown pin {pin}")
-        cell = Cell(name=data["cell"], kind=kind, pins=pins, group=data[kind], arcs=arcs,
-                    settle_ns_per_pf=float(data["settle_ns_per_pf"]),
+        cell = Cell(name=data["cell"], kind=kind, pins=pins, group=data[KINDS[kind]],
+                    arcs=arcs, settle_ns_per_pf=float(data["settle_ns_per_pf"]),
                     data_pin=data["data_pin"], states=data.get("capacitance_states", {}),
-                    source=path)
+                    source=path, gating=data.get("clock_gating_integrated_cell", ""))
+        if kind == "clock_gate" and not cell.gating:
+            raise CellError(f"{path}: a clock gate needs clock_gating_integrated_cell")
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     except TypeError as error:
@@ -101,3 +141,37 @@ def load(name, folder=None):
     if cell.name != name:
         raise CellError(f"{path} describes {cell.name}, expected {name}")
     return cell
+
+
+# ----------------------------------------------------------------------------
+# Boolean functions
+# ----------------------------------------------------------------------------
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+'])|(\S))")
+
+
+def evaluate(expression, levels):
+    """Value 0 or 1 of a Liberty function with the given pin levels."""
+    words = []
+    for name, operator, bad in _TOKEN.findall(expression):
+        if bad:
+            raise CellError(f"function {expression!r} has an unknown character {bad!r}")
+        if name:
+            if name not in levels:
+                raise CellError(f"function {expression!r} needs a level for {name}")
+            words.append(str(int(bool(levels[name]))))
+        else:
+            words.append({"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ",
+                          "^": " != ", "(": "(", ")": ")", "'": "'"}[operator])
+    if "'" in words:
+        raise CellError(f"function {expression!r}: postfix ' is not read")
+    try:
+        return int(bool(eval("".join(words), {"__builtins__": {}}, {})))
+    except SyntaxError:
+        raise CellError(f"function {expression!r} does not parse") from None
+
+
+def assignments(pins):
+    """Every 0/1 level of the given pins, in a fixed order."""
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, values))

@@ -98,6 +98,7 @@ class Job:
     load:      float = 0.0
     hint:      dict = field(default_factory=dict)
     guess:     list = field(default_factory=list)     # [x1, x2, value] warm centres
+    states:    list = None    # side states of a constraint table, chosen at its corners
 
     @property
     def name(self):
@@ -112,6 +113,26 @@ class Job:
             else:
                 what += f" column {self.points[0][1]:g}"
         return f"{self.cell} {self.corner} {self.netlist} {what}"
+
+
+def data_rises_of(job):
+    return (job.tables or ("rise_constraint",))[0] == "rise_constraint"
+
+
+def reference_axis(cell, arc, job):
+    """Axis t0 is shared along, or None where the table's test has no reference."""
+    expect = constraint_module.expectation(cell, arc, data_rises_of(job), arc.states[0])
+    if expect.test == "stand":
+        return None
+    return constraint_module.shared_axis(cell.kind, arc.timing_type)
+
+
+def side_count(cell, arc):
+    """Planned transients of choosing a constraint table's side state at its corners."""
+    if len(arc.states) < 2:
+        return 0
+    plan = plan_settings()
+    return len(arc.states) * 4 * (plan["cold_probes"] + 2)
 
 
 def line_axis(cell, arc):
@@ -147,7 +168,7 @@ def _constraint_searches(job, cell):
     references is 'line' where the point opens a line of 4 references, 'own'
     for an unseen point's 2, and None otherwise."""
     arc = cell.arc(job.arc)
-    axis = constraint_module.shared_axis(cell.kind, arc.timing_type)
+    axis = reference_axis(cell, arc, job)
     found = []
     if job.role == "refine":
         return found
@@ -172,17 +193,30 @@ def _constraint_searches(job, cell):
     return found
 
 
+def state_count(job, cell):
+    """States a job sweeps: its chosen ones, or every legal one as the bound."""
+    if job.states is not None:
+        return len(job.states)
+    return len(cell.arc(job.arc).states)
+
+
 def planned(job, cell, limits, plan=None):
-    """Transient count of a job before placement's growth and retries."""
+    """Transient count of a job before placement's growth and retries.
+
+    A table with several side states is planned in every legal state, the bound
+    of what its choice at the corners can keep; the constraint choice itself is
+    planned once a table (see planned_total)."""
     plan = plan or plan_settings()
     if job.kind == "capacitance":
         return sum(len(cell.states.get(pin, [{}])) for pin in cell.inputs)
+    states = state_count(job, cell)
+    choice = 4 * states if states > 1 and job.states is None else 0
     if job.kind == "delay":
         if job.role != "refine":
-            return len(job.points)
+            return choice + len(job.points) * states
         n1, n2 = len(job.index_1), len(job.index_2)
         mids = (n1 - 1) * n2 + (n2 - 1) * n1
-        return n1 * n2 + mids + job.unseen
+        return choice + (n1 * n2 + mids + job.unseen) * states
     if job.role == "refine":
         # scans start cold; a scan, grid row or centre is a line of 4 references,
         # an unseen point has its own 2
@@ -191,9 +225,24 @@ def planned(job, cell, limits, plan=None):
         checks = len(tables.check_cells(size, size))
         searches = (4 * count - 4) * plan["cold_probes"] + \
             (size * size + checks + job.unseen) * plan["warm_probes"]
-        return searches + 4 * (count + 2 + size + checks) + 2 * job.unseen
-    return sum(search_count(bracket, plan) + {"line": 4, "own": 2, None: 0}[kind]
-               for _, bracket, kind in _constraint_searches(job, cell))
+        return side_count(cell, cell.arc(job.arc)) + states * (
+            searches + 4 * (count + 2 + size + checks) + 2 * job.unseen)
+    return states * sum(search_count(bracket, plan) + {"line": 4, "own": 2, None: 0}[kind]
+                        for _, bracket, kind in _constraint_searches(job, cell))
+
+
+def table_key(job):
+    return (job.cell, job.corner, job.netlist, job.arc, tuple(job.tables))
+
+
+def chosen_once(jobs, loaded):
+    """Constraint tables whose side states are chosen once before their line jobs."""
+    found = {}
+    for job in jobs:
+        if job.kind == "constraint" and job.role in ("grid", "unseen") and \
+                job.states is None and len(loaded(job.cell).arc(job.arc).states) > 1:
+            found.setdefault(table_key(job), job)
+    return list(found.values())
 
 
 class _PriceBench:
@@ -230,11 +279,13 @@ def windows(job, cell, limits, plan=None):
         arc = cell.arc(job.arc)
         points = job.points or [(x1, x2) for x1 in job.index_1 for x2 in job.index_2]
         count = planned(job, cell, limits, plan)
+        arc = cells_module.Arc(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
+                               arc.states[0])
         for slew, load in points:
             delay_point(bench, arc, slew, load)
         return (bench.windows * math.ceil(count / max(len(points), 1)))[:count]
     arc = cell.arc(job.arc)
-    data_rises = (job.tables or ("rise_constraint",))[0] == "rise_constraint"
+    data_rises = data_rises_of(job)
     if job.role == "refine":
         middle = (job.index_1[len(job.index_1) // 2], job.index_2[len(job.index_2) // 2])
         searches = [(middle, "warm", None)] * planned(job, cell, limits, plan)
@@ -244,9 +295,22 @@ def windows(job, cell, limits, plan=None):
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[job.tables[0]])) if job.hint else None
     found = []
+    if job.role == "sides":
+        corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
+                   for x2 in (min(job.index_2), max(job.index_2))]
+        for state in arc.states:
+            for x1, x2 in corners:
+                point = constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises,
+                                                          job.load, 0.0, limits, state)
+                if point.has_reference:
+                    found += [point.timeline(point.d).stop,
+                              point.timeline(point.d + limits.confirm_ns).stop]
+                found += [point.timeline(point.d).stop, point.timeline(-point.d).stop]
+                found += [point.timeline(0.0).stop] * (plan["cold_probes"] - 2)
+        return found
     for (x1, x2), bracket, kind in searches:
         point = constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises, job.load,
-                                                  0.0, limits)
+                                                  0.0, limits, arc.states[0])
         centre = hint.at(x1, x2) if hint is not None else 0.0
         if kind is not None:
             other = job.index_2 if point.reference_axis == 1 else job.index_1
@@ -260,6 +324,8 @@ def windows(job, cell, limits, plan=None):
             found += [point.timeline(point.d).stop, point.timeline(-point.d).stop]
             count -= 2
         found += [point.timeline(centre).stop] * count
+    if count_each:
+        found *= state_count(job, cell)
     return found
 
 
@@ -276,6 +342,10 @@ def price(jobs, plan=None):
         if job.cell not in rates:
             raise CharError(f"no price for {job.cell} in settings.toml [price]")
         found = windows(job, cell, limits, plan)
+        total += len(found) * config["price"]["seconds_per_run"] + \
+            rates[job.cell] * 1e-3 * sum(found)
+    for job in chosen_once(jobs, lambda name: loaded.setdefault(name, cells_module.load(name))):
+        found = windows(Job(**{**job.__dict__, "role": "sides"}), loaded[job.cell], limits, plan)
         total += len(found) * config["price"]["seconds_per_run"] + \
             rates[job.cell] * 1e-3 * sum(found)
     return total
@@ -303,8 +373,10 @@ class TransientCap:
             raise CapError(f"transient {count} passed the limit {self.cap} in job {job_name}")
 
 
-def _init_worker(queue, run_root, counter=None, cap=None):
-    index = queue.get()
+def _init_worker(numbers, run_root, counter=None, cap=None):
+    with numbers.get_lock():
+        index = numbers.value
+        numbers.value += 1
     folder = Path(run_root) / f"w{index}"
     folder.mkdir(parents=True, exist_ok=True)
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -363,10 +435,32 @@ def run_job(job):
     else:
         if job.kind == "delay":
             evaluate, extra = _delay_evaluator(job, bench, cell)
+        elif job.role in ("grid", "unseen", "sides"):
+            try:
+                evaluate, extra = _constraint_evaluator(job, bench, cell, config, header)
+            except CapError:
+                raise
+            except (CharError, MeasureError, SpiceError) as error:
+                message = f"{type(error).__name__}: {error}"
+                evaluate, extra = _failing(message), {"failed": {t: message for t in job.tables}}
         else:
             evaluate, extra = _constraint_evaluator(job, bench, cell, config, header)
         if job.role == "refine":
             result = _refine_job(job, evaluate, config)
+        elif job.role == "sides":
+            result = {"points": []}
+        elif job.kind == "constraint":
+            # a table whose point fails is left out by name; the run goes on
+            try:
+                values = evaluate([tuple(p) for p in job.points])
+                result = {"points": [[x1, x2, v] for (x1, x2), v in zip(job.points, values)]}
+            except CapError:
+                raise
+            except (CharError, MeasureError, SpiceError) as error:
+                result = {"points": [], "failed": {name: f"{type(error).__name__}: {error}"
+                                                   for name in job.tables}}
+            if "failed" in extra:
+                result["failed"] = extra.pop("failed")
         else:
             values = evaluate([tuple(p) for p in job.points])
             result = {"points": [[x1, x2, v] for (x1, x2), v in zip(job.points, values)]}
@@ -376,6 +470,12 @@ def run_job(job):
             "transients": session.transients - before_runs,
             "cached": session.cached - before_cached,
             "seconds": time.time() - started, "worker": _WORKER.get("index", 0)}
+
+
+def _failing(message):
+    def evaluate(points):
+        raise CharError(message)
+    return evaluate
 
 
 def _header(job, kit):
@@ -464,32 +564,35 @@ def _delay_evaluator(job, bench, cell):
                                      arc.timing_sense, state)
         return delay_point(bench, arc_state, slew, load)
 
-    # slowest side state at the four grid corners
-    state, extra = states[0], []
-    if len(states) > 1:
+    # slowest side state at the four grid corners, each table compared alone
+    if job.states is not None:
+        swept = job.states
+    elif len(states) > 1:
         corners = [(job.index_1[i], job.index_2[j]) for i in (0, -1) for j in (0, -1)]
         values = {}
         for k, candidate in enumerate(states):
             found = [measure(candidate, *c) for c in corners]
-            values[k] = [f["cell_rise"] + f["cell_fall"] for f in found]
+            values[k] = [f[name] for f in found for name in arc.tables]
         kept, others = slowest_states(values, DELAY_PS * 1e-3)
-        state, extra = states[kept], [states[k] for k in others]
+        swept = [states[kept]] + [states[k] for k in others]
+    else:
+        swept = states
 
     def evaluate(points):
         found = []
         for slew, load in points:
-            values = measure(state, slew, load)
-            for other in extra:
+            values = measure(swept[0], slew, load)
+            for other in swept[1:]:
                 more = measure(other, slew, load)
                 values = {name: max(values[name], more[name]) for name in values}
             found.append(values)
         return found
 
-    return evaluate, {"state": state}
+    return evaluate, {"state": swept[0], "states": {DELAY_KEY: swept}}
 
 
 def arc_states(arc):
-    return [dict(arc.side)]
+    return arc.states
 
 
 # ----------------------------------------------------------------------------
@@ -497,6 +600,8 @@ def arc_states(arc):
 # ----------------------------------------------------------------------------
 
 SEARCH_KINDS = ("narrow", "warm", "cold", "capped", "probes", "references")
+DELAY_KEY    = "delay"    # states record of a delay arc
+SIDE_PS      = 0.1        # a side state slower than this at one corner is swept too
 
 
 def _constraint_evaluator(job, bench, cell, config, header):
@@ -505,8 +610,7 @@ def _constraint_evaluator(job, bench, cell, config, header):
     if len(job.tables) != 1:
         raise CharError(f"{job.name}: a constraint job holds one table, not {job.tables}")
     name = job.tables[0]
-    solved = {}
-    shared = {}
+    rises = name == "rise_constraint"
     searches = {kind: 0 for kind in SEARCH_KINDS}
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[name])) if name in job.hint else None
@@ -516,29 +620,58 @@ def _constraint_evaluator(job, bench, cell, config, header):
     other = job.index_2 if axis == 1 else job.index_1
     span = (min(other), max(other)) if axis is not None and job.role != "unseen" else None
 
+    def point(state, solved, shared, related, constrained, warm=None, narrow=None, span=span):
+        try:
+            value, log = constraint_module.constraint_point(
+                bench, arc, related, constrained, rises, job.load, header["p"], limits,
+                warm, narrow, span, shared, state)
+        except constraint_module.SearchError as error:
+            raise CharError(f"{name} at related {related} ns, constrained "
+                            f"{constrained} ns with {state}: {error}") from None
+        searches[log["bracket"]] += 1
+        searches["capped"] += int(log["capped"])
+        searches["probes"] += log["probes"]
+        searches["references"] += log["references"]
+        if solved is not None:
+            solved[(related, constrained)] = value
+        return value
+
+    states = job.states if job.states is not None else \
+        choose_states(arc, job, lambda state, x1, x2: point(state, None, None, x1, x2, span=None))
+    books = [({}, {}) for _ in states]
+
     def evaluate(points):
         found = []
         for related, constrained in points:
             narrow = hint.at(related, constrained) if hint is not None else None
-            warm = warm_for(solved, related, constrained)
-            if warm is None and (related, constrained) in guesses:
-                warm = (guesses[(related, constrained)], 0.0)
-            try:
-                value, log = constraint_module.constraint_point(
-                    bench, arc, related, constrained, name == "rise_constraint", job.load,
-                    header["p"], limits, warm, narrow, span, shared)
-            except constraint_module.SearchError as error:
-                raise CharError(f"{name} at related {related} ns, constrained "
-                                f"{constrained} ns: {error}") from None
-            solved[(related, constrained)] = value
-            searches[log["bracket"]] += 1
-            searches["capped"] += int(log["capped"])
-            searches["probes"] += log["probes"]
-            searches["references"] += log["references"]
-            found.append({name: value})
+            values = []
+            for state, (solved, shared) in zip(states, books):
+                warm = warm_for(solved, related, constrained)
+                if warm is None and (related, constrained) in guesses:
+                    warm = (guesses[(related, constrained)], 0.0)
+                values.append(point(state, solved, shared, related, constrained, warm, narrow))
+            found.append({name: max(values)})
         return found
 
-    return evaluate, {"load": job.load, "p": header["p"], "searches": {name: searches}}
+    return evaluate, {"load": job.load, "p": header["p"], "searches": {name: searches},
+                      "states": {name: states}}
+
+
+def choose_states(arc, job, solve):
+    """Side states a constraint table is swept in: the slowest at the grid's corners,
+    and any other that is slower by more than the search resolution at one of them,
+    so that no dropped state can make the written table optimistic.
+
+    solve(state, related, constrained) searches one corner cold, so the choice
+    is the same whichever job makes it."""
+    states = arc.states
+    if len(states) == 1:
+        return states
+    corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
+               for x2 in (min(job.index_2), max(job.index_2))]
+    values = {k: [solve(state, *corner) for corner in corners] for k, state in enumerate(states)}
+    kept, others = slowest_states(values, SIDE_PS * 1e-3)
+    return [states[kept]] + [states[k] for k in others]
 
 
 def guess(known, point):
@@ -600,7 +733,7 @@ def output_load_index(grids, cell):
 
 
 def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0, only=(),
-              hint_of=None, pending=None):
+              hint_of=None, pending=None, kit_grid_at=()):
     """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids.
 
     hint_of(cell, corner) gives committed constraint values by the same keys; a
@@ -611,7 +744,9 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
     A refined delay arc is one job and a placed constraint table one job.
     Otherwise a delay arc is one job, a constraint table one job a line of
     points that share t0 (a row, or a column for the latch's setup), and its
-    unseen points one more job."""
+    unseen points one more job. At the corners of kit_grid_at a constraint
+    table is not placed but kept on its grid, because its bound applies at new
+    corners only (its figures there are reported)."""
     seed = settings()["unseen"]["seed"]
     jobs = []
     for name in cell_names:
@@ -645,7 +780,7 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
                                   arc=arc.key, index_1=index_1, index_2=index_2,
                                   tables=group if kind == "constraint" or only else (),
                                   load=load, hint=hint)
-                    if refine:
+                    if refine and not (kind == "constraint" and corner in kit_grid_at):
                         jobs.append(Job(role="refine", unseen=unseen, **common))
                         continue
                     points = [(x1, x2) for x1 in index_1 for x2 in index_2]
@@ -675,12 +810,15 @@ def planned_total(jobs, limits=None):
     limits = limits or limits_from(settings())
     plan = plan_settings()
     loaded = {}
-    total = 0
-    for job in jobs:
-        if job.cell not in loaded:
-            loaded[job.cell] = cells_module.load(job.cell)
-        total += planned(job, loaded[job.cell], limits, plan)
-    return total
+
+    def cell_of(name):
+        if name not in loaded:
+            loaded[name] = cells_module.load(name)
+        return loaded[name]
+
+    total = sum(planned(job, cell_of(job.cell), limits, plan) for job in jobs)
+    return total + sum(side_count(cell_of(job.cell), cell_of(job.cell).arc(job.arc))
+                       for job in chosen_once(jobs, cell_of))
 
 
 # ----------------------------------------------------------------------------
@@ -737,13 +875,16 @@ def _refine_in_pool(job, pool, progress, config):
                                   "points": [list(p) for p in line],
                                   "guess": [c for c in centres if c[2] is not None]}))
         progress.grow(len(subjobs))
-        futures = [pool.submit(run_job, sub) for sub in subjobs]
+        futures = {pool.submit(run_job, sub): sub for sub in subjobs}
         found = {}
-        for sub, future in zip(subjobs, futures):
+        for future in as_completed(futures):
+            sub = futures[future]
             done = future.result()
             progress.finished(sub, done)
             transients[0] += done["transients"]
             transients[1] += done["cached"]
+            if "failed" in done["result"]:
+                raise CharError(next(iter(done["result"]["failed"].values())))
             _merge_extra(extra, done["result"])
             for x1, x2, values in done["result"]["points"]:
                 found[(x1, x2)] = values
@@ -753,6 +894,19 @@ def _refine_in_pool(job, pool, progress, config):
 
     started = time.time()
     try:
+        # side states are chosen once, before the table's lines go out
+        if job.states is None and len(cell.arc(job.arc).states) > 1:
+            sides = Job(**{**job.__dict__, "role": "sides", "unseen": 0, "points": []})
+            progress.grow(1)
+            done = pool.submit(run_job, sides).result()
+            progress.finished(sides, done)
+            transients[0] += done["transients"]
+            transients[1] += done["cached"]
+            if "failed" in done["result"]:
+                raise CharError(next(iter(done["result"]["failed"].values())))
+            _merge_extra(extra, done["result"])
+            name = job.tables[0] if job.kind == "constraint" else DELAY_KEY
+            job = Job(**{**job.__dict__, "states": done["result"]["states"][name]})
         result = _refine_job(job, evaluate, config,
                              lambda points: evaluate(points, role="unseen"))
     except CapError:
@@ -766,44 +920,182 @@ def _refine_in_pool(job, pool, progress, config):
             "cached": transients[1], "seconds": time.time() - started, "worker": "parent"}
 
 
-def run(jobs, workers=None, out=sys.stdout, cap=None):
-    """Run every job in worker processes; any failure stops the run.
+def _needs_sides(job):
+    if job.kind != "constraint" or job.states is not None or job.role not in ("grid", "unseen"):
+        return False
+    return len(cells_module.load(job.cell).arc(job.arc).states) > 1
+
+
+def _sides_then_lines(group, pool, progress):
+    """Choose one table's side states once, then run its line and unseen jobs."""
+    first = group[0]
+    sides = Job(**{**first.__dict__, "role": "sides", "points": [], "unseen": 0, "hint": {},
+                   "guess": []})
+    progress.grow(1)
+    done = pool.submit(run_job, sides).result()
+    progress.finished(sides, done)
+    found = [done]
+    if "failed" in done["result"] or "states" not in done["result"]:
+        return found
+    states = done["result"]["states"][first.tables[0]]
+    jobs = [Job(**{**job.__dict__, "states": states}) for job in group]
+    futures = [pool.submit(run_job, job) for job in jobs]
+    for job, future in zip(jobs, futures):
+        done = future.result()
+        progress.finished(job, done)
+        found.append(done)
+    return found
+
+
+class StopRun(CharError):
+    pass
+
+
+class Pools:
+    """One process pool per circuit, at most `active` circuits open at once and
+    `workers` tasks running at once over all of them.
+
+    A worker therefore loads one circuit. ngspice's load time grows with every
+    circuit a process has loaded (10 s, 30 s, 60 s and 105 s for the first four
+    cells at tt_100C_1v80 in one process, measured here, and remcirc does not
+    bring it back), so one shared pool whose workers load every circuit spends
+    most of a build loading."""
+
+    def __init__(self, workers, active, cap=None):
+        self.workers  = workers
+        self.context  = multiprocessing.get_context("spawn")
+        self.counter  = self.context.Value("q", 0)
+        self.numbers  = self.context.Value("i", 0)
+        self.cap      = cap
+        self.slots    = threading.BoundedSemaphore(workers)
+        self.active   = threading.BoundedSemaphore(active)
+        self.pools    = {}
+        self.lock     = threading.Lock()
+        self.stopped  = False
+
+    @staticmethod
+    def key(job):
+        return (job.cell, corner_module.parse(job.corner).process, job.netlist)
+
+    def open(self, key):
+        pool = ProcessPoolExecutor(self.workers, mp_context=self.context,
+                                   initializer=_init_worker,
+                                   initargs=(self.numbers,
+                                             str(ROOT / "build" / "run" / f"p{os.getpid()}"),
+                                             self.counter, self.cap))
+        with self.lock:
+            self.pools[key] = pool
+
+    def close(self, key):
+        with self.lock:
+            pool = self.pools.pop(key)
+        pool.shutdown(wait=not self.stopped, cancel_futures=self.stopped)
+
+    def submit(self, function, job):
+        while not self.slots.acquire(timeout=1.0):
+            if self.stopped:
+                raise StopRun("the run was stopped")
+        if self.stopped:
+            self.slots.release()
+            raise StopRun("the run was stopped")
+        try:
+            with self.lock:
+                pool = self.pools[self.key(job)]
+            future = pool.submit(function, job)
+        except BaseException:
+            self.slots.release()
+            raise
+        future.add_done_callback(lambda _: self.slots.release())
+        return future
+
+    def stop(self):
+        self.stopped = True
+        with self.lock:
+            pools = list(self.pools.values())
+        for pool in pools:
+            pool.shutdown(wait=False, cancel_futures=True)
+
+
+def _run_circuit(key, jobs, pools, progress, config, out):
+    """Every job of one circuit in its own pool, opened once a slot is free."""
+    while not pools.active.acquire(timeout=1.0):
+        if pools.stopped:
+            raise StopRun("the run was stopped")
+    results = []
+    try:
+        pools.open(key)
+        refined = [job for job in jobs if job.role == "refine"]
+        direct = sorted((job for job in jobs if job.role != "refine"),
+                        key=lambda job: (-planned_total([job]), job.arc, job.tables))
+        chosen = {}
+        with ThreadPoolExecutor(max(1, len(jobs))) as threads:
+            futures = {threads.submit(_refine_in_pool, job, pools, progress, config): job
+                       for job in refined}
+            for job in direct:
+                if _needs_sides(job):
+                    chosen.setdefault((job.arc, job.tables), []).append(job)
+            for group in chosen.values():
+                futures[threads.submit(_sides_then_lines, group, pools, progress)] = group[0]
+            for job in direct:
+                if not _needs_sides(job):
+                    futures[pools.submit(run_job, job)] = job
+            for future in as_completed(futures):
+                job = futures[future]
+                try:
+                    done = future.result()
+                except StopRun:
+                    raise
+                except Exception as error:
+                    raise CharError(f"job {job.name} failed: {error}") from error
+                if isinstance(done, list):
+                    results.extend(done)
+                    continue
+                results.append(done)
+                if job.role != "refine":
+                    progress.finished(job, done)
+                else:
+                    print(f"refined {job.name}: {done['transients']} transients, "
+                          f"{done['seconds']:.0f} s", file=out, flush=True)
+    except BaseException:
+        pools.stop()
+        raise
+    finally:
+        if key in pools.pools:
+            pools.close(key)
+        pools.active.release()
+    return results
+
+
+def run(jobs, workers=None, out=sys.stdout, cap=None, active=4):
+    """Run every job in worker processes, one pool per circuit; any failure stops the run.
 
     cap is the most transients the whole run may simulate; the job whose
     transient passes it fails and names itself."""
     workers = max(1, workers or default_workers())
-    context = multiprocessing.get_context("spawn")
-    queue = context.Queue()
-    for index in range(workers):
-        queue.put(index)
-    counter = context.Value("q", 0)
-    run_root = ROOT / "build" / "run"
     config = settings()
-    refined = [job for job in jobs if job.role == "refine"]
-    direct = sorted((job for job in jobs if job.role != "refine"),
-                    key=lambda job: (-planned_total([job]), job.cell, job.corner))
-    progress = _Progress(out, len(direct))
+    circuits = {}
+    for job in jobs:
+        circuits.setdefault(Pools.key(job), []).append(job)
+    order = sorted(circuits, key=lambda key: -planned_total(circuits[key]))
+    pools = Pools(workers, min(active, len(order)) or 1, cap)
+    progress = _Progress(out, sum(job.role != "refine" for job in jobs))
     results = []
     started = time.time()
-    with ProcessPoolExecutor(workers, mp_context=context, initializer=_init_worker,
-                             initargs=(queue, str(run_root), counter, cap)) as pool, \
-            ThreadPoolExecutor(max(1, len(refined))) as threads:
-        futures = {threads.submit(_refine_in_pool, job, pool, progress, config): job
-                   for job in refined}
-        futures.update({pool.submit(run_job, job): job for job in direct})
+    with ThreadPoolExecutor(max(1, len(order))) as threads:
+        futures = {threads.submit(_run_circuit, key, circuits[key], pools, progress, config,
+                                  out): key for key in order}
+        failure = None
         for future in as_completed(futures):
-            job = futures[future]
             try:
-                done = future.result()
+                results.extend(future.result())
+            except StopRun:
+                continue
             except Exception as error:
-                pool.shutdown(wait=False, cancel_futures=True)
-                raise CharError(f"job {job.name} failed: {error}") from error
-            results.append(done)
-            if job.role != "refine":
-                progress.finished(job, done)
-            else:
-                print(f"refined {job.name}: {done['transients']} transients, "
-                      f"{done['seconds']:.0f} s", file=out, flush=True)
+                failure = failure or error
+        if failure is not None:
+            if isinstance(failure, CharError):
+                raise failure
+            raise CharError(f"run failed: {failure}") from failure
     print(f"run: {sum(r['transients'] for r in results)} transients, "
           f"{sum(r['cached'] for r in results)} cached, {time.time() - started:.0f} s wall",
           file=out, flush=True)
@@ -851,7 +1143,7 @@ def store(results, merge=False):
             for key in ("refine", "state", "load", "p"):
                 if key in result:
                     entry[key] = result[key]
-            for key in ("placement", "failed"):
+            for key in ("placement", "failed", "states"):
                 if key in result:
                     entry.setdefault(key, {}).update(result[key])
             for table, counts in result.get("searches", {}).items():
@@ -862,6 +1154,8 @@ def store(results, merge=False):
             if job["role"] == "refine":
                 entry["tables"].update(result["tables"])
                 _merge_unseen(entry, result.get("unseen", []))
+            elif job["role"] == "sides":
+                continue
             elif job["role"] == "grid":
                 group = (job["arc"], tuple(job["tables"]))
                 points.setdefault(group, (job, {}))[1].update(
@@ -869,8 +1163,13 @@ def store(results, merge=False):
             else:
                 unseen.setdefault(job["arc"], []).extend(result["points"])
 
-        # tables from grid points
-        for (arc, _), (job, found) in points.items():
+        # tables from grid points; a table with a failed line or unseen job is left out
+        failed = {(job["arc"], table) for done in items
+                  for job in [done["job"]] if job["kind"] != "capacitance"
+                  for table in done["result"].get("failed", {})}
+        for (arc, tables_of), (job, found) in points.items():
+            if any((arc, table) in failed for table in tables_of):
+                continue
             entry = data["arcs"][arc]
             names = list(next(iter(found.values())))
             for name in names:
@@ -882,11 +1181,17 @@ def store(results, merge=False):
                                     "was not simulated") from None
                 entry["tables"][name] = {"index_1": job["index_1"], "index_2": job["index_2"],
                                          "values": values}
+        for arc, table in failed:
+            entry = data["arcs"][arc]
+            entry["tables"].pop(table, None)
+            entry["unseen"] = [u for u in entry.get("unseen", []) if u["table"] != table]
         for arc, drawn in unseen.items():
             entry = data["arcs"][arc]
             grid = {name: tables.Table(np.array(t["index_1"]), np.array(t["index_2"]),
                                        np.array(t["values"]))
                     for name, t in entry["tables"].items()}
+            drawn = [[x1, x2, {k: v for k, v in values.items() if k in grid}]
+                     for x1, x2, values in drawn]
             _merge_unseen(entry, compare_unseen(drawn, grid))
 
         path.parent.mkdir(parents=True, exist_ok=True)

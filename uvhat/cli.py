@@ -111,7 +111,8 @@ def _char(args, validate):
     for corner in corners:
         jobs += char.plan_jobs(cells_at.get(corner.name, cell_names), [corner.name],
                                args.netlist, grid_of, refine=args.refine, unseen=args.unseen,
-                               only=only, hint_of=hint_of, pending=pending)
+                               only=only, hint_of=hint_of, pending=pending,
+                               kit_grid_at={name for name, ships in validating.items() if ships})
     total = char.planned_total(jobs)
     priced = char.price(jobs)
     workers = args.workers or char.default_workers()
@@ -124,8 +125,16 @@ def _char(args, validate):
     if args.plan_only:
         return 0
 
-    results = char.run(jobs, workers, cap=args.max_transients)
-    paths = char.store(results, merge=bool(only))
+    if args.from_results:
+        # the libraries of an earlier run of the same decks, written again
+        paths = sorted({char.results_path(job.corner, job.netlist, job.cell) for job in jobs})
+        missing = [str(path) for path in paths if not path.exists()]
+        if missing:
+            print(f"uvhat: no stored results {', '.join(missing)}", file=sys.stderr)
+            return 1
+    else:
+        results = char.run(jobs, workers, cap=args.max_transients)
+        paths = char.store(results, merge=bool(only))
 
     # libraries
     kit = Kit()
@@ -224,6 +233,19 @@ def _accuracy(args):
     return 0
 
 
+def _merge(args):
+    from . import merge
+    try:
+        written = merge.merge(args.folders)
+    except merge.MergeError as error:
+        print(f"uvhat: {error}", file=sys.stderr)
+        print("uvhat: no merged library was written", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
@@ -249,6 +271,8 @@ def _parser():
         run.add_argument("--out", default=".")
         run.add_argument("--only", help="comma-separated CELL:PIN:RELATED:TYPE:TABLE keys")
         run.add_argument("--plan-only", action="store_true")
+        run.add_argument("--from-results", action="store_true",
+                         help="write the libraries from build/results without simulating")
         run.add_argument("--max-transients", type=int)
         run.add_argument("--with-validation", action="store_true",
                          help="run shipped corners as validation runs")
@@ -259,7 +283,11 @@ def _parser():
     accuracy.add_argument("--netlist", default="extracted")
     accuracy.add_argument("--made-by", default="make lib")
 
-    for name in ("check-constraints", "check-temperature"):
+    joining = commands.add_parser("merge", help="one library from the per-cell files of "
+                                  "each set, under the set's merged/ folder")
+    joining.add_argument("folders", nargs="+", metavar="DIR")
+
+    for name in ("check-constraints", "check-temperature", "check-readers"):
         commands.add_parser(name, help="own check; its options are its own")
     return parser
 
@@ -274,6 +302,9 @@ def main(argv=None):
     if argv[:1] == ["check-temperature"]:
         from .checks import temperature
         return temperature.main(argv[1:])
+    if argv[:1] == ["check-readers"]:
+        from .checks import readers
+        return readers.main(argv[1:])
 
     args = _parser().parse_args(argv)
     if args.command == "corners":
@@ -294,6 +325,8 @@ def main(argv=None):
             return 1
     if args.command == "accuracy":
         return _accuracy(args)
+    if args.command == "merge":
+        return _merge(args)
     return 2
 
 

@@ -167,11 +167,17 @@ def _cell(cell, arcs, results, area, header):
              f'        driver_waveform_rise : "{header.driver_waveform.name}";',
              f'        driver_waveform_fall : "{header.driver_waveform.name}";']
     group = cell.group
-    names = ", ".join(f'"{n}"' for n in group["names"])
-    lines.append(f"        {cell.kind} ({names}) {{")
-    for attribute in sorted(k for k in group if k != "names"):
-        lines.append(f'            {attribute} : "{group[attribute]}";')
-    lines.append("        }")
+    if cell.kind == "clock_gate":
+        lines.insert(2, f'        clock_gating_integrated_cell : "{cell.gating}";')
+        lines += [f'        statetable ("{group["inputs"]}", "{group["internal"]}") {{',
+                  f'            table : "{group["table"]}";',
+                  "        }"]
+    else:
+        names = ", ".join(f'"{n}"' for n in group["names"])
+        lines.append(f"        {cell.kind} ({names}) {{")
+        for attribute in sorted(k for k in group if k != "names"):
+            lines.append(f'            {attribute} : "{group[attribute]}";')
+        lines.append("        }")
     for pg, pg_type, bias in PG_PINS:
         lines += [f'        pg_pin ("{pg}") {{',
                   f'            pg_type : "{pg_type}";',
@@ -190,6 +196,11 @@ def _cell(cell, arcs, results, area, header):
                   f'            direction : "{attributes["direction"]}";',
                   '            related_power_pin : "VPWR";',
                   '            related_ground_pin : "VGND";']
+        if "clock_gate" in attributes:
+            lines.append(f'            clock_gate_{attributes["clock_gate"]}_pin : true;')
+        if attributes["direction"] == "internal":
+            lines += [f'            internal_node : "{attributes["internal_node"]}";', "        }"]
+            continue
         if pin in limits:
             lines.append(f"            max_transition : {_number(limits[pin])};")
         if attributes["direction"] == "input":
@@ -200,7 +211,10 @@ def _cell(cell, arcs, results, area, header):
                       f"            rise_capacitance : {_number(rise)};",
                       f"            fall_capacitance : {_number(fall)};"]
         else:
-            lines.append(f'            function : "{attributes["function"]}";')
+            if "state_function" in attributes:
+                lines.append(f'            state_function : "{attributes["state_function"]}";')
+            else:
+                lines.append(f'            function : "{attributes["function"]}";')
             if pin in loads:
                 lines.append(f"            max_capacitance : {_number(loads[pin])};")
         for arc in cell.arcs:

@@ -65,6 +65,8 @@ def rows_of(data, validation=False):
             if placed is not None:
                 method, checks = "curvature", len(placed["checks"])
                 worst_check = placed["worst_final"] * 1e3
+            elif table.endswith("constraint"):
+                method, checks, worst_check = "kit grid", 0, 0.0
             else:
                 refine = entry.get("refine", {})
                 unmet = [u for u in refine.get("unmet", []) if u["table"] == table]
@@ -85,6 +87,21 @@ def rows_of(data, validation=False):
     return rows
 
 
+def states_of(data):
+    """Swept side states of every arc that has more than one legal state."""
+    from . import cells
+    cell = cells.load(data["cell"])
+    found = []
+    for arc, entry in sorted(data["arcs"].items()):
+        if len(cell.arc(arc).states) < 2:
+            continue
+        for table, states in sorted(entry.get("states", {}).items()):
+            text = "; ".join(", ".join(f"{pin}={level}" for pin, level in sorted(state.items()))
+                             for state in states)
+            found.append((data["cell"], arc, table, text))
+    return found
+
+
 def failed_of(data):
     """Tables that could not be built, with the error that stopped them."""
     return [(data["cell"], arc, table, message)
@@ -98,10 +115,12 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
     root = Path(root)
     rows = []
     failed = []
+    swept = []
     for path in sorted((root / "build" / "results" / f"{corner}_{netlist}").glob("*.json")):
         data = json.loads(path.read_text())
         rows += rows_of(data, validation)
         failed += failed_of(data)
+        swept += states_of(data)
     if not rows:
         raise ReportError(f"no results of {corner} {netlist} under build/results")
     lines = [f"# Accuracy at {corner}",
@@ -123,9 +142,12 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
               "Each table's final grid, how it was grown, its checks, its worst check, its "
               "worst unseen point and its searches that stopped at the step cap are listed in "
               "the following table. Delay tables are refined at midpoints, and the worst check "
-              "is the worst midpoint that still missed. Constraint tables are placed by "
-              "curvature, and the worst check is the worst cell centre of the final grid. "
-              "Errors are measured minus interpolated.",
+              "is the worst midpoint that still missed. Constraint tables of a new corner are "
+              "placed by curvature, and the worst check is the worst cell centre of the final "
+              "grid. Constraint tables of a validation corner stay on the kit's grid, because "
+              "their figures are reported only. Where a table has several legal side states, "
+              "the element-wise maximum of the swept states is written. Errors are measured "
+              "minus interpolated.",
               "",
               TABLE_HEAD,
               "|" + "---|" * COLUMNS]
@@ -145,6 +167,15 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
                   for cell, arc, table, message in failed]
     else:
         lines.append("No table is left out.")
+    lines += ["", "## 4. Side states", ""]
+    if swept:
+        lines += ["Where an arc has several legal side states, the tables are taken at the "
+                  "states listed below, and where two are listed the element-wise maximum is "
+                  "written. A select pin's stored level is the state of IQ.", "",
+                  "| cell | arc | table | side states swept |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {arc} | {table} | {text} |" for cell, arc, table, text in swept]
+    else:
+        lines.append("No arc has more than one legal side state.")
     lines.append("")
     path = root / "reports" / f"accuracy_{corner}.md"
     path.parent.mkdir(exist_ok=True)
@@ -162,7 +193,7 @@ def _commit():
 # ----------------------------------------------------------------------------
 
 LEFT = re.compile(r"^- (\S+) (\S+) (\S+): .+$")
-ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+x\d+) \| (midpoints|curvature) \| "
+ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+x\d+) \| (midpoints|curvature|kit grid) \| "
                  r"(\d+) \| ([-0-9.]+) \| (\d+) \| ([-0-9.]+) \| ([-0-9.]+|inf) \| (\d+) \| "
                  r"([^|]+) \| (met|left out) \|$")
 
@@ -234,6 +265,9 @@ def check(path, root=ROOT, pending=None):
                 if not covered(pending, cell, corner, arc, table):
                     problems.append(f"{path}:{number}: plan:accuracy:{cell}/{corner}/{arc}:"
                                     f"{table} is left out but not on signoff/pending")
+        elif section == "## 4. Side states":
+            if len(line.strip("|").split("|")) != 4:
+                problems.append(f"{path}:{number}: unparsed side-state line")
         else:
             problems.append(f"{path}:{number}: table line outside a known section")
     for name, seen in sections.items():

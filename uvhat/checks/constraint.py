@@ -27,14 +27,20 @@ from uvhat.testbench import read_netlist
 DECKS    = Path(__file__).resolve().parent / "decks"
 SETTINGS = Path(__file__).resolve().parent.parent / "settings.toml"
 
+TABLES = ("rise_constraint", "fall_constraint")
+
+# cell, timing_type and the tables tried in order; the clock gate's hold is
+# checked on its fall_constraint, where a late GATE fall can cut GCLK short
 CHECKS = (
-    ("sky130_fd_sc_hd__dfrtp_4", "setup_rising"),
-    ("sky130_fd_sc_hd__dfrtp_4", "hold_rising"),
-    ("sky130_fd_sc_hd__dlxtp_1", "setup_falling"),
-    ("sky130_fd_sc_hd__dlxtp_1", "hold_falling"),
+    ("sky130_fd_sc_hd__dfrtp_4",  "setup_rising",  TABLES),
+    ("sky130_fd_sc_hd__dfrtp_4",  "hold_rising",   TABLES),
+    ("sky130_fd_sc_hd__dlxtp_1",  "setup_falling", TABLES),
+    ("sky130_fd_sc_hd__dlxtp_1",  "hold_falling",  TABLES),
+    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",  TABLES),
+    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",  ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dlclkp_1", "hold_rising",   ("fall_constraint",)),
 )
 
-TABLES      = ("rise_constraint", "fall_constraint")
 PENDING     = "signoff/pending"
 STEP_PS     = 1.0
 STEPS       = 6
@@ -46,6 +52,9 @@ SETTLE_NS   = 2.0
 TAIL_NS     = 10.0
 BAND        = 0.10
 SETTLED     = 0.05
+HIGH_NS     = 3.0
+PULSE       = 0.90
+READ_V      = 1e-5
 RUN_LIMIT_S = 300
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -56,6 +65,7 @@ LOAD_UNITS   = {"ff": 1e-15, "pf": 1e-12}
 MEASURES = ("skew", "edge_q", "data_q", "settle", "late_high", "late_low",
             "high", "low", "start", "final")
 REQUIRED = ("skew", "high", "low", "start", "final")
+GATED    = ("clock_fall", "top", "pulse_low", "out_fall")
 RESULT   = re.compile(r"result\s+(\d+)\s+(\w+)(?:[ \t]+(\S+))?\s*")
 TEMP     = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
@@ -78,22 +88,24 @@ class Kind:
     setup:       bool
     rising:      bool
     data_rising: bool = True
+    gate:        bool = False
 
     @classmethod
     def of(cls, cell_kind, timing_type, table="rise_constraint"):
-        if cell_kind not in ("ff", "latch"):
-            raise CheckError(f"cell kind {cell_kind!r} is neither ff nor latch")
+        if cell_kind not in ("ff", "latch", "clock_gate"):
+            raise CheckError(f"cell kind {cell_kind!r} is not ff, latch or clock_gate")
         match = re.fullmatch(r"(setup|hold)_(rising|falling)", timing_type)
         if match is None:
             raise CheckError(f"timing_type {timing_type!r} is not a setup or hold type")
         if table not in TABLES:
             raise CheckError(f"table {table!r} is neither {' nor '.join(TABLES)}")
         return cls(cell_kind == "ff", match.group(1) == "setup", match.group(2) == "rising",
-                   table == "rise_constraint")
+                   table == "rise_constraint", cell_kind == "clock_gate")
 
     @property
     def name(self):
-        return (f"{'flop' if self.flop else 'latch'} {'setup' if self.setup else 'hold'}, "
+        cell = "clock gate" if self.gate else "flop" if self.flop else "latch"
+        return (f"{cell} {'setup' if self.setup else 'hold'}, "
                 f"data {'rising' if self.data_rising else 'falling'}")
 
     @property
@@ -112,23 +124,43 @@ class Kind:
     @property
     def output_edge(self):
         """Output edge of a capture; for a latch hold, of the failure."""
+        if self.gate:
+            return "rise"
         flop_hold = self.flop and not self.setup
         return "rise" if self.data_rising != flop_hold else "fall"
 
     @property
     def start_level(self):
-        """Level of D and of the output at time 0 and at the watch time."""
+        """Level of D, and of a flop's or latch's output, at time 0 and at the watch time."""
         return self.new_level if self.flop and not self.setup else self.old_level
 
     @property
     def captured_level(self):
-        """Output level of a passing run."""
+        """Output level of a passing run; for a clock gate, the GATE level it latches."""
         return self.new_level if self.setup else self.old_level
 
     @property
     def related_levels(self):
         """Idle and active level of the related pin, as fractions of vdd."""
         return (0.0, 1.0) if self.rising else (1.0, 0.0)
+
+    @property
+    def output_start(self):
+        """Output level at the watch time; a clock gate's output is low while CLK is low."""
+        return 0.0 if self.gate else self.start_level
+
+    @property
+    def enables(self):
+        """A clock gate whose captured enable is high, so that GCLK must pulse."""
+        return self.gate and self.captured_level == 1.0
+
+    @property
+    def measures(self):
+        return MEASURES + GATED if self.gate else MEASURES
+
+    @property
+    def required(self):
+        return REQUIRED + ("clock_fall",) if self.gate else REQUIRED
 
 
 # ----------------------------------------------------------------------------
@@ -219,7 +251,7 @@ def output_load(library, cell, outputs, path):
     return min(loads)
 
 
-def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
+def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D", tables=TABLES):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"Liberty file {path} does not exist")
@@ -242,10 +274,13 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D"):
         raise LeftOut(f"{path}: no timing group {where}")
     timing = one(timings, f"timing group {where}", path)
 
-    # rise_constraint, else fall_constraint
-    present = [name for name in TABLES if timing.get_groups(name)]
+    # first table present, rise_constraint before fall_constraint by default
+    unknown = [name for name in tables if name not in TABLES]
+    if not tables or unknown:
+        raise CheckError(f"tables {tables} are not drawn from {', '.join(TABLES)}")
+    present = [name for name in tables if timing.get_groups(name)]
     if not present:
-        raise LeftOut(f"{path}: {where} holds no {' or '.join(TABLES)}")
+        raise LeftOut(f"{path}: {where} holds no {' or '.join(tables)}")
     name = present[0]
     degrade = timing.get("violation_delay_degrade_pct")
     if degrade is None:
@@ -287,6 +322,7 @@ class Probe:
     data:    list
     watch:   float
     stop:    float
+    fall:    float = None
 
 
 def state(kind, related_ramp, data_ramp):
@@ -326,7 +362,16 @@ def timeline(kind, related_ramp, data_ramp, offset):
     data    = data + [(middle - data_ramp / 2, kind.old_level),
                       (middle + data_ramp / 2, kind.new_level)]
     last = max(edge + related_ramp / 2, middle + data_ramp / 2)
-    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9)
+
+    # Return a clock gate's CLK one ramp and HIGH_NS after both capture ramps
+    # end, so that GCLK has settled high well before CLK falls.
+    fall = None
+    if kind.gate:
+        start = last + related_ramp + HIGH_NS * 1e-9
+        related = related + [(start, active), (start + related_ramp, idle)]
+        fall = start + related_ramp / 2
+        last = start + related_ramp
+    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9, fall)
 
 
 def pwl(wave, vdd):
@@ -361,10 +406,19 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
     outputs = cell.outputs
     if len(outputs) != 1:
         raise CheckError(f"{cell.name} has outputs {outputs}, expected one")
-    run = Template((DECKS / "constraint_run.sp").read_text())
+    run   = Template((DECKS / "constraint_run.sp").read_text())
+    pulse = Template((DECKS / "constraint_gate.sp").read_text())
     settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
     probes = [timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offset)
               for offset in offsets]
+
+    def pulse_text(i, probe):
+        if not kind.gate:
+            return ""
+        return pulse.substitute(run=i, related=point.related_pin.lower(),
+                                output=outputs[0].lower(), watch=f"{probe.watch:.12g}",
+                                half=f"{vdd / 2:.6g}", top=f"{PULSE * vdd:.6g}")
+
     texts = [run.substitute(
         run          = i,
         related      = point.related_pin.lower(),
@@ -381,7 +435,8 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
         settled      = f"{settled * vdd:.6g}",
         related_edge = "rise" if kind.rising else "fall",
         data_edge    = kind.data_edge,
-        output_edge  = kind.output_edge) for i, probe in enumerate(probes)]
+        output_edge  = kind.output_edge,
+        pulse        = pulse_text(i, probe)) for i, probe in enumerate(probes)]
     return probes, texts
 
 
@@ -444,7 +499,7 @@ def run_deck(text, folder, limit=RUN_LIMIT_S):
     return output
 
 
-def read_results(output, runs, temp):
+def read_results(output, runs, temp, measures=MEASURES, required=REQUIRED):
     """Measured values per run; a crossing that ngspice did not find is None."""
     found = {}
     for line in result_lines(output):
@@ -452,7 +507,7 @@ def read_results(output, runs, temp):
         if match is None:
             raise CheckError(f"garbled ngspice result line: {line!r}")
         run, name, value = int(match.group(1)), match.group(2), match.group(3)
-        if run >= runs or name not in MEASURES:
+        if run >= runs or name not in measures:
             raise CheckError(f"unexpected ngspice result line: {line!r}")
         if (run, name) in found:
             raise CheckError(f"ngspice result line repeated: {line!r}")
@@ -470,10 +525,10 @@ def read_results(output, runs, temp):
     results = []
     for run in range(runs):
         values = {}
-        for name in MEASURES:
+        for name in measures:
             if (run, name) not in found:
                 raise CheckError(f"ngspice printed no {name} for run {run}")
-            if found[run, name] is None and name in REQUIRED:
+            if found[run, name] is None and name in required:
                 raise CheckError(f"ngspice did not measure {name} in run {run}")
             values[name] = found[run, name]
         results.append(values)
@@ -497,11 +552,38 @@ def near(value, rail, vdd):
 
 
 def delay(kind, values):
-    return values["edge_q"] if kind.flop else values["data_q"]
+    return values["edge_q"] if kind.flop or kind.gate else values["data_q"]
+
+
+def fall_delay(values):
+    """GCLK's falling 50 % after CLK's falling 50 %, or None."""
+    if values["out_fall"] is None or values["clock_fall"] is None:
+        return None
+    return values["out_fall"] - values["clock_fall"]
+
+
+def pulses(values, limits, vdd):
+    """An enabled clock gate's GCLK pulse against (rise, fall) limits."""
+    rise, fall = values["edge_q"], fall_delay(values)
+    if rise is None or fall is None or limits is None:
+        return False
+    if rise > limits[0] or fall > limits[1]:
+        return False
+    # Allow one printed digit on the 90 % hold, because its minimum can be
+    # taken at the 90 % crossing itself and ngspice prints six digits.
+    top, low = values["top"], values["pulse_low"]
+    if top is None or low is None or top >= values["clock_fall"] or low < PULSE * vdd - READ_V:
+        return False
+    return near(values["final"], 0.0, vdd)
 
 
 def passes(kind, values, limit, vdd):
-    """Pass condition at one offset; limit is t0 (1 + p), None for the latch hold."""
+    """Pass condition at one offset; limit is t0 (1 + p), a (rise, fall) pair for an
+    enabled clock gate, None where the output must stand."""
+    if kind.gate:
+        if kind.enables:
+            return pulses(values, limit, vdd)
+        return near(values["high"], 0.0, vdd) and near(values["low"], 0.0, vdd)
     captured = kind.captured_level * vdd
     if not kind.flop and not kind.setup:
         return near(values["high"], captured, vdd) and near(values["low"], captured, vdd)
@@ -514,14 +596,32 @@ def passes(kind, values, limit, vdd):
             and near(values["late_low"], captured, vdd))
 
 
-def confirm_run(kind, values, offset, vdd, run):
+def confirm_run(kind, values, offset, vdd, run, fall=None):
     skew = values["skew"] if not kind.setup else -values["skew"]
     if abs(skew - offset) > SKEW_PS * 1e-12:
         raise CheckError(f"run {run} placed D at {skew * 1e12:.2f} ps, "
                          f"intended {offset * 1e12:.2f} ps")
-    if not near(values["start"], kind.start_level * vdd, vdd):
+    if not near(values["start"], kind.output_start * vdd, vdd):
         raise CheckError(f"run {run} started with the output at {values['start']:.4g} V, "
-                         f"expected {kind.start_level * vdd:.4g} V")
+                         f"expected {kind.output_start * vdd:.4g} V")
+    if kind.gate and abs(values["clock_fall"] - fall) > SKEW_PS * 1e-12:
+        raise CheckError(f"run {run} returned the clock at {values['clock_fall'] * 1e9:.4f} ns, "
+                         f"intended {fall * 1e9:.4f} ns")
+
+
+def reference_limit(kind, reference, degrade):
+    """t0 (1 + p) from the reference run; (rise, fall) for an enabled clock gate."""
+    if kind.enables:
+        t0 = (reference["edge_q"], fall_delay(reference))
+        if None in t0:
+            raise CheckError("the reference run did not pulse the output")
+        return tuple(t * (1 + degrade) for t in t0)
+    if kind.gate or not (kind.setup or kind.flop):
+        return None
+    t0 = delay(kind, reference)
+    if t0 is None:
+        raise CheckError("the reference run did not switch the output")
+    return t0 * (1 + degrade)
 
 
 def boundary(results):
@@ -578,7 +678,7 @@ HEADING = (f"{'cell':<26} {'timing_type':<14} {'table':<16} {'corner':<13} "
 
 
 def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder,
-          pending=frozenset(), pending_name=PENDING):
+          pending=frozenset(), pending_name=PENDING, tables=TABLES):
     """One arc at one corner; pending holds the keys of the pending list named pending_name."""
     outcome = Outcome(cell_name, timing_type, corner_name)
     try:
@@ -592,14 +692,14 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
         # table, or both left out on the pending list
         try:
             point = read_point(Path(folder) / f"{cell_name}.lib", cell_name, timing_type,
-                               arc.related_pin, cell.outputs, cell.data_pin)
+                               arc.related_pin, cell.outputs, cell.data_pin, tables)
         except LeftOut as missing:
-            if all(covered(pending, cell_name, corner_name, arc.key, t) for t in TABLES):
+            if all(covered(pending, cell_name, corner_name, arc.key, t) for t in tables):
                 outcome.left_out = True
                 outcome.reason = f"left out, on {pending_name}"
                 return outcome
             raise LeftOut(f"{missing}, and {pending_name} does not cover "
-                          f"{' and '.join(TABLES)} of {arc.key}") from None
+                          f"{' and '.join(tables)} of {arc.key}") from None
         kind = Kind.of(cell.kind, timing_type, point.table)
         outcome.table = point.table
         outcome.point = f"{point.related_slew * 1e9:g}, {point.data_slew * 1e9:g}"
@@ -607,17 +707,15 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
 
         ports, netlist = read_netlist(Path(extracted) / f"{cell_name}.spice", cell_name)
         text, probes = deck(point, kind, corner, ports, netlist, models, cell, cell.data_pin)
-        output = run_deck(text, Path(run_folder) / f"{corner_name}_{cell_name}_{timing_type}")
-        results = read_results(output, len(probes), corner.temp)
+        deck_folder = Path(run_folder) / f"{corner_name}_{cell_name}_{timing_type}_{point.table}"
+        output = run_deck(text, deck_folder)
+        results = read_results(output, len(probes), corner.temp, kind.measures, kind.required)
         for run, (values, probe) in enumerate(zip(results, probes)):
-            confirm_run(kind, values, probe.offset, corner.vdd, run)
+            confirm_run(kind, values, probe.offset, corner.vdd, run, probe.fall)
 
         # reference
         reference = results[0]
-        t0 = delay(kind, reference) if kind.setup or kind.flop else None
-        limit = t0 * (1 + point.degrade) if t0 is not None else None
-        if (kind.setup or kind.flop) and t0 is None:
-            raise CheckError("the reference run did not switch the output")
+        limit = reference_limit(kind, reference, point.degrade)
         if not passes(kind, reference, limit, corner.vdd):
             raise CheckError("the reference run fails its own pass condition")
 
@@ -661,7 +759,7 @@ def arguments(argv):
 
 def chosen_cells(entries, names):
     """Cells of each corner named by --cells-at, from entries NAME=CELL,CELL."""
-    known = list(dict.fromkeys(cell for cell, _ in CHECKS))
+    known = list(dict.fromkeys(cell for cell, _, _ in CHECKS))
     chosen = {}
     for entry in entries:
         name, separator, listed = entry.partition("=")
@@ -709,14 +807,18 @@ def main(argv) -> int:
         print(f"FAIL  models not found: {error}")
         return 1
 
-    jobs = [(cell, timing, name, folder) for name, folder in corners for cell, timing in CHECKS
-            if cell in chosen.get(name, [cell])]
+    jobs = [(cell, timing, name, folder, tables) for name, folder in corners
+            for cell, timing, tables in CHECKS if cell in chosen.get(name, [cell])]
     with tempfile.TemporaryDirectory(prefix="uvhat_constraint_") as scratch:
         run_folder = options.run_folder or scratch
+
+        def run_job(job):
+            cell, timing, name, folder, tables = job
+            return check(cell, timing, name, folder, options.extracted, models, run_folder,
+                         pending, options.pending, tables)
+
         with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-            outcomes = list(pool.map(
-                lambda job: check(*job, options.extracted, models, run_folder,
-                                  pending, options.pending), jobs))
+            outcomes = list(pool.map(run_job, jobs))
 
     print(HEADING)
     for outcome in outcomes:

@@ -4,8 +4,11 @@
 
 import math
 from pathlib import Path
+
+import numpy as np
 from string import Template
 
+from ..cells import DATA
 from .waveform import MeasureError, Wave, charge, edge, full_ramp, level_at
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -33,6 +36,42 @@ def stop_time(waves, stop, max_step):
     if stop <= last:
         return stop
     return last + math.ceil((stop - last) / max_step - 1e-9) * max_step
+
+
+PATTERN    = 1.5      # quiet steps after a breakpoint before max_step, in max steps
+GUARD_NS   = 5e-5     # breakpoints this close to the step pattern are moved off it
+
+
+def printed(t):
+    """Time in ns as the deck writes it (seconds to seven digits)."""
+    return float(f"{t * 1e-9:.6e}") * 1e9
+
+
+def spaced(waves, max_step):
+    """Waves with a redundant point wherever a breakpoint lies on the step pattern
+    that ngspice takes after the breakpoint before it, in ns.
+
+    ngspice steps a tenth of max_step after a breakpoint and doubles it up to
+    max_step (1, 2, 4 and 8 ps at a 10 ps step, 1.5 max steps in all). A
+    breakpoint after a long quiet gap that lands on that pattern plus whole max steps
+    is reached a few ulps early, and the remaining step of about 1e-23 s fails
+    with 'Timestep too small' (as the stop did, see stop_time). A point on the
+    straight line half a max step after the earlier breakpoint starts the pattern
+    again off the later one and leaves every waveform unchanged."""
+    times = sorted({0.0} | {printed(t) for wave in waves.values() for t, _ in wave.points})
+    found = {pin: Wave(wave.points[0][1]) for pin, wave in waves.items()}
+    for pin, wave in waves.items():
+        found[pin].points = list(wave.points)
+    first = sorted(found)[0]
+    for a, b in zip(times, times[1:]):
+        steps = (b - a) / max_step - PATTERN
+        if steps < 1.0 or abs(steps - round(steps)) * max_step > GUARD_NS:
+            continue
+        at = a + max_step / 2
+        points = found[first].points
+        level = float(np.interp(at, [t for t, _ in points], [v for _, v in points]))
+        found[first].points = sorted(points + [(at, level)])
+    return found
 
 
 def template(name):
@@ -68,13 +107,14 @@ class Bench:
         missing = set(self.cell.inputs) - set(waves)
         if missing:
             raise MeasureError(f"no waveform for input {sorted(missing)}")
+        stop = stop_time(waves, stop, self.max_step * 1e9)
+        waves = spaced(waves, self.max_step * 1e9)
         alters = []
         for pin in self.cell.inputs:
             points = " ".join(f"{t * 1e-9:.6e} {v:.6f}" for t, v in waves[pin].points)
             alters.append(f"alter @v_{pin.lower()}[pwl] = [ {points} ]")
         for pin in self.cell.outputs:
             alters.append(f"alter c_{pin.lower()} = {loads.get(pin, 0.0) * 1e-12:.6e}")
-        stop = stop_time(waves, stop, self.max_step * 1e9)
         text = self.controls.substitute(vdd=f"{self.vdd:.6f}", alters="\n".join(alters),
                                         step=f"{self.max_step:.3e}", stop=f"{stop * 1e-9:.6e}",
                                         max_step=f"{self.max_step:.3e}")
@@ -122,7 +162,8 @@ def _delay_point(bench, arc, slew, load, scale):
     ramp = full_ramp(slew)
     fast = full_ramp(FAST_SLEW_NS)
     out = arc.pin
-    waves = {pin: Wave(vdd * level) for pin, level in arc.side.items()}
+    waves = {pin: Wave(vdd * level) for pin, level in arc.side.items() if level != DATA}
+    data_pin = next((pin for pin, level in arc.side.items() if level == DATA), cell.data_pin)
     marks = []
 
     if arc.timing_type == "combinational":
@@ -140,7 +181,7 @@ def _delay_point(bench, arc, slew, load, scale):
         clock = Wave(0.0 if active_high else vdd)
         data = Wave(0.0)
         waves[arc.related_pin] = clock
-        waves[cell.data_pin] = data
+        waves[data_pin] = data
         idle, active = (0.0, vdd) if active_high else (vdd, 0.0)
 
         # latch starts open; flop takes one capture edge

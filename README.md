@@ -19,9 +19,21 @@ The stages and their modules are listed in the following table.
 | jobs        | `uvhat/char.py`               | worker pool, refinement rounds, results          |
 | tables      | `uvhat/tables.py`             | interpolation as OpenSTA does it, refinement     |
 | Liberty     | `uvhat/liberty.py`            | `lib/CORNER/CELL.lib`, `validate/CORNER_NETLIST/CELL.lib` |
-| own checks  | `uvhat/checks/`               | independent constraint check, temperature check  |
+| merge       | `uvhat/merge.py`              | `SET/merged/LIBRARY.lib`, one library per set and corner |
+| own checks  | `uvhat/checks/`               | independent constraint check, temperature check, Yosys mapping |
 
-The first slice holds sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlxtp_1 at ss_125C_1v60 (`lib/`) and at tt_100C_1v80 as a validation run (`validate/`). Every other part of the specification stands as a row in `signoff/pending`.
+The cells and their arcs are listed in the following table. A select pin's tables (SCE of the scan flop, DE of the enable flop) are searched storing either level.
+
+| cell                        | state group                              | delay arcs                     | constraint arcs                                  |
+|-----------------------------|------------------------------------------|--------------------------------|--------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_4    | ff, clear !RESET_B                       | CLK to Q rising_edge           | D setup_rising and hold_rising                   |
+| sky130_fd_sc_hd__dlxtp_1    | latch, enable GATE                       | D to Q, GATE to Q rising_edge  | D setup_falling and hold_falling                 |
+| sky130_fd_sc_hd__dlclkp_1   | statetable, `latch_posedge`              | CLK to GCLK combinational      | GATE setup_rising and hold_rising                |
+| sky130_fd_sc_hd__sdlclkp_4  | statetable, `latch_posedge_precontrol`   | CLK to GCLK combinational      | GATE and SCE setup_rising and hold_rising        |
+| sky130_fd_sc_hd__sdfxtp_1   | ff, next_state (D&!SCE)\|(SCD&SCE)       | CLK to Q rising_edge           | D, SCD and SCE setup_rising and hold_rising      |
+| sky130_fd_sc_hd__edfxtp_1   | ff, next_state (D&DE)\|(IQ&!DE)          | CLK to Q rising_edge           | D and DE setup_rising and hold_rising            |
+
+The validation libraries of tt_100C_1v80 (`validate/`) hold all six cells. The ss_125C_1v60 libraries (`lib/`) hold the cells that `signoff/library_ss.toml` names, and the cells not built there stand on `signoff/pending`. A user loads the merged file of a corner, `lib/ss_125C_1v60/merged/sky130_fd_sc_hd__ss_125C_1v60_uvhat.lib`. Every other part of the specification stands as a row in `signoff/pending`.
 
 ## 2. Method
 
@@ -33,17 +45,21 @@ Delay and transition follow the high-temperature cell library thesis, section 3.
 
 Setup and hold follow the thesis's section 3.5.3: a search on the data-to-clock offset for the point where the clock-to-output delay first exceeds the reference delay t0 by the library's `violation_delay_degrade_pct` (10 %). The stimulus of one probe is a function of the grid point and the offset alone. A flop first takes its old value with one clock pulse, a flop's hold bench then returns D to the old value, and every such state-setting edge ends 2 ns before the first edge of the capture window. The window of each transient is taken from its own timeline, and its stop lies a whole number of 10 ps steps after its last breakpoint, because a stop on ngspice's step pattern ended one dfrtp_4 hold probe at ss_125C_1v60 with 'Timestep too small'.
 
+What a probe must show follows from the cell's function. Where the value captured at the edge differs from the stored one, the output must move to it within t0 (1 + p). Where it equals the stored one, the output must stand within 10 % of the swing, as for an enable flop whose DE falls before the clock. A flop's stored value is clocked in first with input levels that give it whatever the old level of the stored value, and an enable flop's select tables name the stored value in their side state. A clock gate's clock returns low once the output has settled. When the capture enables the gate, GCLK must rise within t0 (1 + p), stay above 90 % of the swing from its 90 % crossing until the clock's falling 50 % point, and fall within t0 (1 + p) of its own falling reference, so a pulse cut short by a late GATE edge fails. At ss_125C_1v60 with 0.01 ns slews such a cut pulse spans 27 ps of GATE offsets below the dlclkp_1 hold value, and its rise delay stays within its limit over most of them. When the capture disables the gate, GCLK must stand.
+
+A table with several legal side states is taken at the slowest. Each state is searched cold at the four corners of the grid, the slowest at most corners is kept, any other state slower by more than 0.1 ps at one corner is swept as well, and the element-wise maximum is written. Delay arcs compare each of their four tables in the same way, with the 2 ps delay bound.
+
 The reference t0 is measured with the other edge a distance d = 2 ns plus both full ramps away and is confirmed by a second reference 2 ns farther within 0.5 ps. A flop's t0 is timed from the clock and a latch's setup t0 from D, so one line of a table along the other pin's slew shares its references. They are measured at both ends of that line, and t0 is taken on the straight line between them, because the dfrtp_4 setup t0 at ss_125C_1v60 moves by 0.6 ps from a 0.01 ns to a 5 ns D slew.
 
 The search starts from a committed value v with the bracket [v - 0.1 ps, v] and widens it fourfold up to the rebuild tolerance (1 % or 0.5 ps), from solved neighbours with a bracket of at least 100 ps, and otherwise from [-d, d], widened to twice its width at most 3 times. Inside the bracket each step is a false-position (Illinois) step on the delay residual where both ends have a delay, and the midpoint otherwise. The search stops at 0.1 ps or after 24 steps, and a search stopped by the step cap is counted in the accuracy report.
 
 ### 2.3 Constraint grids
 
-Each constraint table is placed by measured curvature. Both axes are scanned at 13 points, evenly spaced in the logarithm, at the lowest and highest value of the other axis. The second differences of the scans give |f''|, and each axis keeps its shipped values and gains points where an interval holds the largest share of the integral of sqrt|f''|, until no interval holds more than sqrt(8 x 1 ps). The grid is checked at the centres of the cells on both diagonals and along the lowest row and column. A centre that misses 3 ps is charged to the axis whose edge midpoint of that cell misses more, and that axis gains two points in its worst intervals, up to 20 points. Each table carries its own index values.
+Each constraint table of a new corner is placed by measured curvature. At a validation corner the constraint tables stay on the kit's grid, because their figures there are reported and not judged, and the specification's 3 ps bound applies to new corners. Both axes are scanned at 13 points, evenly spaced in the logarithm, at the lowest and highest value of the other axis. The second differences of the scans give |f''|, and each axis keeps its shipped values and gains points where an interval holds the largest share of the integral of sqrt|f''|, until no interval holds more than sqrt(8 x 1 ps). The grid is checked at the centres of the cells on both diagonals and along the lowest row and column. A centre that misses 3 ps is charged to the axis whose edge midpoint of that cell misses more, and that axis gains two points in its worst intervals, up to 20 points. Each table carries its own index values.
 
 ### 2.4 Accuracy and caching
 
-Every written table is checked on 8 unseen points a table (4 in CI), drawn with a fixed seed away from the grid and its checks. Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
+Every written table is checked on 8 unseen points a table (4 in CI), drawn with a fixed seed away from the grid and its checks. Each PWL breakpoint that would land on ngspice's quiet step pattern after the one before it gets a redundant point on the line half a step after that one, because such a breakpoint aborted an sdlclkp_4 hold probe at ss_125C_1v60 with 'Timestep too small', as a stop on the pattern had done before. Each worker process loads one circuit, because ngspice's load time grows with every circuit one process has loaded (10 s, 30 s, 60 s and 105 s for four cells in one process, measured here). Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
 
 ## 3. Setting up a machine
 
@@ -51,10 +67,14 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make lib`  | the main job: both cells at both corners, delay grids refined at midpoints, constraint grids placed by curvature, 8 unseen points a table |
-| `make test` | unit tests, the CI sample on the committed grids, the own checks, and `signoff run` on `signoff/sample.toml` and `signoff/sample_tt.toml` (the fresh sample, with the planted faults) and on `signoff/library.toml` (the committed libraries) |
+| `make lib`  | the main job: every cell at tt_100C_1v80 and ss_125C_1v60, delay grids refined at midpoints, constraint grids of the new corner placed by curvature, 8 unseen points a table, then the accuracy reports and the merged libraries |
+| `make test` | unit tests, the CI sample on the committed grids, the own checks, and `signoff run` on the two sample configurations (the fresh sample, with the planted faults) and on `signoff/library.toml` and `signoff/library_ss.toml` (the committed merged libraries) |
 
-The CI sample rebuilds both cells at tt_100C_1v80 and dlxtp_1 alone at ss_125C_1v60, because both cells at ss_125C_1v60 pass its limit of 6,000 planned transients. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cell built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners.
+`make lib` runs in parts that each write their libraries: every cell at tt_100C_1v80 together with dfrtp_4, dlxtp_1 and dlclkp_1 at ss_125C_1v60 (`make lib-first`), then each further cell at ss_125C_1v60 (`make lib-second`), then the reports and merges (`make lib-report`).
+
+The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80 and dlclkp_1 alone at ss_125C_1v60, within its limit of 6,000 planned transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner: `signoff/library.toml` holds the six validation cells of tt_100C_1v80 and their kit median, and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
+
+The readers check maps `sta/yosys_map.v` (a flop with reset, a scan flop, an enable flop, a latch and flops behind a clock gate) with Yosys `dfflibmap` and `clockgate -liberty` onto the merged library of each corner and fails on any warning, a missing cell or a generic cell. Yosys does not infer a scan flop from a multiplexer, so the design instantiates it.
 
 `.ci/run` installs what CI needs and calls `make test`.
 
