@@ -251,7 +251,6 @@ def test_one_library_left_out_of(tmp_path, capsys):
 @pytest.mark.parametrize("cell, reason", [
     ("dfrtp_4",  "$_DFF_PN0_) cannot be legalized"),
     ("dlxtp_1",  "$_DLATCH_P_) cannot be legalized"),
-    ("edfxtp_1", "generic cell $_MUX_ x1"),
 ])
 def test_left_out_cell_still_needs_clean_mapping(tmp_path, capsys, cell, reason):
     library = copy(tmp_path, f"no_{cell}", without_cell(LIBRARY.read_text(), cell))
@@ -434,3 +433,24 @@ def test_garbled_netlist_fails(tmp_path):
     netlist.write_text(json.dumps({"modules": {"other": {"cells": {}}}}))
     with pytest.raises(CheckError):
         mapped_cells(netlist)
+
+
+def test_left_out_enable_flop_maps_as_one_multiplexer(tmp_path, capsys):
+    library = copy(tmp_path, "no_edfxtp_1", without_cell(LIBRARY.read_text(), "edfxtp_1"))
+    passed, out = run([library], tmp_path, capsys, [f"plan:cell:{PREFIX}edfxtp_1/tt_100C_1v80"])
+    assert passed, out
+    assert f"      {PREFIX}edfxtp_1 left out, on signoff/pending" in out.splitlines()
+    passed, out = run([library], tmp_path, capsys, [])
+    assert not passed and "generic cell $_MUX_ x1" in out
+
+
+@pytest.mark.parametrize("counts, excused, expected", [
+    ({"$_MUX_": 1}, (f"{PREFIX}edfxtp_1",), []),
+    ({"$_MUX_": 2}, (f"{PREFIX}edfxtp_1",), ["generic cell $_MUX_ x2"]),
+    ({"$_MUX_": 1}, (), ["generic cell $_MUX_ x1"]),
+    ({"$_MUX_": 1}, (SCAN_FLOP,), ["generic cell $_MUX_ x1"]),
+])
+def test_multiplexer_is_excused_only_for_the_left_out_enable_flop(counts, excused, expected):
+    present = {name: 1 for name in readers.EXPECTED if name not in excused}
+    present[readers.CLOCK_GATES[0]] = 1
+    assert readers.netlist_problems({**present, **counts}, excused) == expected

@@ -124,13 +124,25 @@ def mapped_cells(netlist):
     return counts
 
 
+# Generic cells that stand in for an inferred cell left out of the library:
+# without the enable flop, dfflibmap keeps the design's one enable flop as a
+# multiplexer in front of a plain flop.
+FALLBACK = {"sky130_fd_sc_hd__edfxtp_1": {"$_MUX_": 1}}
+
+
 def netlist_problems(counts, excused=()):
     problems = [f"no {name}" for name in EXPECTED
                 if name not in counts and name not in excused]
     if not any(name in counts for name in CLOCK_GATES):
         problems.append("no clock gate (" + " or ".join(CLOCK_GATES) + ")")
+    allowed = {}
+    for name in excused:
+        for cell_type, count in FALLBACK.get(name, {}).items():
+            allowed[cell_type] = allowed.get(cell_type, 0) + count
     for cell_type in sorted(counts):
         if not cell_type.startswith("$"):
+            continue
+        if counts[cell_type] == allowed.get(cell_type):
             continue
         # The design holds no logic, so a generic gate marks a pin polarity or
         # function that the library does not match.

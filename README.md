@@ -90,24 +90,30 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ## 6. Figures of the runs
 
-The figures below were measured on this project's 8-core machine at the commit of the committed libraries. The library build ran on 6 cores with an empty cache, while CI ran on the other two.
+The committed libraries come from two `uvhat char` runs of this commit's measurement sources on this project's 8-core machine, each with `--refine --unseen 8`. They are listed in the following table. The runs shared the machine, so their wall times overlap.
 
-| run                                             | transients                      | wall time               |
-|-------------------------------------------------|---------------------------------|-------------------------|
-| `make lib`                                      | 59,214 planned, 49,590 simulated | 2,605 s with 6 workers  |
-| `make sample` in `.ci/run` on 2 cores           | 4,581 planned, 4,551 simulated  | 662 s with 2 workers    |
-| unit tests in `.ci/run` on 2 cores, three groups | 410 tests                      | 473 s (slowest group)   |
-| `.ci/run` on 2 cores, empty HOME                | all of the above, own checks, three `signoff run` | 1,487 s |
+| run | cells and corners whose libraries it wrote | workers | simulated | taken from the cache | wall time |
+|-----|---------------------------------------------|---------|-----------|----------------------|-----------|
+| first | dfrtp_4, dlxtp_1, sdfxtp_1 and edfxtp_1 at tt_100C_1v80; dfrtp_4 and dlxtp_1 at ss_125C_1v60 (`make lib-first`) | 7 | 54,903 | 8,250 | 2,730 s |
+| second | dlclkp_1 and sdlclkp_4 at both corners | 4 | 55,536 | 288 | 5,421 s |
 
-The transients of that `make lib` split by cell and corner as follows, with the worker time they took.
+The first run also built the clock gates. Its libraries of the clock gates were not written, because t0 and its confirmation of three hold points differed by more than 0.5 ps when the clock's return met GATE's edge (design review, section 6, case 16). The bench was changed for clock gates alone and the second run built them again. The other libraries of the first run were written from its stored results (`uvhat char --from-results`), because the change leaves their decks unchanged. The cache entries of the first run were simulated by interrupted runs of the same sources. A third run, edfxtp_1 alone at ss_125C_1v60 (44,513 planned), ran on 4, then 6 and 8 workers while the others ended and simulated about 60,000 transients. It placed the four D tables, but the four DE tables, each searched storing both levels, were not finished when the build time of this release ended, so no ss_125C_1v60 library of edfxtp_1 is written.
 
-| cell                      | corner        | transients | worker time (s) |
-|---------------------------|---------------|------------|-----------------|
-| sky130_fd_sc_hd__dfrtp_4  | tt_100C_1v80  | 7,690      | 3,057           |
-| sky130_fd_sc_hd__dfrtp_4  | ss_125C_1v60  | 15,687     | 7,833           |
-| sky130_fd_sc_hd__dlxtp_1  | tt_100C_1v80  | 8,690      | 1,270           |
-| sky130_fd_sc_hd__dlxtp_1  | ss_125C_1v60  | 17,523     | 3,430           |
+The transients and the worker time of the runs that made each library split by cell and corner as follows.
 
-Every ss_125C_1v60 setup and hold table met the specification's 3 ps bound on its 8 unseen points (worst 1.44 ps, dlxtp_1 setup_falling fall_constraint) on grids of 13 to 17 points an axis placed by curvature, none of which needed growth. The libraries of this empty-cache build equal the committed ones, which were built from a cache partly filled by an interrupted run of the same measurement sources, in every line but the command and commit comments.
+| cell                        | corner        | simulated | from the cache | worker time (s) |
+|-----------------------------|---------------|-----------|----------------|-----------------|
+| sky130_fd_sc_hd__dfrtp_4    | tt_100C_1v80  | 1,198     | 85             | 500             |
+| sky130_fd_sc_hd__dfrtp_4    | ss_125C_1v60  | 14,960    | 849            | 7,835           |
+| sky130_fd_sc_hd__dlxtp_1    | tt_100C_1v80  | 1,434     | 75             | 237             |
+| sky130_fd_sc_hd__dlxtp_1    | ss_125C_1v60  | 16,075    | 1,318          | 2,907           |
+| sky130_fd_sc_hd__dlclkp_1   | tt_100C_1v80  | 1,333     | 25             | 316             |
+| sky130_fd_sc_hd__dlclkp_1   | ss_125C_1v60  | 17,588    | 69             | 5,684           |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_100C_1v80  | 2,471     | 54             | 716             |
+| sky130_fd_sc_hd__sdlclkp_4  | ss_125C_1v60  | 34,144    | 140            | 14,947          |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_100C_1v80  | 5,176     | 1,184          | 2,364           |
+| sky130_fd_sc_hd__edfxtp_1   | tt_100C_1v80  | 1,317     | 2,986          | 538             |
 
-Signoff's reference check put the committed tt_100C_1v80 tables at a median of 4.33 % from the kit's for delay and slew (`signoff run signoff/library.toml`). Its constraint median, reported and not judged, was 12.64 % for the libraries of the first build and is 12.11 % for the committed ones. The accuracy of every written table is in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`.
+sdfxtp_1 (planned at 89,940 transients) and edfxtp_1 were not built at ss_125C_1v60, and both stand on `signoff/pending`. Every ss_125C_1v60 setup and hold table that was built met the specification's 3 ps bound on its 8 unseen points, on grids of 13 to 17 points an axis placed by curvature. Every delay and transition table at both corners met 5 % or 2 ps. The accuracy of every written table, and the side states at which each table is taken, are in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`.
+
+Signoff's reference check, run on the committed tt_100C_1v80 merged library of all six cells (`signoff run signoff/library.toml`, SIGNOFF PASS), put its delay and transition tables at a median of 4.21 % from the kit's. Its constraint median, reported and not judged, is 14.58 %. The constraint tables of that corner stay on the kit's 3 by 3 grid (section 2.3).
