@@ -344,7 +344,10 @@ def test_clock_gate_liberty_carries_its_state_and_gate_pins():
                                                   "p": 0.1},
                         "GATE:CLK:hold_rising": {"tables": {"rise_constraint": constraint,
                                                             "fall_constraint": constraint},
-                                                 "p": 0.1}}}
+                                                 "p": 0.1},
+                        "CLK:CLK:min_pulse_width": {"tables": {"fall_constraint": {
+                            "index_1": [0.01, 1.5], "index_2": None, "values": [0.14, 2.5]}},
+                            "p": 0.1}}}
     text = liberty.render(cell, results, header, corner.parse("ss_125C_1v60"), 17.5168, "test")
     group = parse_liberty(text).get_groups("cell")[0]
     assert str(group["clock_gating_integrated_cell"]).strip('"') == "latch_posedge"

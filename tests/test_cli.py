@@ -437,27 +437,8 @@ def test_stored_table_is_removed_when_a_later_job_fails(tmp_path, monkeypatch, r
 # ----------------------------------------------------------------------------
 
 def stored_latch():
-    """Results of dlxtp_1 at ss_125C_1v60 on small grids, with unseen points that meet."""
-    grid = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.01, 0.1]}
-    delay = {name: {**grid, "values": [[0.1 + 0.01 * i + 0.02 * j for j in range(3)]
-                                       for i in range(3)]}
-             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    slews = {"index_1": [0.01, 2.5, 5.0], "index_2": [0.01, 2.5, 5.0]}
-    constraint = {name: {**slews, "values": [[0.2, 0.3, 0.4]] * 3}
-                  for name in ("rise_constraint", "fall_constraint")}
-
-    def unseen(names):
-        return [{"point": [0.3, 0.05], "table": name, "measured": 0.2, "interpolated": 0.2,
-                 "error": 0.0, "missed": False} for name in names]
-    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "ss_125C_1v60", "netlist": "extracted",
-            "capacitance": {"D": {"rise_capacitance": 0.0021, "fall_capacitance": 0.0019},
-                            "GATE": {"rise_capacitance": 0.0020, "fall_capacitance": 0.0018}},
-            "arcs": {"Q:D:combinational": {"tables": delay, "unseen": unseen(delay)},
-                     "Q:GATE:rising_edge": {"tables": delay, "unseen": unseen(delay)},
-                     "D:GATE:setup_falling": {"tables": constraint, "p": 0.1,
-                                              "unseen": unseen(constraint)},
-                     "D:GATE:hold_falling": {"tables": constraint, "p": 0.1,
-                                             "unseen": unseen(constraint)}}}
+    from test_liberty import results
+    return results()
 
 
 def test_libraries_are_written_from_stored_results_without_a_run(capsys, tmp_path, monkeypatch):

@@ -17,6 +17,7 @@ def header():
 
 
 def results():
+    """Results of dlxtp_1 at ss_125C_1v60 on small grids, with unseen points that meet."""
     grid = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.01, 0.1]}
     delay = {name: {**grid, "values": [[0.1 + 0.01 * i + 0.02 * j for j in range(3)]
                                        for i in range(3)]}
@@ -24,12 +25,23 @@ def results():
     slews = {"index_1": [0.01, 2.5, 5.0], "index_2": [0.01, 2.5, 5.0]}
     constraint = {name: {**slews, "values": [[0.2, 0.3, 0.4]] * 3}
                   for name in ("rise_constraint", "fall_constraint")}
-    return {"capacitance": {"D": {"rise_capacitance": 0.0021, "fall_capacitance": 0.0019},
+    pulse = {"rise_constraint": {"index_1": [0.01, 0.5, 1.5], "index_2": None,
+                                 "values": [0.25, 0.8333333, 2.5]}}
+
+    def unseen(names, point=(0.3, 0.05)):
+        return [{"point": list(point), "table": name, "measured": 0.2, "interpolated": 0.2,
+                 "error": 0.0, "missed": False} for name in names]
+    return {"cell": CELL, "corner": "ss_125C_1v60", "netlist": "extracted",
+            "capacitance": {"D": {"rise_capacitance": 0.0021, "fall_capacitance": 0.0019},
                             "GATE": {"rise_capacitance": 0.0020, "fall_capacitance": 0.0018}},
-            "arcs": {"Q:D:combinational": {"tables": delay},
-                     "Q:GATE:rising_edge": {"tables": delay},
-                     "D:GATE:setup_falling": {"tables": constraint, "p": 0.1},
-                     "D:GATE:hold_falling": {"tables": constraint, "p": 0.1}}}
+            "arcs": {"Q:D:combinational": {"tables": delay, "unseen": unseen(delay)},
+                     "Q:GATE:rising_edge": {"tables": delay, "unseen": unseen(delay)},
+                     "D:GATE:setup_falling": {"tables": constraint, "p": 0.1,
+                                              "unseen": unseen(constraint)},
+                     "D:GATE:hold_falling": {"tables": constraint, "p": 0.1,
+                                             "unseen": unseen(constraint)},
+                     "GATE:GATE:min_pulse_width": {"tables": pulse, "p": 0.1,
+                                                   "unseen": unseen(pulse, (0.3, None))}}}
 
 
 def render(header, name="ss_125C_1v60", data=None, **keywords):
@@ -45,7 +57,8 @@ def test_library_parses_with_its_arcs(header):
     cell = library.get_groups("cell")[0]
     types = sorted(str(t["timing_type"]).strip('"') for p in cell.get_groups("pin")
                    for t in p.get_groups("timing"))
-    assert types == ["combinational", "hold_falling", "rising_edge", "setup_falling"]
+    assert types == ["combinational", "hold_falling", "min_pulse_width", "rising_edge",
+                     "setup_falling"]
     pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "D"][0]
     assert pin["capacitance"] == pytest.approx(0.002)
 
@@ -99,3 +112,26 @@ def test_table_missing_without_being_left_out_is_refused(header):
     del data["arcs"]["D:GATE:setup_falling"]["tables"]["fall_constraint"]
     with pytest.raises(liberty.LibertyError, match="fall_constraint"):
         render(header, data=data, left_out=("D:GATE:setup_falling:rise_constraint",))
+
+
+# ----------------------------------------------------------------------------
+# Pulse width: one axis
+# ----------------------------------------------------------------------------
+
+def test_pulse_width_table_has_one_axis_and_its_own_template(header):
+    text = render(header)
+    library = parse_liberty(text)
+    templates = {str(t.args[0]).strip('"'): t for t in library.get_groups("lu_table_template")}
+    one_axis = templates["constraint_3_0_1"]
+    assert str(one_axis["variable_1"]).strip('"') == "related_pin_transition"
+    assert one_axis["variable_2"] is None and one_axis["index_2"] is None
+    cell = library.get_groups("cell")[0]
+    pin = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "GATE"][0]
+    pulse = [t for t in pin.get_groups("timing")
+             if str(t["timing_type"]).strip('"') == "min_pulse_width"][0]
+    assert str(pulse["related_pin"]).strip('"') == "GATE"
+    assert [g.group_name for g in pulse.groups] == ["rise_constraint"]
+    table = pulse.groups[0]
+    assert str(table.args[0]).strip('"') == "constraint_3_0_1"
+    assert table.get_array("values").tolist() == [[0.25, 0.8333333, 2.5]]
+    assert table["index_2"] is None

@@ -11,10 +11,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 
-DELAY_TYPES      = ("combinational", "rising_edge", "falling_edge")
-CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+DELAY_TYPES      = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+                    "min_pulse_width")
+PULSE_TYPE       = "min_pulse_width"
+TABLE_NAMES      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                    "rise_constraint", "fall_constraint")
 KINDS            = {"ff": "ff", "latch": "latch", "clock_gate": "statetable"}
 DATA             = "data"     # side level of the pin a delay bench toggles
+HISTORY          = "history"  # side key of how a flop's forced state was reached
+HISTORIES        = ("clocked", "held")
 
 
 class CellError(ValueError):
@@ -29,6 +36,7 @@ class Arc:
     timing_sense: str = ""
     side:         dict = field(default_factory=dict)
     sides:        list = field(default_factory=list)
+    written:      list = field(default_factory=list)    # tables kept, where not all
 
     @property
     def states(self):
@@ -44,7 +52,13 @@ class Arc:
         return self.timing_type in DELAY_TYPES
 
     @property
+    def is_pulse(self):
+        return self.timing_type == PULSE_TYPE
+
+    @property
     def tables(self):
+        if self.written:
+            return tuple(self.written)
         if self.is_delay:
             return ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
         return ("rise_constraint", "fall_constraint")
@@ -121,6 +135,11 @@ def load(name, folder=None):
             stored = data.get(KINDS[kind], {}).get("names", [])[:1]
             for state in arc.states:
                 for pin, level in state.items():
+                    if pin == HISTORY:
+                        if level not in HISTORIES or kind != "ff":
+                            raise CellError(f"{path}: arc {arc.key} sets {HISTORY} to {level!r}; "
+                                            f"a flop's side takes one of {HISTORIES}")
+                        continue
                     if pin not in pins and pin not in stored:
                         raise CellError(f"{path}: arc {arc.key} names unknown pin {pin}")
                     if level not in (0, 1, DATA):
@@ -128,6 +147,13 @@ def load(name, folder=None):
             for pin in (arc.pin, arc.related_pin):
                 if pin not in pins:
                     raise CellError(f"{path}: arc {arc.key} names unknown pin {pin}")
+            allowed = TABLE_NAMES[:4] if arc.is_delay else TABLE_NAMES[4:]
+            if any(name not in allowed for name in arc.written) or \
+                    len(set(arc.written)) != len(arc.written):
+                raise CellError(f"{path}: arc {arc.key} writes {arc.written}, "
+                                f"not distinct names of {allowed}")
+            if arc.is_pulse and arc.pin != arc.related_pin:
+                raise CellError(f"{path}: {PULSE_TYPE} of {arc.pin} must be related to itself")
         cell = Cell(name=data["cell"], kind=kind, pins=pins, group=data[KINDS[kind]],
                     arcs=arcs, settle_ns_per_pf=float(data["settle_ns_per_pf"]),
                     data_pin=data["data_pin"], states=data.get("capacitance_states", {}),

@@ -21,6 +21,7 @@ from . import corner as corner_module
 from . import tables
 from .kit import Kit
 from .measure import constraint as constraint_module
+from .measure import pulse as pulse_module
 from .measure.bench import Bench, capacitance_point, delay_point, settle_time
 from .measure.sides import slowest_states
 from .measure.waveform import MeasureError
@@ -87,7 +88,7 @@ class Job:
     cell:      str
     corner:    str
     netlist:   str
-    kind:      str            # delay, constraint, capacitance
+    kind:      str            # delay, constraint, pulse, capacitance
     arc:       str = ""
     index_1:   list = field(default_factory=list)
     index_2:   list = field(default_factory=list)
@@ -209,6 +210,8 @@ def planned(job, cell, limits, plan=None):
     plan = plan or plan_settings()
     if job.kind == "capacitance":
         return sum(len(cell.states.get(pin, [{}])) for pin in cell.inputs)
+    if job.kind == "pulse":
+        return pulse_count(job, cell, plan)
     states = state_count(job, cell)
     choice = 4 * states if states > 1 and job.states is None else 0
     if job.kind == "delay":
@@ -229,6 +232,17 @@ def planned(job, cell, limits, plan=None):
             searches + 4 * (count + 2 + size + checks) + 2 * job.unseen)
     return states * sum(search_count(bracket, plan) + {"line": 4, "own": 2, None: 0}[kind]
                         for _, bracket, kind in _constraint_searches(job, cell))
+
+
+def pulse_count(job, cell, plan):
+    """Transients of a pulse-width job: every side state at every point, each
+    point a reference pair and a search; a refined table at its largest size."""
+    states = len(cell.arc(job.arc).states)
+    each = plan["pulse_probes"] + 2
+    if job.role == "refine":
+        size = settings()["refine"]["max_points"]
+        return states * each * (2 * size - 1 + job.unseen)
+    return states * each * len(job.points)
 
 
 def table_key(job):
@@ -286,6 +300,15 @@ def windows(job, cell, limits, plan=None):
         return (bench.windows * math.ceil(count / max(len(points), 1)))[:count]
     arc = cell.arc(job.arc)
     data_rises = data_rises_of(job)
+    if job.kind == "pulse":
+        slews = [p[0] for p in job.points] or list(job.index_1)
+        count = planned(job, cell, limits, plan)
+        found = []
+        for slew in slews:
+            point = pulse_module.PulseBench(bench, arc, slew, data_rises, job.load, 0.0, limits,
+                                            arc.states[0])
+            found.append(point.timeline(point.r + pulse_module.REFERENCE_NS).stop)
+        return (found * math.ceil(count / len(found)))[:count]
     if job.role == "refine":
         middle = (job.index_1[len(job.index_1) // 2], job.index_2[len(job.index_2) // 2])
         searches = [(middle, "warm", None)] * planned(job, cell, limits, plan)
@@ -435,6 +458,8 @@ def run_job(job):
     else:
         if job.kind == "delay":
             evaluate, extra = _delay_evaluator(job, bench, cell)
+        elif job.kind == "pulse":
+            evaluate, extra = _pulse_evaluator(job, bench, cell, config, header)
         elif job.role in ("grid", "unseen", "sides"):
             try:
                 evaluate, extra = _constraint_evaluator(job, bench, cell, config, header)
@@ -449,7 +474,7 @@ def run_job(job):
             result = _refine_job(job, evaluate, config)
         elif job.role == "sides":
             result = {"points": []}
-        elif job.kind == "constraint":
+        elif job.kind in ("constraint", "pulse"):
             # a table whose point fails is left out by name; the run goes on
             try:
                 values = evaluate([tuple(p) for p in job.points])
@@ -488,7 +513,7 @@ def _header(job, kit):
 
 def table_record(table):
     return {"index_1": [float(x) for x in table.index_1],
-            "index_2": [float(x) for x in table.index_2],
+            "index_2": None if table.index_2 is None else [float(x) for x in table.index_2],
             "values": np.asarray(table.values).tolist()}
 
 
@@ -657,6 +682,43 @@ def _constraint_evaluator(job, bench, cell, config, header):
                       "states": {name: states}}
 
 
+# ----------------------------------------------------------------------------
+# Pulse-width evaluator
+# ----------------------------------------------------------------------------
+
+def _pulse_evaluator(job, bench, cell, config, header):
+    """Pulse width at each slew: the widest over every side state of the arc."""
+    arc = cell.arc(job.arc)
+    limits = limits_from(config)
+    if len(job.tables) != 1:
+        raise CharError(f"{job.name}: a pulse job holds one table, not {job.tables}")
+    name = job.tables[0]
+    high = name == "rise_constraint"
+    searches = {kind: 0 for kind in SEARCH_KINDS}
+    hint = tables.Table(np.array(job.index_1), None, np.ravel(job.hint[name])) \
+        if name in job.hint else None
+    states = job.states if job.states is not None else arc.states
+
+    def point(state, slew):
+        narrow = hint.at(slew) if hint is not None else None
+        try:
+            value, log = pulse_module.pulse_point(bench, arc, slew, high, job.load, header["p"],
+                                                  limits, state, narrow=narrow)
+        except constraint_module.SearchError as error:
+            raise CharError(f"{name} at {slew} ns with {state}: {error}") from None
+        searches[log["bracket"] if log["bracket"] in searches else "cold"] += 1
+        searches["capped"] += int(log["capped"])
+        searches["probes"] += log["probes"]
+        searches["references"] += log["references"]
+        return value
+
+    def evaluate(points):
+        return [{name: max(point(state, slew) for state in states)} for slew, _ in points]
+
+    return evaluate, {"load": job.load, "p": header["p"], "searches": {name: searches},
+                      "states": {name: states}}
+
+
 def choose_states(arc, job, solve):
     """Side states a constraint table is swept in: the slowest at the grid's corners,
     and any other that is slower by more than the search resolution at one of them,
@@ -756,7 +818,7 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
             hints = hint_of(name, corner) if hint_of else {}
             load = output_load_index(grids, cell)[0]
             for arc in cell.arcs:
-                kind = "delay" if arc.is_delay else "constraint"
+                kind = "delay" if arc.is_delay else "pulse" if arc.is_pulse else "constraint"
                 selected = tuple(t for t in arc.tables if f"{name}:{arc.key}:{t}" in only) \
                     if only else arc.tables
                 # a table absent from the committed grids must stand on the pending list
@@ -765,37 +827,44 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
                         t for t in selected
                         if (arc.pin, arc.related_pin, arc.timing_type, t) in grids or
                         not covered(pending, name, corner, arc.key, t))
-                groups = [(t,) for t in selected] if kind == "constraint" else \
+                groups = [(t,) for t in selected] if kind != "delay" else \
                     ([selected] if selected else [])
                 for group in groups:
                     grid = grids.get((arc.pin, arc.related_pin, arc.timing_type, group[0]))
                     if grid is None:
                         raise CharError(f"no grid for {name} {arc.key} {group[0]} at {corner}")
-                    index_1, index_2 = list(grid[0]), list(grid[1])
+                    index_1 = list(grid[0])
+                    index_2 = None if kind == "pulse" else list(grid[1])
+                    if (grid[1] is None) != (kind == "pulse"):
+                        raise CharError(f"{name} {arc.key} {group[0]} at {corner}: a pulse "
+                                        "table has one axis and every other table two")
                     hint = {t: hints[(arc.pin, arc.related_pin, arc.timing_type, t)]
                             for t in group
-                            if kind == "constraint" and (arc.pin, arc.related_pin,
-                                                         arc.timing_type, t) in hints}
+                            if kind != "delay" and (arc.pin, arc.related_pin,
+                                                    arc.timing_type, t) in hints}
                     common = dict(cell=name, corner=corner, netlist=netlist, kind=kind,
                                   arc=arc.key, index_1=index_1, index_2=index_2,
-                                  tables=group if kind == "constraint" or only else (),
+                                  tables=group if kind != "delay" or only else (),
                                   load=load, hint=hint)
-                    if refine and not (kind == "constraint" and corner in kit_grid_at):
+                    if refine and not (kind != "delay" and corner in kit_grid_at):
                         jobs.append(Job(role="refine", unseen=unseen, **common))
                         continue
-                    points = [(x1, x2) for x1 in index_1 for x2 in index_2]
-                    lines = lines_of(points, line_axis(cell, arc)) if kind == "constraint" \
-                        else [points]
+                    if kind == "pulse":
+                        lines = [[(x1, None) for x1 in index_1]]
+                    else:
+                        points = [(x1, x2) for x1 in index_1 for x2 in index_2]
+                        lines = lines_of(points, line_axis(cell, arc)) \
+                            if kind == "constraint" else [points]
                     for line in lines:
                         jobs.append(Job(role="grid", points=[list(p) for p in line], **common))
-                    if unseen and not only:
+                    if unseen:
                         avoid_1 = [(a + b) / 2 for a, b in zip(index_1, index_1[1:])]
-                        avoid_2 = [(a + b) / 2 for a, b in zip(index_2, index_2[1:])]
+                        avoid_2 = [(a + b) / 2 for a, b in zip(index_2 or [], (index_2 or [])[1:])]
                         drawn = tables.draw_unseen(index_1, index_2, unseen, seed,
                                                    avoid_1, avoid_2)
                         # an unseen point starts warm about the committed table's value
                         centres = []
-                        if hint:
+                        if hint and kind == "constraint":
                             committed = tables.Table(np.array(index_1), np.array(index_2),
                                                      np.array(hint[group[0]]))
                             centres = [[x1, x2, committed.at(x1, x2)] for x1, x2 in drawn]
@@ -895,7 +964,7 @@ def _refine_in_pool(job, pool, progress, config):
     started = time.time()
     try:
         # side states are chosen once, before the table's lines go out
-        if job.states is None and len(cell.arc(job.arc).states) > 1:
+        if job.kind != "pulse" and job.states is None and len(cell.arc(job.arc).states) > 1:
             sides = Job(**{**job.__dict__, "role": "sides", "unseen": 0, "points": []})
             progress.grow(1)
             done = pool.submit(run_job, sides).result()
@@ -1143,6 +1212,10 @@ def store(results, merge=False):
             for key in ("refine", "state", "load", "p"):
                 if key in result:
                     entry[key] = result[key]
+            if job["kind"] == "pulse" and "refine" in result:
+                # each pulse table is refined by its own job
+                entry.pop("refine")
+                entry.setdefault("refines", {})[job["tables"][0]] = result["refine"]
             for key in ("placement", "failed", "states"):
                 if key in result:
                     entry.setdefault(key, {}).update(result[key])
@@ -1174,8 +1247,11 @@ def store(results, merge=False):
             names = list(next(iter(found.values())))
             for name in names:
                 try:
-                    values = [[found[(x1, x2)][name] for x2 in job["index_2"]]
-                              for x1 in job["index_1"]]
+                    if job["index_2"] is None:
+                        values = [found[(x1, None)][name] for x1 in job["index_1"]]
+                    else:
+                        values = [[found[(x1, x2)][name] for x2 in job["index_2"]]
+                                  for x1 in job["index_1"]]
                 except KeyError as missing:
                     raise CharError(f"{cell} {corner} {arc}: grid point {missing} "
                                     "was not simulated") from None
@@ -1187,7 +1263,8 @@ def store(results, merge=False):
             entry["unseen"] = [u for u in entry.get("unseen", []) if u["table"] != table]
         for arc, drawn in unseen.items():
             entry = data["arcs"][arc]
-            grid = {name: tables.Table(np.array(t["index_1"]), np.array(t["index_2"]),
+            grid = {name: tables.Table(np.array(t["index_1"]),
+                                       None if t["index_2"] is None else np.array(t["index_2"]),
                                        np.array(t["values"]))
                     for name, t in entry["tables"].items()}
             drawn = [[x1, x2, {k: v for k, v in values.items() if k in grid}]

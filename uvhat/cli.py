@@ -287,7 +287,8 @@ def _parser():
                                   "each set, under the set's merged/ folder")
     joining.add_argument("folders", nargs="+", metavar="DIR")
 
-    for name in ("check-constraints", "check-temperature", "check-readers"):
+    for name in ("check-constraints", "check-temperature", "check-readers", "check-presence",
+                 "histograms"):
         commands.add_parser(name, help="own check; its options are its own")
     return parser
 
@@ -305,6 +306,12 @@ def main(argv=None):
     if argv[:1] == ["check-readers"]:
         from .checks import readers
         return readers.main(argv[1:])
+    if argv[:1] == ["check-presence"]:
+        from .checks import presence
+        return presence.main(argv[1:])
+    if argv[:1] == ["histograms"]:
+        from . import histograms
+        return histograms.main(argv[1:])
 
     args = _parser().parse_args(argv)
     if args.command == "corners":

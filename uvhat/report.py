@@ -62,20 +62,22 @@ def rows_of(data, validation=False):
                                   "has no unseen points")
             worst = max(unseen, key=lambda u: abs(u["error"]))
             placed = entry.get("placement", {}).get(table)
+            refined = entry.get("refines", {}).get(table)
             if placed is not None:
                 method, checks = "curvature", len(placed["checks"])
                 worst_check = placed["worst_final"] * 1e3
-            elif table.endswith("constraint"):
+            elif table.endswith("constraint") and refined is None:
                 method, checks, worst_check = "kit grid", 0, 0.0
             else:
-                refine = entry.get("refine", {})
+                refine = refined if refined is not None else entry.get("refine", {})
                 unmet = [u for u in refine.get("unmet", []) if u["table"] == table]
                 method, checks = "midpoints", refine.get("midpoints", 0)
                 worst_check = max([abs(u["error"]) * 1e3 for u in unmet], default=0.0)
             searches = entry.get("searches", {}).get(table, {})
             rows.append({
                 "cell": data["cell"], "arc": arc, "table": table,
-                "grid": f"{len(grid['index_1'])}x{len(grid['index_2'])}",
+                "grid": f"{len(grid['index_1'])}" if grid["index_2"] is None
+                        else f"{len(grid['index_1'])}x{len(grid['index_2'])}",
                 "method": method, "checks": checks, "worst_check_ps": worst_check,
                 "unseen": len(unseen),
                 "worst_ps": worst["error"] * 1e3,

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from string import Template
 
-from ..cells import DATA
+from ..cells import DATA, assignments, evaluate
 from .waveform import MeasureError, Wave, charge, edge, full_ramp, level_at
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -200,6 +200,8 @@ def _delay_point(bench, arc, slew, load, scale):
             clock.ramp(t, fast, idle)
             t += fast + MARGIN_NS
         stop = t
+    elif arc.timing_type in ("clear", "preset"):
+        waves, marks, stop = _clear_stimulus(cell, arc, vdd, ramp, fast, settle)
     else:
         raise MeasureError(f"no delay bench for timing_type {arc.timing_type}")
 
@@ -221,6 +223,50 @@ def _delay_point(bench, arc, slew, load, scale):
 
     label = f"delay {arc.key} marks={[(round(m, 6), r, round(e, 6)) for m, r, e in marks]}"
     return bench.transient(waves, {out: load}, stop, nodes, measure, label)
+
+
+def _clear_stimulus(cell, arc, vdd, ramp, fast, settle):
+    """Clear or preset edge: the opposite value is clocked in, the side levels are
+    set, and the pin is asserted with the measured ramp."""
+    forced = 0 if arc.timing_type == "clear" else 1
+    if arc.timing_type not in cell.group or cell.kind != "ff":
+        raise MeasureError(f"{cell.name} has no {arc.timing_type} for arc {arc.key}")
+    asserted = [level for level in (0, 1)
+                if evaluate(cell.group[arc.timing_type], {arc.related_pin: level})]
+    if len(asserted) != 1:
+        raise MeasureError(f"{cell.name}: {arc.timing_type} does not depend on {arc.related_pin} alone")
+    asserted = asserted[0]
+    clock_pin = cell.group["clocked_on"]
+    side = {pin: level for pin, level in arc.side.items() if pin in cell.inputs}
+    others = [pin for pin in cell.inputs if pin not in (clock_pin, arc.related_pin)]
+    stored = cell.state_names[:1]
+
+    # load levels: fewest changes from the side levels that clock in the other value
+    found = []
+    for levels in assignments(others):
+        levels = {**levels, arc.related_pin: 1 - asserted}
+        values = {cell.next_state({**levels, **dict.fromkeys(stored, q)}) for q in (0, 1)}
+        if values == {1 - forced}:
+            found.append((sum(levels[p] != side.get(p, levels[p]) for p in others), levels))
+    if not found:
+        raise MeasureError(f"no input levels load {1 - forced} into {cell.name}")
+    load = min(found, key=lambda item: item[0])[1]
+
+    waves = {pin: Wave(vdd * level) for pin, level in load.items()}
+    clock = Wave(0.0)
+    waves[clock_pin] = clock
+    t = clock.ramp(MARGIN_NS, fast, vdd) + fast / 2 + settle
+    if not side.get(clock_pin, 0):
+        t = clock.ramp(t, fast, 0.0) + fast / 2
+    moved = [pin for pin in others if side.get(pin, load[pin]) != load[pin]]
+    for pin in moved:
+        waves[pin].ramp(t + MARGIN_NS, fast, vdd * side[pin])
+    if moved:
+        t += MARGIN_NS + fast
+    t += MARGIN_NS + 2.0
+    mid = waves[arc.related_pin].ramp(t, ramp, vdd * asserted)
+    end = mid + ramp / 2 + settle
+    return waves, [(mid, forced == 1, end)], end
 
 
 # ----------------------------------------------------------------------------

@@ -6,13 +6,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells import assignments
+from ..cells import HISTORY, assignments
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
 from .waveform import MeasureError, Wave, crossing, full_ramp, level_at, stays
 
 
 class SearchError(MeasureError):
     pass
+
+
+EARLY_TYPES = ("setup", "recovery")     # the constrained edge comes before the related one
 
 
 @dataclass
@@ -186,16 +189,34 @@ def expectation(cell, arc, data_rises, state=None):
     The stored value before the edge is the one a failing offset would keep,
     so a pass shows as an output edge where the function allows it, and as an
     output that stands otherwise (an enable flop capturing its own state)."""
-    state = dict(arc.side if state is None else state)
+    state = {k: v for k, v in (arc.side if state is None else state).items() if k != HISTORY}
     names = cell.state_names[:1]
     stored = {k: v for k, v in state.items() if k in names}
     levels = {k: v for k, v in state.items() if k not in names}
     old, new = (0, 1) if data_rises else (1, 0)
-    is_setup = arc.timing_type.startswith("setup")
+    is_setup = arc.timing_type.startswith(EARLY_TYPES)
     captured_level, other_level = (new, old) if is_setup else (old, new)
 
     def after(pin_level, stored_value):
         return cell.next_state({**levels, arc.pin: pin_level, **dict.fromkeys(names, stored_value)})
+
+    # recovery and removal: the pin holds the output forced until its edge; a
+    # recovery passes when the clock captures, a removal when the output stands
+    if arc.timing_type.startswith(("recovery", "removal")):
+        if cell.kind != "ff":
+            raise SearchError(f"{arc.key}: recovery and removal apply to flops")
+        forced = after(old, 0)
+        if after(old, 1) != forced:
+            raise SearchError(f"{arc.key} with {state}: {arc.pin} at {old} does not force "
+                              "the output")
+        captured = after(new, forced)
+        if captured == forced:
+            raise SearchError(f"{arc.key} with {state} never moves the output; "
+                              f"give the data pin the other level")
+        final = {**levels, arc.pin: old}
+        if is_setup:
+            return Expect("delay", forced, captured, final, final)
+        return Expect("stand", forced, forced, final, final)
 
     if cell.kind == "latch":
         return Expect("delay" if is_setup else "stand", old, captured_level, {},
@@ -264,6 +285,7 @@ class ConstraintBench:
         self.constrained_slew = constrained_slew
         self.data_rises       = data_rises
         self.state            = dict(arc.side if state is None else state)
+        self.history          = self.state.pop(HISTORY, "clocked")
         self.r_related        = full_ramp(related_slew)
         self.r_data           = full_ramp(constrained_slew)
         self.fast             = full_ramp(FAST_SLEW_NS)
@@ -272,11 +294,14 @@ class ConstraintBench:
         self.load             = load
         self.push_out         = push_out
         self.limits           = limits
-        self.is_setup         = arc.timing_type.startswith("setup")
+        self.is_setup         = arc.timing_type.startswith(EARLY_TYPES)
         self.rising           = arc.timing_type.endswith("rising")
         self.settle           = bench.settle(load)
         self.d                = distance(related_slew, constrained_slew, limits)
         self.expect           = expectation(self.cell, arc, data_rises, self.state)
+        if self.history == "held" and self.expect.pulse != self.expect.final:
+            raise SearchError(f"{arc.key} with {self.state}: a held history needs levels "
+                              "that force the state without a clock edge")
 
     # reference delay
     @property
@@ -299,7 +324,8 @@ class ConstraintBench:
         related, constrained = (self.related_slew, other) if self.reference_axis == 1 \
             else (other, self.constrained_slew)
         return ConstraintBench(self.bench, self.arc, related, constrained, self.data_rises,
-                               self.load, self.push_out, self.limits, self.state)
+                               self.load, self.push_out, self.limits,
+                               {**self.state, HISTORY: self.history})
 
     def _reference_at(self, other):
         bench = self.reference_bench(other)
@@ -362,6 +388,10 @@ class ConstraintBench:
         # state: an open latch or clock-gate latch follows its inputs from the start;
         # a flop clocks its state in, then its inputs move to their final levels
         if cell.kind in ("latch", "clock_gate"):
+            waves = {pin: Wave(vdd * level) for pin, level in expect.final.items()}
+            ready = MARGIN_NS
+        elif self.history == "held":
+            # the forcing levels held from the operating point, no clock edge
             waves = {pin: Wave(vdd * level) for pin, level in expect.final.items()}
             ready = MARGIN_NS
         else:
