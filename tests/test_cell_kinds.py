@@ -2,13 +2,16 @@
 # test_cell_kinds.py : clock gates, select pins and functions
 # ----------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from uvhat import cells, char
 from uvhat.cells import CellError, evaluate
-from uvhat.measure.bench import PATTERN, printed, spaced
-from uvhat.measure.constraint import SearchError, expectation, pulse_measure
+from uvhat.measure.bench import PATTERN, printed, settle_time, spaced
+from uvhat.measure.constraint import (ConstraintBench, Limits, SearchError, expectation,
+                                      pulse_measure)
 from uvhat.measure.waveform import Wave
 
 P = "sky130_fd_sc_hd__"
@@ -99,6 +102,130 @@ def test_side_state_with_a_bad_level_or_pin_fails(tmp_path, side):
         cells.load("nokit_gate", folder)
 
 
+FLOP_TEXT = '''
+cell = "nokit_flop"
+kind = "ff"
+data_pin = "D"
+settle_ns_per_pf = 10.0
+[pins]
+CLK     = {{ direction = "input", clock = true }}
+D       = {{ direction = "input", clock = false }}
+RESET_B = {{ direction = "input", clock = false }}
+Q       = {{ direction = "output", function = "IQ" }}
+[ff]
+names      = ["IQ", "IQ_N"]
+clocked_on = "CLK"
+next_state = "D"
+clear      = "!RESET_B"
+[[arc]]
+{arc}
+'''
+
+LATCH_TEXT = '''
+cell = "nokit_latch"
+kind = "latch"
+data_pin = "D"
+settle_ns_per_pf = 40.0
+[pins]
+D    = {{ direction = "input", clock = false }}
+GATE = {{ direction = "input", clock = true }}
+Q    = {{ direction = "output", function = "IQ" }}
+[latch]
+names   = ["IQ", "IQ_N"]
+enable  = "GATE"
+data_in = "D"
+[[arc]]
+pin = "GATE"
+related_pin = "GATE"
+timing_type = "min_pulse_width"
+written = ["rise_constraint"]
+sides = [{sides}]
+'''
+
+RECOVERY = '''pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+written = {written}
+sides = [{{ D = 1, history = "clocked" }}, {{ D = 1, history = {history} }}]'''
+
+CLEAR = '''pin = "Q"
+related_pin = "RESET_B"
+timing_type = "clear"
+timing_sense = "positive_unate"
+written = {written}
+side = {{ CLK = 0, D = 1 }}'''
+
+PULSE = '''pin = "CLK"
+related_pin = "{related}"
+timing_type = "min_pulse_width"
+sides = [{{ D = 0, RESET_B = 1 }}]'''
+
+
+def flop(tmp_path, arc):
+    return cells.load("nokit_flop", write(tmp_path, "nokit_flop", FLOP_TEXT.format(arc=arc)))
+
+
+def test_flop_with_recovery_clear_and_pulse_arcs_loads(tmp_path):
+    recovery = flop(tmp_path, RECOVERY.format(written='["rise_constraint"]', history='"held"'))
+    assert recovery.arcs[0].states[1] == {"D": 1, "history": "held"}
+    assert recovery.arcs[0].tables == ("rise_constraint",)
+    clear = flop(tmp_path, CLEAR.format(written='["cell_fall", "fall_transition"]'))
+    assert clear.arcs[0].tables == ("cell_fall", "fall_transition")
+    pulse = flop(tmp_path, PULSE.format(related="CLK"))
+    assert pulse.arcs[0].is_pulse and not pulse.arcs[0].is_delay
+    assert pulse.arcs[0].tables == ("rise_constraint", "fall_constraint")
+    latch = cells.load("nokit_latch", write(tmp_path, "nokit_latch",
+                                            LATCH_TEXT.format(sides="{ D = 0 }, { D = 1 }")))
+    assert latch.arcs[0].states == [{"D": 0}, {"D": 1}]
+
+
+@pytest.mark.parametrize("history", ['"reset"', '"Held"', "1"])
+def test_flop_history_outside_clocked_and_held_is_refused(tmp_path, history):
+    with pytest.raises(CellError, match="sets history to"):
+        flop(tmp_path, RECOVERY.format(written='["rise_constraint"]', history=history))
+
+
+def test_history_on_a_latch_or_clock_gate_is_refused(tmp_path):
+    folder = write(tmp_path, "nokit_latch",
+                   LATCH_TEXT.format(sides='{ D = 0, history = "held" }, { D = 1 }'))
+    with pytest.raises(CellError, match="recovery or removal side takes one of"):
+        cells.load("nokit_latch", folder)
+    folder = write(tmp_path, "nokit_gate", GATE_TEXT.format(
+        gating='clock_gating_integrated_cell = "latch_posedge"',
+        side='side = { history = "clocked" }'))
+    with pytest.raises(CellError, match="recovery or removal side takes one of"):
+        cells.load("nokit_gate", folder)
+
+
+@pytest.mark.parametrize("arc", [
+    RECOVERY.format(written='["cell_rise"]', history='"held"'),
+    RECOVERY.format(written='["rise_transition"]', history='"held"'),
+    RECOVERY.format(written='["setup_constraint"]', history='"held"'),
+    CLEAR.format(written='["cell_fall", "fall_constraint"]'),
+    CLEAR.format(written='["cell_falls"]'),
+    RECOVERY.format(written='["rise_constraint", "rise_constraint"]', history='"held"'),
+    CLEAR.format(written='["cell_fall", "fall_transition", "cell_fall"]'),
+])
+def test_written_table_of_another_kind_or_named_twice_is_refused(tmp_path, arc):
+    with pytest.raises(CellError, match="not distinct names of"):
+        flop(tmp_path, arc)
+
+
+@pytest.mark.parametrize("arc", [
+    CLEAR.format(written='["cell_fall"]').replace("D = 1 }", 'D = 1, history = "held" }'),
+    PULSE.format(related="CLK").replace("RESET_B = 1 }", 'RESET_B = 1, history = "held" }'),
+])
+def test_history_on_an_arc_that_does_not_read_it_is_refused(tmp_path, arc):
+    assert "history" in arc
+    with pytest.raises(CellError, match="history"):
+        flop(tmp_path, arc)
+
+
+def test_pulse_width_related_to_another_pin_is_refused(tmp_path):
+    with pytest.raises(CellError, match="must be related to itself"):
+        flop(tmp_path, PULSE.format(related="RESET_B"))
+
+
 # ----------------------------------------------------------------------------
 # What each table must do
 # ----------------------------------------------------------------------------
@@ -120,6 +247,14 @@ CASES = [
     ("edfxtp_1",  "DE:CLK:setup_rising",   False, {"D": 1, "IQ": 0},    "stand", 0, 0),
     ("edfxtp_1",  "DE:CLK:hold_rising",    True,  {"D": 0, "IQ": 1},    "stand", 1, 1),
     ("edfxtp_1",  "DE:CLK:hold_rising",    False, {"D": 0, "IQ": 1},    "delay", 1, 0),
+    ("dfrtp_4",   "RESET_B:CLK:recovery_rising", True, {"D": 1, "history": "clocked"},
+     "delay", 0, 1),
+    ("dfrtp_4",   "RESET_B:CLK:recovery_rising", True, {"D": 1, "history": "held"},
+     "delay", 0, 1),
+    ("dfrtp_4",   "RESET_B:CLK:removal_rising",  True, {"D": 1, "history": "clocked"},
+     "stand", 0, 0),
+    ("dfrtp_4",   "RESET_B:CLK:removal_rising",  True, {"D": 1, "history": "held"},
+     "stand", 0, 0),
 ]
 
 
@@ -157,6 +292,75 @@ def test_enable_flop_without_a_stored_value_fails():
     cell = cells.load(P + "edfxtp_1")
     with pytest.raises(SearchError, match="depends on the stored value"):
         expectation(cell, cell.arc("DE:CLK:setup_rising"), True, {"D": 1})
+
+
+@pytest.mark.parametrize("arc", ["RESET_B:CLK:recovery_rising", "RESET_B:CLK:removal_rising"])
+def test_recovery_and_removal_hold_the_output_cleared_until_reset_rises(arc):
+    cell = cells.load(P + "dfrtp_4")
+    for state in cell.arc(arc).states:
+        found = expectation(cell, cell.arc(arc), True, state)
+        assert found.pulse == found.final == {"D": 1, "RESET_B": 0}
+
+
+@pytest.mark.parametrize("arc", ["RESET_B:CLK:recovery_rising", "RESET_B:CLK:removal_rising"])
+def test_recovery_with_data_at_the_cleared_level_never_moves(arc):
+    cell = cells.load(P + "dfrtp_4")
+    with pytest.raises(SearchError, match="never moves"):
+        expectation(cell, cell.arc(arc), True, {"D": 0, "history": "clocked"})
+
+
+def test_recovery_with_reset_released_before_its_edge_is_refused():
+    cell = cells.load(P + "dfrtp_4")
+    with pytest.raises(SearchError, match="asserts no clear or preset"):
+        expectation(cell, cell.arc("RESET_B:CLK:recovery_rising"), False, {"D": 1})
+
+
+def test_recovery_of_a_latch_is_refused():
+    cell = cells.load(P + "dlxtp_1")
+    arc = cells.Arc("D", "GATE", "recovery_falling")
+    with pytest.raises(SearchError, match="asserts no clear or preset of a flop"):
+        expectation(cell, arc, True, {})
+
+
+# ----------------------------------------------------------------------------
+# Histories of a flop's forced state
+# ----------------------------------------------------------------------------
+
+def constraint_bench(arc, rises, state):
+    cell = cells.load(P + "dfrtp_4")
+    bench = SimpleNamespace(cell=cell, vdd=1.8, max_step=10e-12,
+                            settle=lambda load: settle_time(cell, load))
+    return ConstraintBench(bench, cell.arc(arc), 0.5, 0.5, rises, 0.0005, 0.1, Limits(), state)
+
+
+@pytest.mark.parametrize("history", ["clocked", "held"])
+def test_recovery_is_early_and_removal_late_in_either_history(history):
+    state = {"D": 1, "history": history}
+    recovery = constraint_bench("RESET_B:CLK:recovery_rising", True, state)
+    removal = constraint_bench("RESET_B:CLK:removal_rising", True, state)
+    assert recovery.history == removal.history == history
+    assert recovery.is_setup and not removal.is_setup
+    assert (recovery.expect.test, removal.expect.test) == ("delay", "stand")
+
+
+def test_held_recovery_starts_from_the_forcing_levels_with_no_clock_edge():
+    bench = constraint_bench("RESET_B:CLK:recovery_rising", True, {"D": 1, "history": "held"})
+    waves = bench.timeline(0.3).waves
+    assert waves["RESET_B"].points[0] == (0.0, 0.0) and waves["D"].points == [(0.0, 1.8)]
+    # the only clock edge is the related one of the capture window
+    assert [v for _, v in waves["CLK"].points] == [0.0, 0.0, 1.8]
+
+
+@pytest.mark.parametrize("rises", [True, False])
+def test_held_history_of_a_hold_arc_is_refused(rises):
+    with pytest.raises(SearchError, match="held history needs a pin that forces"):
+        constraint_bench("D:CLK:hold_rising", rises, {"RESET_B": 1, "history": "held"})
+
+
+@pytest.mark.parametrize("rises", [True, False])
+def test_held_history_of_a_setup_arc_is_refused(rises):
+    with pytest.raises(SearchError, match="held history needs a pin that forces"):
+        constraint_bench("D:CLK:setup_rising", rises, {"RESET_B": 1, "history": "held"})
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_check_constraint.py : independent constraint check
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -9,9 +10,13 @@ import pytest
 
 from uvhat import cells
 from uvhat.checks import constraint
-from uvhat.checks.constraint import (CheckError, Kind, LeftOut, boundary, check, main, passes,
-                                     read_point, read_results, runs, timeline, within)
+from uvhat.checks.constraint import (STEPS, CheckError, Kind, LeftOut, Outcome, Point, boundary,
+                                     check, confirm_run, judge, main, passes, read_point,
+                                     read_results, reference_limit, runs, timeline, within,
+                                     worst)
 from uvhat.corner import parse as parse_corner
+from uvhat.kit import Kit
+from uvhat.testbench import read_netlist
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
@@ -676,9 +681,10 @@ def test_cells_at_both_corners(tmp_path, capsys):
                  "--cells-at", f"{CORNER}={DFRTP}", "--cells-at", f"{OTHER}={DLXTP},{DFRTP}",
                  "--extracted", str(tmp_path), "--pending", str(PENDING)]) == 1
     output = capsys.readouterr().out
-    assert [line[::2] for line in lines_of(output)] == [
-        (DFRTP, CORNER), (DFRTP, CORNER), (DFRTP, OTHER), (DFRTP, OTHER),
-        (DLXTP, OTHER), (DLXTP, OTHER)]
+    flop = [(cell, corner) for corner in (CORNER, OTHER)
+            for cell, _, _ in constraint.CHECKS if cell == DFRTP]
+    assert len(flop) == 10
+    assert [line[::2] for line in lines_of(output)] == flop + [(DLXTP, OTHER), (DLXTP, OTHER)]
 
 
 @pytest.mark.parametrize("entries", [
@@ -746,3 +752,603 @@ def test_pending_defaults_to_signoff_pending(tmp_path, capsys, monkeypatch):
     assert main(["--corner", f"{CORNER}={tmp_path}", "--cells-at", f"{CORNER}={DLXTP}",
                  "--extracted", str(tmp_path)]) == 1
     assert "left out, on signoff/pending" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Recovery, removal and pulse width
+# ----------------------------------------------------------------------------
+
+FLOP_FIXTURE = CASES / "constraint_dfrtp_4.lib"
+EXTRACTED    = ROOT / "build" / "extracted"
+FLOP_PORTS   = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+PULSE_KEY    = f"plan:accuracy:{DFRTP}/{CORNER}/CLK:CLK:min_pulse_width"
+RECOVERY_KEY = f"plan:accuracy:{DFRTP}/{CORNER}/RESET_B:CLK:recovery_rising"
+SLEW         = 0.01e-9
+RAMP         = SLEW / 0.6
+
+# run 0 of the tt_100C_1v80 dfrtp_4 CLK low-pulse decks at 0.01 ns: the
+# reference pulse of r + 2 ns with D low, then with D high
+WIDTH_RUN_LOW = """\
+Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+result 0 width 2.01667E-09
+result 0 lead_q 2.47503E-09
+result 0 trail_q 4.58366E-10
+result 0 settle 8.56024E-09
+result 0 late_high 0.0785569
+result 0 late_low 1.28388E-08
+result 0 start 1.8
+result 0 final 1.28388E-08
+"""
+
+WIDTH_RUN_HIGH = """\
+Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+result 0 width 2.01667E-09
+result 0 lead_q 2.39216E-09
+result 0 trail_q 3.75492E-10
+result 0 settle 8.47875E-09
+result 0 late_high 1.8
+result 0 late_low 1.74193
+result 0 start 1.28442E-08
+result 0 final 1.8
+"""
+
+
+def flop_folder(folder, text=None):
+    """Folder holding the dfrtp_4 fixture, or the given text of it, as the cell's library."""
+    (folder / f"{DFRTP}.lib").write_text(FLOP_FIXTURE.read_text() if text is None else text)
+    return folder
+
+
+def flop_point(folder, timing_type, table):
+    cell = cells.load(DFRTP)
+    arc = constraint.constrained_arc(cell, timing_type)
+    return read_point(folder / f"{DFRTP}.lib", DFRTP, timing_type, arc.related_pin,
+                      cell.outputs, arc.pin, (table,))
+
+
+def pulse_point(value):
+    return Point(cell=DFRTP, timing_type="min_pulse_width", related_pin="CLK",
+                 related_slew=SLEW, data_slew=SLEW, value=value, degrade=0.10,
+                 load=0.0005e-12, table="fall_constraint")
+
+
+def width_values(text, kind):
+    return read_results(text, 1, 100.0, kind.measures, kind.required)[0]
+
+
+# timing_type, history, recovery, captured level, clock edge before the window
+CLEAR_KINDS = [
+    ("recovery_rising", "clocked", True,  1.0, True),
+    ("recovery_rising", "held",    True,  1.0, False),
+    ("removal_rising",  "clocked", False, 0.0, True),
+    ("removal_rising",  "held",    False, 0.0, False),
+]
+
+
+@pytest.mark.parametrize("timing_type, history, early, captured, clocked", CLEAR_KINDS)
+def test_clear_kind(timing_type, history, early, captured, clocked):
+    kind = Kind.of("ff", timing_type, "rise_constraint", history, 1)
+    assert (kind.clear, kind.setup, kind.captured_level, kind.clocked) == \
+        (True, early, captured, clocked)
+    assert (kind.data_edge, kind.start_level, kind.output_start, kind.output_edge) == \
+        ("rise", 0.0, 0.0, "rise")
+    assert kind.measures == constraint.MEASURES and not kind.pulse
+    assert kind.name.endswith(f"history {history}")
+
+
+# cell kind, table, data level, output moves at the leading edge, edges, output edge
+PULSE_KINDS = [
+    ("ff",    "fall_constraint", 0, False, ("fall", "rise"), "fall"),
+    ("ff",    "fall_constraint", 1, False, ("fall", "rise"), "rise"),
+    ("ff",    "rise_constraint", 0, True,  ("rise", "fall"), "fall"),
+    ("latch", "rise_constraint", 1, True,  ("rise", "fall"), "rise"),
+]
+
+
+@pytest.mark.parametrize("cell_kind, table, level, leading, edges, output_edge", PULSE_KINDS)
+def test_pulse_kind(cell_kind, table, level, leading, edges, output_edge):
+    kind = Kind.of(cell_kind, "min_pulse_width", table, level=level)
+    assert kind.pulse and not kind.clear and not kind.setup
+    assert (kind.leading, kind.pulse_edges, kind.output_edge) == (leading, edges, output_edge)
+    assert (kind.output_start, kind.captured_level) == (1.0 - level, float(level))
+    assert (kind.measures, kind.required) == (constraint.WIDTH_MEASURES,
+                                              constraint.WIDTH_REQUIRED)
+
+
+@pytest.mark.parametrize("cell_kind, timing_type, table, history, level, message", [
+    ("ff",         "recovery_rising", "rise_constraint", None,      1,    "needs a history"),
+    ("ff",         "removal_rising",  "rise_constraint", "reset",   1,    "needs a history"),
+    ("ff",         "recovery_rising", "fall_constraint", "held",    1,    "release"),
+    ("latch",      "removal_rising",  "rise_constraint", "held",    1,    "applies to a flop"),
+    ("ff",         "recovery_rising", "rise_constraint", "clocked", 0,    "data level 1"),
+    ("ff",         "removal_rising",  "rise_constraint", "clocked", None, "data level 1"),
+    ("ff",         "setup_rising",    "rise_constraint", "held",    None, "no history"),
+    ("ff",         "hold_rising",     "rise_constraint", None,      1,    "no history"),
+    ("ff",         "min_pulse_width", "fall_constraint", None,      None, "data level 0 or 1"),
+    ("ff",         "min_pulse_width", "fall_constraint", "held",    1,    "no history"),
+    ("latch",      "min_pulse_width", "fall_constraint", None,      1,    "high pulse"),
+    ("clock_gate", "min_pulse_width", "fall_constraint", None,      1,    "clock gate"),
+    ("ff",         "min_pulse_width", "cell_rise",       None,      1,    "cell_rise"),
+    ("ff",         "skew_rising",     "rise_constraint", None,      None, "skew_rising"),
+])
+def test_new_kinds_reject(cell_kind, timing_type, table, history, level, message):
+    with pytest.raises(CheckError, match=message):
+        Kind.of(cell_kind, timing_type, table, history, level)
+
+
+def test_constrained_arc_pins():
+    cell = cells.load(DFRTP)
+    found = [constraint.constrained_arc(cell, timing).pin
+             for timing in ("setup_rising", "recovery_rising", "removal_rising", "min_pulse_width")]
+    assert found == ["D", "RESET_B", "RESET_B", "CLK"]
+    with pytest.raises(CheckError, match="0 recovery_rising arcs on no pin"):
+        constraint.constrained_arc(cells.load(DLXTP), "recovery_rising")
+
+
+# ----------------------------------------------------------------------------
+# Decks of one check: histories and data levels
+# ----------------------------------------------------------------------------
+
+def test_clear_cases_are_both_histories(tmp_path):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), "recovery_rising", "rise_constraint")
+    arc = constraint.constrained_arc(cell, "recovery_rising")
+    found = constraint.cases(cell, arc, point)
+    assert [(name, side) for name, side, _ in found] == [("clocked", {"D": 1}), ("held", {"D": 1})]
+    assert [kind.history for _, _, kind in found] == ["clocked", "held"]
+
+
+@pytest.mark.parametrize("keep, message", [([0], "larger of clocked and held"),
+                                           ([1], "larger of clocked and held"),
+                                           ([0, 0], "repeat")])
+def test_clear_cases_need_both_histories(tmp_path, keep, message):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), "removal_rising", "rise_constraint")
+    arc = constraint.constrained_arc(cell, "removal_rising")
+    cut = dataclasses.replace(arc, sides=[arc.sides[i] for i in keep])
+    with pytest.raises(CheckError, match=message):
+        constraint.cases(cell, cut, point)
+
+
+def test_pulse_cases_are_both_data_levels(tmp_path):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), "min_pulse_width", "fall_constraint")
+    arc = constraint.constrained_arc(cell, "min_pulse_width")
+    found = constraint.cases(cell, arc, point)
+    assert [(name, side) for name, side, _ in found] == [
+        ("D=0", {"D": 0, "RESET_B": 1}), ("D=1", {"D": 1, "RESET_B": 1})]
+    assert [kind.level for _, _, kind in found] == [0.0, 1.0]
+
+
+# ----------------------------------------------------------------------------
+# One-axis pulse-width table
+# ----------------------------------------------------------------------------
+
+def test_pulse_point_at_smallest_slew_above_r(tmp_path):
+    folder = flop_folder(tmp_path)
+    low = flop_point(folder, "min_pulse_width", "fall_constraint")
+    assert (low.table, low.related_pin) == ("fall_constraint", "CLK")
+    assert low.related_slew == low.data_slew == pytest.approx(SLEW)
+    assert low.value == pytest.approx(0.22e-9)
+    assert (low.degrade, low.load) == (pytest.approx(0.10), pytest.approx(0.0005e-12))
+    assert flop_point(folder, "min_pulse_width", "rise_constraint").value == \
+        pytest.approx(0.2e-9)
+
+
+def test_recovery_point_read_on_the_clear_pin(tmp_path):
+    point = flop_point(flop_folder(tmp_path), "recovery_rising", "rise_constraint")
+    assert (point.related_pin, point.table) == ("CLK", "rise_constraint")
+    assert point.value == pytest.approx((-0.3 + 0.02 + 0.001) * 1e-9)
+    point = flop_point(tmp_path, "removal_rising", "rise_constraint")
+    assert point.value == pytest.approx((0.4 + 0.02 + 0.001) * 1e-9)
+
+
+@pytest.mark.parametrize("widths, index", [
+    ([0.2, 0.8333333333, 2.5],           0),
+    ([0.01 / 0.6, 0.9, 2.5],             1),
+    ([0.01 / 0.6, 0.8333333333, 2.6],    2),
+    ([0.01 / 0.6, 0.8333333333, 2.5],    1),
+])
+def test_pulse_index(widths, index):
+    assert constraint.pulse_index([0.01, 0.5, 1.5], widths, 1e-6) == index
+
+
+def test_pulse_index_below_r_fails():
+    with pytest.raises(CheckError, match="below the narrowest pulse"):
+        constraint.pulse_index([0.01, 0.5, 1.5], [0.2, 0.8333, 2.5], 1e-6)
+
+
+def test_pulse_point_every_width_at_r_takes_middle(tmp_path):
+    text = FLOP_FIXTURE.read_text().replace('"0.2200, 0.8333333333, 2.5"',
+                                            '"0.01666666667, 0.8333333333, 2.5"')
+    point = flop_point(flop_folder(tmp_path, text), "min_pulse_width", "fall_constraint")
+    assert point.related_slew == pytest.approx(0.5e-9)
+    assert point.value == pytest.approx(0.5e-9 / 0.6)
+
+
+LOW_PULSE_ROW = '"0.2200, 0.8333333333, 2.5"'
+
+
+@pytest.mark.parametrize("row, message", [
+    ('"0.2200, 0.8333333333"',                 "values are"),
+    ('"0.2200, 0.8333333333, 2.5", "1, 2, 3"', "values are"),
+    ('"0.22x0, 0.8333333333, 2.5"',            "lacks readable"),
+    ('"0.0100, 0.8333333333, 2.5"',            "below the narrowest"),
+])
+def test_garbled_pulse_table_fails(tmp_path, row, message):
+    text = FLOP_FIXTURE.read_text()
+    assert text.count(LOW_PULSE_ROW) == 1
+    flop_folder(tmp_path, text.replace(LOW_PULSE_ROW, row))
+    with pytest.raises(CheckError, match=message) as raised:
+        flop_point(tmp_path, "min_pulse_width", "fall_constraint")
+    assert not isinstance(raised.value, LeftOut)
+
+
+def test_pulse_table_with_two_axes_fails(tmp_path):
+    text = FLOP_FIXTURE.read_text()
+    start, end = whole_group(text, "min_pulse_width")
+    group = text[start:end].replace('values ( \\\n                        "0.2200',
+                                    'index_2 ("0.01, 0.5, 1.5");\n'
+                                    '                    values ( \\\n'
+                                    '                        "0.2200')
+    assert group != text[start:end]
+    flop_folder(tmp_path, text[:start] + group + text[end:])
+    with pytest.raises(CheckError, match="one axis"):
+        flop_point(tmp_path, "min_pulse_width", "fall_constraint")
+    assert flop_point(tmp_path, "min_pulse_width", "rise_constraint").value == \
+        pytest.approx(0.2e-9)
+
+
+def test_missing_pulse_table_is_left_out(tmp_path):
+    flop_folder(tmp_path, without(FLOP_FIXTURE.read_text(), "min_pulse_width", "fall_constraint"))
+    with pytest.raises(LeftOut, match="holds no fall_constraint$"):
+        flop_point(tmp_path, "min_pulse_width", "fall_constraint")
+
+
+@pytest.mark.parametrize("keys, left_out", [
+    ({PULSE_KEY}, True),
+    ({f"{PULSE_KEY}:fall_constraint"}, True),
+    ({f"{PULSE_KEY}:rise_constraint"}, False),
+    ({PULSE_KEY.replace(CORNER, OTHER)}, False),
+    ({PULSE_KEY.replace("CLK:CLK", "RESET_B:RESET_B")}, False),
+    (set(), False),
+])
+@pytest.mark.parametrize("cut", ["table", "group"])
+def test_pulse_table_left_out_on_pending(tmp_path, keys, left_out, cut):
+    text = FLOP_FIXTURE.read_text()
+    if cut == "table":
+        text = without(text, "min_pulse_width", "fall_constraint")
+    else:
+        text = without_group(text, "min_pulse_width")
+    flop_folder(tmp_path, text)
+    outcome = check(DFRTP, "min_pulse_width", CORNER, tmp_path, tmp_path, "models.lib",
+                    tmp_path, keys, "signoff/pending", ("fall_constraint",))
+    assert outcome.left_out is left_out and not outcome.passed
+    if left_out:
+        assert outcome.line().endswith("  left out, on signoff/pending")
+    else:
+        assert "FAIL" in outcome.line()
+        assert "does not cover fall_constraint of CLK:CLK:min_pulse_width" in outcome.reason
+
+
+@pytest.mark.parametrize("keys, left_out", [({RECOVERY_KEY}, True),
+                                            ({f"{RECOVERY_KEY}:rise_constraint"}, True),
+                                            ({RECOVERY_KEY.replace("recovery", "removal")}, False)])
+def test_recovery_group_left_out_on_pending(tmp_path, keys, left_out):
+    flop_folder(tmp_path, without_group(FLOP_FIXTURE.read_text(), "recovery_rising"))
+    outcome = check(DFRTP, "recovery_rising", CORNER, tmp_path, tmp_path, "models.lib",
+                    tmp_path, keys, "signoff/pending", ("rise_constraint",))
+    assert outcome.left_out is left_out and not outcome.passed
+
+
+def test_pulse_check_reaches_the_netlist(tmp_path):
+    outcome = check(DFRTP, "min_pulse_width", CORNER, flop_folder(tmp_path), tmp_path,
+                    "models.lib", tmp_path, set(), "signoff/pending", ("fall_constraint",))
+    assert (outcome.table, outcome.point) == ("fall_constraint", "0.01")
+    assert outcome.value == pytest.approx(0.22e-9)
+    assert not outcome.passed and "signoff extract" in outcome.reason
+
+
+# ----------------------------------------------------------------------------
+# Worst deck and limit
+# ----------------------------------------------------------------------------
+
+def test_worst_takes_larger_boundary_in_both_orders():
+    assert worst([2, -STEPS]) == worst([-STEPS, 2]) == 2
+    assert worst([-3, -1]) == worst([-1, -3]) == -1
+
+
+def test_worst_none_when_one_deck_never_passes():
+    assert worst([None, 2]) is None
+    assert worst([2, None]) is None
+
+
+def test_worst_of_no_deck_fails():
+    with pytest.raises(CheckError, match="no deck"):
+        worst([])
+
+
+def passing_from(first):
+    """Stepped results passing from step first up."""
+    return [(k, k >= first) for k in range(-STEPS, STEPS + 1)]
+
+
+# first passing step of the clocked and held decks, worst step, verdict
+HISTORY_STEPS = [
+    (3,          -STEPS,     3,    True),
+    (-STEPS,     3,          3,    True),
+    (-3,         -4,         -3,   True),
+    (-4,         -3,         -3,   True),
+    (4,          -STEPS,     4,    False),
+    (-STEPS,     4,          4,    False),
+    (-4,         -STEPS,     -4,   False),
+    (-STEPS,     -STEPS,     None, False),
+    (STEPS + 1,  -STEPS,     None, False),
+    (-STEPS,     STEPS + 1,  None, False),
+]
+
+
+@pytest.mark.parametrize("clocked, held, found, passed", HISTORY_STEPS)
+def test_history_boundary_judged(clocked, held, found, passed):
+    decks = [boundary(passing_from(clocked)), boundary(passing_from(held))]
+    notes = ", ".join(f"{name} {constraint.described(k)}"
+                      for name, k in zip(("clocked", "held"), decks))
+    outcome = judge(Outcome(DFRTP, "recovery_rising", CORNER, value=-0.2e-9), worst(decks), notes)
+    assert outcome.passed is passed
+    assert outcome.difference == (None if found is None else found * constraint.STEP_PS)
+    assert notes in outcome.reason
+    if found is None:
+        assert outcome.boundary is None and "boundary more than 6 ps" in outcome.reason
+    elif passed:
+        assert outcome.boundary == pytest.approx(-0.2e-9 + found * 1e-12)
+        assert "PASS" in outcome.line()
+    else:
+        assert outcome.reason.startswith("more than 3 ps from the table")
+
+
+def test_described_boundaries():
+    assert [constraint.described(k) for k in (None, -STEPS, 0, 2, -5)] == \
+        ["> +6 ps", "<= -6 ps", "+0 ps", "+2 ps", "-5 ps"]
+
+
+def test_widths_below_r_are_not_run():
+    point = pulse_point(RAMP + 2e-12)
+    found, steps = constraint.widths(point)
+    assert steps == list(range(-2, STEPS + 1))
+    assert found[0] == pytest.approx(RAMP + constraint.SPARE_NS * 1e-9)
+    assert found[1:] == [pytest.approx(point.value + k * 1e-12) for k in steps]
+    assert constraint.stepped_boundary(steps, [True] * len(steps)) == -2
+    assert constraint.stepped_boundary(steps, [False] + [True] * (len(steps) - 1)) == -1
+    with pytest.raises(CheckError, match="stepped runs"):
+        constraint.stepped_boundary(steps, [True])
+
+
+# ----------------------------------------------------------------------------
+# Pass conditions of the new kinds
+# ----------------------------------------------------------------------------
+
+def test_removal_output_stands():
+    kind = Kind.of("ff", "removal_rising", "rise_constraint", "held", 1)
+    values = read_results(LATCH_HOLD_RUN, 1, 100.0)[0]
+    assert reference_limit(kind, values, 0.10) is None
+    assert passes(kind, values, None, VDD)
+    assert passes(kind, dict(values, high=VDD * 0.1), None, VDD)
+    assert not passes(kind, dict(values, high=VDD * 0.1 + 1e-6), None, VDD)
+    assert not passes(kind, dict(values, low=-VDD * 0.1 - 1e-6), None, VDD)
+
+
+def test_recovery_delay_and_capture():
+    kind = Kind.of("ff", "recovery_rising", "rise_constraint", "clocked", 1)
+    values = flop_setup_values()
+    limit = reference_limit(kind, values, 0.10)
+    assert limit == pytest.approx(values["edge_q"] * 1.1)
+    assert passes(kind, dict(values, edge_q=limit), limit, VDD)
+    assert not passes(kind, dict(values, edge_q=limit * (1 + 1e-6)), limit, VDD)
+    assert not passes(kind, dict(values, final=VDD * 0.9 - 1e-6), limit, VDD)
+
+
+@pytest.mark.parametrize("text, level", [(WIDTH_RUN_LOW, 0), (WIDTH_RUN_HIGH, 1)])
+def test_pulse_delay_from_trailing_edge(text, level):
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=level)
+    values = width_values(text, kind)
+    limit = reference_limit(kind, values, 0.10)
+    assert limit == pytest.approx(values["trail_q"] * 1.1)
+    assert passes(kind, values, limit, VDD)
+    assert passes(kind, dict(values, trail_q=limit), limit, VDD)
+    assert not passes(kind, dict(values, trail_q=limit * (1 + 1e-6)), limit, VDD)
+    assert not passes(kind, dict(values, trail_q=None), limit, VDD)
+    assert not passes(kind, dict(values, settle=None), limit, VDD)
+    assert not passes(kind, values, None, VDD)
+
+
+def test_pulse_output_stays_at_new_level():
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=1)
+    values = width_values(WIDTH_RUN_HIGH, kind)
+    limit = values["trail_q"] * 1.1
+    assert passes(kind, dict(values, late_low=VDD * 0.9), limit, VDD)
+    assert not passes(kind, dict(values, late_low=VDD * 0.9 - 1e-6), limit, VDD)
+    low = Kind.of("ff", "min_pulse_width", "fall_constraint", level=0)
+    assert not passes(low, values, limit, VDD)
+
+
+def test_leading_pulse_timed_from_leading_edge():
+    kind = Kind.of("ff", "min_pulse_width", "rise_constraint", level=1)
+    values = width_values(WIDTH_RUN_HIGH, kind)
+    assert reference_limit(kind, values, 0.10) == pytest.approx(values["lead_q"] * 1.1)
+
+
+def test_pulse_width_confirmed():
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=0)
+    values = width_values(WIDTH_RUN_LOW, kind)
+    width = RAMP + constraint.SPARE_NS * 1e-9
+    confirm_run(kind, values, width, VDD, 0)
+    with pytest.raises(CheckError, match="made a pulse of"):
+        confirm_run(kind, values, width + 0.2e-12, VDD, 0)
+    with pytest.raises(CheckError, match="started with the output"):
+        confirm_run(kind, dict(values, start=0.0), width, VDD, 0)
+
+
+def test_width_results_read_strictly():
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=0)
+    blank = WIDTH_RUN_LOW.replace("result 0 width 2.01667E-09", "result 0 width ")
+    with pytest.raises(CheckError, match="did not measure width"):
+        width_values(blank, kind)
+    with pytest.raises(CheckError, match="no final"):
+        width_values(WIDTH_RUN_LOW.replace("result 0 final 1.28388E-08\n", ""), kind)
+    with pytest.raises(CheckError, match="unexpected"):
+        width_values(FLOP_SETUP_RUN, kind)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus and deck of the new kinds
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("timing_type, history", [("recovery_rising", "clocked"),
+                                                  ("recovery_rising", "held"),
+                                                  ("removal_rising", "clocked"),
+                                                  ("removal_rising", "held")])
+def test_clear_offset_gives_one_run_text(tmp_path, timing_type, history):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), timing_type, "rise_constraint")
+    kind = Kind.of("ff", timing_type, "rise_constraint", history, 1)
+    corner = parse_corner(CORNER)
+    d, v, ps = constraint.distance(point), point.value, 1e-12
+    first  = runs(point, kind, corner, cell, [d, v - ps, v, v + ps], "RESET_B")
+    second = runs(point, kind, corner, cell, [d, v + 5 * ps, v], "RESET_B")
+    alone  = runs(point, kind, corner, cell, [v], "RESET_B")
+    assert first[1][2] == second[1][2]
+    assert numbered(first[1][2]) == numbered(alone[1][0])
+    assert first[0][2] == alone[0][0]
+
+    # RESET_B released once, CLK pulsed before the window only when clocked
+    text = first[1][2]
+    assert levels_of(text, "reset_b") == [0.0, 0.0, VDD]
+    clocked = [0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD]
+    assert levels_of(text, "clk") == (clocked if history == "clocked" else [0.0, 0.0, VDD])
+    assert "alter @v_d[" not in text
+    assert re.search(r"^meas tran skew .* targ v\(reset_b\) +val=0.9 rise=1 ", text, re.M)
+    assert re.search(r"^meas tran edge_q trig v\(clk\) .* targ v\(q\) val=0.9 rise=1 ", text,
+                     re.M)
+
+
+@pytest.mark.parametrize("timing_type", ["recovery_rising", "removal_rising"])
+@pytest.mark.parametrize("offset", [-0.5e-9, 0.5e-9])
+def test_clear_window_after_settle(timing_type, offset):
+    ramp = 0.5e-9 / 0.6
+    for history in ("clocked", "held"):
+        kind = Kind.of("ff", timing_type, "rise_constraint", history, 1)
+        probe = timeline(kind, ramp, ramp, offset)
+        capture = min(probe.related[-2][0], probe.data[-2][0])
+        assert capture == pytest.approx(probe.watch + constraint.GAP_NS * 1e-9, abs=1e-18)
+        state_end = probe.related[-3][0]
+        assert capture - state_end >= constraint.SETTLE_NS * 1e-9 - 1e-18
+        edge = probe.related[-1][0] - ramp / 2
+        middle = probe.data[-1][0] - ramp / 2
+        assert (edge - middle if kind.setup else middle - edge) == pytest.approx(offset,
+                                                                                 abs=1e-15)
+
+
+def test_clear_deck_sources(tmp_path):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), "recovery_rising", "rise_constraint")
+    kind = Kind.of("ff", "recovery_rising", "rise_constraint", "held", 1)
+    text, probes = constraint.deck(point, kind, parse_corner(CORNER), FLOP_PORTS, "* netlist",
+                                   "models.lib", cell, "RESET_B", {"D": 1}, "held")
+    assert text.startswith(f"* {DFRTP} recovery_rising constraint check at {CORNER}, held\n")
+    assert re.search(r"^v_d d 0 1.8$", text, re.M)
+    assert re.search(r"^v_reset_b reset_b 0 pwl\(0 0 ", text, re.M)
+    assert re.search(r"^v_clk clk 0 pwl\(0 0 ", text, re.M)
+    assert len(probes) == 2 * STEPS + 2
+    assert text.count("alter @v_reset_b[pwl]") == text.count("alter @v_clk[pwl]") == len(probes)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_width_gives_one_run_text(tmp_path, level):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), "min_pulse_width", "fall_constraint")
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=level)
+    corner = parse_corner(CORNER)
+    reference, v, ps = RAMP + constraint.SPARE_NS * 1e-9, point.value, 1e-12
+    first  = runs(point, kind, corner, cell, [reference, v - ps, v, v + ps], "D")
+    second = runs(point, kind, corner, cell, [reference, v + 5 * ps, v], "D")
+    alone  = runs(point, kind, corner, cell, [v], "D")
+    assert first[1][2] == second[1][2]
+    assert numbered(first[1][2]) == numbered(alone[1][0])
+    assert first[0][2] == alone[0][0]
+
+    # CLK edge to load the old level, D to the new one, then the low pulse
+    text, probe = first[1][2], first[0][2]
+    assert levels_of(text, "clk") == [0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD]
+    assert levels_of(text, "d") == [(1 - level) * VDD, (1 - level) * VDD, level * VDD]
+    watch, edge = f"{probe.watch:.12g}", "rise" if level else "fall"
+    assert re.search(rf"^meas tran width +trig v\(clk\) val=0.9 fall=1 +td={watch} "
+                     rf"targ v\(clk\) +val=0.9 rise=1 +td={watch}$", text, re.M)
+    assert re.search(rf"^meas tran trail_q trig v\(clk\) val=0.9 rise=1 td={watch} "
+                     rf"targ v\(q\) val=0.9 {edge}=1 td={watch}$", text, re.M)
+    assert re.search(rf"^tran \S+ {probe.stop:.12g} 0 ", text, re.M)
+
+
+def test_pulse_deck_sources(tmp_path):
+    cell = cells.load(DFRTP)
+    point = flop_point(flop_folder(tmp_path), "min_pulse_width", "fall_constraint")
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=0)
+    text, probes = constraint.deck(point, kind, parse_corner(CORNER), FLOP_PORTS, "* netlist",
+                                   "models.lib", cell, "D", {"D": 0, "RESET_B": 1}, "D=0")
+    assert text.startswith(f"* {DFRTP} min_pulse_width constraint check at {CORNER}, D=0\n")
+    assert re.search(r"^v_reset_b reset_b 0 1.8$", text, re.M)
+    assert re.search(r"^v_d d 0 pwl\(0 1.8 ", text, re.M)
+    assert len(probes) == 2 * STEPS + 2
+    assert text.count("alter @v_clk[pwl]") == len(probes)
+    with pytest.raises(CheckError, match="no level for input RESET_B"):
+        constraint.deck(point, kind, parse_corner(CORNER), FLOP_PORTS, "* netlist",
+                        "models.lib", cell, "D", {"D": 0}, "D=0")
+
+
+@pytest.mark.parametrize("cell_kind, table", [("ff", "fall_constraint"), ("ff", "rise_constraint"),
+                                              ("latch", "rise_constraint")])
+@pytest.mark.parametrize("width", [RAMP, 0.2e-9, 2.0e-9])
+def test_pulse_timeline(cell_kind, table, width):
+    kind = Kind.of(cell_kind, "min_pulse_width", table, level=1)
+    probe = constraint.pulse_timeline(kind, RAMP, width)
+    constraint.pwl(probe.related, VDD)
+    constraint.pwl(probe.data, VDD)
+    times, levels = zip(*probe.related)
+    idle, active = (0.0, 1.0) if table == "rise_constraint" else (1.0, 0.0)
+    top = 3 if width > RAMP else 2
+    assert levels[-top - 1:] == (idle, active) + (active,) * (top - 2) + (idle,)
+    lead = times[-top - 1] + RAMP / 2
+    trail = times[-1] - RAMP / 2
+    assert trail - lead == pytest.approx(width, abs=1e-18)
+    assert times[-top - 1] == pytest.approx(probe.watch + constraint.GAP_NS * 1e-9, abs=1e-18)
+    assert probe.watch - probe.data[-1][0] == pytest.approx(constraint.SETTLE_NS * 1e-9)
+    assert probe.data[-2][0] - times[-top - 2] >= constraint.SETTLE_NS * 1e-9 - 1e-18
+    assert probe.stop == pytest.approx(times[-1] + constraint.TAIL_NS * 1e-9, abs=1e-18)
+
+
+def test_pulse_narrower_than_r_fails():
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=0)
+    with pytest.raises(CheckError, match="does not reach both rails"):
+        constraint.pulse_timeline(kind, RAMP, RAMP - 0.01e-12)
+
+
+# ----------------------------------------------------------------------------
+# One deck end to end
+# ----------------------------------------------------------------------------
+
+# fall_constraint of dfrtp_4's CLK at 0.01 ns, the smallest slew, in the
+# tt_100C_1v80 extracted build with the pulse-width arcs, where D low sets it
+BUILT_LOW_PULSE = 0.2241524719e-9
+
+
+@pytest.mark.slow
+def test_low_pulse_deck_within_limit(tmp_path):
+    netlist_path = EXTRACTED / f"{DFRTP}.spice"
+    assert netlist_path.is_file(), f"{netlist_path} is missing; run 'signoff extract' first"
+    cell = cells.load(DFRTP)
+    kind = Kind.of("ff", "min_pulse_width", "fall_constraint", level=0)
+    ports, netlist = read_netlist(netlist_path, DFRTP)
+    found = constraint.step_deck(pulse_point(BUILT_LOW_PULSE), kind, parse_corner(CORNER),
+                                 ports, netlist, Kit().models_path, cell, "D",
+                                 {"D": 0, "RESET_B": 1}, "D=0", tmp_path / "deck")
+    assert found is not None and found > -STEPS, constraint.described(found)
+    assert within(found * constraint.STEP_PS), constraint.described(found)

@@ -2,12 +2,15 @@
 # test_cli.py : corner listing, refusals, planned count and failed runs
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 
 import pytest
 
 from uvhat import cells, char, cli
 from uvhat.kit import Kit
+
+from test_pulse import pulse_job
 
 SAMPLE = ["tt_100C_1v80", "ss_125C_1v60", "--with-validation"]
 
@@ -82,18 +85,32 @@ BENCH_COUNTS = {
     ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:hold_falling", ("rise_constraint",)):  132,
     ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "", ()):                                       12,
     ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "", ()):                                       4,
+    # four side states on 49 points, and each state at the 4 grid corners
+    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "Q:RESET_B:clear", ()):                        212,
+    # two histories of 144 (recovery) or 132 (removal, a stand test without references),
+    # and each history searched cold with its 2 references at the 4 grid corners
+    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "RESET_B:CLK:recovery_rising",
+     ("rise_constraint",)):                                                                     440,
+    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "RESET_B:CLK:removal_rising",
+     ("rise_constraint",)):                                                                     416,
+    # side states times 3 slews times a reference pair and 14 probes
+    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "CLK:CLK:min_pulse_width",
+     ("fall_constraint",)):                                                                     96,
+    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "RESET_B:RESET_B:min_pulse_width",
+     ("fall_constraint",)):                                                                     192,
+    ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "GATE:GATE:min_pulse_width",
+     ("rise_constraint",)):                                                                     96,
 }
 
 
 def test_each_bench_count_is_pinned_on_the_kit_grid():
     jobs = char.plan_jobs(["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"],
                           ["tt_100C_1v80", "ss_125C_1v60"], "extracted", cli._kit_grids())
-    counts = {}
+    grouped = {}
     for job in jobs:
-        key = (job.cell, job.corner, job.arc, job.tables)
-        counts[key] = counts.get(key, 0) + char.planned_total([job])
+        grouped.setdefault((job.cell, job.corner, job.arc, job.tables), []).append(job)
     for key, expected in BENCH_COUNTS.items():
-        assert counts[key] == expected, key
+        assert char.planned_total(grouped[key]) == expected, key
 
 
 def test_latch_setup_lines_are_columns_and_flop_lines_rows():
@@ -119,6 +136,40 @@ def test_committed_values_make_every_search_narrow():
     setup = [j for j in jobs if j.arc == "D:GATE:setup_falling" and j.role == "grid"]
     # 3 columns of 3 narrow searches, 4 references a column
     assert sum(char.planned_total([j]) for j in setup) == 2 * 3 * (3 * 2 + 4)
+
+
+def test_pulse_grid_plans_a_search_and_two_references_a_state_and_slew():
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
+    plan = char.plan_settings()
+    limits = char.limits_from(char.settings())
+    # 2 side states, 3 slews
+    assert len(cell.arc("CLK:CLK:min_pulse_width").states) == 2
+    assert char.planned(pulse_job(), cell, limits) == 2 * 3 * (plan["pulse_probes"] + 2)
+    assert char.planned_total([pulse_job()]) == 2 * 3 * (plan["pulse_probes"] + 2)
+
+
+@pytest.mark.parametrize("max_points", [5, 12])
+def test_refined_pulse_table_is_planned_at_its_largest_size(monkeypatch, max_points):
+    config = char.settings()
+    config["refine"]["max_points"] = max_points
+    monkeypatch.setattr(char, "settings", lambda: config)
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
+    plan = char.plan_settings()
+    job = dataclasses.replace(pulse_job(role="refine"), unseen=8)
+    assert char.planned(job, cell, char.limits_from(config)) == \
+        2 * (plan["pulse_probes"] + 2) * (2 * max_points - 1 + 8)
+
+
+def test_pulse_tables_are_planned_on_one_axis():
+    jobs = char.plan_jobs(["sky130_fd_sc_hd__dfrtp_4"], ["ss_125C_1v60"], "extracted",
+                          cli._kit_grids())
+    pulses = [job for job in jobs if job.kind == "pulse"]
+    assert sorted((job.arc, job.tables) for job in pulses) == [
+        ("CLK:CLK:min_pulse_width", ("fall_constraint",)),
+        ("CLK:CLK:min_pulse_width", ("rise_constraint",)),
+        ("RESET_B:RESET_B:min_pulse_width", ("fall_constraint",))]
+    for job in pulses:
+        assert job.index_2 is None and job.points == [[x, None] for x in job.index_1]
 
 
 # ----------------------------------------------------------------------------
@@ -253,7 +304,8 @@ def test_absent_arc_is_skipped_only_when_pending():
     with pytest.raises(char.CharError, match="no grid"):
         char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=set())
     pending = {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling",
-               f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:hold_falling"}
+               f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:hold_falling",
+               f"plan:accuracy:{cell}/ss_125C_1v60/GATE:GATE:min_pulse_width"}
     jobs = char.plan_jobs([cell], ["ss_125C_1v60"], "extracted", grid_of, pending=pending)
     assert {job.arc for job in jobs} == {"Q:D:combinational", "Q:GATE:rising_edge", ""}
     setup_only = {f"plan:accuracy:{cell}/ss_125C_1v60/D:GATE:setup_falling"}
@@ -352,7 +404,7 @@ def test_sample_of_the_committed_libraries_fits_its_budget(capsys):
     from pathlib import Path
     makefile = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
     variables = dict(re.findall(r"^(\w+)\s*:=\s*(.+)$", makefile, re.M))
-    status, out, err = run(capsys, "char", variables["VALIDATION"], variables["NEW_CORNERS"],
+    status, out, err = run(capsys, "char", variables["SAMPLE_TT_CORNER"], variables["NEW_CORNERS"],
                            "--with-validation", "--cells", variables["SAMPLE_TT"],
                            "--cells-at", f"{variables['NEW_CORNERS']}={variables['SAMPLE_NEW']}",
                            "--grid-from", ".", "--unseen", "4", "--workers", "2",

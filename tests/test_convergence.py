@@ -12,6 +12,7 @@ from uvhat.corner import parse
 from uvhat.kit import Kit, read_header
 from uvhat.measure.bench import Bench, delay_point
 from uvhat.measure.constraint import constraint_point
+from uvhat.measure.pulse import pulse_point
 from uvhat.ngspice import Session, SpiceError
 from uvhat.testbench import circuit
 
@@ -30,12 +31,22 @@ DELAY_SLEW       = 0.12
 DELAY_LOAD       = 0.005
 RELATED_SLEW     = 0.5
 CONSTRAINED_SLEW = 0.5
+PULSE_SLEW       = 0.01     # a pulse at 0.5 ns is the narrowest one, r, and moves nothing
 
-# benches, with the constrained pin rising unless named; each arc in its first side state
+# benches, with the constrained pin rising (a high pulse) unless named; each arc in
+# its first side state, or in the history named after '#'
 BENCHES = [
     (DFRTP,  "Q:CLK:rising_edge",      True),
     (DFRTP,  "D:CLK:setup_rising",     True),
     (DFRTP,  "D:CLK:hold_rising",      True),
+    (DFRTP,  "Q:RESET_B:clear",        True),
+    (DFRTP,  "RESET_B:CLK:recovery_rising", True),
+    (DFRTP,  "RESET_B:CLK:removal_rising",  True),
+    (DFRTP,  "RESET_B:CLK:removal_rising#held", True),
+    (DFRTP,  "CLK:CLK:min_pulse_width",     False),
+    (DFRTP,  "RESET_B:RESET_B:min_pulse_width", False),
+    (DLXTP,  "GATE:GATE:min_pulse_width",   True),
+    (DLCLKP, "CLK:CLK:min_pulse_width",     False),
     (DLXTP,  "Q:D:combinational",      True),
     (DLXTP,  "Q:GATE:rising_edge",     True),
     (DLXTP,  "D:GATE:setup_falling",   True),
@@ -106,8 +117,10 @@ def smallest_load(header, cell):
 @pytest.mark.parametrize("name, arc_key, rises", BENCHES)
 def test_halved_step_moves_point_little(loader, name, arc_key, rises):
     cell, session, header = loader.get(name)
+    arc_key, _, history = arc_key.partition("#")
     arc = cell.arc(arc_key)
-    state = arc.states[0]
+    state = next(s for s in arc.states if s.get("history", "") == history) if history \
+        else arc.states[0]
     arc = Arc(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, state)
     coarse_ps = loader.config["spice"]["max_step_ps"]
     limits = limits_from(loader.config)
@@ -117,6 +130,10 @@ def test_halved_step_moves_point_little(loader, name, arc_key, rises):
         bench = Bench(session, cell, CORNER.vdd, CORNER.temp, header.thresholds, step_ps)
         if arc.is_delay:
             return delay_point(bench, arc, DELAY_SLEW, DELAY_LOAD)
+        if arc.is_pulse:
+            value, _ = pulse_point(bench, arc, PULSE_SLEW, rises, smallest_load(header, cell),
+                                   push_out, limits, state)
+            return {arc.timing_type: value}
         value, _ = constraint_point(bench, arc, RELATED_SLEW, CONSTRAINED_SLEW, rises,
                                     smallest_load(header, cell), push_out, limits)
         return {arc.timing_type: value}

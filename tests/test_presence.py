@@ -188,7 +188,7 @@ def test_report_without_the_cool_corner_fails(tree, capsys):
     passed, out, err = run(tree, capsys)
     assert not passed
     found = findings(err)
-    assert any(f"lacks corner {COOL}" in line for line in found)
+    assert any(f"judges corner {COOL} in no liberty item" in line for line in found)
     assert any(f"lacks the reference figure kit_median_error_{COOL}_extracted_pct" in line
                for line in found)
     assert sum(f"at {COOL} in no liberty item" in line for line in found) == 6
@@ -315,7 +315,7 @@ def test_cell_listed_absent_fails(tree, capsys, cell):
     assert not passed
     assert findings(err) == [
         f"FAIL  {COOL} extracted (library): report {tree}/build/signoff/library/report.json "
-        f"lists {cell} as absent at {COOL} (liberty item {cell}/{COOL}/present: fail)"]
+        f"lists {cell} at {COOL} as absent (liberty item {cell}/{COOL}/present: fail)"]
 
 
 @pytest.mark.parametrize("order", ["pass first", "fail first"])
@@ -328,7 +328,7 @@ def test_one_failing_present_item_among_passing_ones_fails(tree, capsys, order):
     write_json(tree / "build/signoff/library/report.json", report)
     passed, out, err = run(tree, capsys)
     assert not passed
-    assert any(f"lists {SCAN} as absent at {COOL}" in line for line in findings(err))
+    assert any(f"lists {SCAN} at {COOL} as absent" in line for line in findings(err))
 
 
 def test_passing_present_item_passes(tree, capsys):
@@ -350,7 +350,7 @@ def test_cell_with_no_liberty_item_fails(tree, capsys):
     assert not passed
     assert [line.split(": ", 1)[1] for line in findings(err)] == [
         f"report {tree}/build/signoff/library/report.json judges {LAST} at {COOL} in no "
-        "liberty item"]
+        f"liberty item (no liberty item {LAST}/{COOL}/...)"]
 
 
 def test_corner_listed_absent_fails(tree, capsys):
@@ -445,13 +445,11 @@ def test_missing_pending_list_fails(tree, capsys):
     assert findings(err) == [f"FAIL  pending list {tree}/signoff/pending is missing"]
 
 
-def test_committed_pending_rows_of_the_cool_sets_are_found():
+def test_committed_pending_list_names_no_validation_item():
     rows = [(number, line.split()[0]) for number, line in
             enumerate((ROOT / "signoff" / "pending").read_text().splitlines(), 1)
             if line.strip() and not line.startswith("#")]
-    found = pending_findings(rows, SETS, CELLS, "signoff/pending")
-    named = {line.split(" row ")[1].split()[0] for line in found}
-    assert {f"plan:corner:{COOL}_extracted", f"plan:corner:{COOL}_plain"} <= named
+    assert pending_findings(rows, SETS, CELLS, "signoff/pending") == []
 
 
 @pytest.mark.parametrize("key, target, covered", [

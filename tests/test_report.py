@@ -87,15 +87,18 @@ def test_table_without_unseen_points_cannot_be_reported(tmp_path):
         build(tmp_path, data)
 
 
-def test_constraints_at_a_validation_corner_are_reported_only(tmp_path):
-    folder = tmp_path / "build" / "results" / "tt_100C_1v80_extracted"
+def validation_report(tmp_path, data, corner="tt_100C_1v80", netlist="extracted"):
+    folder = tmp_path / "build" / "results" / f"{corner}_{netlist}"
     folder.mkdir(parents=True)
-    (folder / "cell.json").write_text(json.dumps(results(5.0)))
-    library = tmp_path / "validate" / "tt_100C_1v80_extracted" / "cell.lib"
+    (folder / "cell.json").write_text(json.dumps(data))
+    library = tmp_path / "validate" / f"{corner}_{netlist}" / "cell.lib"
     library.parent.mkdir(parents=True)
     library.write_text("library (x) { }\n")
-    path = report.write("tt_100C_1v80", "extracted", [library], "make lib", tmp_path,
-                        validation=True)
+    return report.write(corner, netlist, [library], "make lib", tmp_path, validation=True)
+
+
+def test_constraints_at_a_validation_corner_are_reported_only(tmp_path):
+    path = validation_report(tmp_path, results(5.0))
     assert "reported only" in path.read_text()
     assert report.check(path, tmp_path, set()) == []
     path.write_text(path.read_text().replace("rise_constraint", "cell_rise"))
@@ -200,3 +203,47 @@ def test_side_state_section_is_read_and_a_garbled_line_fails(tmp_path):
     bad = tmp_path / "accuracy_tt_100C_1v80.md"
     bad.write_text(text + " extra |\n")
     assert any("unparsed side-state line" in p for p in report.check(bad, tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Validation sets
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, corner, validation", [
+    ("accuracy_tt_025C_1v80_plain.md",     "tt_025C_1v80", True),
+    ("accuracy_tt_100C_1v80_extracted.md", "tt_100C_1v80", True),
+    ("accuracy_ss_125C_1v60.md",           "ss_125C_1v60", False),
+])
+def test_corner_and_set_are_read_from_the_report_name(tmp_path, name, corner, validation):
+    assert report.corner_of(tmp_path / "reports" / name) == (corner, validation)
+    netlist = name.removesuffix(".md").rsplit("_", 1)[1] if validation else "extracted"
+    assert report.report_path(corner, netlist, validation, tmp_path).name == name
+
+
+@pytest.mark.parametrize("netlist", ["extracted", "plain"])
+def test_plain_and_extracted_sets_of_one_corner_get_their_own_report(tmp_path, netlist):
+    path = validation_report(tmp_path, results(1.0), "tt_025C_1v80", netlist)
+    assert path == tmp_path / "reports" / f"accuracy_tt_025C_1v80_{netlist}.md"
+    assert path.read_text().startswith(f"# Accuracy at tt_025C_1v80, {netlist} netlist")
+    assert report.check(path, tmp_path, set()) == []
+
+
+def test_table_left_out_of_a_validation_library_fails_even_when_pending(tmp_path):
+    data = results(1.0)
+    data["left_out"] = {"D:GATE:setup_falling:rise_constraint": {}}
+    path = validation_report(tmp_path, data)
+    key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/tt_100C_1v80/D:GATE:setup_falling"
+    for pending in (set(), {key}, {f"{key}:rise_constraint"}):
+        problems = report.check(path, tmp_path, pending)
+        # the row of section 2 and the line of section 3
+        assert len(problems) == 2, problems
+        assert all("left out of a validation library" in p for p in problems)
+
+
+def test_table_not_built_for_a_validation_library_fails_even_when_pending(tmp_path):
+    data = results(1.0)
+    data["arcs"]["D:GATE:setup_falling"]["failed"] = {"fall_constraint": "SearchError: bracket"}
+    path = validation_report(tmp_path, data)
+    key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/tt_100C_1v80/D:GATE:setup_falling"
+    problem, = report.check(path, tmp_path, {f"{key}:fall_constraint"})
+    assert "fall_constraint is left out of a validation library" in problem

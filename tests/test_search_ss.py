@@ -44,7 +44,7 @@ HOLD_COUNTS = {"cold": 14, "warm": 10, "narrow": 2}
 class Cell:
     """Session and bench of one cell at ss_125C_1v60."""
 
-    def __init__(self, name):
+    def __init__(self, name, corner=CORNER, header_corner=HEADER):
         netlist = EXTRACTED / f"{name}.spice"
         if not netlist.is_file():
             pytest.fail(f"netlist build/extracted/{name}.spice is missing; "
@@ -52,21 +52,21 @@ class Cell:
         kit, config = Kit(), settings()
         self.cell = load(name)
         self.limits = limits_from(config)
-        header = read_header(kit.liberty_path(HEADER), [name])
+        header = read_header(kit.liberty_path(header_corner), [name])
         self.grids = header.grids[name]
         loads = [index_2 for (pin, _, _, table), (_, index_2) in self.grids.items()
                  if table == "cell_rise"]
         if not loads:
-            pytest.fail(f"{name} has no cell_rise table in the {HEADER} header")
+            pytest.fail(f"{name} has no cell_rise table in the {header_corner} header")
         self.load = loads[0][0]
         self.push_out = header.violation_delay_degrade_pct / 100.0
-        lines = circuit(self.cell, kit.models_path, CORNER.process, netlist, CORNER.vdd,
-                        config["spice"]["options"], title=f"{name} {CORNER.name} search test")
+        lines = circuit(self.cell, kit.models_path, corner.process, netlist, corner.vdd,
+                        config["spice"]["options"], title=f"{name} {corner.name} search test")
         try:
             self.session = Session(lines, kit.models_path, cache_folder=None)
         except SpiceError as error:
             pytest.fail(f"ngspice session for {name} did not open: {error}")
-        self.bench = Bench(self.session, self.cell, CORNER.vdd, CORNER.temp, header.thresholds,
+        self.bench = Bench(self.session, self.cell, corner.vdd, corner.temp, header.thresholds,
                            config["spice"]["max_step_ps"])
 
     def point(self, arc, related, constrained, rises=True):

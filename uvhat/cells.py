@@ -136,9 +136,11 @@ def load(name, folder=None):
             for state in arc.states:
                 for pin, level in state.items():
                     if pin == HISTORY:
-                        if level not in HISTORIES or kind != "ff":
+                        if level not in HISTORIES or kind != "ff" or \
+                                not arc.timing_type.startswith(("recovery", "removal")):
                             raise CellError(f"{path}: arc {arc.key} sets {HISTORY} to {level!r}; "
-                                            f"a flop's side takes one of {HISTORIES}")
+                                            f"a flop's recovery or removal side takes one of "
+                                            f"{HISTORIES}")
                         continue
                     if pin not in pins and pin not in stored:
                         raise CellError(f"{path}: arc {arc.key} names unknown pin {pin}")

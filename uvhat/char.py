@@ -104,7 +104,7 @@ class Job:
     @property
     def name(self):
         what = f"{self.arc} {self.role}" if self.arc else "capacitance"
-        if self.kind == "constraint" and self.tables:
+        if self.kind in ("constraint", "pulse") and self.tables:
             what += f" {self.tables[0]}"
         if self.role == "grid" and self.kind == "constraint" and self.points:
             if len(self.points) == 1:
@@ -624,9 +624,17 @@ def arc_states(arc):
 # Constraint evaluator
 # ----------------------------------------------------------------------------
 
-SEARCH_KINDS = ("narrow", "warm", "cold", "capped", "probes", "references")
+SEARCH_KINDS = ("narrow", "warm", "cold", "narrowest", "capped", "probes", "references")
 DELAY_KEY    = "delay"    # states record of a delay arc
 SIDE_PS      = 0.1        # a side state slower than this at one corner is swept too
+
+
+def _count_search(searches, log):
+    """Adds one search's record to a table's counts."""
+    searches[log["bracket"]] += 1
+    searches["capped"] += int(log["capped"])
+    searches["probes"] += log["probes"]
+    searches["references"] += log["references"]
 
 
 def _constraint_evaluator(job, bench, cell, config, header):
@@ -653,10 +661,7 @@ def _constraint_evaluator(job, bench, cell, config, header):
         except constraint_module.SearchError as error:
             raise CharError(f"{name} at related {related} ns, constrained "
                             f"{constrained} ns with {state}: {error}") from None
-        searches[log["bracket"]] += 1
-        searches["capped"] += int(log["capped"])
-        searches["probes"] += log["probes"]
-        searches["references"] += log["references"]
+        _count_search(searches, log)
         if solved is not None:
             solved[(related, constrained)] = value
         return value
@@ -706,10 +711,7 @@ def _pulse_evaluator(job, bench, cell, config, header):
                                                   limits, state, narrow=narrow)
         except constraint_module.SearchError as error:
             raise CharError(f"{name} at {slew} ns with {state}: {error}") from None
-        searches[log["bracket"] if log["bracket"] in searches else "cold"] += 1
-        searches["capped"] += int(log["capped"])
-        searches["probes"] += log["probes"]
-        searches["references"] += log["references"]
+        _count_search(searches, log)
         return value
 
     def evaluate(points):

@@ -214,9 +214,9 @@ def _char(args, validate):
 
 def _accuracy(args):
     from . import report
-    if not args.write:
-        return report.main_check(args.corners)
     shipped = {c.name for c in corner_module.shipped()}
+    if not args.write:
+        return report.main_check(args.corners, netlist=args.netlist, shipped=shipped)
     for corner in args.corners:
         folder = _output_path(ROOT, corner, args.netlist, "x", corner in shipped).parent
         libraries = sorted(folder.glob("*.lib"))

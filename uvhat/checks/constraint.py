@@ -18,6 +18,7 @@ from string import Template
 from liberty.parser import parse_liberty
 
 from uvhat import cells
+from uvhat.cells import HISTORIES, HISTORY, PULSE_TYPE
 from uvhat.checks import failed_lines, result_lines
 from uvhat.corner import parse as parse_corner
 from uvhat.kit import Kit
@@ -30,15 +31,19 @@ SETTINGS = Path(__file__).resolve().parent.parent / "settings.toml"
 TABLES = ("rise_constraint", "fall_constraint")
 
 # cell, timing_type and the tables tried in order; the clock gate's hold is
-# checked on its fall_constraint, where a late GATE fall can cut GCLK short
+# checked on its fall_constraint, where a late GATE fall can cut GCLK short,
+# and the flop's min_pulse_width on its clock's low pulse
 CHECKS = (
-    ("sky130_fd_sc_hd__dfrtp_4",  "setup_rising",  TABLES),
-    ("sky130_fd_sc_hd__dfrtp_4",  "hold_rising",   TABLES),
-    ("sky130_fd_sc_hd__dlxtp_1",  "setup_falling", TABLES),
-    ("sky130_fd_sc_hd__dlxtp_1",  "hold_falling",  TABLES),
-    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",  TABLES),
-    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",  ("fall_constraint",)),
-    ("sky130_fd_sc_hd__dlclkp_1", "hold_rising",   ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dfrtp_4",  "setup_rising",    TABLES),
+    ("sky130_fd_sc_hd__dfrtp_4",  "hold_rising",     TABLES),
+    ("sky130_fd_sc_hd__dfrtp_4",  "recovery_rising", ("rise_constraint",)),
+    ("sky130_fd_sc_hd__dfrtp_4",  "removal_rising",  ("rise_constraint",)),
+    ("sky130_fd_sc_hd__dfrtp_4",  "min_pulse_width", ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dlxtp_1",  "setup_falling",   TABLES),
+    ("sky130_fd_sc_hd__dlxtp_1",  "hold_falling",    TABLES),
+    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",    TABLES),
+    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",    ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dlclkp_1", "hold_rising",     ("fall_constraint",)),
 )
 
 PENDING     = "signoff/pending"
@@ -56,6 +61,8 @@ HIGH_NS     = 3.0
 PULSE       = 0.90
 READ_V      = 1e-5
 RUN_LIMIT_S = 300
+SPARE_NS    = 2.0
+NARROW_PS   = 0.001
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LOAD_AXIS    = "total_output_net_capacitance"
@@ -68,6 +75,10 @@ REQUIRED = ("skew", "high", "low", "start", "final")
 GATED    = ("clock_fall", "top", "pulse_low", "out_fall")
 RESULT   = re.compile(r"result\s+(\d+)\s+(\w+)(?:[ \t]+(\S+))?\s*")
 TEMP     = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+WIDTH_MEASURES = ("width", "lead_q", "trail_q", "settle", "late_high", "late_low", "start",
+                  "final")
+WIDTH_REQUIRED = ("width", "start", "final")
 
 
 class CheckError(RuntimeError):
@@ -89,22 +100,65 @@ class Kind:
     rising:      bool
     data_rising: bool = True
     gate:        bool = False
+    clear:       bool = False
+    pulse:       bool = False
+    history:     str = None
+    level:       float = None
 
     @classmethod
-    def of(cls, cell_kind, timing_type, table="rise_constraint"):
+    def of(cls, cell_kind, timing_type, table="rise_constraint", history=None, level=None):
+        """Kind of one deck; history and the data level are given for recovery, removal
+        and pulse width alone."""
         if cell_kind not in ("ff", "latch", "clock_gate"):
             raise CheckError(f"cell kind {cell_kind!r} is not ff, latch or clock_gate")
-        match = re.fullmatch(r"(setup|hold)_(rising|falling)", timing_type)
-        if match is None:
-            raise CheckError(f"timing_type {timing_type!r} is not a setup or hold type")
         if table not in TABLES:
             raise CheckError(f"table {table!r} is neither {' nor '.join(TABLES)}")
-        return cls(cell_kind == "ff", match.group(1) == "setup", match.group(2) == "rising",
-                   table == "rise_constraint", cell_kind == "clock_gate")
+        if timing_type == PULSE_TYPE:
+            return cls.of_pulse(cell_kind, table, history, level)
+        match = re.fullmatch(r"(setup|hold|recovery|removal)_(rising|falling)", timing_type)
+        if match is None:
+            raise CheckError(f"timing_type {timing_type!r} is not a setup, hold, recovery, "
+                             f"removal or {PULSE_TYPE} type")
+        clear = match.group(1) in ("recovery", "removal")
+        if clear:
+            if cell_kind != "ff":
+                raise CheckError(f"{timing_type} applies to a flop, not a {cell_kind}")
+            if table != "rise_constraint":
+                raise CheckError(f"{timing_type} is timed on the clear pin's release, "
+                                 f"a rise_constraint, not {table}")
+            if history not in HISTORIES:
+                raise CheckError(f"{timing_type} needs a history of the cleared state, "
+                                 f"{' or '.join(HISTORIES)}, not {history!r}")
+            if level != 1:
+                raise CheckError(f"{timing_type} needs the data level 1, which the flop "
+                                 f"captures, not {level!r}")
+        elif history is not None or level is not None:
+            raise CheckError(f"{timing_type} takes no history or data level")
+        return cls(cell_kind == "ff", match.group(1) in ("setup", "recovery"),
+                   match.group(2) == "rising", table == "rise_constraint",
+                   cell_kind == "clock_gate", clear, history=history,
+                   level=None if level is None else float(level))
+
+    @classmethod
+    def of_pulse(cls, cell_kind, table, history, level):
+        high = table == "rise_constraint"
+        if cell_kind == "clock_gate":
+            raise CheckError(f"{PULSE_TYPE} of a clock gate is not checked")
+        if cell_kind == "latch" and not high:
+            raise CheckError(f"a latch opens on a high pulse; its {PULSE_TYPE} has no {table}")
+        if history is not None:
+            raise CheckError(f"{PULSE_TYPE} takes no history, not {history!r}")
+        if level not in (0, 1):
+            raise CheckError(f"{PULSE_TYPE} needs the data level 0 or 1, not {level!r}")
+        return cls(cell_kind == "ff", False, high, level == 1, pulse=True, level=float(level))
 
     @property
     def name(self):
         cell = "clock gate" if self.gate else "flop" if self.flop else "latch"
+        if self.pulse:
+            return f"{cell} {'high' if self.rising else 'low'} pulse, data {self.level:g}"
+        if self.clear:
+            return f"{cell} {'recovery' if self.setup else 'removal'}, history {self.history}"
         return (f"{cell} {'setup' if self.setup else 'hold'}, "
                 f"data {'rising' if self.data_rising else 'falling'}")
 
@@ -123,20 +177,26 @@ class Kind:
 
     @property
     def output_edge(self):
-        """Output edge of a capture; for a latch hold, of the failure."""
-        if self.gate:
+        """Output edge of a capture; for a latch hold or a removal, of the failure."""
+        if self.gate or self.clear:
             return "rise"
+        if self.pulse:
+            return "rise" if self.level == 1.0 else "fall"
         flop_hold = self.flop and not self.setup
         return "rise" if self.data_rising != flop_hold else "fall"
 
     @property
     def start_level(self):
         """Level of D, and of a flop's or latch's output, at time 0 and at the watch time."""
+        if self.clear:
+            return self.old_level
         return self.new_level if self.flop and not self.setup else self.old_level
 
     @property
     def captured_level(self):
         """Output level of a passing run; for a clock gate, the GATE level it latches."""
+        if self.pulse:
+            return self.level
         return self.new_level if self.setup else self.old_level
 
     @property
@@ -146,8 +206,11 @@ class Kind:
 
     @property
     def output_start(self):
-        """Output level at the watch time; a clock gate's output is low while CLK is low."""
-        return 0.0 if self.gate else self.start_level
+        """Output level at the watch time; a clock gate's output is low while CLK is low,
+        and a cleared flop's Q is low."""
+        if self.pulse:
+            return 1.0 - self.level
+        return 0.0 if self.gate or self.clear else self.start_level
 
     @property
     def enables(self):
@@ -155,11 +218,31 @@ class Kind:
         return self.gate and self.captured_level == 1.0
 
     @property
+    def clocked(self):
+        """A flop whose state is clocked in before the window."""
+        return self.flop and self.history != "held"
+
+    @property
+    def leading(self):
+        """The output of a pulse-width deck moves at the pulse's leading edge: a rising-edge
+        flop's high pulse and a latch's high pulse."""
+        return self.pulse and self.rising
+
+    @property
+    def pulse_edges(self):
+        """Leading and trailing edge of a pulse."""
+        return ("rise", "fall") if self.rising else ("fall", "rise")
+
+    @property
     def measures(self):
+        if self.pulse:
+            return WIDTH_MEASURES
         return MEASURES + GATED if self.gate else MEASURES
 
     @property
     def required(self):
+        if self.pulse:
+            return WIDTH_REQUIRED
         return REQUIRED + ("clock_fall",) if self.gate else REQUIRED
 
 
@@ -210,6 +293,45 @@ def axis(table, name, template, where, path):
 def middle_index(index_1, index_2):
     """Row and column of the checked point: index n // 2 of each axis."""
     return len(index_1) // 2, len(index_2) // 2
+
+
+def narrowest(slew):
+    """Narrowest pulse that reaches both rails, 50 % to 50 %: the full ramp."""
+    return slew / 0.6
+
+
+def pulse_index(slews, widths, tolerance):
+    """Index of the checked pulse width: the smallest slew whose width is above the
+    narrowest pulse, else the middle one."""
+    rails = [narrowest(slew) for slew in slews]
+    below = [i for i, (width, r) in enumerate(zip(widths, rails)) if width < r - tolerance]
+    if below:
+        i = below[0]
+        raise CheckError(f"width {widths[i]:g} at slew {slews[i]:g} is below the narrowest "
+                         f"pulse {rails[i]:g}")
+    above = [i for i, (width, r) in enumerate(zip(widths, rails)) if width > r + tolerance]
+    return above[0] if above else len(slews) // 2
+
+
+def pulse_entry(table, index_1, time_scale, where, path):
+    """Slew and width in seconds of the checked entry of a one-axis pulse-width table."""
+    if table.get_attributes("index_2"):
+        raise CheckError(f"{path}: {where} has an index_2; a pulse width has one axis")
+    if not index_1:
+        raise CheckError(f"{path}: {where} has an empty axis")
+    try:
+        values = table.get_array("values")
+    except (KeyError, ValueError, TypeError):
+        raise CheckError(f"{path}: {where} lacks readable values") from None
+    if values.shape != (1, len(index_1)):
+        raise CheckError(f"{path}: {where} values are {values.shape}, "
+                         f"index_1 holds {len(index_1)}")
+    widths = [float(v) for v in values[0]]
+    try:
+        i = pulse_index(index_1, widths, NARROW_PS * 1e-12 / time_scale)
+    except CheckError as error:
+        raise CheckError(f"{path}: {where}: {error}") from None
+    return index_1[i] * time_scale, widths[i] * time_scale
 
 
 def unit(library, name, units, path):
@@ -290,6 +412,13 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D", tabl
     # grid point
     where = f"{where} {name}"
     index_1 = axis(table, "index_1", None, where, path)
+    if timing_type == PULSE_TYPE:
+        slew, value = pulse_entry(table, index_1, time_scale, where, path)
+        return Point(cell=cell, timing_type=timing_type, related_pin=related_pin,
+                     related_slew=slew, data_slew=slew, value=value,
+                     degrade=float(value_of(degrade)) / 100.0,
+                     load=output_load(library, group, outputs, path) * load_scale,
+                     table=name)
     index_2 = axis(table, "index_2", None, where, path)
     if not index_1 or not index_2:
         raise CheckError(f"{path}: {where} has an empty axis")
@@ -333,15 +462,15 @@ def state(kind, related_ramp, data_ramp):
     data    = [(0.0, kind.start_level)]
     t = GAP_NS * 1e-9
 
-    # state pulse
-    if kind.flop:
+    # state pulse, none in a held history
+    if kind.clocked:
         related += [(t, idle), (t + related_ramp, active)]
         t += 2 * related_ramp + settle
         related += [(t, active), (t + related_ramp, idle)]
         t += related_ramp
 
     # data back to the old value
-    if kind.flop and not kind.setup:
+    if kind.flop and not kind.setup and not kind.clear:
         t += settle
         data += [(t, kind.start_level), (t + data_ramp, kind.old_level)]
         t += data_ramp
@@ -374,6 +503,42 @@ def timeline(kind, related_ramp, data_ramp, offset):
     return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9, fall)
 
 
+def pulse_timeline(kind, ramp, width):
+    """Waveforms and stop time of one pulse width, from the point and that width alone;
+    the pulsed pin's wave is kept as related and D's as data."""
+    if width < ramp - 1e-18:
+        raise CheckError(f"a pulse of {width * 1e12:.2f} ps does not reach both rails "
+                         f"with {ramp * 1e12:.2f} ps ramps")
+    settle = SETTLE_NS * 1e-9
+    before, after = 1.0 - kind.level, kind.level
+    t = GAP_NS * 1e-9
+
+    # old value: a flop's clock edge, or a latch closing
+    if kind.flop:
+        pulsed = [(0.0, 0.0), (t, 0.0), (t + ramp, 1.0)]
+        t += ramp + settle
+        if kind.rising:
+            pulsed += [(t, 1.0), (t + ramp, 0.0)]
+            t += ramp + settle
+    else:
+        pulsed = [(0.0, 1.0), (t, 1.0), (t + ramp, 0.0)]
+        t += ramp + settle
+
+    # data to the new value
+    data  = [(0.0, before), (t, before), (t + ramp, after)]
+    watch = t + ramp + settle
+
+    # the pulse, 50 % to 50 %; at r it has no flat top
+    idle, active = (0.0, 1.0) if kind.rising else (1.0, 0.0)
+    start = watch + GAP_NS * 1e-9
+    pulsed += [(start, idle), (start + ramp, active)]
+    if width > ramp + 1e-15:
+        pulsed += [(start + width, active)]
+    end = start + width + ramp
+    pulsed += [(end, idle)]
+    return Probe(width, pulsed, data, watch, end + TAIL_NS * 1e-9)
+
+
 def pwl(wave, vdd):
     times = [t for t, _ in wave]
     if any(b <= a for a, b in zip(times, times[1:])):
@@ -388,6 +553,27 @@ def distance(point):
 def offsets(point):
     steps = [point.value + k * STEP_PS * 1e-12 for k in range(-STEPS, STEPS + 1)]
     return [distance(point), *steps]
+
+
+def reaches(width, point):
+    """A pulse width that reaches both rails at the point's slew."""
+    return width >= narrowest(point.related_slew) - 1e-18
+
+
+def widths(point):
+    """Reference pulse of r + 2 ns and the stepped widths that reach both rails, with
+    their steps; a narrower step is not run and fails."""
+    stepped = [(k, point.value + k * STEP_PS * 1e-12) for k in range(-STEPS, STEPS + 1)]
+    kept = [(k, width) for k, width in stepped if reaches(width, point)]
+    reference = narrowest(point.related_slew) + SPARE_NS * 1e-9
+    return [reference, *[width for _, width in kept]], [k for k, _ in kept]
+
+
+def trials(point, kind):
+    """Offsets or widths of one deck, the reference first, and the step of each other."""
+    if kind.pulse:
+        return widths(point)
+    return offsets(point), list(range(-STEPS, STEPS + 1))
 
 
 # ----------------------------------------------------------------------------
@@ -406,9 +592,11 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
     outputs = cell.outputs
     if len(outputs) != 1:
         raise CheckError(f"{cell.name} has outputs {outputs}, expected one")
+    settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
+    if kind.pulse:
+        return width_runs(point, kind, cell, offsets, data_pin, vdd, max_step, settled)
     run   = Template((DECKS / "constraint_run.sp").read_text())
     pulse = Template((DECKS / "constraint_gate.sp").read_text())
-    settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
     probes = [timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offset)
               for offset in offsets]
 
@@ -440,14 +628,42 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
     return probes, texts
 
 
-def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
+def width_runs(point, kind, cell, widths, data_pin, vdd, max_step, settled):
+    """Probe and deck text of each pulse width; a run's text depends on its own width alone."""
+    run = Template((DECKS / "constraint_width.sp").read_text())
+    probes = [pulse_timeline(kind, narrowest(point.related_slew), width) for width in widths]
+    lead, trail = kind.pulse_edges
+    texts = [run.substitute(
+        run         = i,
+        pin         = point.related_pin.lower(),
+        data        = data_pin.lower(),
+        output      = cell.outputs[0].lower(),
+        pin_pwl     = pwl(probe.related, vdd),
+        data_pwl    = pwl(probe.data, vdd),
+        step        = f"{max_step:.6g}",
+        max_step    = f"{max_step:.6g}",
+        stop        = f"{probe.stop:.12g}",
+        end         = f"{probe.stop - max_step:.12g}",
+        watch       = f"{probe.watch:.12g}",
+        half        = f"{vdd / 2:.6g}",
+        settled     = f"{settled * vdd:.6g}",
+        lead_edge   = lead,
+        trail_edge  = trail,
+        output_edge = kind.output_edge) for i, probe in enumerate(probes)]
+    return probes, texts
+
+
+def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D", side=None, case=""):
+    """Deck of one kind; side holds the levels of the other inputs, the arc's own
+    side by default, and case names a history or data level in the title."""
     options, _ = settings()
     vdd = corner.vdd
-    probes, texts = runs(point, kind, corner, cell, offsets(point), data_pin)
+    probes, texts = runs(point, kind, corner, cell, trials(point, kind)[0], data_pin)
     output = cell.outputs[0].lower()
 
     # inputs as in run 0
-    arc = cell.arc(f"{data_pin}:{point.related_pin}:{point.timing_type}")
+    if side is None:
+        side = cell.arc(f"{data_pin}:{point.related_pin}:{point.timing_type}").side
     sources = []
     for pin in cell.inputs:
         node = pin.lower()
@@ -455,13 +671,15 @@ def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D"):
             sources.append(f"v_{node} {node} 0 pwl({pwl(probes[0].data, vdd)})")
         elif pin == point.related_pin:
             sources.append(f"v_{node} {node} 0 pwl({pwl(probes[0].related, vdd)})")
-        elif pin in arc.side:
-            sources.append(f"v_{node} {node} 0 {float(arc.side[pin]) * vdd:.6g}")
+        elif pin in side:
+            sources.append(f"v_{node} {node} 0 {float(side[pin]) * vdd:.6g}")
         else:
-            raise CheckError(f"{cell.name} arc {arc.key} gives no level for input {pin}")
+            raise CheckError(f"{cell.name} {point.timing_type} with {side} gives no level "
+                             f"for input {pin}")
 
+    title = f"{cell.name} {point.timing_type} constraint check at {corner.name}"
     text = Template((DECKS / "constraint.sp").read_text()).substitute(
-        title=f"{cell.name} {point.timing_type} constraint check at {corner.name}",
+        title=f"{title}, {case}" if case else title,
         models=models, process=corner.process, netlist=netlist, vdd=f"{vdd:.6g}",
         sources="\n".join(sources), output=output, load=f"{point.load:.6g}",
         ports=" ".join(p.lower() for p in ports), cell=cell.name, options=options,
@@ -552,6 +770,8 @@ def near(value, rail, vdd):
 
 
 def delay(kind, values):
+    if kind.pulse:
+        return values["lead_q"] if kind.leading else values["trail_q"]
     return values["edge_q"] if kind.flop or kind.gate else values["data_q"]
 
 
@@ -585,7 +805,9 @@ def passes(kind, values, limit, vdd):
             return pulses(values, limit, vdd)
         return near(values["high"], 0.0, vdd) and near(values["low"], 0.0, vdd)
     captured = kind.captured_level * vdd
-    if not kind.flop and not kind.setup:
+    if kind.clear and not kind.setup:
+        return near(values["high"], 0.0, vdd) and near(values["low"], 0.0, vdd)
+    if not kind.flop and not kind.setup and not kind.pulse:
         return near(values["high"], captured, vdd) and near(values["low"], captured, vdd)
     measured = delay(kind, values)
     if measured is None or limit is None or measured > limit:
@@ -597,10 +819,15 @@ def passes(kind, values, limit, vdd):
 
 
 def confirm_run(kind, values, offset, vdd, run, fall=None):
-    skew = values["skew"] if not kind.setup else -values["skew"]
-    if abs(skew - offset) > SKEW_PS * 1e-12:
-        raise CheckError(f"run {run} placed D at {skew * 1e12:.2f} ps, "
-                         f"intended {offset * 1e12:.2f} ps")
+    if kind.pulse:
+        if abs(values["width"] - offset) > SKEW_PS * 1e-12:
+            raise CheckError(f"run {run} made a pulse of {values['width'] * 1e12:.2f} ps, "
+                             f"intended {offset * 1e12:.2f} ps")
+    else:
+        skew = values["skew"] if not kind.setup else -values["skew"]
+        if abs(skew - offset) > SKEW_PS * 1e-12:
+            raise CheckError(f"run {run} placed D at {skew * 1e12:.2f} ps, "
+                             f"intended {offset * 1e12:.2f} ps")
     if not near(values["start"], kind.output_start * vdd, vdd):
         raise CheckError(f"run {run} started with the output at {values['start']:.4g} V, "
                          f"expected {kind.output_start * vdd:.4g} V")
@@ -616,7 +843,8 @@ def reference_limit(kind, reference, degrade):
         if None in t0:
             raise CheckError("the reference run did not pulse the output")
         return tuple(t * (1 + degrade) for t in t0)
-    if kind.gate or not (kind.setup or kind.flop):
+    stands = kind.clear and not kind.setup
+    if kind.gate or stands or not (kind.setup or kind.flop or kind.pulse):
         return None
     t0 = delay(kind, reference)
     if t0 is None:
@@ -636,6 +864,35 @@ def boundary(results):
             break
         found = step
     return found
+
+
+def stepped_boundary(steps, passed):
+    """Boundary from the step of each stepped run and its pass; a step left unrun, a
+    pulse narrower than r, fails."""
+    if len(steps) != len(passed):
+        raise CheckError(f"{len(passed)} stepped runs for {len(steps)} steps")
+    judged = list(zip(steps, passed))
+    judged += [(k, False) for k in range(-STEPS, STEPS + 1) if k not in steps]
+    return boundary(judged)
+
+
+def worst(found):
+    """Largest boundary over the decks of one check (histories or data levels); None
+    when the largest step of one deck fails."""
+    if not found:
+        raise CheckError("no deck was stepped")
+    if any(step is None for step in found):
+        return None
+    return max(found)
+
+
+def described(found):
+    """One deck's boundary in steps, as printed."""
+    if found is None:
+        return f"> {STEPS * STEP_PS:+g} ps"
+    if found == -STEPS:
+        return f"<= {-STEPS * STEP_PS:+g} ps"
+    return f"{found * STEP_PS:+g} ps"
 
 
 def within(difference_ps, limit_ps=LIMIT_PS):
@@ -669,12 +926,93 @@ class Outcome:
             verdict = self.reason
         elif self.reason:
             verdict += f"  {self.reason}"
-        return (f"{self.cell:<26} {self.timing:<14} {self.table or '-':<16} {self.corner:<13} "
+        return (f"{self.cell:<26} {self.timing:<15} {self.table or '-':<16} {self.corner:<13} "
                 f"{self.point or '-':<20} {value} {found} {difference}  {verdict}")
 
 
-HEADING = (f"{'cell':<26} {'timing_type':<14} {'table':<16} {'corner':<13} "
+HEADING = (f"{'cell':<26} {'timing_type':<15} {'table':<16} {'corner':<13} "
            f"{'point (ns)':<20} {'value ns':>9} {'bound ns':>9} {'ps':>6}  result")
+
+
+def constrained_arc(cell, timing_type):
+    """Arc a check reads: on the data pin for setup and hold, on the clear pin for
+    recovery and removal, on the clock for a pulse width."""
+    if timing_type == PULSE_TYPE:
+        pins = [p for p in cell.inputs if cell.pins[p].get("clock")]
+    elif timing_type.startswith(("recovery", "removal")):
+        clear = cell.group.get("clear", "") if cell.kind == "ff" else ""
+        pins = [p for p in cell.inputs if re.search(rf"\b{p}\b", clear)]
+    else:
+        pins = [cell.data_pin]
+    arcs = [a for a in cell.arcs if a.pin in pins and a.timing_type == timing_type]
+    if len(arcs) != 1:
+        raise CheckError(f"{cell.name} describes {len(arcs)} {timing_type} arcs on "
+                         f"{', '.join(pins) or 'no pin'}")
+    return arcs[0]
+
+
+def cases(cell, arc, point):
+    """(name, side levels, kind) of each deck of one check: one for setup and hold,
+    one a history for recovery and removal, one a data level for a pulse width."""
+    if not (arc.is_pulse or arc.timing_type.startswith(("recovery", "removal"))):
+        return [("", dict(arc.side), Kind.of(cell.kind, point.timing_type, point.table))]
+    if arc.is_pulse:
+        edge = "clocked_on" if cell.kind == "ff" else "enable"
+        if cell.group.get(edge) != arc.pin:
+            raise CheckError(f"{cell.name} {edge} is {cell.group.get(edge)!r}; the pulse "
+                             f"check times {arc.pin} as a rising-edge clock or high enable")
+    found = []
+    for state in arc.states:
+        side = dict(state)
+        history = side.pop(HISTORY, None)
+        level = side.get(cell.data_pin)
+        kind = Kind.of(cell.kind, point.timing_type, point.table, history, level)
+        found.append((history if kind.clear else f"{cell.data_pin}={level}", side, kind))
+    names = [name for name, _, _ in found]
+    if len(set(names)) != len(names):
+        raise CheckError(f"{arc.key} sweeps {names}, which repeat")
+    if arc.timing_type.startswith(("recovery", "removal")) and sorted(names) != sorted(HISTORIES):
+        raise CheckError(f"{arc.key} sweeps histories {names}; its table is the larger "
+                         f"of {' and '.join(HISTORIES)}")
+    return found
+
+
+def step_deck(point, kind, corner, ports, netlist, models, cell, data_pin, side, case,
+              deck_folder):
+    """Boundary in steps of one deck; None when its largest step fails."""
+    text, probes = deck(point, kind, corner, ports, netlist, models, cell, data_pin, side,
+                        case)
+    output = run_deck(text, deck_folder)
+    results = read_results(output, len(probes), corner.temp, kind.measures, kind.required)
+    for run, (values, probe) in enumerate(zip(results, probes)):
+        confirm_run(kind, values, probe.offset, corner.vdd, run, probe.fall)
+
+    # reference
+    reference = results[0]
+    limit = reference_limit(kind, reference, point.degrade)
+    if not passes(kind, reference, limit, corner.vdd):
+        raise CheckError(f"the reference run{' of ' + case if case else ''} fails its own "
+                         "pass condition")
+
+    # stepped offsets
+    steps = trials(point, kind)[1]
+    return stepped_boundary(steps, [passes(kind, values, limit, corner.vdd)
+                                    for values in results[1:]])
+
+
+def judge(outcome, found, notes=""):
+    """Boundary, difference and verdict of an outcome from its worst step; notes give
+    the boundary of each deck."""
+    if found is None or found == -STEPS:
+        reason = (f"boundary more than {STEPS * STEP_PS:g} ps from the table "
+                  f"({'no' if found is None else 'every'} stepped offset passes)")
+    else:
+        outcome.boundary = outcome.value + found * STEP_PS * 1e-12
+        outcome.difference = found * STEP_PS
+        outcome.passed = within(outcome.difference)
+        reason = "" if outcome.passed else f"more than {LIMIT_PS:g} ps from the table"
+    outcome.reason = f"{reason} ({notes})" if reason and notes else reason or notes
+    return outcome
 
 
 def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder,
@@ -684,15 +1022,12 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
     try:
         corner = parse_corner(corner_name)
         cell = cells.load(cell_name)
-        arcs = [a for a in cell.arcs if a.pin == cell.data_pin and a.timing_type == timing_type]
-        if len(arcs) != 1:
-            raise CheckError(f"{cell_name} describes {len(arcs)} {timing_type} arcs")
-        arc = arcs[0]
+        arc = constrained_arc(cell, timing_type)
 
         # table, or both left out on the pending list
         try:
             point = read_point(Path(folder) / f"{cell_name}.lib", cell_name, timing_type,
-                               arc.related_pin, cell.outputs, cell.data_pin, tables)
+                               arc.related_pin, cell.outputs, arc.pin, tables)
         except LeftOut as missing:
             if all(covered(pending, cell_name, corner_name, arc.key, t) for t in tables):
                 outcome.left_out = True
@@ -700,38 +1035,25 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
                 return outcome
             raise LeftOut(f"{missing}, and {pending_name} does not cover "
                           f"{' and '.join(tables)} of {arc.key}") from None
-        kind = Kind.of(cell.kind, timing_type, point.table)
         outcome.table = point.table
         outcome.point = f"{point.related_slew * 1e9:g}, {point.data_slew * 1e9:g}"
+        if arc.is_pulse:
+            outcome.point = f"{point.related_slew * 1e9:g}"
         outcome.value = point.value
+        decks = cases(cell, arc, point)
 
+        # one deck per history or data level; the table is the largest of them
         ports, netlist = read_netlist(Path(extracted) / f"{cell_name}.spice", cell_name)
-        text, probes = deck(point, kind, corner, ports, netlist, models, cell, cell.data_pin)
-        deck_folder = Path(run_folder) / f"{corner_name}_{cell_name}_{timing_type}_{point.table}"
-        output = run_deck(text, deck_folder)
-        results = read_results(output, len(probes), corner.temp, kind.measures, kind.required)
-        for run, (values, probe) in enumerate(zip(results, probes)):
-            confirm_run(kind, values, probe.offset, corner.vdd, run, probe.fall)
-
-        # reference
-        reference = results[0]
-        limit = reference_limit(kind, reference, point.degrade)
-        if not passes(kind, reference, limit, corner.vdd):
-            raise CheckError("the reference run fails its own pass condition")
-
-        # stepped offsets
-        stepped = [(k, passes(kind, values, limit, corner.vdd))
-                   for k, values in zip(range(-STEPS, STEPS + 1), results[1:])]
-        found = boundary(stepped)
-        if found is None or found == -STEPS:
-            outcome.reason = (f"boundary more than {STEPS * STEP_PS:g} ps from the table "
-                              f"({'no' if found is None else 'every'} stepped offset passes)")
-            return outcome
-        outcome.boundary = point.value + found * STEP_PS * 1e-12
-        outcome.difference = found * STEP_PS
-        outcome.passed = within(outcome.difference)
-        if not outcome.passed:
-            outcome.reason = f"more than {LIMIT_PS:g} ps from the table"
+        data_pin = cell.data_pin if arc.is_pulse else arc.pin
+        name = f"{corner_name}_{cell_name}_{timing_type}_{point.table}"
+        found = []
+        for case, side, kind in decks:
+            folder_name = f"{name}_{case.replace('=', '')}" if case else name
+            found.append(step_deck(point, kind, corner, ports, netlist, models, cell, data_pin,
+                                   side, case, Path(run_folder) / folder_name))
+        notes = ", ".join(f"{case} {described(k)}" for (case, _, _), k in zip(decks, found)
+                          if case)
+        judge(outcome, worst(found), notes)
     except Exception as error:
         outcome.reason = f"{type(error).__name__}: {error}"
     return outcome

@@ -147,21 +147,25 @@ def is_number(value):
             and math.isfinite(value))
 
 
+def _presence(report, prefix, what):
+    """Findings on one corner or cell: listed as absent, or judged in no item."""
+    present  = f"{prefix}/present"
+    absent   = sorted({status for name, status in report.items
+                       if name == present and status != PASSED})
+    findings = []
+    if absent:
+        findings.append(f"report {report.path} lists {what} as absent "
+                        f"(liberty item {present}: {', '.join(absent)})")
+    if not any(name.startswith(f"{prefix}/") and name != present for name, _ in report.items):
+        findings.append(f"report {report.path} judges {what} in no liberty item "
+                        f"(no liberty item {prefix}/...)")
+    return findings
+
+
 def report_findings(report, validation_set, cells):
     """Findings on one set's corner, reference figure and cells in its report."""
     corner   = validation_set.corner
-    findings = []
-
-    # corner
-    present = f"{corner}/present"
-    absent  = sorted({status for name, status in report.items
-                      if name == present and status != PASSED})
-    if absent:
-        findings.append(f"report {report.path} lists corner {corner} as absent "
-                        f"(liberty item {present}: {', '.join(absent)})")
-    if not any(name.startswith(f"{corner}/") and name != present for name, _ in report.items):
-        findings.append(f"report {report.path} lacks corner {corner} "
-                        f"(no liberty item {corner}/...)")
+    findings = _presence(report, corner, f"corner {corner}")
 
     # reference figure
     figure = validation_set.figure
@@ -173,16 +177,7 @@ def report_findings(report, validation_set, cells):
 
     # cells
     for cell in cells:
-        present = f"{cell}/{corner}/present"
-        absent  = sorted({status for name, status in report.items
-                          if name == present and status != PASSED})
-        if absent:
-            findings.append(f"report {report.path} lists {cell} as absent at {corner} "
-                            f"(liberty item {present}: {', '.join(absent)})")
-        if not any(name.startswith(f"{cell}/{corner}/") and name != present
-                   for name, _ in report.items):
-            findings.append(f"report {report.path} judges {cell} at {corner} in no "
-                            f"liberty item")
+        findings += _presence(report, f"{cell}/{corner}", f"{cell} at {corner}")
     return findings
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells import HISTORY, assignments
+from ..cells import HISTORY, assignments, evaluate
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
 from .waveform import MeasureError, Wave, crossing, full_ramp, level_at, stays
 
@@ -15,7 +15,8 @@ class SearchError(MeasureError):
     pass
 
 
-EARLY_TYPES = ("setup", "recovery")     # the constrained edge comes before the related one
+EARLY_TYPES  = ("setup", "recovery")     # the constrained edge comes before the related one
+FORCED_TYPES = ("recovery", "removal")   # the constrained pin forces the output until its edge
 
 
 @dataclass
@@ -202,13 +203,14 @@ def expectation(cell, arc, data_rises, state=None):
 
     # recovery and removal: the pin holds the output forced until its edge; a
     # recovery passes when the clock captures, a removal when the output stands
-    if arc.timing_type.startswith(("recovery", "removal")):
-        if cell.kind != "ff":
-            raise SearchError(f"{arc.key}: recovery and removal apply to flops")
-        forced = after(old, 0)
-        if after(old, 1) != forced:
-            raise SearchError(f"{arc.key} with {state}: {arc.pin} at {old} does not force "
-                              "the output")
+    if arc.timing_type.startswith(FORCED_TYPES):
+        forcing = [kind for kind in ("clear", "preset")
+                   if cell.kind == "ff" and kind in cell.group and
+                   evaluate(cell.group[kind], {**levels, arc.pin: old})]
+        if not forcing:
+            raise SearchError(f"{arc.key} with {state}: {arc.pin} at {old} asserts no clear "
+                              "or preset of a flop")
+        forced = 0 if forcing[0] == "clear" else 1
         captured = after(new, forced)
         if captured == forced:
             raise SearchError(f"{arc.key} with {state} never moves the output; "
@@ -299,9 +301,9 @@ class ConstraintBench:
         self.settle           = bench.settle(load)
         self.d                = distance(related_slew, constrained_slew, limits)
         self.expect           = expectation(self.cell, arc, data_rises, self.state)
-        if self.history == "held" and self.expect.pulse != self.expect.final:
-            raise SearchError(f"{arc.key} with {self.state}: a held history needs levels "
-                              "that force the state without a clock edge")
+        if self.history == "held" and not arc.timing_type.startswith(FORCED_TYPES):
+            raise SearchError(f"{arc.key}: a held history needs a pin that forces the state "
+                              "without a clock edge, as in recovery and removal")
 
     # reference delay
     @property

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from ..cells import assignments, evaluate
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
 from .constraint import Probe, SearchError, _scaled, search
@@ -195,10 +197,16 @@ class PulseBench:
             time, value = vectors["time"], vectors[node]
             band = (target - stand, target + stand)
             if expect.test == "stand":
-                # the output must reach the new level and stay there
+                # the output must reach the new level and stay there, and must not
+                # rise from its lowest level by more than the band on the way, so
+                # that a runt pulse before it settles fails as one after
                 entered = crossing(time, value, band[1], False, after=watch, before=stop)
                 held = entered is not None and stays(time, value, *band, entered, stop)
-                return {"held": bool(held)}
+                window = np.asarray(value)[(np.asarray(time) >= watch) &
+                                           (np.asarray(time) <= stop)]
+                rebound = float(np.max(window - np.minimum.accumulate(window))) \
+                    if window.size else 0.0
+                return {"held": bool(held and rebound <= stand)}
             t50 = crossing(time, value, vdd / 2.0, rising, after=watch, before=stop)
             if t50 is None:
                 return {"delay": None, "settled": False}
@@ -252,16 +260,19 @@ def pulse_point(bench, arc, slew, high, load, push_out, limits, state, warm=None
     limit = _scaled(t0, 1.0 + push_out)
     log = {"probes": 1, "bracket": "narrowest", "steps": 0, "false_position": 0,
            "capped": False, "t0": t0, "references": references}
-    if point.probe(point.r, limit).passed:
+    narrowest = point.probe(point.r, limit)
+    if narrowest.passed:
         return point.r, log
     centre = point.r + REFERENCE_NS / 2
 
+    # the cold bracket's lower end is the narrowest pulse, already run
     def probe(offset):
+        if offset == -REFERENCE_NS / 2:
+            return narrowest
         return point.probe(centre + offset, limit)
 
     shifted_warm = None if warm is None else (warm[0] - centre, warm[1])
     shifted_narrow = None if narrow is None else narrow - centre
     value, found = search(probe, REFERENCE_NS / 2, limits, shifted_warm, shifted_narrow)
-    found["probes"] += 1
     found["t0"], found["references"] = t0, references
     return centre + value, found

@@ -15,25 +15,26 @@ The stages and their modules are listed in the following table.
 | cells       | `cells/*.toml`                | pins, state group, arcs                          |
 | simulation  | `uvhat/ngspice.py`            | measured values, echoed temperature, cache       |
 | decks       | `uvhat/decks/*.sp`            | testbench circuit and transient controls         |
-| measurement | `uvhat/measure/`              | delay, transition, setup, hold, capacitance      |
+| measurement | `uvhat/measure/`              | delay, transition, setup, hold, recovery, removal, pulse width, capacitance |
 | jobs        | `uvhat/char.py`               | worker pool, refinement rounds, results          |
 | tables      | `uvhat/tables.py`             | interpolation as OpenSTA does it, refinement     |
 | Liberty     | `uvhat/liberty.py`            | `lib/CORNER/CELL.lib`, `validate/CORNER_NETLIST/CELL.lib` |
 | merge       | `uvhat/merge.py`              | `SET/merged/LIBRARY.lib`, one library per set and corner |
-| own checks  | `uvhat/checks/`               | independent constraint check, temperature check, Yosys mapping |
+| own checks  | `uvhat/checks/`               | independent constraint check, temperature check, Yosys mapping, validation presence |
+| histograms  | `uvhat/histograms.py`         | `reports/reference_CORNER_NETLIST.md` and PNG from signoff's reference CSV |
 
 The cells and their arcs are listed in the following table. A select pin's tables (SCE of the scan flop, DE of the enable flop) are searched storing either level.
 
 | cell                        | state group                              | delay arcs                     | constraint arcs                                  |
 |-----------------------------|------------------------------------------|--------------------------------|--------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_4    | ff, clear !RESET_B                       | CLK to Q rising_edge           | D setup_rising and hold_rising                   |
-| sky130_fd_sc_hd__dlxtp_1    | latch, enable GATE                       | D to Q, GATE to Q rising_edge  | D setup_falling and hold_falling                 |
-| sky130_fd_sc_hd__dlclkp_1   | statetable, `latch_posedge`              | CLK to GCLK combinational      | GATE setup_rising and hold_rising                |
-| sky130_fd_sc_hd__sdlclkp_4  | statetable, `latch_posedge_precontrol`   | CLK to GCLK combinational      | GATE and SCE setup_rising and hold_rising        |
-| sky130_fd_sc_hd__sdfxtp_1   | ff, next_state (D&!SCE)\|(SCD&SCE)       | CLK to Q rising_edge           | D, SCD and SCE setup_rising and hold_rising      |
-| sky130_fd_sc_hd__edfxtp_1   | ff, next_state (D&DE)\|(IQ&!DE)          | CLK to Q rising_edge           | D and DE setup_rising and hold_rising            |
+| sky130_fd_sc_hd__dfrtp_4    | ff, clear !RESET_B                       | CLK to Q rising_edge, RESET_B to Q clear | D setup_rising and hold_rising, RESET_B recovery_rising and removal_rising, CLK min_pulse_width (high and low), RESET_B min_pulse_width (low) |
+| sky130_fd_sc_hd__dlxtp_1    | latch, enable GATE                       | D to Q, GATE to Q rising_edge  | D setup_falling and hold_falling, GATE min_pulse_width (high) |
+| sky130_fd_sc_hd__dlclkp_1   | statetable, `latch_posedge`              | CLK to GCLK combinational      | GATE setup_rising and hold_rising, CLK min_pulse_width (low) |
+| sky130_fd_sc_hd__sdlclkp_4  | statetable, `latch_posedge_precontrol`   | CLK to GCLK combinational      | GATE and SCE setup_rising and hold_rising, CLK min_pulse_width (low) |
+| sky130_fd_sc_hd__sdfxtp_1   | ff, next_state (D&!SCE)\|(SCD&SCE)       | CLK to Q rising_edge           | D, SCD and SCE setup_rising and hold_rising, CLK min_pulse_width (high and low) |
+| sky130_fd_sc_hd__edfxtp_1   | ff, next_state (D&DE)\|(IQ&!DE)          | CLK to Q rising_edge           | D and DE setup_rising and hold_rising, CLK min_pulse_width (high and low) |
 
-The validation libraries of tt_100C_1v80 (`validate/`) hold all six cells. The ss_125C_1v60 libraries (`lib/`) hold the cells that `signoff/library_ss.toml` names, and the cells not built there stand on `signoff/pending`. A user loads the merged file of a corner, `lib/ss_125C_1v60/merged/sky130_fd_sc_hd__ss_125C_1v60_uvhat.lib`. Every other part of the specification stands as a row in `signoff/pending`.
+The validation libraries (`validate/`) hold all six cells at tt_100C_1v80 and tt_025C_1v80 on the extracted netlists and at tt_025C_1v80 on the kit's plain netlist, each set under its own library name. The ss_125C_1v60 libraries (`lib/`) hold the cells that `signoff/library_ss.toml` names, and the cells not built there stand on `signoff/pending`. A user loads the merged file of a corner, `lib/ss_125C_1v60/merged/sky130_fd_sc_hd__ss_125C_1v60_uvhat.lib`. Every other part of the specification stands as a row in `signoff/pending`.
 
 ## 2. Method
 
@@ -53,11 +54,19 @@ The reference t0 is measured with the other edge a distance d = 2 ns plus both f
 
 The search starts from a committed value v with the bracket [v - 0.1 ps, v] and widens it fourfold up to the rebuild tolerance (1 % or 0.5 ps), from solved neighbours with a bracket of at least 100 ps, and otherwise from [-d, d], widened to twice its width at most 3 times. Inside the bracket each step is a false-position (Illinois) step on the delay residual where both ends have a delay, and the midpoint otherwise. The search stops at 0.1 ps or after 24 steps, and a search stopped by the step cap is counted in the accuracy report.
 
-### 2.3 Constraint grids
+### 2.3 Recovery, removal, clear and pulse width
+
+Recovery and removal of dfrtp_4 use the setup and hold benches with RESET_B as the constrained pin and D high. RESET_B holds Q cleared until its rising edge. A recovery offset passes when the clock edge captures D within t0 (1 + p), and a removal offset passes when Q stands within 10 % of the swing. The cleared state before the window is reached in two ways, which are two side states of the table: with a clock edge while RESET_B is low (`history = "clocked"`), and held from the operating point with no clock edge (`history = "held"`). Both are searched at the four grid corners, and as for every side state the slower is swept and the other is swept as well where it is slower at one corner, with the element-wise maximum written. The clock edge leaves about 1.05 V on two stacked internal nodes that sit at 0 V in the held state, and at tt_100C_1v80 with (0.01 ns, 0.01 ns) slews this moves recovery from -203.58 ps (held) to -173.03 ps (clocked) and removal from 209.30 ps (clocked) to 272.22 ps (held) (`tests/test_search_pulse.py`). A first run with the clocked state alone (dfrtp_4 at tt_100C_1v80 on the kit's grid) wrote a removal of 327.5 ps at (0.5 ns, 0.01 ns), and signoff's arcs check, whose run starts from the operating point, found Q still capturing D at 343.9 ps.
+
+The clear arc (RESET_B to Q, `cell_fall` and `fall_transition`) is a delay arc. Q is loaded high with one clock edge, CLK and D are set to their side levels, and RESET_B falls with the measured ramp. Its four side states (CLK and D low or high) are chosen as for other delay arcs.
+
+A pulse-width table has one axis, the pin's own slew. The narrowest pulse that reaches both rails lasts r = slew / 0.6 from 50 % to 50 %, and the reference pulse is r + 2 ns, confirmed by one 2 ns wider within 0.5 ps. When the cell works at r, r is the value, as in the kit's own tables at 0.5 ns and 1.5 ns. Otherwise the width is searched upward from r with the bisection and false-position steps of setup and hold. The delay is timed from the edge at which the output moves: the leading edge of a flop's high clock pulse, of the latch's high GATE pulse and of dfrtp_4's low RESET_B pulse, and the trailing rising edge of a flop's low clock pulse. A pass needs the output to reach its new value within t0 (1 + p) and to stay there until the end of the run. A clock gate's low clock pulse is measured with GATE changed while CLK is high, so that the width found is the enable latch's. The next GCLK pulse must follow the new GATE, rising within t0 (1 + p) of the trailing edge when enabled and standing low when disabled. Every table is the largest value over its side states (the data levels of the flops and the latch, and the enable levels of the clock gates). Pulse tables of a new corner gain midpoints where the linear value misses 3 ps, up to 12 points.
+
+### 2.4 Constraint grids
 
 Each constraint table of a new corner is placed by measured curvature. At a validation corner the constraint tables stay on the kit's grid, because their figures there are reported and not judged, and the specification's 3 ps bound applies to new corners. Both axes are scanned at 13 points, evenly spaced in the logarithm, at the lowest and highest value of the other axis. The second differences of the scans give |f''|, and each axis keeps its shipped values and gains points where an interval holds the largest share of the integral of sqrt|f''|, until no interval holds more than sqrt(8 x 1 ps). The grid is checked at the centres of the cells on both diagonals and along the lowest row and column. A centre that misses 3 ps is charged to the axis whose edge midpoint of that cell misses more, and that axis gains two points in its worst intervals, up to 20 points. Each table carries its own index values.
 
-### 2.4 Accuracy and caching
+### 2.5 Accuracy and caching
 
 Every written table is checked on 8 unseen points a table (4 in CI), drawn with a fixed seed away from the grid and its checks. Each PWL breakpoint that would land on ngspice's quiet step pattern after the one before it gets a redundant point on the line half a step after that one, because such a breakpoint aborted an sdlclkp_4 hold probe at ss_125C_1v60 with 'Timestep too small', as a stop on the pattern had done before. Each worker process loads one circuit, because ngspice's load time grows with every circuit one process has loaded (10 s, 30 s, 60 s and 105 s for four cells in one process, measured here). Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
 
@@ -67,12 +76,16 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make lib`  | the main job: every cell at tt_100C_1v80 and ss_125C_1v60, delay grids refined at midpoints, constraint grids of the new corner placed by curvature, 8 unseen points a table, then the accuracy reports and the merged libraries |
-| `make test` | unit tests, the CI sample on the committed grids, the own checks, and `signoff run` on the two sample configurations (the fresh sample, with the planted faults) and on `signoff/library.toml` and `signoff/library_ss.toml` (the committed merged libraries) |
+| `make lib`  | the main job: every cell at the validation corners (tt_100C_1v80 and tt_025C_1v80 extracted, tt_025C_1v80 plain) and at ss_125C_1v60, delay and pulse-width grids refined at midpoints, the other constraint grids of the new corner placed by curvature, 8 unseen points a table, then the accuracy reports and the merged libraries |
+| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run` on the two sample configurations (the fresh sample, with the planted faults) and on `signoff/library.toml`, `signoff/library_plain.toml` and `signoff/library_ss.toml` (the committed merged libraries), and the validation-presence check on their reports |
 
-`make lib` runs in parts that each write their libraries: every cell at tt_100C_1v80 together with dfrtp_4, dlxtp_1 and dlclkp_1 at ss_125C_1v60 (`make lib-first`), then each further cell at ss_125C_1v60 (`make lib-second`), then the reports and merges (`make lib-report`).
+`make lib` runs in parts that each write their libraries: every cell at the extracted validation corners together with dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 at ss_125C_1v60 (`make lib-first`), every cell on the plain netlist (`make lib-plain`), then sdfxtp_1 and edfxtp_1 at ss_125C_1v60 (`make lib-second`), then the accuracy reports and merges (`make lib-report`). After `signoff run` on the library configurations, `make reports` draws the error histograms of each validation set into `reports/reference_CORNER_NETLIST.md` and its PNG.
 
-The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80 and dlclkp_1 alone at ss_125C_1v60, within its limit of 6,000 planned transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner: `signoff/library.toml` holds the six validation cells of tt_100C_1v80 and their kit median, and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
+The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60, within its limit of 6,000 planned transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
+
+The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the setup and hold of dfrtp_4, dlxtp_1 and dlclkp_1, the recovery and removal of dfrtp_4 (each history stepped in its own deck and the larger boundary compared), and the width of dfrtp_4's low clock pulse at the smallest slew (each data level in its own deck).
+
+The validation-presence check (`make check-presence`, after `signoff run`) reads the validation sets of `uvhat/settings.toml`, the report.json of each signoff configuration that judges them, `signoff/pending` and each set's merged library. It fails when a report is missing or does not parse, lacks a validation corner or its reference figure, or lists a validation cell as absent, when a pending row names a validation corner or cell, and when a merged library lacks one of the six cells, because leaving a validation cell out would lower the median of the rest.
 
 The readers check maps `sta/yosys_map.v` (a flop with reset, a scan flop, an enable flop, a latch and flops behind a clock gate) with Yosys `dfflibmap` and `clockgate -liberty` onto the merged library of each corner and fails on any warning, a missing cell or a generic cell. Yosys does not infer a scan flop from a multiplexer, so the design instantiates it.
 
