@@ -18,7 +18,8 @@ SAMPLE_TT    := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_h
 SAMPLE_NEW   := sky130_fd_sc_hd__dlclkp_1
 
 .PHONY: lib lib-first lib-plain lib-second lib-report sample test unit checks check-accuracy \
-        check-constraints check-constraints-library check-temperature check-readers \
+        check-constraints check-constraints-flop check-constraints-library check-temperature \
+        check-readers \
         check-presence reports signoff extract merge merge-sample \
         fault-setup fault-latch fault-gate fault-pulse
 
@@ -78,6 +79,12 @@ check-constraints:
 	    --corner $(SAMPLE_TT_CORNER)=$(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted \
 	    --corner $(NEW_CORNERS)=$(SAMPLE)/lib/$(NEW_CORNERS) \
 	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW)
+
+# the flop of the sample alone, the catcher of the flop's planted faults
+check-constraints-flop:
+	$(UVHAT) check-constraints --extracted build/extracted \
+	    --corner $(SAMPLE_TT_CORNER)=$(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted \
+	    --cells-at $(SAMPLE_TT_CORNER)=sky130_fd_sc_hd__dfrtp_4
 
 # the committed libraries of the new corner, every cell
 check-constraints-library:

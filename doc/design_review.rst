@@ -349,7 +349,7 @@ A helper that had not worked on the change read the code of the four new cells, 
 7. Cases of the review of the recovery, removal and pulse-width build
 ---------------------------------------------------------------------
 
-A helper that had not worked on the change read it (``git diff 47cd507``) against sections 2, 5.2, 6 and 10 of the UVHAT architecture and section 3.5.3 of the high-temperature cell library thesis, worked cases through the code, and ran some of them in ngspice on one core at tt_100C_1v80 and ss_125C_1v60. No library was rebuilt, signoff was not run, and the pulse-width, recovery and removal decks of the independent constraint check were not reviewed. The tt_025C_1v80 figures were read from the uncommitted libraries of the build that was running at the time. Cases 1 to 11 are open or give a figure to keep, and cases 12 to 17 were found to be handled. All are listed in the following table.
+A helper that had not worked on the change read it (``git diff 47cd507``) against sections 2, 5.2, 6 and 10 of the UVHAT architecture and section 3.5.3 of the high-temperature cell library thesis, worked cases through the code, and ran some of them in ngspice on one core at tt_100C_1v80 and ss_125C_1v60. No library was rebuilt, signoff was not run, and the pulse-width, recovery and removal decks of the independent constraint check were not reviewed. The tt_025C_1v80 figures were read from the uncommitted libraries of the build that was running at the time. Cases 1 to 11 are open or give a figure to keep, and cases 12 to 17 were found to be handled. Cases 18 and 19 were found by the library build that followed. All are listed in the following table, with the fixes made after the review.
 
 .. list-table::
    :header-rows: 1
@@ -363,43 +363,43 @@ A helper that had not worked on the change read it (``git diff 47cd507``) agains
    * - 1
      - The committed libraries of tt_100C_1v80 and ss_125C_1v60 hold no clear, recovery, removal or min_pulse_width group, and the change removed the rows of these arcs from ``signoff/pending``. ``uvhat accuracy tt_100C_1v80`` and ``uvhat accuracy ss_125C_1v60`` still print PASS, because the accuracy check reads only the tables of the build's results, and the presence check looks at cells and not at arcs. A library that lacks an arc of its cell description therefore passes both checks. Only the sample's planning stops on it (case 2), and only for the sample cells.
      - high
-     - Not fixed: the accuracy check must compare each written library with the tables of its cell description and fail a table that is neither written nor on ``signoff/pending``, and at a validation corner it must fail such a table in any case. Until the libraries are rebuilt, the arcs of ss_125C_1v60 need their pending rows back.
-     - ``tests/test_review_arcs.py`` (a dropped pulse or hold table that is not pending must fail, a strict expected failure; the same table on the pending list passes; a library with every arc of its cell passes); the two commands above.
+     - Fixed. ``uvhat accuracy`` now asks, for every cell that a report lists, for every table of its cell description, written or left out, or standing on ``signoff/pending``; a validation report that leaves a table out fails in any case. The libraries of tt_100C_1v80 and ss_125C_1v60 were rebuilt with the new arcs.
+     - ``tests/test_review_arcs.py`` (a dropped pulse or hold table that is not pending fails; the same table on the pending list passes; a library with every arc of its cell passes); ``tests/test_report.py``; ``make check-accuracy`` in CI.
    * - 2
      - The CI sample cannot be planned. ``make sample`` on the committed libraries stops with "no grid for sky130_fd_sc_hd__dfrtp_4 Q:RESET_B:clear cell_fall at tt_100C_1v80", and the sample budget test is the one failure of the quick tests of ``make unit``. Planned with ``char.plan_jobs`` on the committed grids, completed by the kit's grids and values for the tables not yet built, the sample comes to 5,793 transients (16.2 min priced on 2 workers). Without committed values for the new tables it comes to 6,361, past the cap of 6,000.
      - high
-     - Not fixed: the tt_100C_1v80 libraries must be rebuilt. The margin is then about 207 transients (3.5 %), and it holds only while the clear tables stay at 7 by 7 points, as the other delay tables of dfrtp_4 do, and while every new table has a committed value to start from. Recovery and removal take 1,488 of the 5,793 transients, most of them in their side-state choice and their unseen points.
+     - Fixed by the rebuild of the tt_100C_1v80 libraries with every new arc. On the committed values the tt_100C_1v80 part of the sample plans 3,252 transients (9.6 min priced on 2 workers). The margin to the cap holds only while every new table has a committed value to start from.
      - ``tests/test_cli.py`` (the sample of the committed libraries fits its budget), which fails until the rebuild.
    * - 3
      - The unit tests overrun their 5 minutes on 2 cores. One ``make unit`` on this machine, started at 12:53:13 with a load average of about 9 on 8 cores, spent 1,649 s in the ten slow files, two at a time, and ended at 13:07:27. ``tests/test_convergence.py`` alone took 686.5 s, with seven benches added by this change, each run at two maximum steps. The quick tests took 92.7 s beside them.
      - medium
-     - Not fixed: the budget was not measured on two idle cores, and the figures above come from a loaded machine. The halved-step test of the new benches is its largest share.
+     - Not met, and on ``signoff/pending`` (``plan:figure:budget/unit-tests``): the budget was not measured on two idle cores, and the figures above come from a loaded machine. The halved-step test of the new benches is its largest share.
      - The logs of that run in ``build/unit/``, each ending with its own time.
    * - 4
      - The stand test of a disabled clock gate's low pulse watches GCLK only from its first falling crossing of 10 % of the swing. A GCLK that dips to half the swing, rises to 90 % after the trailing edge and then falls is judged as standing.
      - low
-     - Not fixed: GCLK must not rise by more than 10 % of the swing above the lowest level that it has reached since the leading edge. In ngspice the case did not arise at the boundary. For dlclkp_1 with GATE low at 0.01 ns, GCLK reached -0.04 V first, and the width was set by its rise after the trailing edge (0.179 V at 255.56 ps at tt_100C_1v80 and 0.160 V at 430.00 ps at ss_125C_1v60, with the pulse 0.2 ps narrower failing).
-     - ``tests/test_review_arcs.py`` (the glitch before entry, a strict expected failure; glitches after entry to 90 % and 11 % of the swing fail, and one to 9 % passes); the ngspice runs of dlclkp_1 above.
+     - Fixed: GCLK must also not rise by more than 10 % of the swing above the lowest level that it has reached since the leading edge. The clock-gate pulse tables were built again with the rule at every corner. In ngspice the case did not arise at the boundary before the fix. For dlclkp_1 with GATE low at 0.01 ns, GCLK reached -0.04 V first, and the width was set by its rise after the trailing edge (0.179 V at 255.56 ps at tt_100C_1v80 and 0.160 V at 430.00 ps at ss_125C_1v60, with the pulse 0.2 ps narrower failing).
+     - ``tests/test_review_arcs.py`` (the glitch before entry fails; glitches after entry to 90 % and 11 % of the swing fail, and one to 9 % passes); the ngspice runs of dlclkp_1 above.
    * - 5
      - README section 2.3 says that both histories of recovery and removal are swept and the element-wise maximum is written. The code makes them two side states, and the second one is swept only where it is slower by more than 0.1 ps at one corner of the grid. At tt_100C_1v80 the held removal was larger by 62.9 to 126.5 ps at the four corners and at (0.5, 0.01), (0.01, 0.5) and (0.5, 0.5) ns, so the clocked removal is dropped. The held recovery was slower by 0.22 ps at (0.01, 1.5) ns, so both recoveries are swept. No crossing was found at the three inner points.
      - low
-     - Not fixed: README section 2.3 must state the rule of the code. The written tables are not affected at the points searched.
+     - Fixed: README section 2.3 now states the rule of the code. The written tables are not affected at the points searched.
      - ``tests/test_review_arcs.py`` (the measured values choose the held removal alone and both recoveries); 28 cold searches of dfrtp_4 at tt_100C_1v80. ``tests/test_search_pulse.py`` checks only that the histories chosen are among the two.
    * - 6
      - The halved-step test runs each new bench in its first side state. The removal bench is therefore tested in the clocked history, while the written removal comes from the held history.
      - low
-     - Not fixed: the removal bench of the halved-step test must run in the held history.
-     - None.
+     - Fixed: the halved-step test runs the removal bench in both histories.
+     - ``tests/test_convergence.py`` (``RESET_B:CLK:removal_rising#held``).
    * - 7
      - ``Job.name`` adds the table to constraint jobs only. The rise and fall pulse jobs of one arc, and their unseen jobs, print one name in progress lines, in a failed job's error and in the transient cap's message.
      - low
-     - Not fixed: a pulse job must name its table as a constraint job does.
-     - ``tests/test_review_arcs.py`` (six pulse jobs of dfrtp_4 at ss_125C_1v60 print four names, a strict expected failure).
+     - Fixed: a pulse job names its table as a constraint job does.
+     - ``tests/test_review_arcs.py`` (the six pulse jobs of dfrtp_4 at ss_125C_1v60 print six names).
    * - 8
      - A pulse-width point is planned at 16 transients a side state (14 probes and 2 references). Cold points at 0.01 ns and tt_100C_1v80 took 15 to 20 in ngspice: 13 to 18 probes and 2 references for dfrtp_4 (20 for each RESET_B state), 14 probes and 2 references for dlclkp_1 enabled, and 18 probes with no reference for dlclkp_1 disabled. The narrowest pulse r is simulated as the first probe and again as the cold bracket's failing end, which a build takes from its cache and a session without a cache simulates twice.
      - low
-     - Not fixed, and a cost only. The plan is an estimate, as for setup and hold (the removal searches of case 5 took 18 to 20 probes against 17 planned), and the running count still stops a run at 6,000. The search could take the narrowest probe as its failing end.
-     - The ngspice runs above; ``tests/test_search_pulse.py`` pins 15 probes and 2 references for the dfrtp_4 low pulse.
+     - Fixed for the second run of r: the search takes the narrowest probe as its failing end. The plan stays an estimate, as for setup and hold (the removal searches of case 5 took 18 to 20 probes against 17 planned), and the running count still stops a run at 6,000.
+     - The ngspice runs above; ``tests/test_search_pulse.py`` pins 14 probes and 2 references, 16 transients, for the dfrtp_4 low pulse.
    * - 9
      - A pulse table bends where the searched width meets r, and midpoint refinement can stop beside the bend. ``tables.refine`` on a model width of max(s / 0.6, 0.2 ns + 0.2 s) over 0.01, 0.5 and 1.5 ns stopped at 5 points with its last midpoint 2.83 ps from the interpolated value. Between 0.1325 and 0.255 ns the interpolated value lies up to 5.49 ps above the model, and none of the 8 unseen points of the fixed seed fell there.
      - low
@@ -408,7 +408,7 @@ A helper that had not worked on the change read it (``git diff 47cd507``) agains
    * - 10
      - The histogram report needs rows of every class, and the reference table of the last signoff run at tt_100C_1v80 holds no recovery, removal, clear delay or pulse-width row, because the committed libraries lack these arcs. Whether signoff's reference table holds rows of min_pulse_width and clear at all was not run. The change removed the pending row of the histograms, and no reference report is committed.
      - low
-     - Not fixed: ``make reports`` must be run after the libraries are rebuilt and judged. If signoff's table holds no rows of a class, the class list must change with a written reason, because the command fails every set otherwise.
+     - Fixed: after the rebuild signoff's reference table holds rows of every class at each validation set (9 recovery, 9 removal, 30 pulse-width and 49 or 56 clear-delay rows a set), and ``make reports`` wrote the three committed reports.
      - ``tests/test_histograms.py`` (a class with no rows fails; the real rows lack the classes of the new arcs).
    * - 11
      - The clock gates' pulse widths on the extracted netlist are about twice the kit's. At tt_025C_1v80 and 0.01 ns, dlclkp_1 needs 272.5 ps and sdlclkp_4 242.0 ps, against 132.8 ps in the kit and 156.7 and 134.3 ps on the plain netlist. At tt_100C_1v80, dlclkp_1 needs 224.55 ps enabled and 255.56 ps disabled, against the kit's 135.2 ps.
@@ -445,3 +445,13 @@ A helper that had not worked on the change read it (``git diff 47cd507``) agains
      - high
      - Already handled for sets and cells. The presence check fails a set that its report does not judge, a pending row that names a validation corner or item, and a merged library that lacks a cell, and a test pins the three sets and six cells of the settings. Arcs are case 1.
      - ``tests/test_presence.py``; ``make check-presence`` in ``make test``.
+   * - 18
+     - Found by the library build: the recovery table of dfrtp_4 at ss_125C_1v60 misses 3 ps at one unseen point (+3.43 ps at (2.184 ns, 2.417 ns), on a placed grid of 20 by 19 points). Cold searches of the four corners of its cell, each with its own t0, gave -121.64, -14.06, -189.06 and -83.41 ps against the table's -125.60, -17.98, -192.54 and -86.94 ps, in both histories alike. A grid line takes t0 on the straight line between its ends (1,217.73 ps at 0.01 ns and 1,215.61 ps at 5 ns of RESET_B slew), which at 2.5 ns is 1,216.67 ps against the point's own 1,215.74 ps, and the limit 1.0 ps too high moves the shallow recovery boundary 3.5 to 4.0 ps early.
+     - high
+     - Not fixed: the table is left out of the ss_125C_1v60 library and stands on ``signoff/pending`` with its error and cause. An own t0 for each recovery point is the fix, and it needs the table built again (about 17,000 transients at ss_125C_1v60).
+     - ``reports/accuracy_ss_125C_1v60.md`` (section 3); the pending row; the ngspice runs above.
+   * - 19
+     - Found while the tables were merged: a pulse table's refinement records are kept per table, and the writer read only the delay arcs' record, so a pulse table whose midpoints still missed at 12 points would have been written.
+     - medium
+     - Fixed: the writer leaves such a table out as it does a delay table. No pulse table of the committed libraries had a midpoint left missing.
+     - ``tests/test_cli.py`` (a pulse table whose refinement still misses is left out).

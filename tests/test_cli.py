@@ -148,6 +148,15 @@ def test_pulse_grid_plans_a_search_and_two_references_a_state_and_slew():
     assert char.planned_total([pulse_job()]) == 2 * 3 * (plan["pulse_probes"] + 2)
 
 
+def test_pulse_grid_with_committed_values_plans_a_narrow_search():
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
+    limits = char.limits_from(char.settings())
+    hinted = pulse_job(hint={"rise_constraint": [[0.2, 0.8333333, 2.5]]})
+    # 2 side states, 3 slews, each the narrowest pulse, 2 bracket ends and 2 references
+    assert char.planned(hinted, cell, limits) == 2 * 3 * (1 + 2 + 2)
+    assert char.planned(hinted, cell, limits) < char.planned(pulse_job(), cell, limits)
+
+
 @pytest.mark.parametrize("max_points", [5, 12])
 def test_refined_pulse_table_is_planned_at_its_largest_size(monkeypatch, max_points):
     config = char.settings()
@@ -515,3 +524,20 @@ def test_missing_stored_results_write_nothing(capsys, tmp_path, monkeypatch):
                          "--from-results", "--out", str(tmp_path))
     assert status == 1 and "no stored results" in err
     assert not (tmp_path / "lib").exists()
+
+
+def test_pulse_table_whose_refinement_still_misses_is_left_out(capsys, tmp_path, monkeypatch):
+    import json
+    data = stored_latch()
+    data["arcs"]["GATE:GATE:min_pulse_width"]["refines"] = {"rise_constraint": {
+        "midpoints": 5, "evaluated": 9,
+        "unmet": [{"table": "rise_constraint", "point": [0.3, None], "error": 0.0031}]}}
+    path = tmp_path / "stored.json"
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: path)
+    status, out, err = run(capsys, "char", "ss_125C_1v60", "--cells", "sky130_fd_sc_hd__dlxtp_1",
+                           "--from-results", "--out", str(tmp_path))
+    assert status == 0, err
+    assert "left out: sky130_fd_sc_hd__dlxtp_1 ss_125C_1v60 GATE:GATE:min_pulse_width" in out
+    written = (tmp_path / "lib" / "ss_125C_1v60" / "sky130_fd_sc_hd__dlxtp_1.lib").read_text()
+    assert "min_pulse_width" not in written and "setup_falling" in written

@@ -236,9 +236,12 @@ def planned(job, cell, limits, plan=None):
 
 def pulse_count(job, cell, plan):
     """Transients of a pulse-width job: every side state at every point, each
-    point a reference pair and a search; a refined table at its largest size."""
+    point a reference pair and a search, narrow where a committed value is
+    given; a refined table at its largest size."""
     states = len(cell.arc(job.arc).states)
-    each = plan["pulse_probes"] + 2
+    # a committed value costs the narrowest pulse and a narrow bracket
+    searched = plan["narrow_probes"] + 1 if job.hint else plan["pulse_probes"]
+    each = searched + 2
     if job.role == "refine":
         size = settings()["refine"]["max_points"]
         return states * each * (2 * size - 1 + job.unseen)

@@ -153,6 +153,8 @@ def _char(args, validate):
             arc = cell.arc(key)
             misses = [u for u in entry.get("unseen", []) if u["missed"]]
             misses += entry.get("refine", {}).get("unmet", [])
+            misses += [u for refined in entry.get("refines", {}).values()
+                       for u in refined.get("unmet", [])]
             misses += [u for placed in entry.get("placement", {}).values()
                        for u in placed["unmet"]]
             # the 3 ps constraint bound covers new corners only

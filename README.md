@@ -103,30 +103,67 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ## 6. Figures of the runs
 
-The committed libraries come from two `uvhat char` runs of this commit's measurement sources on this project's 8-core machine, each with `--refine --unseen 8`. They are listed in the following table. The runs shared the machine, so their wall times overlap.
+The committed libraries come from the `uvhat char` runs listed in the following table, on this project's 8-core machine, each with `--refine --unseen 8`. The runs shared the machine, so their wall times overlap. `make lib` was not run as one command, because the results of the earlier library builds were not kept on this machine and the parts were run side by side to share the cores. The first two runs used the measurement sources of commit 47cd507 and built every arc that `cells/` held then. The runs of the new arcs used the sources of commit 4c39313, and the runs of the clock gates' pulse-width tables those of commit 39eda12, whose only change to what is measured is the clock gate's stand rule (design review, section 7, case 4). Each later run merged its tables into the stored results of the earlier ones (`uvhat char --only`), and the libraries were written from the merged results.
 
-| run | cells and corners whose libraries it wrote | workers | simulated | taken from the cache | wall time |
-|-----|---------------------------------------------|---------|-----------|----------------------|-----------|
-| first | dfrtp_4, dlxtp_1, sdfxtp_1 and edfxtp_1 at tt_100C_1v80; dfrtp_4 and dlxtp_1 at ss_125C_1v60 (`make lib-first`) | 7 | 54,903 | 8,250 | 2,730 s |
-| second | dlclkp_1 and sdlclkp_4 at both corners | 4 | 55,536 | 288 | 5,421 s |
+| run | cells, corners and tables | workers | simulated | taken from the cache | wall time |
+|-----|---------------------------|---------|-----------|----------------------|-----------|
+| 1 | every cell at tt_025C_1v80, extracted, the arcs of commit 47cd507 | 3 | 15,724 | 1,897 | 2,142 s |
+| 2 | every cell at tt_025C_1v80, plain, the arcs of commit 47cd507 | 3 | 16,178 | 1,931 | 2,064 s |
+| 3 | every cell at tt_100C_1v80 (from the cache that run 4 filled), and dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 at ss_125C_1v60 (`make lib-first` without tt_025C_1v80) | 6 | 104,670 | 22,528 | 7,459 s |
+| 4 | every cell at tt_100C_1v80, sharing run 3's cache | 4 | 18,671 | 2,143 | 2,233 s |
+| 5 | the new arcs at tt_025C_1v80, extracted (`--only`) | 2 | 3,005 | 276 | 752 s |
+| 6 | the new arcs at tt_025C_1v80, plain (`--only`) | 2 | 2,459 | 193 | 642 s |
+| 7 | the clock gates' pulse-width tables at tt_025C_1v80, extracted (`--only`) | 1 | 311 | 9 | 235 s |
+| 8 | the same on the plain netlist | 1 | 281 | 6 | 191 s |
+| 9 | the same at tt_100C_1v80 | 2 | 313 | 9 | 81 s |
+| 10 | the same at ss_125C_1v60, refined | 4 | 1,273 | 44 | 147 s |
 
-The first run also built the clock gates. Its libraries of the clock gates were not written, because t0 and its confirmation of three hold points differed by more than 0.5 ps when the clock's return met GATE's edge (design review, section 6, case 16). The bench was changed for clock gates alone and the second run built them again. The other libraries of the first run were written from its stored results (`uvhat char --from-results`), because the change leaves their decks unchanged. The cache entries of the first run were simulated by interrupted runs of the same sources. A third run, edfxtp_1 alone at ss_125C_1v60 (44,513 planned), ran on 4, then 6 and 8 workers while the others ended and simulated about 60,000 transients. It placed the four D tables, but the four DE tables, each searched storing both levels, were not finished when the build time of this release ended, so no ss_125C_1v60 library of edfxtp_1 is written.
+In all, the ten runs simulated 162,885 transients and took 29,036 from the cache, between 11:59 and 14:39 of one day (2 h 40 min of wall time). The libraries at tt_100C_1v80 are those of run 4 with the clock gates' pulse-width tables of run 9, and those at ss_125C_1v60 are those of run 3 with the tables of run 10.
 
 The transients and the worker time of the runs that made each library split by cell and corner as follows.
 
-| cell                        | corner        | simulated | from the cache | worker time (s) |
-|-----------------------------|---------------|-----------|----------------|-----------------|
-| sky130_fd_sc_hd__dfrtp_4    | tt_100C_1v80  | 1,198     | 85             | 500             |
-| sky130_fd_sc_hd__dfrtp_4    | ss_125C_1v60  | 14,960    | 849            | 7,835           |
-| sky130_fd_sc_hd__dlxtp_1    | tt_100C_1v80  | 1,434     | 75             | 237             |
-| sky130_fd_sc_hd__dlxtp_1    | ss_125C_1v60  | 16,075    | 1,318          | 2,907           |
-| sky130_fd_sc_hd__dlclkp_1   | tt_100C_1v80  | 1,333     | 25             | 316             |
-| sky130_fd_sc_hd__dlclkp_1   | ss_125C_1v60  | 17,588    | 69             | 5,684           |
-| sky130_fd_sc_hd__sdlclkp_4  | tt_100C_1v80  | 2,471     | 54             | 716             |
-| sky130_fd_sc_hd__sdlclkp_4  | ss_125C_1v60  | 34,144    | 140            | 14,947          |
-| sky130_fd_sc_hd__sdfxtp_1   | tt_100C_1v80  | 5,176     | 1,184          | 2,364           |
-| sky130_fd_sc_hd__edfxtp_1   | tt_100C_1v80  | 1,317     | 2,986          | 538             |
+| cell                        | corner        | netlist   | simulated | from the cache | worker time (s) |
+|-----------------------------|---------------|-----------|-----------|----------------|-----------------|
+| sky130_fd_sc_hd__dfrtp_4    | tt_100C_1v80  | extracted | 3,156     | 266            | 1,660           |
+| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | extracted | 3,010     | 229            | 1,711           |
+| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | plain     | 2,679     | 176            | 1,440           |
+| sky130_fd_sc_hd__dfrtp_4    | ss_125C_1v60  | extracted | 33,905    | 1,291          | 17,110          |
+| sky130_fd_sc_hd__dlxtp_1    | tt_100C_1v80  | extracted | 1,595     | 34             | 353             |
+| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | extracted | 1,572     | 33             | 326             |
+| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | plain     | 1,567     | 29             | 302             |
+| sky130_fd_sc_hd__dlxtp_1    | ss_125C_1v60  | extracted | 17,768    | 103            | 3,820           |
+| sky130_fd_sc_hd__dlclkp_1   | tt_100C_1v80  | extracted | 1,579     | 37             | 450             |
+| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | extracted | 1,592     | 37             | 579             |
+| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | plain     | 1,555     | 34             | 549             |
+| sky130_fd_sc_hd__dlclkp_1   | ss_125C_1v60  | extracted | 18,515    | 114            | 6,779           |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_100C_1v80  | extracted | 2,854     | 72             | 1,072           |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | extracted | 2,841     | 72             | 993             |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | plain     | 2,790     | 68             | 943             |
+| sky130_fd_sc_hd__sdlclkp_4  | ss_125C_1v60  | extracted | 35,712    | 245            | 17,089          |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_100C_1v80  | extracted | 5,754     | 1,167          | 3,194           |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | extracted | 5,951     | 1,242          | 2,593           |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | plain     | 6,274     | 1,252          | 2,578           |
+| sky130_fd_sc_hd__edfxtp_1   | tt_100C_1v80  | extracted | 4,046     | 576            | 2,301           |
+| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | extracted | 4,074     | 569            | 1,898           |
+| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | plain     | 4,053     | 571            | 1,799           |
 
-sdfxtp_1 (planned at 89,940 transients) and edfxtp_1 were not built at ss_125C_1v60, and both stand on `signoff/pending`. Every ss_125C_1v60 setup and hold table that was built met the specification's 3 ps bound on its 8 unseen points, on grids of 13 to 17 points an axis placed by curvature. Every delay and transition table at both corners met 5 % or 2 ps. The accuracy of every written table, and the side states at which each table is taken, are in `reports/accuracy_tt_100C_1v80.md` and `reports/accuracy_ss_125C_1v60.md`.
+sdfxtp_1 and edfxtp_1 were not built at ss_125C_1v60, and both stand on `signoff/pending`. The accuracy of every written table, and the side states at which each table is taken, are in `reports/accuracy_tt_100C_1v80_extracted.md`, `reports/accuracy_tt_025C_1v80_extracted.md`, `reports/accuracy_tt_025C_1v80_plain.md` and `reports/accuracy_ss_125C_1v60.md`.
 
-Signoff's reference check, run on the committed tt_100C_1v80 merged library of all six cells (`signoff run signoff/library.toml`, SIGNOFF PASS), put its delay and transition tables at a median of 4.21 % from the kit's. Its constraint median, reported and not judged, is 14.58 %. The constraint tables of that corner stay on the kit's 3 by 3 grid (section 2.3).
+Every ss_125C_1v60 table that was built met its bound on its 8 unseen points except the recovery of dfrtp_4, whose worst unseen point is +3.43 ps against the specification's 3 ps. That table is left out of the library and stands on `signoff/pending` with its measured cause: a grid line takes t0 on the straight line between its ends, which at 2.5 ns of RESET_B slew lies 0.93 ps above the point's own t0, and the shallow recovery boundary moves 3.5 to 4.0 ps with that limit. The worst unseen point of each new table at ss_125C_1v60 is listed in the following table (measured minus interpolated).
+
+| cell | table | grid | worst unseen (ps) |
+|------|-------|------|-------------------|
+| dfrtp_4 | RESET_B to Q clear, cell_fall | 8 by 8, midpoints | 47.70 (2.19 %) |
+| dfrtp_4 | RESET_B to Q clear, fall_transition | 8 by 8, midpoints | -5.38 (0.36 %) |
+| dfrtp_4 | RESET_B recovery_rising | 20 by 19, curvature | 3.43, left out |
+| dfrtp_4 | RESET_B removal_rising | 16 by 16, curvature | -1.03 |
+| dfrtp_4 | CLK min_pulse_width, high (rise_constraint) | 11, midpoints | -1.32 |
+| dfrtp_4 | CLK min_pulse_width, low (fall_constraint) | 12, midpoints | -2.04 |
+| dfrtp_4 | RESET_B min_pulse_width, low | 12, midpoints | -1.34 |
+| dlxtp_1 | GATE min_pulse_width, high | 12, midpoints | -1.49 |
+| dlclkp_1 | CLK min_pulse_width, low | 10, midpoints | -1.93 |
+| sdlclkp_4 | CLK min_pulse_width, low | 11, midpoints | -1.49 |
+
+The setup and hold tables of the first cells at ss_125C_1v60 were placed again by run 3 on grids of 13 to 17 points an axis. They all meet 3 ps on their 8 unseen points, with the same worst unseen errors to 0.001 ps as the earlier build of these tables, because their decks did not change. Every delay and transition table at every corner meets 5 % or 2 ps.
+
+Signoff's reference check put the delay and transition tables of the six validation cells at a median of 4.13 % from the kit's at tt_100C_1v80 and 4.77 % at tt_025C_1v80 on the extracted netlists (`signoff run signoff/library.toml`, SIGNOFF PASS), and at 18.70 % at tt_025C_1v80 on the kit's plain netlist (`signoff run signoff/library_plain.toml`, SIGNOFF PASS), against the specification's 10 % and 25 %. The constraint medians, reported and not judged, are 12.90 %, 13.78 % and 26.30 %. The constraint and pulse-width tables of the validation corners stay on the kit's grid (section 2.4). The error of each arc class, with its median and 90th percentile and a histogram, is in `reports/reference_CORNER_NETLIST.md` and its PNG, drawn by `make reports` from those runs.
