@@ -373,7 +373,7 @@ A helper that had not worked on the change read it (``git diff 47cd507``) agains
    * - 3
      - The unit tests overrun their 5 minutes on 2 cores. One ``make unit`` on this machine, started at 12:53:13 with a load average of about 9 on 8 cores, spent 1,649 s in the ten slow files, two at a time, and ended at 13:07:27. ``tests/test_convergence.py`` alone took 686.5 s, with seven benches added by this change, each run at two maximum steps. The quick tests took 92.7 s beside them.
      - medium
-     - Not met, and on ``signoff/pending`` (``plan:figure:budget/unit-tests``): the budget was not measured on two idle cores, and the figures above come from a loaded machine. The halved-step test of the new benches is its largest share.
+     - Not met, and on ``signoff/pending`` (``plan:figure:budget/unit-tests``). In the CI run of commit 56a90d1 on a clean clone pinned to 2 cores, ``make unit`` took about 9 minutes: the slow files took 1,034 s in all, ``tests/test_convergence.py`` 385 s of it. The halved-step test of the new benches is its largest share.
      - The logs of that run in ``build/unit/``, each ending with its own time.
    * - 4
      - The stand test of a disabled clock gate's low pulse watches GCLK only from its first falling crossing of 10 % of the swing. A GCLK that dips to half the swing, rises to 90 % after the trailing edge and then falls is judged as standing.

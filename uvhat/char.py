@@ -640,14 +640,18 @@ def _count_search(searches, log):
     searches["references"] += log["references"]
 
 
+def _one_table(job):
+    """Table name, whether it is the rising one, and empty search counts of a job."""
+    if len(job.tables) != 1:
+        raise CharError(f"{job.name}: a {job.kind} job holds one table, not {job.tables}")
+    name = job.tables[0]
+    return name, name == "rise_constraint", {kind: 0 for kind in SEARCH_KINDS}
+
+
 def _constraint_evaluator(job, bench, cell, config, header):
     arc = cell.arc(job.arc)
     limits = limits_from(config)
-    if len(job.tables) != 1:
-        raise CharError(f"{job.name}: a constraint job holds one table, not {job.tables}")
-    name = job.tables[0]
-    rises = name == "rise_constraint"
-    searches = {kind: 0 for kind in SEARCH_KINDS}
+    name, rises, searches = _one_table(job)
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[name])) if name in job.hint else None
     guesses = {(x1, x2): value for x1, x2, value in job.guess}
@@ -698,11 +702,7 @@ def _pulse_evaluator(job, bench, cell, config, header):
     """Pulse width at each slew: the widest over every side state of the arc."""
     arc = cell.arc(job.arc)
     limits = limits_from(config)
-    if len(job.tables) != 1:
-        raise CharError(f"{job.name}: a pulse job holds one table, not {job.tables}")
-    name = job.tables[0]
-    high = name == "rise_constraint"
-    searches = {kind: 0 for kind in SEARCH_KINDS}
+    name, high, searches = _one_table(job)
     hint = tables.Table(np.array(job.index_1), None, np.ravel(job.hint[name])) \
         if name in job.hint else None
     states = job.states if job.states is not None else arc.states
