@@ -57,7 +57,8 @@ def test_flop_low_pulse_is_timed_from_the_trailing_edge(flop):
     value, log = pulse_point(flop.bench, arc, 0.01, False, flop.load, flop.push_out,
                              flop.limits, LOW)
     assert (log["probes"], log["references"]) == LOW_COUNTS
-    assert flop.session.transients - before == sum(LOW_COUNTS)
+    # the wide bracket end is the reference pulse, run once
+    assert flop.session.transients - before == sum(LOW_COUNTS) - 1
     t0 = log["t0"]
     point = PulseBench(flop.bench, arc, 0.01, False, flop.load, flop.push_out, flop.limits, LOW)
     assert point.expect.origin == "trailing"

@@ -608,24 +608,29 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
                                 half=f"{vdd / 2:.6g}", top=f"{PULSE * vdd:.6g}")
 
     texts = [run.substitute(
-        run          = i,
+        **run_fields(i, probe, data_pin, outputs[0], vdd, max_step, settled),
         related      = point.related_pin.lower(),
-        data         = data_pin.lower(),
-        output       = outputs[0].lower(),
         related_pwl  = pwl(probe.related, vdd),
-        data_pwl     = pwl(probe.data, vdd),
-        step         = f"{max_step:.6g}",
-        max_step     = f"{max_step:.6g}",
-        stop         = f"{probe.stop:.12g}",
-        end          = f"{probe.stop - max_step:.12g}",
-        watch        = f"{probe.watch:.12g}",
-        half         = f"{vdd / 2:.6g}",
-        settled      = f"{settled * vdd:.6g}",
         related_edge = "rise" if kind.rising else "fall",
         data_edge    = kind.data_edge,
         output_edge  = kind.output_edge,
         pulse        = pulse_text(i, probe)) for i, probe in enumerate(probes)]
     return probes, texts
+
+
+def run_fields(i, probe, data_pin, output, vdd, max_step, settled):
+    """Deck fields that every run of the check fills alike."""
+    return dict(run      = i,
+                data     = data_pin.lower(),
+                output   = output.lower(),
+                data_pwl = pwl(probe.data, vdd),
+                step     = f"{max_step:.6g}",
+                max_step = f"{max_step:.6g}",
+                stop     = f"{probe.stop:.12g}",
+                end      = f"{probe.stop - max_step:.12g}",
+                watch    = f"{probe.watch:.12g}",
+                half     = f"{vdd / 2:.6g}",
+                settled  = f"{settled * vdd:.6g}")
 
 
 def width_runs(point, kind, cell, widths, data_pin, vdd, max_step, settled):
@@ -634,19 +639,9 @@ def width_runs(point, kind, cell, widths, data_pin, vdd, max_step, settled):
     probes = [pulse_timeline(kind, narrowest(point.related_slew), width) for width in widths]
     lead, trail = kind.pulse_edges
     texts = [run.substitute(
-        run         = i,
+        **run_fields(i, probe, data_pin, cell.outputs[0], vdd, max_step, settled),
         pin         = point.related_pin.lower(),
-        data        = data_pin.lower(),
-        output      = cell.outputs[0].lower(),
         pin_pwl     = pwl(probe.related, vdd),
-        data_pwl    = pwl(probe.data, vdd),
-        step        = f"{max_step:.6g}",
-        max_step    = f"{max_step:.6g}",
-        stop        = f"{probe.stop:.12g}",
-        end         = f"{probe.stop - max_step:.12g}",
-        watch       = f"{probe.watch:.12g}",
-        half        = f"{vdd / 2:.6g}",
-        settled     = f"{settled * vdd:.6g}",
         lead_edge   = lead,
         trail_edge  = trail,
         output_edge = kind.output_edge) for i, probe in enumerate(probes)]

@@ -223,7 +223,10 @@ class PulseBench:
     def probe(self, width, limit):
         if width < self.r - 1e-9:
             return Probe(False)
-        found = self.measure(width)
+        return self.judge(self.measure(width), limit)
+
+    def judge(self, found, limit):
+        """Pass or fail of one measured width against the delay limit."""
         if "held" in found:
             return Probe(found["held"])
         if found["delay"] is None:
@@ -238,6 +241,7 @@ class PulseBench:
             return None
         first = self.r + REFERENCE_NS
         found = [self.measure(first), self.measure(first + self.limits.confirm_ns)]
+        self.reference_run = found[0]
         if not all(f["settled"] and f["delay"] is not None for f in found):
             raise SearchError("reference pulse did not move the output")
         one, two = found[0]["delay"], found[1]["delay"]
@@ -265,10 +269,12 @@ def pulse_point(bench, arc, slew, high, load, push_out, limits, state, warm=None
         return point.r, log
     centre = point.r + REFERENCE_NS / 2
 
-    # the cold bracket's lower end is the narrowest pulse, already run
+    # the cold bracket's ends are the narrowest and the reference pulse, already run
     def probe(offset):
         if offset == -REFERENCE_NS / 2:
             return narrowest
+        if offset == REFERENCE_NS / 2 and t0 is not None:
+            return point.judge(point.reference_run, limit)
         return point.probe(centre + offset, limit)
 
     shifted_warm = None if warm is None else (warm[0] - centre, warm[1])
