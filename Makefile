@@ -5,9 +5,7 @@
 PYTHON       ?= python3
 UVHAT        ?= uvhat
 WORKERS      ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
-CELLS_A      := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1,sky130_fd_sc_hd__sdlclkp_4
-CELLS_B      := sky130_fd_sc_hd__sdfxtp_1,sky130_fd_sc_hd__edfxtp_1
-CELLS        := $(CELLS_A),$(CELLS_B)
+CELLS        := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1,sky130_fd_sc_hd__sdlclkp_4,sky130_fd_sc_hd__sdfxtp_1,sky130_fd_sc_hd__edfxtp_1
 VALIDATION   := tt_100C_1v80 tt_025C_1v80
 PLAIN        := tt_025C_1v80
 SAMPLE_TT_CORNER := tt_100C_1v80
@@ -17,9 +15,9 @@ SAMPLE       := build/sample
 SAMPLE_TT    := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1
 SAMPLE_NEW   := sky130_fd_sc_hd__dlclkp_1
 
-.PHONY: lib lib-first lib-plain lib-second lib-report sample test unit checks check-accuracy \
+.PHONY: lib lib-extracted lib-plain lib-report sample test unit checks check-accuracy \
         check-constraints check-constraints-flop check-constraints-library check-temperature \
-        check-readers \
+        check-readers check-method \
         check-presence reports signoff extract merge merge-sample \
         fault-setup fault-latch fault-gate fault-pulse
 
@@ -27,26 +25,20 @@ SAMPLE_NEW   := sky130_fd_sc_hd__dlclkp_1
 extract:
 	signoff extract signoff/library.toml
 
-# main job: refined grids and unseen points at every corner, in parts that
-# each write their libraries: every cell at the extracted validation corners
-# with the first cells at the new corner, every cell on the kit's plain
-# netlist, then each further cell at the new corner
-comma := ,
-lib: lib-first lib-plain lib-second lib-report
+# main job: refined grids and unseen points at every corner. The extracted
+# corners and the plain netlist are two runs, made side by side so that the
+# cores stay busy while the longest tables of either finish
+lib:
+	$(MAKE) -j2 lib-extracted lib-plain
+	$(MAKE) lib-report
 
-lib-first: extract
+lib-extracted: extract
 	$(UVHAT) char $(VALIDATION) $(NEW_CORNERS) --with-validation --cells $(CELLS) \
-	    --cells-at $(NEW_CORNERS)=$(CELLS_A) --refine --unseen 8 --workers $(WORKERS)
+	    --refine --unseen 8 --workers $(WORKERS)
 
 lib-plain:
 	$(UVHAT) char $(PLAIN) --with-validation --netlist plain --cells $(CELLS) \
 	    --refine --unseen 8 --workers $(WORKERS)
-
-lib-second: extract
-	for cell in $(subst $(comma), ,$(CELLS_B)); do \
-	    $(UVHAT) char $(NEW_CORNERS) --cells $$cell --refine --unseen 8 \
-	        --workers $(WORKERS) || exit 1; \
-	done
 
 lib-report:
 	$(UVHAT) accuracy --write $(VALIDATION) $(NEW_CORNERS)
@@ -55,7 +47,7 @@ lib-report:
 
 # CI sample on the committed index values: the sample cells at the validation
 # corner, the clock gate alone at the new corner
-sample: extract
+sample: extract check-method
 	$(UVHAT) char $(SAMPLE_TT_CORNER) $(NEW_CORNERS) --with-validation --cells $(SAMPLE_TT) \
 	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW) \
 	    --grid-from . --unseen 4 --out $(SAMPLE) --workers $(WORKERS) \
@@ -104,6 +96,11 @@ check-readers:
 check-accuracy:
 	$(UVHAT) accuracy $(VALIDATION) $(NEW_CORNERS)
 	$(UVHAT) accuracy --netlist plain $(PLAIN)
+
+# method line of every committed library against the current sources; the
+# sample rebuilds on the committed libraries, so a stale one fails first
+check-method:
+	$(UVHAT) check-method --root .
 
 # validation sets in signoff's reports, the pending list and the merged
 # libraries; it reads report.json, so it runs after signoff

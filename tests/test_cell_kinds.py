@@ -10,8 +10,9 @@ import pytest
 from uvhat import cells, char
 from uvhat.cells import CellError, evaluate
 from uvhat.measure.bench import PATTERN, printed, settle_time, spaced
-from uvhat.measure.constraint import (ConstraintBench, Limits, SearchError, expectation,
-                                      pulse_measure)
+from uvhat.measure.constraint import ConstraintBench, expectation
+from uvhat.measure.search import Limits, SearchError, TableSearch
+from uvhat.measure.reduce import pulse_measure
 from uvhat.measure.waveform import Wave
 
 P = "sky130_fd_sc_hd__"
@@ -413,19 +414,25 @@ def test_absent_pulse_has_no_delay():
 # Side states of a table
 # ----------------------------------------------------------------------------
 
-class Job:
-    index_1 = [0.01, 0.5, 1.5]
-    index_2 = [0.01, 0.5, 1.5]
+CORNERS = [(x1, x2) for x1 in (0.01, 1.5) for x2 in (0.01, 1.5)]
+
+
+def choose_states(arc, solve):
+    """Side states a table keeps, each corner solved by solve(state, x1, x2)."""
+    def search(state, x1, x2, t0, prediction, narrow, slope):
+        return solve(state, x1, x2), {"bracket": "cold", "capped": False, "probes": 1}
+    table = TableSearch(list(arc.states), search, None, None, Limits())
+    return table.choose(CORNERS, char.SIDE_PS * 1e-3)
 
 
 def test_slower_select_level_is_kept_in_both_orders():
     arc = cells.load(P + "sdfxtp_1").arc("SCE:CLK:setup_rising")
     slow, fast = arc.states
     values = {str(slow): 0.40, str(fast): 0.30}
-    chosen = char.choose_states(arc, Job(), lambda state, x1, x2: values[str(state)] + x1)
+    chosen = choose_states(arc, lambda state, x1, x2: values[str(state)] + x1)
     assert chosen == [slow]
     values = {str(slow): 0.30, str(fast): 0.40}
-    chosen = char.choose_states(arc, Job(), lambda state, x1, x2: values[str(state)] + x1)
+    chosen = choose_states(arc, lambda state, x1, x2: values[str(state)] + x1)
     assert chosen == [fast]
 
 
@@ -439,8 +446,8 @@ def test_level_slower_at_one_corner_by_more_than_the_resolution_is_swept_too():
                 return 0.5
             return 0.5 + margin if (x1, x2) == (1.5, 1.5) else 0.4
         return solve
-    assert char.choose_states(arc, Job(), solver(0.00011)) == [first, second]
-    assert char.choose_states(arc, Job(), solver(0.00009)) == [first]
+    assert choose_states(arc, solver(0.00011)) == [first, second]
+    assert choose_states(arc, solver(0.00009)) == [first]
 
 
 # ----------------------------------------------------------------------------

@@ -75,24 +75,25 @@ def test_planned_count_is_printed_and_capped(capsys):
     assert status == 1 and "exceed" in err
 
 
-# a 3 by 3 constraint table: 3 lines of 2 cold and 1 warm search, and 4 references a line
+# a 3 by 3 constraint table: its first point cold (17), 8 predicted (4 each), and
+# each point of its 3-point lines referenced (2 each); a stand test has no references
 BENCH_COUNTS = {
     ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "Q:CLK:rising_edge", ()):                      49,
-    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "D:CLK:setup_rising", ("rise_constraint",)):   144,
-    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "D:CLK:hold_rising", ("fall_constraint",)):    144,
+    ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "D:CLK:setup_rising", ("rise_constraint",)):   67,
+    ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "D:CLK:hold_rising", ("fall_constraint",)):    67,
     ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "Q:D:combinational", ()):                      49,
-    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:setup_falling", ("rise_constraint",)): 144,
-    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:hold_falling", ("rise_constraint",)):  132,
+    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:setup_falling", ("rise_constraint",)): 67,
+    ("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "D:GATE:hold_falling", ("rise_constraint",)):  49,
     ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "", ()):                                       12,
     ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "", ()):                                       4,
     # four side states on 49 points, and each state at the 4 grid corners
     ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "Q:RESET_B:clear", ()):                        212,
-    # two histories of 144 (recovery) or 132 (removal, a stand test without references),
-    # and each history searched cold with its 2 references at the 4 grid corners
+    # two histories of 67 (recovery) or 49 (removal, a stand test without references),
+    # and each history searched cold at the 4 grid corners, with 2 references each
     ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "RESET_B:CLK:recovery_rising",
-     ("rise_constraint",)):                                                                     440,
+     ("rise_constraint",)):                                                                     286,
     ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "RESET_B:CLK:removal_rising",
-     ("rise_constraint",)):                                                                     416,
+     ("rise_constraint",)):                                                                     234,
     # side states times 3 slews times a reference pair and 14 probes
     ("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "CLK:CLK:min_pulse_width",
      ("fall_constraint",)):                                                                     96,
@@ -113,15 +114,21 @@ def test_each_bench_count_is_pinned_on_the_kit_grid():
         assert char.planned_total(grouped[key]) == expected, key
 
 
+def line_job(cell, arc):
+    return char.Job(cell, "ss_125C_1v60", "extracted", "constraint", arc,
+                    [0.01, 0.05, 0.1, 0.5, 1.5, 3.0], [0.01, 1.5],
+                    points=[[x1, x2] for x1 in [0.01, 0.05, 0.1, 0.5, 1.5, 3.0]
+                            for x2 in [0.01, 1.5]], tables=("rise_constraint",))
+
+
 def test_latch_setup_lines_are_columns_and_flop_lines_rows():
-    jobs = char.plan_jobs(["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"],
-                          ["ss_125C_1v60"], "extracted", cli._kit_grids())
-    for job in jobs:
-        if job.kind != "constraint":
-            continue
-        held = 1 if job.arc == "D:GATE:setup_falling" else 0
-        assert len({p[held] for p in job.points}) == 1, job.name
-        assert len(job.tables) == 1
+    flop = line_job("sky130_fd_sc_hd__dfrtp_4", "D:CLK:setup_rising")
+    latch = line_job("sky130_fd_sc_hd__dlxtp_1", "D:GATE:setup_falling")
+    # six rows of two points, each point referenced; two columns of six, four each
+    found = char.constraint_plan(flop, cells.load(flop.cell)).references
+    assert sorted(found) == sorted(tuple(p) for p in flop.points)
+    found = char.constraint_plan(latch, cells.load(latch.cell)).references
+    assert sorted(found) == [(x1, x2) for x1 in (0.01, 0.1, 0.5, 3.0) for x2 in (0.01, 1.5)]
 
 
 def test_committed_values_make_every_search_narrow():
@@ -134,8 +141,8 @@ def test_committed_values_make_every_search_narrow():
     jobs = char.plan_jobs(["sky130_fd_sc_hd__dlxtp_1"], ["ss_125C_1v60"], "extracted",
                           grid_of, hint_of=hint_of)
     setup = [j for j in jobs if j.arc == "D:GATE:setup_falling" and j.role == "grid"]
-    # 3 columns of 3 narrow searches, 4 references a column
-    assert sum(char.planned_total([j]) for j in setup) == 2 * 3 * (3 * 2 + 4)
+    # two tables of 9 narrow searches, each point of a 3-point column referenced
+    assert sum(char.planned_total([j]) for j in setup) == 2 * (9 * 2 + 9 * 2)
 
 
 def test_pulse_grid_plans_a_search_and_two_references_a_state_and_slew():
@@ -189,8 +196,8 @@ def test_price_of_one_window_by_hand():
     # dfrtp_4 setup at tt_100C_1v80, 0.5 ns slews, offset 0, load 0.0005 pF:
     # state pulse to 2.37167 ns, window from 4.37167 ns, clock mid 4.78833 ns,
     # last edge end 5.205 ns, 2.005 ns settle taken as 201 steps of 10 ps. The
-    # references take D at 0.01 ns (d = 2.85 ns, clock mid 7.23 ns) and at
-    # 0.5 ns (d = 3.66667 ns, clock mid 8.455 ns), each again 2 ns farther.
+    # point's own reference takes D d = 3.66667 ns ahead (clock mid 8.455 ns),
+    # and again 2 ns farther.
     job = char.Job("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "extracted", "constraint",
                    "D:CLK:setup_rising", [0.5], [0.01, 0.5], points=[[0.5, 0.5]],
                    tables=("rise_constraint",), load=0.0005,
@@ -198,35 +205,34 @@ def test_price_of_one_window_by_hand():
     cell = char.cells_module.load(job.cell)
     windows = char.windows(job, cell, char.limits_from(char.settings()))
     ready = 0.2 + 0.05 / 0.6 + 2.005 + 0.05 / 0.6 + 2.0
-    low = ready + (2.0 + 0.5 / 0.6 + 0.01 / 0.6) + 0.01 / 1.2 + 0.5 / 1.2 + 2.01
     high = ready + (2.0 + 0.5 / 0.6 + 0.5 / 0.6) + 0.5 / 1.2 + 0.5 / 1.2 + 2.01
-    assert windows[:4] == pytest.approx([low, low + 2.0, high, high + 2.0], abs=1e-9)
-    assert windows[4:] == pytest.approx([7.215, 7.215], abs=1e-9)
+    assert windows[:2] == pytest.approx([7.215, 7.215], abs=1e-9)
+    assert windows[2:] == pytest.approx([high, high + 2.0], abs=1e-9)
     plan = char.settings()["price"]
     assert char.price([job]) == pytest.approx(
-        6 * plan["seconds_per_run"] + plan["ms_per_ns"][job.cell] * 1e-3 * sum(windows))
+        4 * plan["seconds_per_run"] + plan["ms_per_ns"][job.cell] * 1e-3 * sum(windows))
 
 
 def test_cold_search_is_priced_at_its_bracket_ends():
     job = char.Job("sky130_fd_sc_hd__dfrtp_4", "tt_100C_1v80", "extracted", "constraint",
-                   "D:CLK:setup_rising", [0.5], [0.01, 0.5], role="unseen",
-                   points=[[0.5, 0.5]], tables=("rise_constraint",), load=0.0005)
+                   "D:CLK:setup_rising", [0.5], [0.01, 0.5], points=[[0.5, 0.5]],
+                   tables=("rise_constraint",), load=0.0005)
     cell = char.cells_module.load(job.cell)
     limits = char.limits_from(char.settings())
     windows = char.windows(job, cell, limits)
     plan = char.plan_settings()
-    # an unseen point has its own 2 references, at d and 2 ns farther
-    assert len(windows) == 2 + plan["cold_probes"]
-    assert char.planned_total([job]) == 2 + plan["cold_probes"]
+    # the first point of a table is cold, and has its own 2 references
+    assert len(windows) == plan["cold_probes"] + 2
+    assert char.planned_total([job]) == plan["cold_probes"] + 2
     # bracket ends at +d and -d, d = 3.66667 ns: the clock mid at ready + d + r / 2,
     # then ready + r / 2 where D leads by -d
     ready = 0.2 + 0.05 / 0.6 + 2.005 + 0.05 / 0.6 + 2.0
     d = 2.0 + 2 * 0.5 / 0.6
     high = ready + d + 0.5 / 1.2 + 0.5 / 1.2 + 2.01
-    assert windows[:2] == pytest.approx([high, high + 2.0], abs=1e-9)
-    assert windows[2] == pytest.approx(high, abs=1e-9)
-    assert windows[3] == pytest.approx(ready + 0.5 / 1.2 + d + 0.5 / 1.2 + 2.01, abs=1e-9)
-    assert windows[4:] == pytest.approx([7.215] * (plan["cold_probes"] - 2), abs=1e-9)
+    assert windows[0] == pytest.approx(high, abs=1e-9)
+    assert windows[1] == pytest.approx(ready + 0.5 / 1.2 + d + 0.5 / 1.2 + 2.01, abs=1e-9)
+    assert windows[2:-2] == pytest.approx([7.215] * (plan["cold_probes"] - 2), abs=1e-9)
+    assert windows[-2:] == pytest.approx([high, high + 2.0], abs=1e-9)
 
 
 def test_a_cell_without_a_price_is_refused(monkeypatch):
@@ -541,3 +547,61 @@ def test_pulse_table_whose_refinement_still_misses_is_left_out(capsys, tmp_path,
     assert "left out: sky130_fd_sc_hd__dlxtp_1 ss_125C_1v60 GATE:GATE:min_pulse_width" in out
     written = (tmp_path / "lib" / "ss_125C_1v60" / "sky130_fd_sc_hd__dlxtp_1.lib").read_text()
     assert "min_pulse_width" not in written and "setup_falling" in written
+
+
+# ----------------------------------------------------------------------------
+# Rebuild on the committed side states
+# ----------------------------------------------------------------------------
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+SETUP = '                /* states rise_constraint: [{}] */\n'
+
+
+def committed_latch(tmp_path, old="", new=""):
+    """Root holding a committed dlxtp_1 library at ss_125C_1v60 with its states comments."""
+    from test_liberty import render, with_states
+    from uvhat.kit import read_header
+    header = read_header(Kit().liberty_path("ss_100C_1v60"), [LATCH])
+    text = render(header, data=with_states(stored_latch()))
+    assert text.count(SETUP) == 2 and old in text
+    path = tmp_path / "lib" / "ss_125C_1v60" / f"{LATCH}.lib"
+    path.parent.mkdir(parents=True)
+    path.write_text(text.replace(old, new, 1))
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("")
+    return path
+
+
+def test_rebuild_jobs_take_the_committed_states(tmp_path):
+    from uvhat.kit import read_header
+    path = committed_latch(tmp_path)
+
+    def grid_of(cell, corner):
+        return read_header(path, [cell], require_constraints=False).grids[cell]
+    jobs = char.plan_jobs([LATCH], ["ss_125C_1v60"], "extracted", grid_of,
+                          states_of=lambda cell, corner: char.committed_states(path, cell))
+    states = {(job.arc, job.tables): job.states for job in jobs if job.kind != "capacitance"}
+    assert states[("Q:D:combinational", ())] == [{"GATE": 1}]
+    assert states[("D:GATE:hold_falling", ("fall_constraint",))] == [{}]
+    assert states[("GATE:GATE:min_pulse_width", ("rise_constraint",))] is None
+
+
+# the first states comment of the library is that of the setup's rise_constraint
+@pytest.mark.parametrize("new, found", [
+    (SETUP.replace("[{}]", '[{"D": 1'), "does not parse as JSON"),
+    (SETUP.replace("[{}]", '[{"CLK": 1}]'), "names pin CLK, which sky130_fd_sc_hd__dlxtp_1 lacks"),
+    ("", "no '/* states rise_constraint: ... */' comment")])
+def test_garbled_or_missing_states_comment_fails_the_rebuild(capsys, tmp_path, new, found):
+    path = committed_latch(tmp_path, SETUP, new)
+    status, _, err = run(capsys, "char", "ss_125C_1v60", "--cells", LATCH, "--grid-from",
+                         str(tmp_path), "--plan-only")
+    assert status == 1
+    assert f"{path} line " in err and "arc D:GATE:setup_falling table rise_constraint" in err
+    assert found in err
+
+
+def test_intact_states_comments_plan_the_rebuild(capsys, tmp_path):
+    committed_latch(tmp_path)
+    status, out, err = run(capsys, "char", "ss_125C_1v60", "--cells", LATCH, "--grid-from",
+                           str(tmp_path), "--plan-only")
+    assert status == 0 and "planned: " in out, err

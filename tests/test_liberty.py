@@ -2,11 +2,14 @@
 # test_liberty.py : Liberty writer output, refusals and corner notes
 # ----------------------------------------------------------------------------
 
+import re
+
 import pytest
 from liberty.parser import parse_liberty
 
-from uvhat import cells, corner, liberty
+from uvhat import cells, char, corner, liberty
 from uvhat.kit import Kit, read_header
+from uvhat.method import method_hash
 
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 
@@ -42,6 +45,14 @@ def results():
                                              "unseen": unseen(constraint)},
                      "GATE:GATE:min_pulse_width": {"tables": pulse, "p": 0.1,
                                                    "unseen": unseen(pulse, (0.3, None))}}}
+
+
+def with_states(data):
+    """Results with the states record of each arc, its legal states last first."""
+    for arc in cells.load(CELL).arcs:
+        keys = ["delay"] if arc.is_delay else list(data["arcs"][arc.key]["tables"])
+        data["arcs"][arc.key]["states"] = {key: arc.states[::-1] for key in keys}
+    return data
 
 
 def render(header, name="ss_125C_1v60", data=None, **keywords):
@@ -135,3 +146,36 @@ def test_pulse_width_table_has_one_axis_and_its_own_template(header):
     assert str(table.args[0]).strip('"') == "constraint_3_0_1"
     assert table.get_array("values").tolist() == [[0.25, 0.8333333, 2.5]]
     assert table["index_2"] is None
+
+
+# ----------------------------------------------------------------------------
+# Method line and side states
+# ----------------------------------------------------------------------------
+
+def test_method_line_follows_the_commit_line(header):
+    lines = render(header).splitlines()
+    assert lines[2].startswith("/* commit: ")
+    assert lines[3] == f"/* method: {method_hash(CELL)} */"
+
+
+def test_states_stand_before_their_tables_and_read_back(tmp_path, header):
+    text = render(header, data=with_states(results()))
+    assert len(re.findall(r"/\* states delay: .* \*/\n                cell_rise \(", text)) == 2
+    assert len(re.findall(r"/\* states delay:", text)) == 2
+    pulse = '/* states rise_constraint: [{"D": 1}, {"D": 0}] */\n                rise_constraint ('
+    assert pulse in text
+    parse_liberty(text)
+
+    path = tmp_path / f"{CELL}.lib"
+    path.write_text(text)
+    assert char.committed_states(path, CELL) == {
+        ("Q", "D",    "combinational", "delay"):           [{"GATE": 1}],
+        ("Q", "GATE", "rising_edge",   "delay"):           [{}],
+        ("D", "GATE", "setup_falling", "rise_constraint"): [{}],
+        ("D", "GATE", "setup_falling", "fall_constraint"): [{}],
+        ("D", "GATE", "hold_falling",  "rise_constraint"): [{}],
+        ("D", "GATE", "hold_falling",  "fall_constraint"): [{}]}
+
+
+def test_results_without_states_write_no_states_comment(header):
+    assert "/* states" not in render(header)

@@ -14,6 +14,7 @@ from liberty.parser import parse_liberty
 
 from uvhat import cells, cli, corner, liberty, merge
 from uvhat.kit import Kit, read_header
+from uvhat.method import merged_line, method_hash, per_cell_line
 
 ROOT  = Path(__file__).resolve().parent.parent
 FLOP  = "sky130_fd_sc_hd__dfrtp_4"
@@ -49,9 +50,10 @@ def results(name):
     return data
 
 
-def render(name, header, corner_name="ss_125C_1v60", netlist=None):
+def render(name, header, corner_name="ss_125C_1v60", netlist=None, method=None):
     return liberty.render(cells.load(name), results(name), header, corner.parse(corner_name),
-                          Kit().area(name), "uvhat char test", validate_netlist=netlist)
+                          Kit().area(name), "uvhat char test", validate_netlist=netlist,
+                          method=method)
 
 
 def write_set(folder, header, names=(FLOP, LATCH), corner_name="ss_125C_1v60", netlist=None):
@@ -115,7 +117,9 @@ def test_single_cell_merge_keeps_its_header(tmp_path, header):
     merged = target.read_text().splitlines()
     start = source.index(f'    cell ("{LATCH}") {{')
     assert len(merged) == len(source)
-    assert merged[1:start - 2] == source[3:start]
+    assert source[3] == per_cell_line(method_hash(LATCH))
+    assert merged[1] == merged_line(LATCH, method_hash(LATCH))
+    assert merged[2:start - 2] == source[4:start]
     assert merged[start - 2:start] == ["    " + line for line in source[1:3]]
     assert merged[start:] == source[start:]
 
@@ -126,6 +130,17 @@ def test_extrapolation_note_is_kept(tmp_path, header):
     text = target.read_text()
     assert text.splitlines()[1].startswith("/* 150 C lies outside")
     assert 'comment : "model extrapolation: 150 C' in text
+
+
+def test_method_of_each_cell_is_carried_when_the_methods_differ(tmp_path, header):
+    folder = tmp_path / "lib" / "ss_125C_1v60"
+    folder.mkdir(parents=True)
+    for name, method in ((FLOP, "a" * 64), (LATCH, "b" * 64)):
+        (folder / f"{name}.lib").write_text(render(name, header, method=method))
+    [target] = merge.merge([folder])
+    lines = target.read_text().splitlines()
+    start = lines.index('library ("sky130_fd_sc_hd__ss_125C_1v60_uvhat") {')
+    assert lines[start - 2:start] == [merged_line(FLOP, "a" * 64), merged_line(LATCH, "b" * 64)]
 
 
 # ----------------------------------------------------------------------------
@@ -194,11 +209,13 @@ def garble(folder, how):
                                      '"0, 3.333333333, 6.666666667"', 1))
     elif how == "tail":
         path.write_text(text + "cell (x) {}\n")
+    elif how == "method":
+        path.write_text(re.sub(r"/\* method: \w+ \*/", "/* method: unknown */", text))
     return how
 
 
 @pytest.mark.parametrize("how", ["truncated", "foreign", "binary", "misnamed", "no date",
-                                 "waveform slews", "tail"])
+                                 "waveform slews", "tail", "method"])
 def test_garbled_file_fails(tmp_path, header, how):
     folder = write_set(tmp_path / "lib" / "ss_125C_1v60", header)
     garble(folder, how)

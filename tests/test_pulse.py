@@ -12,7 +12,7 @@ import pytest
 from uvhat import cells, char, report
 from uvhat.measure import pulse as pulse_module
 from uvhat.measure.bench import delay_point, settle_time
-from uvhat.measure.constraint import Limits, SearchError
+from uvhat.measure.search import Limits, SearchError
 from uvhat.measure.pulse import PulseBench, pulse_expectation, pulse_point
 from uvhat.measure.waveform import MeasureError, full_ramp
 

@@ -9,7 +9,7 @@ import pytest
 
 from uvhat import cells, char, cli, merge, report, tables
 from uvhat.kit import Kit, read_header
-from uvhat.measure.constraint import Limits
+from uvhat.measure.search import Limits, TableSearch
 from uvhat.measure.pulse import PulseBench
 from uvhat.measure.waveform import full_ramp
 
@@ -154,9 +154,12 @@ def test_each_pulse_job_has_its_own_name():
 # Histories of recovery and removal
 # ----------------------------------------------------------------------------
 
-class KitGrid:
-    index_1 = [0.01, 0.5, 1.5]
-    index_2 = [0.01, 0.5, 1.5]
+def choose_states(arc, solve):
+    """Side states a table keeps, each corner solved by solve(state, x1, x2)."""
+    def search(state, x1, x2, t0, prediction, narrow, slope):
+        return solve(state, x1, x2), {"bracket": "cold", "capped": False, "probes": 1}
+    table = TableSearch(list(arc.states), search, None, None, LIMITS)
+    return table.choose(CORNERS, char.SIDE_PS * 1e-3)
 
 
 @pytest.mark.parametrize("arc_key, swept", [
@@ -168,4 +171,4 @@ def test_measured_histories_choose_the_swept_states(arc_key, swept):
 
     def solve(state, related, constrained):
         return HISTORY_PS[arc_key][state["history"]][CORNERS.index((related, constrained))] * 1e-3
-    assert [s["history"] for s in char.choose_states(arc, KitGrid, solve)] == swept
+    assert [s["history"] for s in choose_states(arc, solve)] == swept

@@ -4,14 +4,18 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from uvhat.measure.constraint import (Limits, Probe, SearchError, distance, search,
-                                      shared_axis, warm_bracket)
+from uvhat.measure.constraint import distance, shared_axis
+from uvhat.measure.search import (Book, Limits, Prediction, Probe, SearchError, TableSearch,
+                                  line_references, reference_plan, search)
 from uvhat.ngspice import SpiceError
+from uvhat.tables import Table
 
 LIMITS = Limits()
 STEP   = LIMITS.resolution_ps * 1e-3
+PS     = 1e-3
 
 
 def boundary(at):
@@ -33,6 +37,10 @@ def pushed_out(at, slope=0.5):
         residual = slope * (at - offset) + 0.2 * (at - offset) ** 2
         return Probe(residual <= 0.0, residual)
     return probe, calls
+
+
+def predicted(value, half_ps=0.5, kind="planar"):
+    return Prediction(kind, value, half_ps * PS)
 
 
 # ----------------------------------------------------------------------------
@@ -71,7 +79,7 @@ def test_false_position_needs_a_delay_at_both_ends():
 
 def test_no_offset_is_probed_twice():
     probe, calls = pushed_out(-0.0503)
-    search(probe, 2.0, LIMITS, warm=(-0.05, 0.0))
+    search(probe, 2.0, LIMITS, predicted=predicted(-0.05), slope=-0.5)
     assert len(calls) == len(set(calls))
 
 
@@ -100,7 +108,7 @@ def test_reference_axis_of_each_bench():
 
 
 # ----------------------------------------------------------------------------
-# Brackets
+# Cold bracket
 # ----------------------------------------------------------------------------
 
 def test_cold_bracket_widens_until_it_holds():
@@ -122,32 +130,90 @@ def test_bracket_just_inside_the_last_widening_holds():
     assert value == pytest.approx(15.9, abs=STEP)
 
 
-def test_warm_bracket_is_used_when_it_holds():
-    probe, calls = boundary(0.30)
-    value, log = search(probe, 2.0, LIMITS, warm=(0.31, 0.05))
-    assert log["bracket"] == "warm"
-    assert value == pytest.approx(0.30, abs=STEP)
-    assert log["probes"] < 20
+# ----------------------------------------------------------------------------
+# Predicted bracket
+# ----------------------------------------------------------------------------
+
+def test_good_prediction_with_a_slope_costs_three_runs():
+    probe, calls = pushed_out(0.30012)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(0.3002), slope=-0.5)
+    assert log["bracket"] == "predicted" and log["newton"] == 1
+    assert 0.30012 <= value <= 0.30012 + STEP
+    assert log["probes"] == 3
 
 
-def test_warm_bracket_falls_back_to_cold():
-    probe, calls = boundary(0.30)
-    value, log = search(probe, 2.0, LIMITS, warm=(1.30, 0.05))
+def test_good_prediction_without_a_slope_costs_four_runs():
+    probe, calls = pushed_out(0.30012)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(0.3002))
+    assert log["bracket"] == "predicted" and log["newton"] == 0
+    assert 0.30012 <= value <= 0.30012 + STEP
+    assert calls[:2] == [pytest.approx(0.3007), pytest.approx(0.2997)]
+    assert log["probes"] == 4
+
+
+def test_pass_and_fail_only_bisects_the_predicted_bracket():
+    probe, calls = boundary(0.30012)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(0.3002), slope=-0.5)
+    assert log["bracket"] == "predicted" and log["newton"] == 0
+    assert 0.30012 <= value <= 0.30012 + STEP
+    # two ends of a 1 ps bracket and four halvings to 0.1 ps
+    assert log["probes"] == 6
+
+
+@pytest.mark.parametrize("off_ps", [50.0, -50.0])
+def test_prediction_50_ps_off_is_found_by_widening(off_ps):
+    at = 0.30012
+    cold, _ = search(boundary(at)[0], 2.0, LIMITS)
+    probe, calls = boundary(at)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - off_ps * PS))
+    assert log["bracket"] == "predicted"
+    assert log["widenings"] == 4            # 0.5, 2, 8, 32 and 128 ps
+    assert abs(value - cold) <= STEP
+    # five runs of the passing end or six of both ends, then ten halvings of 96 ps
+    assert log["probes"] == (15 if off_ps > 0 else 16)
+
+
+@pytest.mark.parametrize("off_ps", [128.4, -128.6])
+def test_prediction_past_four_widenings_falls_back_to_cold(off_ps):
+    at = 0.30012
+    cold, _ = search(boundary(at)[0], 2.0, LIMITS)
+    probe, calls = boundary(at)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - off_ps * PS))
     assert log["bracket"] == "cold"
-    assert value == pytest.approx(0.30, abs=STEP)
+    assert log["widenings"] == 4
+    assert abs(value - cold) <= STEP
+    # five or six runs of the predicted ends, the cold ends and 16 halvings of 4 ns
+    assert log["probes"] == (23 if off_ps > 0 else 24)
 
 
-def test_warm_bracket_has_the_minimum_width():
-    probe, calls = boundary(0.30)
-    search(probe, 2.0, LIMITS, warm=(0.30, 0.0))
-    assert calls[0] - calls[1] == pytest.approx(0.1)
+def test_prediction_just_inside_the_last_widening_holds():
+    at = 0.30012
+    probe, _ = boundary(at)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - 127.9 * PS))
+    assert log["bracket"] == "predicted" and log["widenings"] == 4
 
 
-def test_warm_bracket_extrapolates_from_two_neighbours():
-    centre, half = warm_bracket([(0.5, 0.2), (1.0, 0.3), 2.0])
-    assert centre == pytest.approx(0.5)
-    assert half == pytest.approx(0.1)
-    assert warm_bracket([(0.5, 0.2)]) is None
+def test_newton_step_that_passes_is_followed_along_the_secant():
+    # a slope four times too steep puts the first Newton step above the boundary;
+    # the secant of the two passing runs puts the second just below it
+    probe, calls = pushed_out(0.30012)
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(0.3002), slope=-2.0)
+    assert log["bracket"] == "predicted" and log["newton"] == 2
+    assert 0.30012 <= value <= 0.30012 + STEP
+    assert calls[1] > 0.30012 > calls[2] > 0.2997
+    assert log["probes"] == 4
+
+
+def test_newton_steps_that_pass_fall_back_to_the_failing_end():
+    # a residual that flattens above the boundary leaves both steps passing
+    def probe(offset):
+        calls.append(offset)
+        residual = -1e-4 if offset >= 0.30012 else 0.5 * (0.30012 - offset)
+        return Probe(offset >= 0.30012, residual)
+    calls = []
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(0.3002), slope=-2.0)
+    assert log["newton"] == 1 and calls[2] == pytest.approx(0.2997)
+    assert 0.30012 <= value <= 0.30012 + STEP
 
 
 # ----------------------------------------------------------------------------
@@ -191,11 +257,183 @@ def test_rebuild_tolerance_is_one_percent_of_a_large_value():
     assert log["bracket"] == "cold"
 
 
-def test_rebuild_falls_back_to_warm_before_cold():
+def test_rebuild_falls_back_to_the_prediction_before_cold():
     probe, calls = boundary(0.32)
-    value, log = search(probe, 2.0, LIMITS, warm=(0.3, 0.0), narrow=0.3)
-    assert log["bracket"] == "warm"
+    value, log = search(probe, 2.0, LIMITS, predicted=predicted(0.3195), narrow=0.3)
+    assert log["bracket"] == "predicted"
     assert value == pytest.approx(0.32, abs=STEP)
+
+
+# ----------------------------------------------------------------------------
+# Predictors and their bracket widths
+# ----------------------------------------------------------------------------
+
+def book_of(values, index_1, index_2):
+    book = Book(LIMITS)
+    for i, x1 in enumerate(index_1):
+        for j, x2 in enumerate(index_2):
+            if values[i][j] is not None:
+                book.add((x1, x2), values[i][j])
+    return book
+
+
+AXIS_1 = [0.01, 0.2, 1.0]
+AXIS_2 = [0.01, 0.1, 0.5, 2.0]
+CORNERS = [[0.10, 0.12, 0.17, 0.31],      # corners 0.10, 0.31, 0.52, 0.97 all differ
+           [0.20, 0.25, 0.33, 0.60],
+           [0.52, 0.55, 0.70, 0.97]]
+
+
+def test_planar_difference_of_three_lower_neighbours():
+    values = [row[:] for row in CORNERS]
+    values[2][3] = None
+    book = book_of(values, AXIS_1, AXIS_2)
+    found = book.predict((1.0, 2.0), [(AXIS_1, AXIS_2)])
+    assert found.kind == "planar"
+    assert found.value == pytest.approx(0.60 + 0.70 - 0.33)
+    assert found.half == pytest.approx(LIMITS.predicted_min_ps * PS)
+
+
+@pytest.mark.parametrize("point", [(0.05, 0.03), (0.5, 1.2), (0.9, 1.9), (0.015, 0.4)])
+def test_cell_prediction_is_the_bilinear_value_off_the_grid(point):
+    book = book_of(CORNERS, AXIS_1, AXIS_2)
+    table = Table(np.array(AXIS_1), np.array(AXIS_2), np.array(CORNERS))
+    found = book.predict(point, [(AXIS_1, AXIS_2)])
+    assert found.kind == "cell"
+    assert found.value == pytest.approx(table.at(*point))
+    assert found.half == pytest.approx(LIMITS.cell_ps * PS)
+
+
+def quadratic_in_log(x):
+    return 0.05 + 0.1 * math.log(x) + 0.02 * math.log(x) ** 2
+
+
+def test_line_prediction_is_quadratic_in_the_logarithm_through_three():
+    book = Book(LIMITS)
+    for x2 in (0.1, 0.5, 2.0):
+        book.add((0.2, x2), quadratic_in_log(x2))
+    found = book.predict((0.2, 3.0))               # beyond the last interval
+    assert found.kind == "line"
+    assert found.value == pytest.approx(quadratic_in_log(3.0))
+    found = book.predict((0.2, 1.2))               # inside the last interval
+    assert found.value == pytest.approx(quadratic_in_log(1.2))
+
+
+def test_planar_takes_the_neighbours_on_its_frame_only():
+    # a scan point between two grid rows is solved; the planar difference still
+    # takes the grid's lower row
+    values = [row[:] for row in CORNERS]
+    values[2][3] = None
+    book = book_of(values, AXIS_1, AXIS_2)
+    book.add((0.5, 2.0), 9.9)
+    book.add((0.5, 0.5), 9.9)
+    assert book.predict((1.0, 2.0), [(AXIS_1, AXIS_2)]).value == \
+        pytest.approx(0.60 + 0.70 - 0.33)
+
+
+def test_point_on_a_grid_line_between_nodes_is_a_cell_edge():
+    book = book_of(CORNERS, AXIS_1, AXIS_2)
+    found = book.predict((0.6, 0.5), [(AXIS_1, AXIS_2)])
+    assert found.kind == "cell"
+    assert found.value == pytest.approx(0.33 + (0.70 - 0.33) * 0.4 / 0.8)
+
+
+def test_point_outside_the_frame_is_predicted_along_a_line():
+    book = book_of(CORNERS, AXIS_1, AXIS_2)
+    assert book.predict((3.0, 0.5), [(AXIS_1, AXIS_2)]).kind == "line"
+    assert book.predict((0.2, 0.3), []).kind == "line"
+    assert book.predict((0.6, 0.3), [(AXIS_1, AXIS_2)]).kind == "cell"
+    assert book.predict((0.6, 0.3), []) is None
+
+
+def test_line_prediction_prefers_a_line_that_holds_the_point():
+    book = Book(LIMITS)
+    book.add((0.2, 0.1), 0.3)
+    book.add((0.2, 0.5), 0.5)                      # row: the point lies outside
+    book.add((0.01, 1.0), 0.1)
+    book.add((1.0, 1.0), 0.9)                      # column: the point lies inside
+    found = book.predict((0.2, 1.0))
+    fraction = math.log(0.2 / 0.01) / math.log(1.0 / 0.01)
+    assert found.value == pytest.approx(0.1 + 0.8 * fraction)
+
+
+@pytest.mark.parametrize("errors_ps", [[0.1, 0.4, 0.2], [0.4, 0.1, 0.2], [0.2, 0.1, 0.4]])
+def test_bracket_is_twice_the_largest_of_three_errors(errors_ps):
+    book = Book(LIMITS)
+    book.errors["planar"] = [5.0 * PS] + [e * PS for e in errors_ps]
+    assert book.half("planar") == pytest.approx(0.8 * PS)
+
+
+def test_bracket_floor_holds_just_below_it():
+    book = Book(LIMITS)
+    book.errors["line"] = [0.249 * PS, 0.1 * PS]
+    assert book.half("line") == pytest.approx(0.5 * PS)
+    book.errors["line"] = [0.251 * PS, 0.1 * PS]
+    assert book.half("line") == pytest.approx(0.502 * PS)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None])
+def test_neighbour_that_is_not_a_number_fails_naming_the_point(bad):
+    book = Book(LIMITS)
+    with pytest.raises(SearchError, match=r"\(0\.2, 0\.5\)"):
+        book.add((0.2, 0.5), bad)
+
+
+def test_missing_neighbour_fails_naming_the_point():
+    book = Book(LIMITS)
+    with pytest.raises(SearchError, match=r"neighbour \(0\.2, 0\.5\) has no solved value"):
+        book.value((0.2, 0.5))
+
+
+def test_worst_state_is_written_in_either_order():
+    def solve_at(values):
+        def solve(state, x1, x2, t0, prediction, narrow, slope):
+            return values[state["k"]], {"bracket": "cold", "capped": False, "probes": 1}
+        return solve
+    for values in ([0.2, 0.3], [0.3, 0.2]):
+        table = TableSearch([{"k": 0}, {"k": 1}], solve_at(values), None, None, LIMITS)
+        assert table.evaluate([(0.1, 0.1)]) == [0.3]
+
+
+# ----------------------------------------------------------------------------
+# References shared along a line
+# ----------------------------------------------------------------------------
+
+# a row of the committed dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60
+ROW = [0.01, 0.11223, 0.2463, 0.40572, 0.58753, 0.80189, 1.05181, 1.34301, 1.67755, 2.06737,
+       2.5, 2.97137, 3.47852, 3.98568, 4.49284, 5.0]
+
+
+def test_references_of_a_production_line():
+    plan = reference_plan(ROW, LIMITS.t0_near_ns)
+    assert [ROW[k] for k in plan] == [0.01, 0.2463, 1.67755, 5.0]
+
+
+def test_short_line_measures_every_point():
+    assert reference_plan([0.01, 0.5, 5.0], 0.3) == [0, 1, 2]
+
+
+def test_line_shares_t0_within_its_limit():
+    t0 = {0: 1.0, 2: 1.0 + 0.0236 * PS, 8: 1.0 + 0.1668 * PS, 15: 1.0 + 0.499 * PS}
+    found = line_references(ROW, t0, 0.1 * PS)
+    assert found[15] == t0[15]
+    # inside the last interval, between 1.67755 and 5 ns
+    fraction = (ROW[12] - ROW[8]) / (ROW[15] - ROW[8])
+    assert found[12] == pytest.approx(t0[8] + (t0[15] - t0[8]) * fraction, abs=1e-12)
+
+
+def test_line_whose_interpolation_misses_just_over_takes_its_own():
+    # the middle point lies 0.1001 ps off the straight line through its neighbours
+    line = [0.0, 1.0, 2.0, 3.0, 4.0]
+    straight = {0: 1.0, 2: 1.0 + 0.1001 * PS, 4: 1.0}
+    assert line_references(line, straight, 0.1 * PS) is None
+    straight[2] = 1.0 + 0.0999 * PS
+    assert line_references(line, straight, 0.1 * PS) is not None
+
+
+def test_missing_reference_fails():
+    with pytest.raises(SearchError, match="missing"):
+        line_references([0.0, 1.0, 2.0], {0: 1.0, 2: None}, 0.1 * PS)
 
 
 # ----------------------------------------------------------------------------
@@ -212,7 +450,3 @@ def test_failed_simulation_inside_a_search_is_an_error():
         return Probe(offset >= 0.2)
     with pytest.raises(SpiceError):
         search(probe, 2.0, LIMITS)
-
-
-def test_warm_bracket_of_two_entries_is_none():
-    assert warm_bracket([(0.5, 0.2), (1.0, 0.3)]) is None

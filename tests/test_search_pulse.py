@@ -5,9 +5,10 @@
 import pytest
 
 from test_search_ss import Cell
-from uvhat.char import choose_states
+from uvhat.char import SIDE_PS
 from uvhat.corner import parse
-from uvhat.measure.constraint import constraint_point
+from uvhat.measure.constraint import ConstraintBench, constraint_point
+from uvhat.measure.search import TableSearch
 from uvhat.measure.pulse import REFERENCE_NS, PulseBench, pulse_point
 from uvhat.measure.waveform import full_ramp
 
@@ -105,15 +106,16 @@ def test_recovery_and_removal_keep_the_worse_history(flop):
 def test_both_histories_are_swept_where_either_is_slower(flop):
     arc = flop.cell.arc("RESET_B:CLK:removal_rising")
 
-    class Job:
-        index_1 = [0.01, 1.5]
-        index_2 = [0.01, 1.5]
+    def solve(state, related, constrained, t0, prediction, narrow, slope):
+        return constraint_point(flop.bench, arc, related, constrained, True, flop.load,
+                                flop.push_out, flop.limits, state, t0, prediction, narrow, slope)
 
-    def solve(state, related, constrained):
-        value, _ = constraint_point(flop.bench, arc, related, constrained, True, flop.load,
-                                    flop.push_out, flop.limits, state=state)
-        return value
+    def reference(state, related, constrained):
+        return ConstraintBench(flop.bench, arc, related, constrained, True, flop.load,
+                               flop.push_out, flop.limits, state).reference()
 
-    states = choose_states(arc, Job, solve)
+    table = TableSearch(list(arc.states), solve, reference, None, flop.limits)
+    corners = [(x1, x2) for x1 in (0.01, 1.5) for x2 in (0.01, 1.5)]
+    states = table.choose(corners, SIDE_PS * 1e-3)
     assert [s["history"] for s in states][0] == "held"
     assert {s["history"] for s in states} <= {"held", "clocked"}

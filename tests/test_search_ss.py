@@ -11,8 +11,8 @@ from uvhat.char import limits_from, settings
 from uvhat.corner import parse
 from uvhat.kit import Kit, read_header
 from uvhat.measure.bench import Bench
-from uvhat.measure.constraint import (ConstraintBench, SearchError, constraint_point, distance,
-                                      search)
+from uvhat.measure.constraint import ConstraintBench, constraint_point, distance
+from uvhat.measure.search import Prediction, TableSearch, search
 from uvhat.ngspice import Session, SpiceError
 from uvhat.testbench import circuit
 
@@ -23,18 +23,41 @@ DLXTP     = "sky130_fd_sc_hd__dlxtp_1"
 CORNER    = parse("ss_125C_1v60")
 HEADER    = "ss_100C_1v60"
 
+DLCLKP    = "sky130_fd_sc_hd__dlclkp_1"
+
 # agreement limits, ps
-REFERENCE_PS = 0.5
-FALLBACK_PS  = 0.1
-WARM_PS      = 0.1
-WRONG_NS     = 1.0
+REFERENCE_PS = 0.1
+AGREE_PS     = 0.1
+
+# a prediction this far from the cold value, ps, as the planar difference errs
+# on the committed tables (90 % within 0.83 ps)
+PREDICTION_PS = 0.3
 
 # the hold point whose boundary moved with the old bracket-placed timeline
 HOLD_POINT = (0.01, 0.2)
 
-# probes of one search at HOLD_POINT, references apart, measured with this code:
-# cold, warm 13 ps off the cold value, and narrow from the cold value
-HOLD_COUNTS = {"cold": 14, "warm": 10, "narrow": 2}
+# six points of the benches at the smallest and largest slews of the ss grids:
+# (cell, arc, rising table, side state, slews)
+SIX = [
+    (DFRTP,  "D:CLK:setup_rising",          True,  None,                              (5.0, 5.0)),
+    (DFRTP,  "D:CLK:hold_rising",           False, None,                              (0.01, 0.01)),
+    (DLXTP,  "D:GATE:setup_falling",        True,  None,                              (5.0, 5.0)),
+    (DLCLKP, "GATE:CLK:hold_rising",        False, None,                              (0.01, 0.01)),
+    (DFRTP,  "RESET_B:CLK:recovery_rising", True,  {"D": 1, "history": "clocked"},    (0.01, 0.01)),
+    (DFRTP,  "RESET_B:CLK:removal_rising",  True,  {"D": 1, "history": "held"},       (5.0, 5.0)),
+]
+
+# transients of each search at the six points, references apart, measured
+# with this code: cold, and predicted PREDICTION_PS above the cold value with
+# the slope the cold search left
+SIX_COUNTS = {
+    (DFRTP,  "D:CLK:setup_rising"):          (17, 3),
+    (DFRTP,  "D:CLK:hold_rising"):           (14, 4),
+    (DLXTP,  "D:GATE:setup_falling"):        (16, 3),
+    (DLCLKP, "GATE:CLK:hold_rising"):        (18, 6),
+    (DFRTP,  "RESET_B:CLK:recovery_rising"): (13, 3),
+    (DFRTP,  "RESET_B:CLK:removal_rising"):  (21, 6),
+}
 
 
 # ----------------------------------------------------------------------------
@@ -69,15 +92,15 @@ class Cell:
         self.bench = Bench(self.session, self.cell, corner.vdd, corner.temp, header.thresholds,
                            config["spice"]["max_step_ps"])
 
-    def point(self, arc, related, constrained, rises=True):
+    def point(self, arc, related, constrained, rises=True, state=None):
         return ConstraintBench(self.bench, self.cell.arc(arc), related, constrained, rises,
-                               self.load, self.push_out, self.limits)
+                               self.load, self.push_out, self.limits, state)
 
-    def search(self, arc, related, constrained, warm=None, narrow=None, shared=None):
+    def search(self, arc, related, constrained, rises=True, state=None, **brackets):
         before = self.session.transients
         value, log = constraint_point(self.bench, self.cell.arc(arc), related, constrained,
-                                      True, self.load, self.push_out, self.limits, warm=warm,
-                                      narrow=narrow, shared=shared)
+                                      rises, self.load, self.push_out, self.limits, state,
+                                      **brackets)
         return value, log, self.session.transients - before
 
 
@@ -89,6 +112,11 @@ def flop():
 @pytest.fixture(scope="module")
 def latch():
     return Cell(DLXTP)
+
+
+@pytest.fixture(scope="module")
+def gate():
+    return Cell(DLCLKP)
 
 
 @pytest.fixture(scope="module")
@@ -119,79 +147,44 @@ def test_reference_distance_covers_both_full_ramps(flop, setup):
 @pytest.mark.slow
 def test_second_reference_confirms_t0(flop, setup):
     point = flop.point("D:CLK:setup_rising", *setup[0])
-    first = point.reference()
-    reference = point.reference_bench(point.other_slew)
-    far = reference.d + flop.limits.confirm_ns
-    second = reference.measure(far)
+    first = point.measure(point.d)
+    far = point.d + flop.limits.confirm_ns
+    second = point.measure(far)
 
     assert second["settled"], f"reference at {far:.4f} ns did not take the new value"
-    difference_ps = abs(first - second["delay"]) * 1e3
+    difference_ps = abs(first["delay"] - second["delay"]) * 1e3
     assert difference_ps <= REFERENCE_PS, (
-        f"t0 {first * 1e3:.4f} ps at d = {reference.d:.4f} ns, {second['delay'] * 1e3:.4f} ps "
-        f"at {far:.4f} ns: {difference_ps:.4f} ps apart")
-    assert setup[2]["t0"] == pytest.approx(first, abs=1e-9)
+        f"t0 {first['delay'] * 1e3:.4f} ps at d = {point.d:.4f} ns, "
+        f"{second['delay'] * 1e3:.4f} ps at {far:.4f} ns: {difference_ps:.4f} ps apart")
+    assert setup[2]["t0"] == pytest.approx(first["delay"], abs=1e-12)
 
 
-def own_t0(cell, arc, related, constrained):
-    point = cell.point(arc, related, constrained)
-    found = point.measure(point.d)
-    assert found["settled"], f"{arc} reference at ({related}, {constrained}) did not switch"
-    return found["delay"]
-
-
-def ends(cell, arc, axis, shared):
-    related, constrained = cell.grids[(*arc.split(":"), "rise_constraint")]
-    other = (min(constrained), max(constrained)) if axis == 1 else (min(related), max(related))
-    return [(shared, value) if axis == 1 else (value, shared) for value in other]
-
-
-BENCHES = [
-    (DFRTP, "D:CLK:setup_rising", 1),
-    (DFRTP, "D:CLK:hold_rising", 1),
-    (DLXTP, "D:GATE:setup_falling", 2),
-]
-
-# dfrtp_4 setup: t0 at 2.5 ns clock slew is 1217.827 ps with D at 0.01 ns and
-# 1217.229 ps with D at 5 ns, and the setup found with either differs by 0.31 ps
-ONE_T0_MISSES = {"D:CLK:setup_rising"}
+# the row at 2.5 ns of the committed dfrtp_4 setup_rising rise_constraint table
+ROW = [0.01, 0.11223, 0.2463, 0.40572, 0.58753, 0.80189, 1.05181, 1.34301, 1.67755, 2.06737,
+       2.5, 2.97137, 3.47852, 3.98568, 4.49284, 5.0]
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name, arc, axis", [
-    pytest.param(*bench, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: flop setup t0 moves 0.6 ps along the row at ss"))
-    if bench[1] in ONE_T0_MISSES else bench for bench in BENCHES])
-def test_t0_is_one_along_its_sharing_axis(flop, latch, name, arc, axis):
-    cell = flop if name == DFRTP else latch
-    found = [own_t0(cell, arc, *slews) for slews in ends(cell, arc, axis, 2.5)]
-    report = f"{arc}: t0 {found[0] * 1e3:.3f} and {found[1] * 1e3:.3f} ps at the ends of its line"
-    print(report)
-    assert abs(found[0] - found[1]) * 1e3 <= REFERENCE_PS, report
+def test_t0_of_a_production_line_is_within_its_limit_of_the_own(flop):
+    """The line measures its four points; a shared t0 lies within 0.1 ps of the
+    own t0 at two other points, and a line that takes its own gives the own."""
+    arc = "D:CLK:setup_rising"
+    own = {}
 
+    def reference(state, related, constrained):
+        own[(related, constrained)] = flop.point(arc, related, constrained).reference()
+        return own[(related, constrained)]
 
-@pytest.mark.slow
-@pytest.mark.parametrize("name, arc, axis", BENCHES)
-def test_t0_of_a_line_follows_the_own_t0(flop, latch, name, arc, axis):
-    cell = flop if name == DFRTP else latch
-    low, high = ends(cell, arc, axis, 2.5)
-    span = (low[2 - axis], high[2 - axis])
-    shared = {}
-    for middle in (0.05, 0.1, 0.3, 1.0, 2.5):
-        slews = (2.5, middle) if axis == 1 else (middle, 2.5)
-        point = cell.point(arc, *slews)
-        line = point.reference(span, shared)
-        own = own_t0(cell, arc, *slews)
-        report = f"{arc} at {slews}: t0 of the line {line * 1e3:.3f} ps, own {own * 1e3:.3f} ps"
+    table = TableSearch([flop.cell.arc(arc).states[0]], None, reference, 1, flop.limits)
+    line = [(2.5, x2) for x2 in ROW]
+    found = table.references(0, line)
+    assert sorted(own) == [(2.5, 0.01), (2.5, 0.2463), (2.5, 1.67755), (2.5, 5.0)]
+    for point in [(2.5, 0.58753), (2.5, 3.47852)]:
+        t0 = flop.point(arc, *point).reference()
+        report = (f"{arc} at {point}: t0 of the line {found[point] * 1e3:.4f} ps, "
+                  f"own {t0 * 1e3:.4f} ps, {table.counts}")
         print(report)
-        assert abs(line - own) * 1e3 <= FALLBACK_PS, report
-    assert len(shared) == 1
-
-
-@pytest.mark.slow
-def test_reference_span_must_hold_the_point(flop):
-    point = flop.point("D:CLK:setup_rising", 2.5, 5.0)
-    with pytest.raises(SearchError, match="outside the reference span"):
-        point.reference((0.01, 2.5))
+        assert abs(found[point] - t0) * 1e3 <= AGREE_PS, report
 
 
 # ----------------------------------------------------------------------------
@@ -199,45 +192,22 @@ def test_reference_span_must_hold_the_point(flop):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.slow
-@pytest.mark.parametrize("shift", [WRONG_NS, -WRONG_NS])
-def test_wrong_warm_bracket_falls_back_to_cold(flop, setup, shift):
-    slews, cold, _ = setup
-    half = flop.limits.warm_min_ps * 1e-3 / 2.0
-    value, log, _ = flop.search("D:CLK:setup_rising", *slews, warm=(cold + shift, half))
-
-    assert log["bracket"] == "cold", f"bracket {shift:+.1f} ns away was used: {log}"
-    move_ps = abs(value - cold) * 1e3
-    assert move_ps <= FALLBACK_PS, (
-        f"cold {cold * 1e3:.4f} ps, after fallback {value * 1e3:.4f} ps ({move_ps:.4f} ps apart)")
-
-
-@pytest.mark.slow
-def test_setup_cold_warm_and_narrow_agree(flop, setup):
-    slews, cold, cold_log = setup
-    warm, warm_log, _ = flop.search("D:CLK:setup_rising", *slews, warm=(cold + 0.013, 0.0))
-    narrow, narrow_log, _ = flop.search("D:CLK:setup_rising", *slews, narrow=cold)
-
-    assert (warm_log["bracket"], narrow_log["bracket"]) == ("warm", "narrow")
-    values = [cold * 1e3, warm * 1e3, narrow * 1e3]
-    assert max(values) - min(values) <= WARM_PS, f"cold, warm, narrow: {values} ps"
-    assert warm_log["probes"] < cold_log["probes"]
-
-
-@pytest.mark.slow
-def test_hold_cold_warm_and_narrow_agree_with_pinned_counts(flop):
-    arc = "D:CLK:hold_rising"
-    cold, cold_log, cold_count = flop.search(arc, *HOLD_POINT)
-    warm, warm_log, warm_count = flop.search(arc, *HOLD_POINT, warm=(cold + 0.013, 0.0))
-    narrow, narrow_log, narrow_count = flop.search(arc, *HOLD_POINT, narrow=cold)
-
-    values = [cold * 1e3, warm * 1e3, narrow * 1e3]
-    logs = {"cold": cold_log, "warm": warm_log, "narrow": narrow_log}
-    counts = {kind: log["probes"] for kind, log in logs.items()}
-    print(f"{arc} at {HOLD_POINT}: cold, warm, narrow {values} ps, probes {counts}")
-    assert max(values) - min(values) <= WARM_PS, f"cold, warm, narrow: {values} ps"
-    assert narrow == cold
-    assert counts == HOLD_COUNTS
-    assert [cold_count, warm_count, narrow_count] == [c + 2 for c in HOLD_COUNTS.values()]
+@pytest.mark.parametrize("name, arc, rises, state, slews", SIX,
+                         ids=[f"{c[16:]}-{a.split(':')[2]}-{s[0]}" for c, a, _, _, s in SIX])
+def test_predicted_and_cold_agree(flop, latch, gate, name, arc, rises, state, slews):
+    cell = {DFRTP: flop, DLXTP: latch, DLCLKP: gate}[name]
+    cold, cold_log, _ = cell.search(arc, *slews, rises, state)
+    prediction = Prediction("planar", cold + PREDICTION_PS * 1e-3,
+                            cell.limits.predicted_min_ps * 1e-3)
+    value, log, _ = cell.search(arc, *slews, rises, state, t0=cold_log["t0"],
+                                predicted=prediction, slope=cold_log["slope"])
+    counts = (cold_log["probes"], log["probes"])
+    report = (f"{name} {arc} at {slews}: cold {cold * 1e3:.4f} ps, predicted "
+              f"{value * 1e3:.4f} ps, transients {counts}")
+    print(report)
+    assert log["bracket"] == "predicted", report
+    assert abs(value - cold) * 1e3 <= AGREE_PS, report
+    assert counts == SIX_COUNTS[(name, arc)], report
 
 
 @pytest.mark.slow

@@ -2,6 +2,7 @@
 # char.py : characterisation jobs, worker pool and results
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 import multiprocessing
@@ -22,6 +23,7 @@ from . import tables
 from .kit import Kit
 from .measure import constraint as constraint_module
 from .measure import pulse as pulse_module
+from .measure import search as search_module
 from .measure.bench import Bench, capacitance_point, delay_point, settle_time
 from .measure.sides import slowest_states
 from .measure.waveform import MeasureError
@@ -50,17 +52,8 @@ def default_workers():
 
 def limits_from(config):
     search = config["search"]
-    return constraint_module.Limits(
-        settle_ns         = search["settle_ns"],
-        confirm_ns        = search["confirm_ns"],
-        confirm_ps        = search["confirm_ps"],
-        resolution_ps     = search["resolution_ps"],
-        max_bisections    = search["max_bisections"],
-        max_widenings     = search["max_widenings"],
-        warm_min_ps       = search["warm_min_width_ps"],
-        rebuilt_ps        = search["rebuilt_ps"],
-        rebuilt_pct       = search["rebuilt_pct"],
-        stand_fraction    = search["stand_fraction"])
+    return search_module.Limits(**{field.name: search[field.name]
+                                   for field in dataclasses.fields(search_module.Limits)})
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +91,6 @@ class Job:
     tables:    tuple = ()
     load:      float = 0.0
     hint:      dict = field(default_factory=dict)
-    guess:     list = field(default_factory=list)     # [x1, x2, value] warm centres
     states:    list = None    # side states of a constraint table, chosen at its corners
 
     @property
@@ -106,13 +98,6 @@ class Job:
         what = f"{self.arc} {self.role}" if self.arc else "capacitance"
         if self.kind in ("constraint", "pulse") and self.tables:
             what += f" {self.tables[0]}"
-        if self.role == "grid" and self.kind == "constraint" and self.points:
-            if len(self.points) == 1:
-                what += f" point {self.points[0][0]:g}, {self.points[0][1]:g}"
-            elif len({p[0] for p in self.points}) == 1:
-                what += f" row {self.points[0][0]:g}"
-            else:
-                what += f" column {self.points[0][1]:g}"
         return f"{self.cell} {self.corner} {self.netlist} {what}"
 
 
@@ -126,19 +111,6 @@ def reference_axis(cell, arc, job):
     if expect.test == "stand":
         return None
     return constraint_module.shared_axis(cell.kind, arc.timing_type)
-
-
-def side_count(cell, arc):
-    """Planned transients of choosing a constraint table's side state at its corners."""
-    if len(arc.states) < 2:
-        return 0
-    plan = plan_settings()
-    return len(arc.states) * 4 * (plan["cold_probes"] + 2)
-
-
-def line_axis(cell, arc):
-    """Axis held constant along one job's points: t0's sharing axis, else the row."""
-    return constraint_module.shared_axis(cell.kind, arc.timing_type) or 1
 
 
 def lines_of(points, axis):
@@ -159,39 +131,80 @@ def plan_settings():
 
 def search_count(bracket, plan):
     """Planned transients of one search, references apart."""
-    return {"narrow": plan["narrow_probes"], "warm": plan["warm_probes"],
+    return {"narrow": plan["narrow_probes"], "predicted": plan["predicted_probes"],
             "cold": plan["cold_probes"]}[bracket]
 
 
-def _constraint_searches(job, cell):
-    """(point, bracket, references) of each planned search of a constraint job.
+@dataclass
+class TablePlan:
+    """Planned searches (point, bracket) and reference points of one constraint
+    job in one side state, and the corners of its side-state choice."""
+    searches:   list
+    references: list
+    corners:    list
+    referenced: bool     # whether the table's test has a reference
 
-    references is 'line' where the point opens a line of 4 references, 'own'
-    for an unseen point's 2, and None otherwise."""
+
+def _placed_points(job, plan):
+    """Points a placed table is planned at: its scans, a grid of placed_points
+    an axis evenly spaced in the logarithm, its check centres and its unseen
+    points at the grid's middle."""
+    count = settings()["place"]["scan_points"]
+    size = plan["placed_points"]
+    low_1, high_1 = min(job.index_1), max(job.index_1)
+    low_2, high_2 = min(job.index_2), max(job.index_2)
+    scan_1 = tables.scan_points(low_1, high_1, count)
+    scan_2 = tables.scan_points(low_2, high_2, count)
+    scans = [(x1, x2) for x2 in (low_2, high_2) for x1 in scan_1] + \
+        [(x1, x2) for x1 in (low_1, high_1) for x2 in scan_2]
+    axis_1 = tables.scan_points(low_1, high_1, size)
+    axis_2 = tables.scan_points(low_2, high_2, size)
+    grid = [(x1, x2) for x1 in axis_1 for x2 in axis_2]
+    centres = [((axis_1[i] + axis_1[i + 1]) / 2, (axis_2[j] + axis_2[j + 1]) / 2)
+               for i, j in tables.check_cells(size, size)]
+    middle = (axis_1[size // 2], axis_2[size // 2])
+    return [list(dict.fromkeys(scans)), grid, centres], [middle] * job.unseen
+
+
+def constraint_plan(job, cell, plan=None):
+    """Planned searches and references of a constraint job: the first point of
+    a table cold, every later one predicted (narrow from a committed value),
+    each batch's lines referenced as the search shares them, and each unseen
+    point with its own reference."""
+    plan = plan or plan_settings()
     arc = cell.arc(job.arc)
     axis = reference_axis(cell, arc, job)
-    found = []
+    limits = limits_from(settings())
     if job.role == "refine":
-        return found
-    for line in lines_of(job.points, line_axis(cell, arc)):
-        references = set()
-        for k, point in enumerate(line):
-            if job.hint:
+        batches, unseen = _placed_points(job, plan)
+    else:
+        batches, unseen = [[tuple(p) for p in job.points]], []
+        if job.unseen:
+            middle = (job.index_1[len(job.index_1) // 2], job.index_2[len(job.index_2) // 2])
+            unseen = [middle] * job.unseen
+    searches, references = [], []
+    for batch in batches:
+        for k, point in enumerate(batch):
+            if job.hint and job.role != "refine":
                 bracket = "narrow"
-            elif job.guess or (job.role == "grid" and k >= 2):
-                bracket = "warm"
-            else:
+            elif not searches:
                 bracket = "cold"
-            key = None if axis is None else point[axis - 1]
-            if key is None:
-                kind = None
-            elif job.role == "unseen":
-                kind = "own"
             else:
-                kind = "line" if key not in references else None
-                references.add(key)
-            found.append((point, bracket, kind))
-    return found
+                bracket = "predicted"
+            searches.append((point, bracket))
+        if axis is not None:
+            for line in lines_of(batch, axis):
+                others = [p[2 - axis] for p in line]
+                references += [line[i] for i in
+                               search_module.reference_plan(others, limits.t0_near_ns)]
+    searches += [(point, "predicted") for point in unseen]
+    if axis is not None:
+        references += unseen
+    corners = []
+    if job.states is None and len(arc.states) > 1:
+        corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
+                   for x2 in (min(job.index_2), max(job.index_2))]
+    return TablePlan(searches, references, corners, axis is not None)
 
 
 def state_count(job, cell):
@@ -205,8 +218,7 @@ def planned(job, cell, limits, plan=None):
     """Transient count of a job before placement's growth and retries.
 
     A table with several side states is planned in every legal state, the bound
-    of what its choice at the corners can keep; the constraint choice itself is
-    planned once a table (see planned_total)."""
+    of what its choice at the corners can keep."""
     plan = plan or plan_settings()
     if job.kind == "capacitance":
         return sum(len(cell.states.get(pin, [{}])) for pin in cell.inputs)
@@ -220,18 +232,11 @@ def planned(job, cell, limits, plan=None):
         n1, n2 = len(job.index_1), len(job.index_2)
         mids = (n1 - 1) * n2 + (n2 - 1) * n1
         return choice + (n1 * n2 + mids + job.unseen) * states
-    if job.role == "refine":
-        # scans start cold; a scan, grid row or centre is a line of 4 references,
-        # an unseen point has its own 2
-        size = plan["placed_points"]
-        count = settings()["place"]["scan_points"]
-        checks = len(tables.check_cells(size, size))
-        searches = (4 * count - 4) * plan["cold_probes"] + \
-            (size * size + checks + job.unseen) * plan["warm_probes"]
-        return side_count(cell, cell.arc(job.arc)) + states * (
-            searches + 4 * (count + 2 + size + checks) + 2 * job.unseen)
-    return states * sum(search_count(bracket, plan) + {"line": 4, "own": 2, None: 0}[kind]
-                        for _, bracket, kind in _constraint_searches(job, cell))
+    table = constraint_plan(job, cell, plan)
+    each = sum(search_count(bracket, plan) for _, bracket in table.searches) + \
+        2 * len(table.references)
+    chosen = len(table.corners) * states * (plan["cold_probes"] + 2 * table.referenced)
+    return chosen + states * each
 
 
 def pulse_count(job, cell, plan):
@@ -252,24 +257,15 @@ def table_key(job):
     return (job.cell, job.corner, job.netlist, job.arc, tuple(job.tables))
 
 
-def chosen_once(jobs, loaded):
-    """Constraint tables whose side states are chosen once before their line jobs."""
-    found = {}
-    for job in jobs:
-        if job.kind == "constraint" and job.role in ("grid", "unseen") and \
-                job.states is None and len(loaded(job.cell).arc(job.arc).states) > 1:
-            found.setdefault(table_key(job), job)
-    return list(found.values())
-
-
 class _PriceBench:
     """Stands in for a Bench to read each transient's window without simulating."""
 
     def __init__(self, cell, vdd):
         self.cell     = cell
         self.vdd      = vdd
-        self.max_step = settings()["spice"]["max_step_ps"] * 1e-12
-        self.windows  = []
+        self.max_step   = settings()["spice"]["max_step_ps"] * 1e-12
+        self.thresholds = {}
+        self.windows    = []
 
     def settle(self, load):
         return settle_time(self.cell, load)
@@ -312,46 +308,38 @@ def windows(job, cell, limits, plan=None):
                                             arc.states[0])
             found.append(point.timeline(point.r + pulse_module.REFERENCE_NS).stop)
         return (found * math.ceil(count / len(found)))[:count]
-    if job.role == "refine":
-        middle = (job.index_1[len(job.index_1) // 2], job.index_2[len(job.index_2) // 2])
-        searches = [(middle, "warm", None)] * planned(job, cell, limits, plan)
-        count_each = False
-    else:
-        searches, count_each = _constraint_searches(job, cell), True
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[job.tables[0]])) if job.hint else None
-    found = []
-    if job.role == "sides":
-        corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
-                   for x2 in (min(job.index_2), max(job.index_2))]
-        for state in arc.states:
-            for x1, x2 in corners:
-                point = constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises,
-                                                          job.load, 0.0, limits, state)
-                if point.has_reference:
-                    found += [point.timeline(point.d).stop,
-                              point.timeline(point.d + limits.confirm_ns).stop]
-                found += [point.timeline(point.d).stop, point.timeline(-point.d).stop]
-                found += [point.timeline(0.0).stop] * (plan["cold_probes"] - 2)
-        return found
-    for (x1, x2), bracket, kind in searches:
-        point = constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises, job.load,
-                                                  0.0, limits, arc.states[0])
-        centre = hint.at(x1, x2) if hint is not None else 0.0
-        if kind is not None:
-            other = job.index_2 if point.reference_axis == 1 else job.index_1
-            ends = (min(other), max(other)) if kind == "line" else (point.other_slew,)
-            for end in ends:
-                reference = point.reference_bench(end)
-                found += [reference.timeline(reference.d).stop,
-                          reference.timeline(reference.d + limits.confirm_ns).stop]
-        count = search_count(bracket, plan) if count_each else 1
-        if bracket == "cold" and count >= 2:
-            found += [point.timeline(point.d).stop, point.timeline(-point.d).stop]
+    table = constraint_plan(job, cell, plan)
+
+    def bench_at(x1, x2, state=arc.states[0]):
+        return constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises, job.load,
+                                                 0.0, limits, state)
+
+    def searched(point, bracket, state=arc.states[0]):
+        at = bench_at(*point, state)
+        count = search_count(bracket, plan)
+        found = []
+        if bracket == "cold":
+            found += [at.timeline(at.d).stop, at.timeline(-at.d).stop]
             count -= 2
-        found += [point.timeline(centre).stop] * count
-    if count_each:
-        found *= state_count(job, cell)
+        centre = hint.at(*point) if hint is not None else 0.0
+        return found + [at.timeline(centre).stop] * count
+
+    def referenced(point, state=arc.states[0]):
+        at = bench_at(*point, state)
+        return [at.timeline(at.d).stop, at.timeline(at.d + limits.confirm_ns).stop]
+
+    each = []
+    for point, bracket in table.searches:
+        each += searched(point, bracket)
+    for point in table.references:
+        each += referenced(point)
+    found = each * state_count(job, cell)
+    for state in arc.states if table.corners else []:
+        for point in table.corners:
+            found += searched(point, "cold", state)
+            found += referenced(point, state) if table.referenced else []
     return found
 
 
@@ -368,10 +356,6 @@ def price(jobs, plan=None):
         if job.cell not in rates:
             raise CharError(f"no price for {job.cell} in settings.toml [price]")
         found = windows(job, cell, limits, plan)
-        total += len(found) * config["price"]["seconds_per_run"] + \
-            rates[job.cell] * 1e-3 * sum(found)
-    for job in chosen_once(jobs, lambda name: loaded.setdefault(name, cells_module.load(name))):
-        found = windows(Job(**{**job.__dict__, "role": "sides"}), loaded[job.cell], limits, plan)
         total += len(found) * config["price"]["seconds_per_run"] + \
             rates[job.cell] * 1e-3 * sum(found)
     return total
@@ -458,26 +442,18 @@ def run_job(job):
         slew = config["capacitance"]["slew_ns"]
         result = {pin: capacitance_point(bench, pin, cell.states.get(pin, [{}]), slew)
                   for pin in cell.inputs}
+    elif job.kind == "constraint":
+        result = _constraint_job(job, bench, cell, config, header)
     else:
         if job.kind == "delay":
             evaluate, extra = _delay_evaluator(job, bench, cell)
-        elif job.kind == "pulse":
-            evaluate, extra = _pulse_evaluator(job, bench, cell, config, header)
-        elif job.role in ("grid", "unseen", "sides"):
-            try:
-                evaluate, extra = _constraint_evaluator(job, bench, cell, config, header)
-            except CapError:
-                raise
-            except (CharError, MeasureError, SpiceError) as error:
-                message = f"{type(error).__name__}: {error}"
-                evaluate, extra = _failing(message), {"failed": {t: message for t in job.tables}}
         else:
-            evaluate, extra = _constraint_evaluator(job, bench, cell, config, header)
+            evaluate, extra = _pulse_evaluator(job, bench, cell, config, header)
         if job.role == "refine":
             result = _refine_job(job, evaluate, config)
         elif job.role == "sides":
             result = {"points": []}
-        elif job.kind in ("constraint", "pulse"):
+        elif job.kind == "pulse":
             # a table whose point fails is left out by name; the run goes on
             try:
                 values = evaluate([tuple(p) for p in job.points])
@@ -487,8 +463,6 @@ def run_job(job):
             except (CharError, MeasureError, SpiceError) as error:
                 result = {"points": [], "failed": {name: f"{type(error).__name__}: {error}"
                                                    for name in job.tables}}
-            if "failed" in extra:
-                result["failed"] = extra.pop("failed")
         else:
             values = evaluate([tuple(p) for p in job.points])
             result = {"points": [[x1, x2, v] for (x1, x2), v in zip(job.points, values)]}
@@ -500,10 +474,46 @@ def run_job(job):
             "seconds": time.time() - started, "worker": _WORKER.get("index", 0)}
 
 
-def _failing(message):
-    def evaluate(points):
-        raise CharError(message)
-    return evaluate
+def _constraint_job(job, bench, cell, config, header):
+    """One constraint table, placed or on its grid, or its unseen points; a
+    table that cannot be built is left out by name and the run goes on."""
+    extra = {}
+    try:
+        evaluate, evaluate_unseen, frames, extra = _constraint_evaluator(job, bench, cell,
+                                                                         config, header)
+        if job.role == "refine":
+            result = _place_job(job, evaluate, config, evaluate_unseen, frames)
+        else:
+            values = evaluate([tuple(p) for p in job.points])
+            result = {"points": [[x1, x2, v] for (x1, x2), v in zip(job.points, values)]}
+            if job.unseen:
+                result["unseen"] = _unseen_of_grid(job, values, evaluate_unseen, config)
+    except CapError:
+        raise
+    except (CharError, MeasureError, SpiceError, tables.TableError) as error:
+        result = {"points": [], "tables": {},
+                  "failed": {name: f"{type(error).__name__}: {error}" for name in job.tables}}
+    result.update({k: v for k, v in extra.items() if k not in result})
+    return result
+
+
+def _unseen_of_grid(job, values, evaluate_unseen, config):
+    """Unseen points of a whole grid job, searched after its grid in the same
+    job so that each is predicted from the solved cell about it."""
+    found = {(x1, x2): value for (x1, x2), value in zip(map(tuple, job.points), values)}
+    name = job.tables[0]
+    try:
+        grid = tables.Table(np.array(job.index_1), np.array(job.index_2),
+                            [[found[(x1, x2)][name] for x2 in job.index_2]
+                             for x1 in job.index_1])
+    except KeyError as missing:
+        raise CharError(f"{job.name}: grid point {missing} was not simulated") from None
+    avoid_1 = [(a + b) / 2 for a, b in zip(job.index_1, job.index_1[1:])]
+    avoid_2 = [(a + b) / 2 for a, b in zip(job.index_2, job.index_2[1:])]
+    drawn = tables.draw_unseen(job.index_1, job.index_2, job.unseen, config["unseen"]["seed"],
+                               avoid_1, avoid_2)
+    measured = evaluate_unseen(drawn)
+    return compare_unseen([[x1, x2, v] for (x1, x2), v in zip(drawn, measured)], {name: grid})
 
 
 def _header(job, kit):
@@ -558,7 +568,7 @@ def _refine_job(job, evaluate, config, evaluate_unseen=None):
             "unseen": unseen}
 
 
-def _place_job(job, evaluate, config, evaluate_unseen=None):
+def _place_job(job, evaluate, config, evaluate_unseen=None, frames=None):
     """One constraint table placed by curvature and judged on its unseen points."""
     place = config["place"]
     share = math.sqrt(8.0 * place["axis_error_ps"] * 1e-3)
@@ -566,7 +576,7 @@ def _place_job(job, evaluate, config, evaluate_unseen=None):
                           scan_count=place["scan_points"], axis_share=share,
                           grow_by=place["grow_points"], max_points=place["max_points"],
                           unseen=job.unseen, seed=config["unseen"]["seed"],
-                          evaluate_unseen=evaluate_unseen)
+                          evaluate_unseen=evaluate_unseen, frames=frames)
     unseen = compare_unseen([[*c.point, {c.name: c.measured}] for c in placed.unseen],
                             {placed.name: placed.table})
     return {"tables": {placed.name: table_record(placed.table)},
@@ -627,14 +637,14 @@ def arc_states(arc):
 # Constraint evaluator
 # ----------------------------------------------------------------------------
 
-SEARCH_KINDS = ("narrow", "warm", "cold", "narrowest", "capped", "probes", "references")
+SEARCH_KINDS = ("narrowest",) + search_module.COUNTS + ("transients", "cached")
 DELAY_KEY    = "delay"    # states record of a delay arc
 SIDE_PS      = 0.1        # a side state slower than this at one corner is swept too
 
 
 def _count_search(searches, log):
-    """Adds one search's record to a table's counts."""
-    searches[log["bracket"]] += 1
+    """Adds one pulse search's record to a table's counts."""
+    searches[log["bracket"]] = searches.get(log["bracket"], 0) + 1
     searches["capped"] += int(log["capped"])
     searches["probes"] += log["probes"]
     searches["references"] += log["references"]
@@ -649,49 +659,85 @@ def _one_table(job):
 
 
 def _constraint_evaluator(job, bench, cell, config, header):
+    """One constraint table in this worker: every point, its side-state choice,
+    its references and its unseen points, each searched from its neighbours."""
     arc = cell.arc(job.arc)
     limits = limits_from(config)
     name, rises, searches = _one_table(job)
-    hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
-                        np.array(job.hint[name])) if name in job.hint else None
-    guesses = {(x1, x2): value for x1, x2, value in job.guess}
-    # a grid line shares t0 between its ends; an unseen point takes its own
-    axis = constraint_module.shared_axis(cell.kind, arc.timing_type)
-    other = job.index_2 if axis == 1 else job.index_1
-    span = (min(other), max(other)) if axis is not None and job.role != "unseen" else None
+    committed = tables.Table(np.array(job.index_1), np.array(job.index_2),
+                             np.array(job.hint[name])) if name in job.hint else None
+    session = bench.session
 
-    def point(state, solved, shared, related, constrained, warm=None, narrow=None, span=span):
+    def solve(state, related, constrained, t0, prediction, narrow, slope):
         try:
-            value, log = constraint_module.constraint_point(
-                bench, arc, related, constrained, rises, job.load, header["p"], limits,
-                warm, narrow, span, shared, state)
+            return constraint_module.constraint_point(
+                bench, arc, related, constrained, rises, job.load, header["p"], limits, state,
+                t0, prediction, narrow, slope)
         except constraint_module.SearchError as error:
             raise CharError(f"{name} at related {related} ns, constrained "
                             f"{constrained} ns with {state}: {error}") from None
-        _count_search(searches, log)
-        if solved is not None:
-            solved[(related, constrained)] = value
-        return value
 
-    states = job.states if job.states is not None else \
-        choose_states(arc, job, lambda state, x1, x2: point(state, None, None, x1, x2, span=None))
-    books = [({}, {}) for _ in states]
+    confirmations = []
+
+    def reference(state, related, constrained):
+        point = constraint_module.ConstraintBench(bench, arc, related, constrained, rises,
+                                                  job.load, header["p"], limits, state)
+        try:
+            t0 = point.reference()
+        except constraint_module.SearchError as error:
+            raise CharError(f"{name} reference at related {related} ns, constrained "
+                            f"{constrained} ns with {state}: {error}") from None
+        confirmations.append(point.confirmation * 1e3)
+        return t0
+
+    states = job.states if job.states is not None else arc.states
+    axis = reference_axis(cell, arc, job)
+    table = search_module.TableSearch(
+        list(states), solve, reference, axis, limits,
+        committed=None if committed is None or job.role == "unseen" else
+        (lambda point: committed.at(*point)))
+    started, cached = session.transients, session.cached
+
+    # an unseen point of a rebuild is predicted from the committed cell about it
+    if job.role == "unseen" and committed is not None:
+        for book in table.books:
+            for i, x1 in enumerate(job.index_1):
+                for j, x2 in enumerate(job.index_2):
+                    book.add((x1, x2), committed.values[i][j])
+
+    # side states, chosen once from cold searches at the grid's corners
+    if job.states is None and len(states) > 1:
+        corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
+                   for x2 in (min(job.index_2), max(job.index_2))]
+        table.choose(corners, SIDE_PS * 1e-3)
+
+    def counted():
+        for kind, count in table.counts.items():
+            searches[kind] = count
+        searches["transients"] = session.transients - started
+        searches["cached"] = session.cached - cached
+
+    # points of a job on its grid are predicted on that grid; a placed table
+    # gives its scans and grids batch by batch
+    table.frames = [(list(job.index_1), list(job.index_2))]
+
+    def frames(pairs, cells):
+        table.frames = [(list(a), list(b)) for a, b in pairs]
+        table.cells = cells
 
     def evaluate(points):
-        found = []
-        for related, constrained in points:
-            narrow = hint.at(related, constrained) if hint is not None else None
-            values = []
-            for state, (solved, shared) in zip(states, books):
-                warm = warm_for(solved, related, constrained)
-                if warm is None and (related, constrained) in guesses:
-                    warm = (guesses[(related, constrained)], 0.0)
-                values.append(point(state, solved, shared, related, constrained, warm, narrow))
-            found.append({name: max(values)})
-        return found
+        found = table.evaluate(points, own=job.role == "unseen")
+        counted()
+        return [{name: value} for value in found]
 
-    return evaluate, {"load": job.load, "p": header["p"], "searches": {name: searches},
-                      "states": {name: states}}
+    def evaluate_unseen(points):
+        found = table.evaluate(points, own=True)
+        counted()
+        return [{name: value} for value in found]
+
+    extra = {"load": job.load, "p": header["p"], "searches": {name: searches},
+             "states": {name: table.states}, "confirmations": {name: confirmations}}
+    return evaluate, evaluate_unseen, frames, extra
 
 
 # ----------------------------------------------------------------------------
@@ -724,52 +770,6 @@ def _pulse_evaluator(job, bench, cell, config, header):
                       "states": {name: states}}
 
 
-def choose_states(arc, job, solve):
-    """Side states a constraint table is swept in: the slowest at the grid's corners,
-    and any other that is slower by more than the search resolution at one of them,
-    so that no dropped state can make the written table optimistic.
-
-    solve(state, related, constrained) searches one corner cold, so the choice
-    is the same whichever job makes it."""
-    states = arc.states
-    if len(states) == 1:
-        return states
-    corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
-               for x2 in (min(job.index_2), max(job.index_2))]
-    values = {k: [solve(state, *corner) for corner in corners] for k, state in enumerate(states)}
-    kept, others = slowest_states(values, SIDE_PS * 1e-3)
-    return [states[kept]] + [states[k] for k in others]
-
-
-def guess(known, point):
-    """Likely value at a point from known points: along its row or column, else the nearest."""
-    x1, x2 = point
-    for axis, at, other in ((1, x1, x2), (0, x2, x1)):
-        line = [(p[axis], v) for p, v in known.items() if p[1 - axis] == at]
-        if len(line) >= 2:
-            line.sort(key=lambda item: abs(item[0] - other))
-            (xa, va), (xb, vb) = line[:2]
-            if xa != xb:
-                return vb + (vb - va) * (other - xb) / (xb - xa)
-    if not known:
-        return None
-    nearest = min(known, key=lambda p: (math.log(p[0] / x1)) ** 2 + (math.log(p[1] / x2)) ** 2)
-    return known[nearest]
-
-
-def warm_for(solved, related, constrained):
-    """Warm bracket from the two solved points nearest along the row, else the column."""
-    for axis, at, other in ((1, related, constrained), (0, constrained, related)):
-        line = sorted((point[axis], value) for point, value in solved.items()
-                      if point[1 - axis] == at)
-        if len(line) < 2:
-            continue
-        line.sort(key=lambda item: abs(item[0] - other))
-        (xa, va), (xb, vb) = sorted(line[:2])
-        return constraint_module.warm_bracket([(xa, va), (xb, vb), other])
-    return None
-
-
 # ----------------------------------------------------------------------------
 # Planning
 # ----------------------------------------------------------------------------
@@ -792,6 +792,116 @@ def committed_values(path, cell):
     return found
 
 
+def _side_states(above, key, cell, arc):
+    """Side states of the one comment above a table, checked against the cell;
+    the reason otherwise."""
+    from .liberty import STATES_LINE
+    if not above:
+        return None, (f"no '/* states {key}: ... */' comment before the table; a rebuild "
+                      "takes the committed side states and does not choose them again")
+    if len(above) > 1:
+        return None, f"{len(above)} states comments before the table, not one"
+    number, text = above[0]
+    written = STATES_LINE.fullmatch(text)
+    if written is None or "*/" in written[2]:
+        return None, (f"the states comment of line {number} does not read "
+                      f"'/* states {key}: JSON */'")
+    if written[1] != key:
+        return None, f"the states comment of line {number} names {written[1]}, not {key}"
+    try:
+        states = json.loads(written[2])
+    except ValueError as error:
+        return None, f"the states comment does not parse as JSON ({error})"
+    if not isinstance(states, list) or not states or \
+            not all(isinstance(state, dict) for state in states):
+        return None, "the states comment is not a list of side-state dicts"
+
+    # pins and levels, then the arc's legal states
+    known = set(cell.pins) | set(cell.state_names)
+    for state in states:
+        for pin, level in state.items():
+            if pin == cells_module.HISTORY:
+                if not isinstance(level, str):
+                    return None, f"the states comment sets {pin} to {level!r}, not a string"
+            elif pin not in known:
+                return None, f"the states comment names pin {pin}, which {cell.name} lacks"
+            elif level != cells_module.DATA and (type(level) is not int or level not in (0, 1)):
+                return None, (f"the states comment sets {pin} to {level!r}, not 0, 1 or "
+                              f"{cells_module.DATA!r}")
+        if arc is not None and state not in arc.states:
+            return None, (f"side state {json.dumps(state, sort_keys=True)} is not one of the "
+                          f"arc's in {cell.source.name}")
+    return states, None
+
+
+def committed_states(path, cell):
+    """Side states of one committed library, keyed as committed_values for a
+    constraint table and (pin, related, type, 'delay') for a delay arc.
+
+    Every constraint table and delay arc that the library holds must carry its
+    states comment, so that a rebuild never chooses again; a pulse-width
+    table's comment is checked but not returned, because pulse jobs sweep
+    every state."""
+    from .liberty import (PIN_OPEN, STATES_MARK, TABLE_OPEN, TIMING_CLOSE, TIMING_LINE,
+                          TIMING_OPEN)
+    described = cells_module.load(cell)
+    arcs = {arc.key: arc for arc in described.arcs}
+    lines = Path(path).read_text().splitlines()
+    opening = f'    cell ("{cell}") {{'
+    if opening not in lines:
+        raise CharError(f"{path} holds no cell {cell}")
+    first = lines.index(opening) + 1
+
+    found, pin, timing, comments, count = {}, None, None, [], 0
+    for number, line in enumerate(lines[first:], first + 1):
+        if line == "    }":
+            break
+        pin_open, attribute = PIN_OPEN.fullmatch(line), TIMING_LINE.fullmatch(line)
+        table, text = TABLE_OPEN.fullmatch(line), line.strip()
+        if timing is not None:
+            arc = f"{pin}:{timing.get('related_pin')}:{timing.get('timing_type')}"
+        if pin_open:
+            pin = pin_open[1]
+        elif line == TIMING_OPEN:
+            timing, comments, count = {}, [], 0
+        elif timing is None:
+            if text.startswith(STATES_MARK):
+                raise CharError(f"{path} line {number}: {cell}: a states comment stands "
+                                "outside a timing group")
+        elif attribute:
+            timing[attribute[1]] = attribute[2]
+        elif text.startswith(STATES_MARK):
+            comments.append((number, text))
+
+        # table, with the comment above it
+        elif table and table[1] in cells_module.TABLE_NAMES:
+            where = f"{path} line {number}: {cell} arc {arc} table {table[1]}"
+            if set(timing) != {"related_pin", "timing_type"}:
+                raise CharError(f"{where}: the timing group names no related_pin and "
+                                "timing_type before its tables")
+            kind = timing["timing_type"]
+            key = DELAY_KEY if kind in cells_module.DELAY_TYPES else table[1]
+            above, comments, count = comments, [], count + 1
+            if key == DELAY_KEY and count > 1:
+                if above:
+                    raise CharError(f"{where}: a delay arc's states comment stands before "
+                                    "its first table alone")
+                continue
+            if kind == cells_module.PULSE_TYPE and not above:
+                continue
+            states, why = _side_states(above, key, described, arcs.get(arc))
+            if why:
+                raise CharError(f"{where}: {why}")
+            if kind != cells_module.PULSE_TYPE:
+                found[(pin, timing["related_pin"], kind, key)] = states
+        elif line == TIMING_CLOSE:
+            if comments:
+                raise CharError(f"{path} line {comments[0][0]}: {cell} arc {arc}: the "
+                                "states comment stands before no table")
+            timing = None
+    return found
+
+
 def output_load_index(grids, cell):
     for (pin, related, timing_type, table), (index_1, index_2) in grids.items():
         if table == "cell_rise" and index_2:
@@ -800,18 +910,20 @@ def output_load_index(grids, cell):
 
 
 def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0, only=(),
-              hint_of=None, pending=None, kit_grid_at=()):
+              hint_of=None, pending=None, kit_grid_at=(), states_of=None):
     """Jobs of a run; grid_of(cell, corner) gives the (pin, related, type, table) grids.
 
     hint_of(cell, corner) gives committed constraint values by the same keys; a
-    search then starts from the committed value. With pending given, an arc
+    search then starts from the committed value. states_of(cell, corner) gives
+    committed side states by the keys of committed_states; a delay or constraint
+    job then takes them and does not choose again. With pending given, an arc
     absent from the committed grids is skipped only when it stands on the
     pending list as plan:accuracy:CELL/CORNER/ARC.
 
-    A refined delay arc is one job and a placed constraint table one job.
-    Otherwise a delay arc is one job, a constraint table one job a line of
-    points that share t0 (a row, or a column for the latch's setup), and its
-    unseen points one more job. At the corners of kit_grid_at a constraint
+    A refined delay arc is one job and a constraint table, placed or on its
+    grid, one job that also searches its unseen points. Otherwise a delay or
+    pulse arc is one job and its unseen points one more. At the corners of
+    kit_grid_at a constraint
     table is not placed but kept on its grid, because its bound applies at new
     corners only (its figures there are reported)."""
     seed = settings()["unseen"]["seed"]
@@ -821,6 +933,7 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
         for corner in corner_names:
             grids = grid_of(name, corner)
             hints = hint_of(name, corner) if hint_of else {}
+            committed = states_of(name, corner) if states_of else None
             load = output_load_index(grids, cell)[0]
             for arc in cell.arcs:
                 kind = "delay" if arc.is_delay else "pulse" if arc.is_pulse else "constraint"
@@ -847,34 +960,39 @@ def plan_jobs(cell_names, corner_names, netlist, grid_of, refine=False, unseen=0
                             for t in group
                             if kind != "delay" and (arc.pin, arc.related_pin,
                                                     arc.timing_type, t) in hints}
+                    states = None
+                    if committed is not None and kind != "pulse":
+                        key = (arc.pin, arc.related_pin, arc.timing_type,
+                               DELAY_KEY if kind == "delay" else group[0])
+                        if key not in committed:
+                            raise CharError(f"no committed side states for {name} {arc.key} "
+                                            f"{key[3]} at {corner}")
+                        states = committed[key]
                     common = dict(cell=name, corner=corner, netlist=netlist, kind=kind,
                                   arc=arc.key, index_1=index_1, index_2=index_2,
                                   tables=group if kind != "delay" or only else (),
-                                  load=load, hint=hint)
+                                  load=load, hint=hint, states=states)
                     if refine and not (kind != "delay" and corner in kit_grid_at):
                         jobs.append(Job(role="refine", unseen=unseen, **common))
                         continue
+                    # a constraint table is one job, its unseen points searched
+                    # after its grid from the solved cell about each
+                    if kind == "constraint":
+                        points = [[x1, x2] for x1 in index_1 for x2 in index_2]
+                        jobs.append(Job(role="grid", points=points, unseen=unseen, **common))
+                        continue
                     if kind == "pulse":
-                        lines = [[(x1, None) for x1 in index_1]]
+                        points = [(x1, None) for x1 in index_1]
                     else:
                         points = [(x1, x2) for x1 in index_1 for x2 in index_2]
-                        lines = lines_of(points, line_axis(cell, arc)) \
-                            if kind == "constraint" else [points]
-                    for line in lines:
-                        jobs.append(Job(role="grid", points=[list(p) for p in line], **common))
+                    jobs.append(Job(role="grid", points=[list(p) for p in points], **common))
                     if unseen:
                         avoid_1 = [(a + b) / 2 for a, b in zip(index_1, index_1[1:])]
                         avoid_2 = [(a + b) / 2 for a, b in zip(index_2 or [], (index_2 or [])[1:])]
                         drawn = tables.draw_unseen(index_1, index_2, unseen, seed,
                                                    avoid_1, avoid_2)
-                        # an unseen point starts warm about the committed table's value
-                        centres = []
-                        if hint and kind == "constraint":
-                            committed = tables.Table(np.array(index_1), np.array(index_2),
-                                                     np.array(hint[group[0]]))
-                            centres = [[x1, x2, committed.at(x1, x2)] for x1, x2 in drawn]
                         jobs.append(Job(role="unseen", points=[list(p) for p in drawn],
-                                        **{**common, "hint": {}, "guess": centres}))
+                                        **{**common, "hint": {}}))
             if not only or f"{name}:capacitance" in only:
                 jobs.append(Job(name, corner, netlist, "capacitance"))
     return jobs
@@ -890,9 +1008,7 @@ def planned_total(jobs, limits=None):
             loaded[name] = cells_module.load(name)
         return loaded[name]
 
-    total = sum(planned(job, cell_of(job.cell), limits, plan) for job in jobs)
-    return total + sum(side_count(cell_of(job.cell), cell_of(job.cell).arc(job.arc))
-                       for job in chosen_once(jobs, cell_of))
+    return sum(planned(job, cell_of(job.cell), limits, plan) for job in jobs)
 
 
 # ----------------------------------------------------------------------------
@@ -933,21 +1049,16 @@ def _merge_extra(extra, result):
 
 
 def _refine_in_pool(job, pool, progress, config):
-    """Refine one table in the parent; each round's points run as line jobs in the pool."""
+    """Refine one delay or pulse table in the parent; each round's points run as
+    jobs in the pool."""
     transients = [0, 0]
     extra = {}
     cell = cells_module.load(job.cell)
-    axis = line_axis(cell, cell.arc(job.arc)) if job.kind == "constraint" else 1
-
-    known = {}
 
     def evaluate(points, role="grid"):
-        subjobs = []
-        for line in lines_of(points, axis):
-            centres = [[*p, guess(known, p)] for p in line] if job.kind == "constraint" else []
-            subjobs.append(Job(**{**job.__dict__, "role": role, "unseen": 0,
-                                  "points": [list(p) for p in line],
-                                  "guess": [c for c in centres if c[2] is not None]}))
+        subjobs = [Job(**{**job.__dict__, "role": role, "unseen": 0,
+                          "points": [list(p) for p in line]})
+                   for line in lines_of(points, 1)]
         progress.grow(len(subjobs))
         futures = {pool.submit(run_job, sub): sub for sub in subjobs}
         found = {}
@@ -962,8 +1073,6 @@ def _refine_in_pool(job, pool, progress, config):
             _merge_extra(extra, done["result"])
             for x1, x2, values in done["result"]["points"]:
                 found[(x1, x2)] = values
-                if job.kind == "constraint":
-                    known[(x1, x2)] = values[job.tables[0]]
         return [found[tuple(p)] for p in points]
 
     started = time.time()
@@ -979,8 +1088,7 @@ def _refine_in_pool(job, pool, progress, config):
             if "failed" in done["result"]:
                 raise CharError(next(iter(done["result"]["failed"].values())))
             _merge_extra(extra, done["result"])
-            name = job.tables[0] if job.kind == "constraint" else DELAY_KEY
-            job = Job(**{**job.__dict__, "states": done["result"]["states"][name]})
+            job = Job(**{**job.__dict__, "states": done["result"]["states"][DELAY_KEY]})
         result = _refine_job(job, evaluate, config,
                              lambda points: evaluate(points, role="unseen"))
     except CapError:
@@ -992,33 +1100,6 @@ def _refine_in_pool(job, pool, progress, config):
     _merge_extra(result, extra)
     return {"job": job.__dict__, "result": result, "transients": transients[0],
             "cached": transients[1], "seconds": time.time() - started, "worker": "parent"}
-
-
-def _needs_sides(job):
-    if job.kind != "constraint" or job.states is not None or job.role not in ("grid", "unseen"):
-        return False
-    return len(cells_module.load(job.cell).arc(job.arc).states) > 1
-
-
-def _sides_then_lines(group, pool, progress):
-    """Choose one table's side states once, then run its line and unseen jobs."""
-    first = group[0]
-    sides = Job(**{**first.__dict__, "role": "sides", "points": [], "unseen": 0, "hint": {},
-                   "guess": []})
-    progress.grow(1)
-    done = pool.submit(run_job, sides).result()
-    progress.finished(sides, done)
-    found = [done]
-    if "failed" in done["result"] or "states" not in done["result"]:
-        return found
-    states = done["result"]["states"][first.tables[0]]
-    jobs = [Job(**{**job.__dict__, "states": states}) for job in group]
-    futures = [pool.submit(run_job, job) for job in jobs]
-    for job, future in zip(jobs, futures):
-        done = future.result()
-        progress.finished(job, done)
-        found.append(done)
-    return found
 
 
 class StopRun(CharError):
@@ -1098,21 +1179,14 @@ def _run_circuit(key, jobs, pools, progress, config, out):
     results = []
     try:
         pools.open(key)
-        refined = [job for job in jobs if job.role == "refine"]
-        direct = sorted((job for job in jobs if job.role != "refine"),
+        refined = [job for job in jobs if job.role == "refine" and job.kind != "constraint"]
+        direct = sorted((job for job in jobs if job not in refined),
                         key=lambda job: (-planned_total([job]), job.arc, job.tables))
-        chosen = {}
         with ThreadPoolExecutor(max(1, len(jobs))) as threads:
             futures = {threads.submit(_refine_in_pool, job, pools, progress, config): job
                        for job in refined}
             for job in direct:
-                if _needs_sides(job):
-                    chosen.setdefault((job.arc, job.tables), []).append(job)
-            for group in chosen.values():
-                futures[threads.submit(_sides_then_lines, group, pools, progress)] = group[0]
-            for job in direct:
-                if not _needs_sides(job):
-                    futures[pools.submit(run_job, job)] = job
+                futures[pools.submit(run_job, job)] = job
             for future in as_completed(futures):
                 job = futures[future]
                 try:
@@ -1121,11 +1195,8 @@ def _run_circuit(key, jobs, pools, progress, config, out):
                     raise
                 except Exception as error:
                     raise CharError(f"job {job.name} failed: {error}") from error
-                if isinstance(done, list):
-                    results.extend(done)
-                    continue
                 results.append(done)
-                if job.role != "refine":
+                if job.role != "refine" or job.kind == "constraint":
                     progress.finished(job, done)
                 else:
                     print(f"refined {job.name}: {done['transients']} transients, "
@@ -1221,7 +1292,7 @@ def store(results, merge=False):
                 # each pulse table is refined by its own job
                 entry.pop("refine")
                 entry.setdefault("refines", {})[job["tables"][0]] = result["refine"]
-            for key in ("placement", "failed", "states"):
+            for key in ("placement", "failed", "states", "confirmations"):
                 if key in result:
                     entry.setdefault(key, {}).update(result[key])
             for table, counts in result.get("searches", {}).items():
@@ -1235,6 +1306,8 @@ def store(results, merge=False):
             elif job["role"] == "sides":
                 continue
             elif job["role"] == "grid":
+                if "unseen" in result:
+                    _merge_unseen(entry, result["unseen"])
                 group = (job["arc"], tuple(job["tables"]))
                 points.setdefault(group, (job, {}))[1].update(
                     {(x1, x2): values for x1, x2, values in result["points"]})

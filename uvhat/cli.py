@@ -91,11 +91,16 @@ def _char(args, validate):
     cell_names = args.cells.split(",") if args.cells else SAMPLE_CELLS
     grid_of = _committed_grids(args, validating) if args.grid_from else _kit_grids()
     only = tuple(args.only.split(",")) if args.only else ()
-    hint_of = None
+    hint_of, states_of = None, None
     if args.grid_from:
         def hint_of(cell, corner):
             path = _output_path(args.grid_from, corner, args.netlist, cell, validating[corner])
             return char.committed_values(path, cell)
+
+        # committed side states, taken and not chosen again
+        def states_of(cell, corner):
+            path = _output_path(args.grid_from, corner, args.netlist, cell, validating[corner])
+            return char.committed_states(path, cell)
     pending = None
     if args.grid_from:
         pending = pending_keys(Path(args.grid_from) / "signoff" / "pending")
@@ -112,7 +117,8 @@ def _char(args, validate):
         jobs += char.plan_jobs(cells_at.get(corner.name, cell_names), [corner.name],
                                args.netlist, grid_of, refine=args.refine, unseen=args.unseen,
                                only=only, hint_of=hint_of, pending=pending,
-                               kit_grid_at={name for name, ships in validating.items() if ships})
+                               kit_grid_at={name for name, ships in validating.items() if ships},
+                               states_of=states_of)
     total = char.planned_total(jobs)
     priced = char.price(jobs)
     workers = args.workers or char.default_workers()
@@ -290,7 +296,7 @@ def _parser():
     joining.add_argument("folders", nargs="+", metavar="DIR")
 
     for name in ("check-constraints", "check-temperature", "check-readers", "check-presence",
-                 "histograms"):
+                 "check-method", "histograms"):
         commands.add_parser(name, help="own check; its options are its own")
     return parser
 
@@ -311,6 +317,9 @@ def main(argv=None):
     if argv[:1] == ["check-presence"]:
         from .checks import presence
         return presence.main(argv[1:])
+    if argv[:1] == ["check-method"]:
+        from .checks import method
+        return method.main(argv[1:])
     if argv[:1] == ["histograms"]:
         from . import histograms
         return histograms.main(argv[1:])

@@ -127,13 +127,18 @@ def library():
 # Cache key
 # ----------------------------------------------------------------------------
 
+# The key holds the code that turns saved vectors into cached numbers and the
+# deck templates, not the search, the t0 rule or the pass rules, so that a
+# change to those judges the cached probes again instead of discarding them
+REDUCTION = ("measure/reduce.py", "measure/waveform.py")
+
+
 def source_hash():
     digest = hashlib.sha256()
-    for folder in ("measure", "decks"):
-        for path in sorted((PACKAGE / folder).glob("*")):
-            if path.is_file() and path.suffix in (".py", ".sp"):
-                digest.update(path.name.encode())
-                digest.update(path.read_bytes())
+    paths = [PACKAGE / name for name in REDUCTION] + sorted((PACKAGE / "decks").glob("*.sp"))
+    for path in paths:
+        digest.update(str(path.relative_to(PACKAGE)).encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
 
 

@@ -104,6 +104,39 @@ def states_of(data):
     return found
 
 
+def searches_of(data):
+    """Search counts of every constraint table of one results file, from the run
+    that built it; a table built before the counts were kept gives none."""
+    import statistics
+    found = []
+    for arc, entry in sorted(data["arcs"].items()):
+        if entry.get("kind") != "constraint":
+            continue
+        for table, grid in sorted(entry["tables"].items()):
+            counts = entry.get("searches", {}).get(table)
+            if not counts or "transients" not in counts:
+                continue
+            searched = counts.get("predicted", 0) + counts.get("cold", 0) + \
+                counts.get("narrow", 0)
+            size = len(grid["index_1"]) * len(grid["index_2"] or [1])
+            spread = entry.get("confirmations", {}).get(table, [])
+            found.append({
+                "cell": data["cell"], "arc": arc, "table": table, "searched": searched,
+                "grid_points": size, "transients": counts["transients"],
+                "cached": counts.get("cached", 0),
+                "per_point": (counts["transients"] + counts.get("cached", 0)) / searched
+                if searched else 0.0,
+                "per_grid_point": (counts["transients"] + counts.get("cached", 0)) / size,
+                "predicted": counts.get("predicted", 0), "cold": counts.get("cold", 0),
+                "narrow": counts.get("narrow", 0), "widenings": counts.get("widenings", 0),
+                "newton": counts.get("newton", 0), "own_lines": counts.get("own_lines", 0),
+                "shared_lines": counts.get("shared_lines", 0),
+                "references": counts.get("references", 0),
+                "confirm_median": statistics.median(spread) if spread else None,
+                "confirm_max": max(spread) if spread else None})
+    return found
+
+
 def failed_of(data):
     """Tables that could not be built, with the error that stopped them."""
     return [(data["cell"], arc, table, message)
@@ -137,11 +170,13 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
     rows = []
     failed = []
     swept = []
+    searched = []
     for path in sorted((root / "build" / "results" / f"{corner}_{netlist}").glob("*.json")):
         data = json.loads(path.read_text())
         rows += rows_of(data, validation)
         failed += failed_of(data)
         swept += states_of(data)
+        searched += searches_of(data)
     if not rows:
         raise ReportError(f"no results of {corner} {netlist} under build/results")
     title = f"{corner}, {netlist} netlist" if validation else corner
@@ -198,6 +233,32 @@ def write(corner, netlist, libraries, command, root=ROOT, validation=False):
         lines += [f"| {cell} | {arc} | {table} | {text} |" for cell, arc, table, text in swept]
     else:
         lines.append("No arc has more than one legal side state.")
+    lines += ["", "## 5. Searches", ""]
+    if searched:
+        lines += ["The transients of each constraint table, its references, scans, check "
+                  "centres, unseen points and side-state choice included, are listed in the "
+                  "following table, both simulated and taken from the cache. A point is one "
+                  "searched point in one side state. A line shares t0 where the straight "
+                  "lines through its measured t0 pass the 0.1 ps check and takes each point's "
+                  "own t0 otherwise. Confirmation is the difference of a reference and its "
+                  "confirmation 2 ns farther.", "",
+                  "| cell | arc | table | points | grid points | simulated | cached "
+                  "| a point | a grid point | predicted | cold | narrow | widenings | Newton "
+                  "| shared lines | own lines | references | confirmation median (ps) "
+                  "| confirmation max (ps) |",
+                  "|" + "---|" * 19]
+        for r in searched:
+            spread = ["-", "-"] if r["confirm_median"] is None else \
+                [f"{r['confirm_median']:.4f}", f"{r['confirm_max']:.4f}"]
+            lines.append(
+                f"| {r['cell']} | {r['arc']} | {r['table']} | {r['searched']} | "
+                f"{r['grid_points']} | {r['transients']} | {r['cached']} | "
+                f"{r['per_point']:.2f} | {r['per_grid_point']:.2f} | {r['predicted']} | "
+                f"{r['cold']} | {r['narrow']} | {r['widenings']} | {r['newton']} | "
+                f"{r['shared_lines']} | {r['own_lines']} | {r['references']} | "
+                f"{spread[0]} | {spread[1]} |")
+    else:
+        lines.append("No constraint table of this set carries search counts.")
     lines.append("")
     path = report_path(corner, netlist, validation, root)
     path.parent.mkdir(exist_ok=True)

@@ -9,13 +9,14 @@ import numpy as np
 from string import Template
 
 from ..cells import DATA, assignments, evaluate
-from .waveform import MeasureError, Wave, charge, edge, full_ramp, level_at
+from . import reduce
+from .reduce import SettleError
+from .waveform import MeasureError, Wave, full_ramp
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 FAST_SLEW_NS   = 0.05     # edges that set a state, not measured
 MARGIN_NS      = 0.2      # gap between unrelated edges
-SETTLED_FRAC   = 0.02     # output within 2 % of its rail at a phase end
 MAX_RETRIES    = 3        # doublings of the settle time
 
 
@@ -79,10 +80,6 @@ def template(name):
     return Template("\n".join(l for l in lines if l.strip() and not l.startswith("*")))
 
 
-class SettleError(MeasureError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -119,11 +116,8 @@ class Bench:
                                         step=f"{self.max_step:.3e}", stop=f"{stop * 1e-9:.6e}",
                                         max_step=f"{self.max_step:.3e}")
 
-        def reduce(vectors):
-            scaled = {name: (v * 1e9 if name == "time" else v) for name, v in vectors.items()}
-            return measure(scaled)
-
-        values, _ = self.session.run(text.splitlines(), nodes, self.temp, reduce, label)
+        values, _ = self.session.run(text.splitlines(), nodes, self.temp, reduce.in_ns(measure),
+                                     label)
         return values
 
     def settle(self, load):
@@ -143,13 +137,6 @@ class Bench:
 # ----------------------------------------------------------------------------
 # Delay and transition
 # ----------------------------------------------------------------------------
-
-def _check_settled(time, value, vdd, at, high):
-    level = level_at(time, value, at)
-    target = vdd if high else 0.0
-    if abs(level - target) > SETTLED_FRAC * vdd:
-        raise SettleError(f"output at {level:.3f} V at {at:.3f} ns, expected {target:.2f} V")
-
 
 def delay_point(bench, arc, slew, load):
     """Both output edges of one delay arc at one grid point, in ns."""
@@ -205,24 +192,11 @@ def _delay_point(bench, arc, slew, load, scale):
     else:
         raise MeasureError(f"no delay bench for timing_type {arc.timing_type}")
 
-    nodes = [f"v({out.lower()})"]
-
-    def measure(vectors):
-        time, value = vectors["time"], vectors[nodes[0]]
-        result = {}
-        for mid, rising, end in marks:
-            _check_settled(time, value, vdd, mid - ramp / 2, not rising)
-            found = edge(time, value, vdd, rising, mid - ramp / 2, bench.thresholds, before=end)
-            if found is None:
-                raise SettleError(f"{out} made no {'rising' if rising else 'falling'} edge")
-            _check_settled(time, value, vdd, end, rising)
-            key = "rise" if rising else "fall"
-            result[f"cell_{key}"] = found["t50"] - mid
-            result[f"{key}_transition"] = found["transition"]
-        return result
-
-    label = f"delay {arc.key} marks={[(round(m, 6), r, round(e, 6)) for m, r, e in marks]}"
-    return bench.transient(waves, {out: load}, stop, nodes, measure, label)
+    node = f"v({out.lower()})"
+    marks = [(mid, bool(rising), end) for mid, rising, end in marks]
+    measure, label = reduce.plan("delay_edges", node=node, vdd=vdd, ramp=ramp, marks=marks,
+                                 thresholds=dict(bench.thresholds))
+    return bench.transient(waves, {out: load}, stop, [node], measure, f"{arc.key} {label}")
 
 
 def _clear_stimulus(cell, arc, vdd, ramp, fast, settle):
@@ -289,15 +263,8 @@ def capacitance_point(bench, pin, states, slew):
         node = f"i(v_{pin.lower()})"
         windows = {"rise_capacitance": (rise_mid - ramp / 2, rise_mid + ramp / 2),
                    "fall_capacitance": (fall_mid - ramp / 2, fall_mid + ramp / 2)}
-
-        def measure(vectors, windows=windows):
-            time, current = vectors["time"], vectors[node]
-            # source current flows out of the positive node: its charge is negated
-            return {name: abs(charge(time, current, *window)) * 1e-9 / vdd * 1e12
-                    for name, window in windows.items()}
-
-        label = f"capacitance {pin} windows={windows}"
-        values = bench.transient(waves, {}, stop, [node], measure, label)
+        measure, label = reduce.plan("input_charge", node=node, vdd=vdd, windows=windows)
+        values = bench.transient(waves, {}, stop, [node], measure, f"{pin} {label}")
         for name, value in values.items():
             if best[name] is None or value > best[name]:
                 best[name] = value

@@ -4,43 +4,20 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from ..cells import HISTORY, assignments, evaluate
+from . import reduce
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
-from .waveform import MeasureError, Wave, crossing, full_ramp, level_at, stays
-
-
-class SearchError(MeasureError):
-    pass
+from .search import Probe, SearchError, search
+from .waveform import Wave, full_ramp
 
 
 EARLY_TYPES  = ("setup", "recovery")     # the constrained edge comes before the related one
 FORCED_TYPES = ("recovery", "removal")   # the constrained pin forces the output until its edge
-
-
-@dataclass
-class Limits:
-    settle_ns:         float = 2.0     # reference gap; state edges end this long before the window
-    confirm_ns:        float = 2.0     # extra distance of the second reference
-    confirm_ps:        float = 0.5     # agreement of the two references
-    resolution_ps:     float = 0.1
-    max_bisections:    int   = 24
-    max_widenings:     int   = 3
-    warm_min_ps:       float = 100.0
-    rebuilt_ps:        float = 0.5     # widest rebuild bracket, or rebuilt_pct of the value
-    rebuilt_pct:       float = 1.0
-    stand_fraction:    float = 0.10
-
-
-@dataclass(frozen=True)
-class Probe:
-    passed:   bool
-    residual: float = None    # delay minus its limit, ns, where a delay was measured
+OWN          = "own"                     # t0 measured at the point's own slews
 
 
 # ----------------------------------------------------------------------------
-# Search
+# Reference axis
 # ----------------------------------------------------------------------------
 
 def shared_axis(cell_kind, timing_type):
@@ -53,122 +30,6 @@ def shared_axis(cell_kind, timing_type):
 def distance(related_slew, constrained_slew, limits):
     """Reference distance d: both full ramps finished before the other starts."""
     return limits.settle_ns + full_ramp(related_slew) + full_ramp(constrained_slew)
-
-
-def warm_bracket(neighbours):
-    """Centre and half-width from two solved (axis, value) pairs and the axis value sought."""
-    if len(neighbours) < 3:
-        return None
-    (x1, v1), (x2, v2), x3 = neighbours[0], neighbours[1], neighbours[2]
-    if x2 == x1:
-        return None
-    centre = v2 + (v2 - v1) * (x3 - x2) / (x2 - x1)
-    return centre, abs(v2 - v1)
-
-
-def _rebuild_bracket(run, value, resolution, limits):
-    """Bracket [v - resolution, v] about a committed value, widened fourfold up to tolerance."""
-    tolerance = max(limits.rebuilt_ps * 1e-3, limits.rebuilt_pct / 100.0 * abs(value))
-    step = resolution
-    if run(value).passed:
-        passing = value
-        while True:
-            trial = value - step
-            if not run(trial).passed:
-                return trial, passing
-            passing = trial
-            if step >= tolerance:
-                return None
-            step = min(4.0 * step, tolerance)
-    failing = value
-    while True:
-        trial = value + step
-        if run(trial).passed:
-            return failing, trial
-        failing = trial
-        if step >= tolerance:
-            return None
-        step = min(4.0 * step, tolerance)
-
-
-def search(probe, d, limits, warm=None, narrow=None):
-    """Smallest passing offset in ns, with the search's record.
-
-    probe(offset) returns a Probe. Offsets grow toward the safe side: a larger
-    setup or hold offset passes. narrow is a committed value, warm a (centre,
-    half-width) pair from solved neighbours; either falls back to the cold
-    bracket [-d, d] when it does not hold."""
-    log = {"probes": 0, "bracket": "cold", "steps": 0, "false_position": 0, "capped": False}
-    seen = {}
-
-    def run(offset):
-        if offset not in seen:
-            log["probes"] += 1
-            seen[offset] = probe(offset)
-        return seen[offset]
-
-    resolution = limits.resolution_ps * 1e-3
-    bracket = None
-    if narrow is not None:
-        bracket = _rebuild_bracket(run, narrow, resolution, limits)
-        if bracket is not None:
-            log["bracket"] = "narrow"
-    if bracket is None and warm is not None:
-        centre, half = warm
-        half = max(half, limits.warm_min_ps * 1e-3 / 2.0)
-        if run(centre + half).passed and not run(centre - half).passed:
-            bracket = (centre - half, centre + half)
-            log["bracket"] = "warm"
-    if bracket is None:
-        half = d
-        for _ in range(limits.max_widenings + 1):
-            if run(half).passed and not run(-half).passed:
-                bracket = (-half, half)
-                break
-            half *= 2.0
-        else:
-            raise SearchError(f"bracket [-{half / 2:.3f}, {half / 2:.3f}] ns does not hold "
-                              f"after {limits.max_widenings} widenings")
-
-    # false position (Illinois) where both ends have a delay, midpoint otherwise
-    failing, passing = bracket
-    fail_residual = _usable(seen[failing].residual, above=True)
-    pass_residual = _usable(seen[passing].residual, above=False)
-    kept = None
-    while passing - failing > resolution * (1.0 + 1e-9):
-        if log["steps"] >= limits.max_bisections:
-            log["capped"] = True
-            break
-        trial = None
-        if fail_residual is not None and pass_residual is not None and \
-                passing - failing >= 2.0 * resolution:
-            trial = failing + fail_residual * (passing - failing) / (fail_residual - pass_residual)
-            trial = min(max(trial, failing + resolution), passing - resolution)
-            log["false_position"] += 1
-        if trial is None:
-            trial = (failing + passing) / 2.0
-        found = run(trial)
-        log["steps"] += 1
-        if found.passed:
-            passing, pass_residual = trial, _usable(found.residual, above=False)
-            if kept == "pass" and fail_residual is not None:
-                fail_residual /= 2.0
-            kept = "pass"
-        else:
-            failing, fail_residual = trial, _usable(found.residual, above=True)
-            if kept == "fail" and pass_residual is not None:
-                pass_residual /= 2.0
-            kept = "fail"
-    return passing, log
-
-
-def _usable(residual, above):
-    """Residual of a bracket end for false position: positive when failing, else not above 0."""
-    if residual is None:
-        return None
-    if above:
-        return residual if residual > 0.0 else None
-    return residual if residual <= 0.0 else None
 
 
 # ----------------------------------------------------------------------------
@@ -321,57 +182,33 @@ class ConstraintBench:
         """Slew of the pin that t0 is not timed from."""
         return self.constrained_slew if self.reference_axis == 1 else self.related_slew
 
-    def reference_bench(self, other):
-        """Bench of a reference run with the other pin at slew 'other'."""
-        related, constrained = (self.related_slew, other) if self.reference_axis == 1 \
-            else (other, self.constrained_slew)
-        return ConstraintBench(self.bench, self.arc, related, constrained, self.data_rises,
-                               self.load, self.push_out, self.limits,
-                               {**self.state, HISTORY: self.history})
-
-    def _reference_at(self, other):
-        bench = self.reference_bench(other)
-        far = bench.d + self.limits.confirm_ns
-        first, second = bench.measure(bench.d), bench.measure(far)
+    def reference(self):
+        """t0 in ns at the point's own slews, confirmed by a second reference 2 ns
+        farther; a (rise, fall) pair for a clock gate."""
+        if not self.has_reference:
+            return None
+        far = self.d + self.limits.confirm_ns
+        first, second = self.measure(self.d), self.measure(far)
         if not first["settled"] or not second["settled"]:
             raise SearchError("reference run did not take the new value")
         delays = [_delays(first), _delays(second)]
+        self.confirmation = max(abs(one - two) for one, two in zip(*delays))
         for one, two in zip(*delays):
-            if abs(one - two) > self.limits.confirm_ps * 1e-3:
+            if abs(one - two) > self.limits.confirm_ps * 1e-3 + 1e-12:
                 raise SearchError(f"reference {one:.5f} ns and confirmation {two:.5f} ns "
                                   f"differ by more than {self.limits.confirm_ps} ps")
         return delays[0][0] if len(delays[0]) == 1 else tuple(delays[0])
-
-    def reference(self, span=None, shared=None):
-        """t0 in ns, each reference confirmed 2 ns farther; a (rise, fall) pair for a clock gate.
-
-        Without span, t0 is measured at the point's own slews. With span, the
-        (lowest, highest) slew of the other pin in the table, t0 is measured at
-        both and taken on the straight line between them, so that one line of
-        the table shares two references; shared maps each line to its pair."""
-        if not self.has_reference:
-            return None
-        other = self.other_slew
-        if span is None:
-            return self._reference_at(other)
-        low, high = span
-        if not low <= other <= high or not low < high:
-            raise SearchError(f"slew {other} ns lies outside the reference span {span}")
-        key = (self.related_slew if self.reference_axis == 1 else self.constrained_slew,
-               low, high)
-        if shared is not None and key in shared:
-            ends = shared[key]
-        else:
-            ends = (self._reference_at(low), self._reference_at(high))
-            if shared is not None:
-                shared[key] = ends
-        return _blend(ends[0], ends[1], (other - low) / (high - low))
 
     # one offset
     def probe(self, offset, limit):
         found = self.measure(offset)
         if "held" in found:
-            return Probe(found["held"])
+            # the distance of a standing output past its band steers the search
+            # until the output switches, beyond which it says nothing
+            excursion = found["excursion"]
+            stand = self.limits.stand_fraction * self.vdd
+            residual = excursion - stand if excursion < self.vdd / 2.0 else None
+            return Probe(found["held"], residual)
         if found["delay"] is None or ("fall" in found and found["fall"] is None):
             return Probe(False)
         residual = None
@@ -439,39 +276,18 @@ class ConstraintBench:
     def measure(self, offset):
         """Output delay and settling at one offset, before any limit is applied."""
         plan = self.timeline(offset)
-        vdd, stop, origin, watch, fall = self.vdd, plan.stop, plan.origin, plan.watch, plan.fall
         out = self.cell.outputs[0]
         node = f"v({out.lower()})"
-        stand = self.limits.stand_fraction * vdd
         expect = self.expect
-        target = vdd * expect.captured
-        rising = expect.captured > 0.5
-        kind = self.cell.kind
-        is_setup = self.is_setup
-
-        def measure(vectors):
-            time, value = vectors["time"], vectors[node]
-            if expect.test == "stand":
-                level = vdd * expect.before
-                return {"held": stays(time, value, level - stand, level + stand, watch, stop)}
-            if expect.test == "pulse":
-                return pulse_measure(time, value, vdd, origin, fall, watch, stop, stand)
-            t50 = crossing(time, value, vdd / 2.0, rising, after=watch, before=stop)
-            if t50 is None:
-                return {"delay": None, "settled": False}
-            if is_setup or kind == "latch":
-                settled = abs(level_at(time, value, stop) - target) <= stand
-            else:
-                band = (target - stand, target + stand)
-                entered = crossing(time, value, band[0] if rising else band[1], rising,
-                                   after=t50, before=stop)
-                settled = entered is not None and stays(time, value, *band, entered, stop)
-            return {"delay": t50 - origin, "settled": bool(settled)}
-
-        label = (f"constraint {self.arc.timing_type} test={expect.test} before={expect.before} "
-                 f"captured={expect.captured} origin={origin:.6f} watch={watch:.6f} "
-                 f"stop={stop:.6f} stand={stand:.6f}")
-        return self.bench.transient(plan.waves, {out: self.load}, stop, [node], measure, label)
+        settle = "level" if self.is_setup or self.cell.kind == "latch" else "band"
+        measure, label = reduce.plan(
+            "constraint_output", node=node, vdd=self.vdd, test=expect.test,
+            before=expect.before, captured=expect.captured, origin=plan.origin,
+            watch=plan.watch, stop=plan.stop, stand=self.limits.stand_fraction * self.vdd,
+            settle=settle, fall=plan.fall)
+        label = f"{self.arc.timing_type} {label}"
+        return self.bench.transient(plan.waves, {out: self.load}, plan.stop, [node], measure,
+                                    label)
 
 
 def _delays(found):
@@ -484,54 +300,22 @@ def _scaled(t0, factor):
     return tuple(x * factor for x in t0) if isinstance(t0, tuple) else t0 * factor
 
 
-def _blend(low, high, fraction):
-    if isinstance(low, tuple):
-        return tuple(a + (b - a) * fraction for a, b in zip(low, high))
-    return low + (high - low) * fraction
-
-
-def _held(time, value, level, start, stop):
-    """Output at or above level over [start, stop]; with no sample between them,
-    the level at stop decides."""
-    time = np.asarray(time)
-    if not np.any((time >= start) & (time <= stop)):
-        return level_at(time, value, stop) >= level
-    return stays(time, value, level, float("inf"), start, stop)
-
-
-def pulse_measure(time, value, vdd, rise_origin, fall_origin, watch, stop, stand):
-    """Clock-gate output pulse: rise and fall delays, and whether it held and returned.
-
-    Enabled, GCLK must rise, stay above 90 % of the swing from its 90 % crossing
-    until the clock's return edge (a pulse cut short fails), and fall back."""
-    high = 0.9 * vdd
-    t_rise = crossing(time, value, vdd / 2.0, True, after=watch, before=stop)
-    if t_rise is None:
-        return {"delay": None, "fall": None, "settled": False}
-    t_high = crossing(time, value, high, True, after=t_rise, before=fall_origin)
-    held = t_high is not None and _held(time, value, high, t_high, fall_origin)
-    t_fall = crossing(time, value, vdd / 2.0, False, after=t_rise, before=stop)
-    returned = t_fall is not None and level_at(time, value, stop) <= stand
-    return {"delay": t_rise - rise_origin,
-            "fall": None if t_fall is None else t_fall - fall_origin,
-            "settled": bool(held and returned)}
-
-
 def constraint_point(bench, arc, related_slew, constrained_slew, data_rises, load,
-                     push_out, limits, warm=None, narrow=None, span=None, shared=None,
-                     state=None):
+                     push_out, limits, state=None, t0=OWN, predicted=None, narrow=None,
+                     slope=None):
     """One setup or hold value, in ns, with the search's record.
 
-    span and shared share t0 along the line it is timed along (see
-    ConstraintBench.reference); without span t0 is the point's own. state is
-    the side state, the arc's own by default."""
+    t0 is the reference delay the point uses, its own by default; state is the
+    side state, the arc's own by default."""
     point = ConstraintBench(bench, arc, related_slew, constrained_slew, data_rises, load,
                             push_out, limits, state)
     before = point.bench.session.transients
-    t0 = point.reference(span, shared)
+    if t0 == OWN:
+        t0 = point.reference()
     references = point.bench.session.transients - before
     limit = _scaled(t0, 1.0 + push_out)
-    value, log = search(lambda offset: point.probe(offset, limit), point.d, limits, warm, narrow)
+    value, log = search(lambda offset: point.probe(offset, limit), point.d, limits,
+                        predicted, narrow, slope)
     log["t0"] = t0
     log["references"] = references
     return value, log

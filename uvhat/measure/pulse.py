@@ -4,12 +4,12 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from ..cells import assignments, evaluate
+from . import reduce
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
-from .constraint import Probe, SearchError, _scaled, search
-from .waveform import Wave, crossing, full_ramp, level_at, stays
+from .constraint import _scaled
+from .search import Prediction, Probe, SearchError, search
+from .waveform import Wave, full_ramp
 
 REFERENCE_NS = 2.0     # the reference pulse is r plus this
 
@@ -185,40 +185,15 @@ class PulseBench:
     def measure(self, width):
         """Output delay from the edge it moves at, and whether it settled."""
         plan = self.timeline(width)
-        vdd, expect = self.vdd, self.expect
         out = self.cell.outputs[0]
         node = f"v({out.lower()})"
-        stand = self.limits.stand_fraction * vdd
-        target = vdd * expect.after
-        rising = expect.after == 1
-        watch, stop, origin = plan.watch, plan.stop, plan.origin
-
-        def measure(vectors):
-            time, value = vectors["time"], vectors[node]
-            band = (target - stand, target + stand)
-            if expect.test == "stand":
-                # the output must reach the new level and stay there, and must not
-                # rise from its lowest level by more than the band on the way, so
-                # that a runt pulse before it settles fails as one after
-                entered = crossing(time, value, band[1], False, after=watch, before=stop)
-                held = entered is not None and stays(time, value, *band, entered, stop)
-                window = np.asarray(value)[(np.asarray(time) >= watch) &
-                                           (np.asarray(time) <= stop)]
-                rebound = float(np.max(window - np.minimum.accumulate(window))) \
-                    if window.size else 0.0
-                return {"held": bool(held and rebound <= stand)}
-            t50 = crossing(time, value, vdd / 2.0, rising, after=watch, before=stop)
-            if t50 is None:
-                return {"delay": None, "settled": False}
-            entered = crossing(time, value, band[0] if rising else band[1], rising,
-                               after=t50, before=stop)
-            settled = entered is not None and stays(time, value, *band, entered, stop) and \
-                abs(level_at(time, value, stop) - target) <= stand
-            return {"delay": t50 - origin, "settled": bool(settled)}
-
-        label = (f"pulse {self.arc.key} high={self.high} test={expect.test} "
-                 f"origin={origin:.6f} watch={watch:.6f} stop={stop:.6f} stand={stand:.6f}")
-        return self.bench.transient(plan.waves, {out: self.load}, stop, [node], measure, label)
+        measure, label = reduce.plan(
+            "pulse_output", node=node, vdd=self.vdd, test=self.expect.test,
+            after=self.expect.after, origin=plan.origin, watch=plan.watch, stop=plan.stop,
+            stand=self.limits.stand_fraction * self.vdd)
+        label = f"{self.arc.key} high={self.high} {label}"
+        return self.bench.transient(plan.waves, {out: self.load}, plan.stop, [node], measure,
+                                    label)
 
     def probe(self, width, limit):
         if width < self.r - 1e-9:
@@ -245,13 +220,14 @@ class PulseBench:
         if not all(f["settled"] and f["delay"] is not None for f in found):
             raise SearchError("reference pulse did not move the output")
         one, two = found[0]["delay"], found[1]["delay"]
-        if abs(one - two) > self.limits.confirm_ps * 1e-3:
+        if abs(one - two) > self.limits.pulse_confirm_ps * 1e-3:
             raise SearchError(f"reference {one:.5f} ns and confirmation {two:.5f} ns "
-                              f"differ by more than {self.limits.confirm_ps} ps")
+                              f"differ by more than {self.limits.pulse_confirm_ps} ps")
         return one
 
 
-def pulse_point(bench, arc, slew, high, load, push_out, limits, state, warm=None, narrow=None):
+def pulse_point(bench, arc, slew, high, load, push_out, limits, state, predicted=None,
+                narrow=None):
     """Minimum pulse width in ns at one slew and side state, with the search's record.
 
     The narrowest pulse r is tried first and is the value when the cell works
@@ -277,8 +253,9 @@ def pulse_point(bench, arc, slew, high, load, push_out, limits, state, warm=None
             return point.judge(point.reference_run, limit)
         return point.probe(centre + offset, limit)
 
-    shifted_warm = None if warm is None else (warm[0] - centre, warm[1])
+    shifted = None if predicted is None else \
+        Prediction(predicted.kind, predicted.value - centre, predicted.half)
     shifted_narrow = None if narrow is None else narrow - centre
-    value, found = search(probe, REFERENCE_NS / 2, limits, shifted_warm, shifted_narrow)
+    value, found = search(probe, REFERENCE_NS / 2, limits, shifted, shifted_narrow)
     found["t0"], found["references"] = t0, references
     return centre + value, found

@@ -20,7 +20,7 @@ The stages and their modules are listed in the following table.
 | tables      | `uvhat/tables.py`             | interpolation as OpenSTA does it, refinement     |
 | Liberty     | `uvhat/liberty.py`            | `lib/CORNER/CELL.lib`, `validate/CORNER_NETLIST/CELL.lib` |
 | merge       | `uvhat/merge.py`              | `SET/merged/LIBRARY.lib`, one library per set and corner |
-| own checks  | `uvhat/checks/`               | independent constraint check, temperature check, Yosys mapping, validation presence |
+| own checks  | `uvhat/checks/`               | independent constraint check, temperature check, Yosys mapping, validation presence, method lines |
 | histograms  | `uvhat/histograms.py`         | `reports/reference_CORNER_NETLIST.md` and PNG from signoff's reference CSV |
 
 The cells and their arcs are listed in the following table. A select pin's tables (SCE of the scan flop, DE of the enable flop) are searched storing either level.
@@ -48,11 +48,11 @@ Setup and hold follow the thesis's section 3.5.3: a search on the data-to-clock 
 
 What a probe must show follows from the cell's function. Where the value captured at the edge differs from the stored one, the output must move to it within t0 (1 + p). Where it equals the stored one, the output must stand within 10 % of the swing, as for an enable flop whose DE falls before the clock. A flop's stored value is clocked in first with input levels that give it whatever the old level of the stored value, and an enable flop's select tables name the stored value in their side state. A clock gate's clock returns low once the output has settled. When the capture enables the gate, GCLK must rise within t0 (1 + p), stay above 90 % of the swing from its 90 % crossing until the clock's falling 50 % point, and fall within t0 (1 + p) of its own falling reference, so a pulse cut short by a late GATE edge fails. At ss_125C_1v60 with 0.01 ns slews such a cut pulse spans 27 ps of GATE offsets below the dlclkp_1 hold value, and its rise delay stays within its limit over most of them. When the capture disables the gate, GCLK must stand.
 
-A table with several legal side states is taken at the slowest. Each state is searched cold at the four corners of the grid, the slowest at most corners is kept, any other state slower by more than 0.1 ps at one corner is swept as well, and the element-wise maximum is written. Delay arcs compare each of their four tables in the same way, with the 2 ps delay bound.
+A table with several legal side states is taken at the slowest. Each state is searched cold at the four corners of the grid, the slowest at most corners is kept, any other state slower by more than 0.1 ps at one corner is swept as well, and the element-wise maximum is written. Delay arcs compare each of their four tables in the same way, with the 2 ps delay bound. The states a table was swept in, the kept one first, stand in a comment line before it in its timing group (`/* states rise_constraint: [...] */`, and `/* states delay: [...] */` before a delay arc's first table). A rebuild on the committed libraries (`--grid-from`) takes these states and does not choose again, and a constraint table or delay arc of the committed library without its comment fails the rebuild.
 
-The reference t0 is measured with the other edge a distance d = 2 ns plus both full ramps away and is confirmed by a second reference 2 ns farther within 0.5 ps. A flop's t0 is timed from the clock and a latch's setup t0 from D, so one line of a table along the other pin's slew shares its references. They are measured at both ends of that line, and t0 is taken on the straight line between them, because the dfrtp_4 setup t0 at ss_125C_1v60 moves by 0.6 ps from a 0.01 ns to a 5 ns D slew.
+The reference t0 is measured with the other edge a distance d = 2 ns plus both full ramps away and is accepted when a second reference 2 ns farther agrees within 0.1 ps; otherwise the point is an error. A flop's t0 is timed from the clock and a latch's setup t0 from D, so one line of a table along the other pin's slew can share its references. Each line measures t0 at its ends, its middle and its point nearest 0.3 ns (every point of a line of four or fewer). Where the straight line through the other measured points misses one of the inner ones by more than 0.1 ps, every point of the line takes its own t0; otherwise the line's points take t0 on the straight lines through its measured points. The own t0 of dfrtp_4's setup_rising rise_constraint at ss_125C_1v60 moves 0.96 ps along a row, with a bend near 0.3 ns, and 7 of its 16 committed rows pass the check (worst interpolated t0 0.073 ps from the own); recovery's t0 moves 2.7 ps along a row and saturates, so no row of it passes and every recovery point takes its own t0. Over the 256 points of that setup table a reference and its confirmation differ by a median of 0.028 ps and at most 0.067 ps, and over 512 recovery points (both histories on the removal grid) by a median of 0.0015 ps and at most 0.055 ps (section 6).
 
-The search starts from a committed value v with the bracket [v - 0.1 ps, v] and widens it fourfold up to the rebuild tolerance (1 % or 0.5 ps), from solved neighbours with a bracket of at least 100 ps, and otherwise from [-d, d], widened to twice its width at most 3 times. Inside the bracket each step is a false-position (Illinois) step on the delay residual where both ends have a delay, and the midpoint otherwise. The search stops at 0.1 ps or after 24 steps, and a search stopped by the step cap is counted in the accuracy report.
+The points of a constraint table are searched in one job, in a fixed order, each side state from its own solved points. A point whose three lower neighbours are solved is predicted by the planar difference v(i-1, j) + v(i, j-1) - v(i-1, j-1), a point inside a cell whose four corners are solved (a check centre or an unseen point) by that cell's bilinear value, and otherwise from its row or column (constant from one solved point, linear from two, quadratic through the three nearest). The predicted bracket is [v_p - h, v_p + h]. For the planar and line predictors h is twice the largest error of the same predictor over its last three points in the table, at least 0.5 ps, and for a cell h is 3 ps. Its passing end is run first. Where that run gives a residual and the residual's slope at the last solved boundary of the table is known, the failing end is first tried one Newton step below it, half the resolution under the estimated boundary, so that a good prediction costs three runs. A bracket that does not hold widens fourfold on the side that failed, and after 4 widenings the search falls back to the cold bracket [-d, d], widened to twice its width at most 3 times. A rebuild starts from the committed value v with [v - 0.1 ps, v], widened fourfold up to the rebuild tolerance (1 % or 0.5 ps), then from the prediction, then cold. Inside the bracket each step is a false-position (Illinois) step on the residual where both ends have one, and the midpoint otherwise. A delay test's residual is its delay minus t0 (1 + p). A test whose output must stand gives as residual how far the output moved past its 10 % band, as long as it did not switch; a switched output gives none, because the dfrtp_4 removal output jumps from 5 mV to the full swing within 0.25 ps of offset while the dlxtp_1 hold output rises smoothly through its band (section 6). The search stops at 0.1 ps or after 24 steps, and a search stopped by the step cap is counted in the accuracy report. The deck of one offset is a function of the point and the offset alone, so one point searched cold, predicted or from a committed value gives one value within the 0.1 ps resolution.
 
 ### 2.3 Recovery, removal, clear and pulse width
 
@@ -68,7 +68,7 @@ Each constraint table of a new corner is placed by measured curvature. At a vali
 
 ### 2.5 Accuracy and caching
 
-Every written table is checked on 8 unseen points a table (4 in CI), drawn with a fixed seed away from the grid and its checks. Each PWL breakpoint that would land on ngspice's quiet step pattern after the one before it gets a redundant point on the line half a step after that one, because such a breakpoint aborted an sdlclkp_4 hold probe at ss_125C_1v60 with 'Timestep too small', as a stop on the pattern had done before. Each worker process loads one circuit, because ngspice's load time grows with every circuit one process has loaded (10 s, 30 s, 60 s and 105 s for four cells in one process, measured here). Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the measurement sources.
+Every written table is checked on 8 unseen points a table (4 in CI), drawn with a fixed seed away from the grid and its checks. Each PWL breakpoint that would land on ngspice's quiet step pattern after the one before it gets a redundant point on the line half a step after that one, because such a breakpoint aborted an sdlclkp_4 hold probe at ss_125C_1v60 with 'Timestep too small', as a stop on the pattern had done before. Each worker process loads one circuit, because ngspice's load time grows with every circuit one process has loaded (10 s, 30 s, 60 s and 105 s for four cells in one process, measured here). Each run sets `option temp` before its analysis, and the session checks ngspice's echoed temperature. Results are cached in `build/cache/` under a hash of the exact lines sent, the ngspice version, the model file and the code that reduces saved vectors to cached numbers (`uvhat/measure/reduce.py`, `uvhat/measure/waveform.py` and the deck templates). The label of every transient holds each parameter that its reduction reads. The search, the t0 rule and the pass rules work on cached numbers and are not in the key, so a change to them judges the cached probes again instead of simulating them again. Each written library carries a method hash over `uvhat/measure/`, the deck templates, `uvhat/tables.py`, the cell's description and the method settings, and `make check-method` fails on a library whose hash differs from the current sources.
 
 ## 3. Setting up a machine
 
@@ -86,6 +86,8 @@ The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every
 The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the setup and hold of dfrtp_4, dlxtp_1 and dlclkp_1, the recovery and removal of dfrtp_4 (each history stepped in its own deck and the larger boundary compared), and the width of dfrtp_4's low clock pulse at the smallest slew (each data level in its own deck).
 
 The validation-presence check (`make check-presence`, after `signoff run`) reads the validation sets of `uvhat/settings.toml`, the report.json of each signoff configuration that judges them, `signoff/pending` and each set's merged library. It fails when a report is missing or does not parse, lacks a validation corner or its reference figure, or lists a validation cell as absent, when a pending row names a validation corner or cell, and when a merged library lacks one of the six cells, because leaving a validation cell out would lower the median of the rest.
+
+The method check (`make check-method`, which the sample runs first) compares the method line of every library under `lib/` and `validate/` (`/* method: HASH */` in a per-cell file, one `/* method CELL: HASH */` line a cell in a merged file) with the SHA-256 of the current `uvhat/measure/*.py`, `uvhat/decks/*.sp`, `uvhat/tables.py`, the cell's description and the `spice`, `search`, `place`, `refine`, `unseen` and `capacitance` settings. It names each stale library and its cells and fails, as it does for a library without a method line or with one that does not parse; `make lib` rebuilds them.
 
 The readers check maps `sta/yosys_map.v` (a flop with reset, a scan flop, an enable flop, a latch and flops behind a clock gate) with Yosys `dfflibmap` and `clockgate -liberty` onto the merged library of each corner and fails on any warning, a missing cell or a generic cell. Yosys does not infer a scan flop from a multiplexer, so the design instantiates it.
 
