@@ -455,3 +455,33 @@ A helper that had not worked on the change read it (``git diff 47cd507``) agains
      - medium
      - Fixed: the writer leaves such a table out as it does a delay table. No pulse table of the committed libraries had a midpoint left missing.
      - ``tests/test_cli.py`` (a pulse table whose refinement still misses is left out).
+
+8. Findings of the third review: predicted brackets, t0 and the method hash
+---------------------------------------------------------------------------
+
+The constraint search was changed after the ss_125C_1v60 builds cost about 15 transients a constraint point. The third review of the plan (its findings 19 to 21) is answered in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 19
+     - Prediction along one line errs by 1.3 to 6.2 ps (median) and up to 94 ps, so its bracket grows to the width of the old 100 ps bracket, and centre checks and unseen points took the cold bracket.
+     - high
+     - ``uvhat/measure/search.py`` predicts a point from the planar difference of its three lower neighbours on the grid, a centre, edge or unseen point from the bilinear value of the grid cell about it (h = 3 ps), and otherwise along its row or column, quadratic in the logarithm of the slew. A second pair of scans is predicted by the planar difference on the frame of the first pair. h is twice the largest error of the same predictor over its last three points, at least 0.5 ps. A bracket that does not hold widens fourfold, and after 4 widenings the search falls back to the cold bracket. The passing end is run first, and where it gives a residual the failing end is first tried one Newton step below it (a second step along the secant where the first passes). Every offset lies on the 0.1 ps lattice. A further side state is run once at the value of the first and searched only where it fails there.
+     - ``tests/test_search.py`` (predictors off the grid in both axes and in the last interval, the h floor and the widening cap just past their limits, a prediction 50 ps off and one past 4 widenings with pinned counts, every bracket giving the one lattice value, a further state probed once, NaN and missing neighbours); ``tests/test_search_ss.py`` (predicted against cold at six points at ss_125C_1v60, counts pinned); ``tests/test_replay.py`` (the search replayed on every committed constraint table, count pinned per table); the counts per table in section 5 of each accuracy report.
+   * - 20
+     - A quadratic t0 through three points of a line is never checked, so a saturating t0 can move a shallow boundary by about 1.5 ps, and a 0.5 ps confirmation allows about 2 ps.
+     - high
+     - Each line of a batch measures t0 at its ends, its middle and its point nearest 0.3 ns. Where the straight line through the others misses one of the inner measured points by more than 0.1 ps, every point of the line takes its own t0. Scan points and unseen points take their own. A reference is accepted when its confirmation 2 ns farther agrees within 0.1 ps (a pulse reference, 2 ns wider, within 0.5 ps, because dlclkp_1's low CLK pulse at tt_100C_1v80 and 0.352 ns slew gave 0.12 ps). On the committed dfrtp_4 setup_rising rise_constraint grid at ss_125C_1v60 a reference and its confirmation differed by a median of 0.028 ps and at most 0.067 ps over 256 points, and on the recovery (both histories, removal grid) by at most 0.055 ps over 512. 7 of the 16 setup rows pass the line check, and their interpolated t0 lies at most 0.042 ps from the own. The check tests the inner measured points only: a smooth t0 with a knee between two measured points can pass it and still lie 0.158 ps off (section 9, case 4).
+     - ``tests/test_search.py`` (the measured points of a production line, a line that misses by 0.1001 ps takes its own t0, one that misses by 0.0999 ps shares, a missing reference fails); ``tests/test_search_ss.py`` (a production line of dfrtp_4 at ss_125C_1v60 against the own t0 at two other points); the confirmation spread per table in section 5 of each accuracy report.
+   * - 21
+     - A method change that sends no new deck leaves the committed tables stale without a message, and the cache key held every ``measure/`` source, so such a change also discarded every cached transient.
+     - medium
+     - The cache key holds the deck, the ngspice version, the model file and ``uvhat/measure/reduce.py``, ``uvhat/measure/waveform.py`` and the deck templates, the code that turns saved vectors into cached numbers; each label holds every parameter its reduction reads. Each library carries the method hash of the run that made it (stored with its results when the run starts, ``mixed`` where a partial run merged results of other sources), over ``uvhat/measure/``, the decks, the value modules (``cells.py``, ``char.py``, ``corner.py``, ``kit.py``, ``ngspice.py``, ``tables.py``, ``testbench.py``), the cell description and the method settings. ``make check-method`` runs before the sample and names each stale library and ``make lib``. A rebuild takes each table's side states from its ``/* states ... */`` comment.
+     - ``tests/test_method.py`` (the hash follows each source and not the writer, a changed measurement source names every stale file, a missing or garbled line fails); ``tests/test_method_cache.py`` (a copy with a changed search source: the stale check names the files, and the rebuild takes every probe from the cache); ``tests/test_cli.py`` (stored hash written, results without one refused, merged results marked mixed); ``tests/test_liberty.py`` (states comments); ``make check-method`` in CI.

@@ -503,9 +503,12 @@ def test_stored_table_is_removed_when_a_later_job_fails(tmp_path, monkeypatch, r
 # Libraries written again from stored results
 # ----------------------------------------------------------------------------
 
+STORED_METHOD = "5" * 64
+
+
 def stored_latch():
     from test_liberty import results
-    return results()
+    return {**results(), "method": STORED_METHOD}
 
 
 def test_libraries_are_written_from_stored_results_without_a_run(capsys, tmp_path, monkeypatch):
@@ -522,6 +525,39 @@ def test_libraries_are_written_from_stored_results_without_a_run(capsys, tmp_pat
     assert status == 0, err
     written = tmp_path / "lib" / "ss_125C_1v60" / "sky130_fd_sc_hd__dlxtp_1.lib"
     assert written.exists() and 'cell ("sky130_fd_sc_hd__dlxtp_1")' in written.read_text()
+    # the hash of the run that made the values, not of the sources now
+    assert f"/* method: {STORED_METHOD} */" in written.read_text()
+
+
+def test_stored_results_without_a_method_hash_are_not_written(capsys, tmp_path, monkeypatch):
+    import json
+    data = stored_latch()
+    data.pop("method")
+    path = tmp_path / "stored.json"
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: path)
+    status, _, err = run(capsys, "char", "ss_125C_1v60", "--cells", "sky130_fd_sc_hd__dlxtp_1",
+                         "--from-results", "--out", str(tmp_path))
+    assert status == 1 and "hold no method hash" in err
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("before, after", [("a" * 64, "a" * 64), ("a" * 64, "b" * 64),
+                                           ("b" * 64, "a" * 64), (None, "a" * 64)])
+def test_results_merged_from_other_sources_are_marked_mixed(tmp_path, monkeypatch, before, after):
+    import json
+    path = tmp_path / "stored.json"
+    data = stored_latch()
+    data.pop("method")
+    if before is not None:
+        data["method"] = before
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: path)
+    job = char.Job("sky130_fd_sc_hd__dlxtp_1", "ss_125C_1v60", "extracted", "capacitance")
+    done = {"job": job.__dict__, "result": data["capacitance"], "transients": 0, "cached": 0}
+    char.store([done], merge=True, methods={job.cell: after})
+    found = json.loads(path.read_text())["method"]
+    assert found == (after if before == after else "mixed")
 
 
 def test_missing_stored_results_write_nothing(capsys, tmp_path, monkeypatch):

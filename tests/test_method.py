@@ -40,9 +40,24 @@ def edit(root, name, old, new):
 
 APPENDED = "\n# appended\n"
 CHANGES = {"measure":  ("uvhat/measure/constraint.py", APPENDED),
+           "search":   ("uvhat/measure/search.py",     APPENDED),
            "deck":     ("uvhat/decks/transient.sp",    "\n* appended\n"),
            "tables":   ("uvhat/tables.py",             APPENDED),
+           "jobs":     ("uvhat/char.py",               APPENDED),
+           "session":  ("uvhat/ngspice.py",            APPENDED),
+           "testbench": ("uvhat/testbench.py",         APPENDED),
+           "corner":   ("uvhat/corner.py",             APPENDED),
+           "kit":      ("uvhat/kit.py",                APPENDED),
+           "cells":    ("uvhat/cells.py",              APPENDED),
            "cell":     (f"cells/{FLOP}.toml",          APPENDED)}
+
+
+@pytest.mark.parametrize("name", ["uvhat/liberty.py", "uvhat/report.py", "uvhat/cli.py"])
+def test_hash_does_not_follow_the_writer_reports_or_command_line(tmp_path, name):
+    root = checkout(tmp_path)
+    before = method_hash(FLOP, root)
+    (root / name).write_text((root / name).read_text() + APPENDED)
+    assert method_hash(FLOP, root) == before
 
 
 @pytest.mark.parametrize("change", CHANGES)

@@ -75,7 +75,7 @@ def replay(cell_name, key, name, index_1, index_2, values):
     avoid_2 = [(a + b) / 2 for a, b in zip(index_2, index_2[1:])]
     drawn = draw_unseen(index_1, index_2, UNSEEN, char.settings()["unseen"]["seed"],
                         avoid_1, avoid_2)
-    table.evaluate(drawn, own=True)
+    table.evaluate(drawn, own=True, narrow=False)
     return probes[0] + 2 * table.counts["references"]
 
 

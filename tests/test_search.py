@@ -168,9 +168,9 @@ def test_prediction_50_ps_off_is_found_by_widening(off_ps):
     value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - off_ps * PS))
     assert log["bracket"] == "predicted"
     assert log["widenings"] == 4            # 0.5, 2, 8, 32 and 128 ps
-    assert abs(value - cold) <= STEP
-    # five runs of the passing end or six of both ends, then ten halvings of 96 ps
-    assert log["probes"] == (15 if off_ps > 0 else 16)
+    assert value == cold
+    # five runs of the passing end or six of both ends, then nine halvings of 96 ps
+    assert log["probes"] == (14 if off_ps > 0 else 15)
 
 
 @pytest.mark.parametrize("off_ps", [128.4, -128.6])
@@ -181,9 +181,9 @@ def test_prediction_past_four_widenings_falls_back_to_cold(off_ps):
     value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - off_ps * PS))
     assert log["bracket"] == "cold"
     assert log["widenings"] == 4
-    assert abs(value - cold) <= STEP
-    # five or six runs of the predicted ends, the cold ends and 16 halvings of 4 ns
-    assert log["probes"] == (23 if off_ps > 0 else 24)
+    assert value == cold
+    # five or six runs of the predicted ends, the cold ends and 15 halvings of 4 ns
+    assert log["probes"] == (22 if off_ps > 0 else 23)
 
 
 def test_prediction_just_inside_the_last_widening_holds():
@@ -216,6 +216,25 @@ def test_newton_steps_that_pass_fall_back_to_the_failing_end():
     assert 0.30012 <= value <= 0.30012 + STEP
 
 
+@pytest.mark.parametrize("predicted_at", [0.29990, 0.30012, 0.30031, 0.3021])
+def test_every_bracket_gives_the_one_lattice_value(predicted_at):
+    # the smallest passing offset on the 0.1 ps lattice, whatever the bracket
+    cold, _ = search(pushed_out(0.300123)[0], 2.0, LIMITS)
+    assert cold == pytest.approx(0.3002, abs=1e-12)
+    found = [search(pushed_out(0.300123)[0], 2.0, LIMITS, predicted=predicted(predicted_at),
+                    slope=-0.5)[0],
+             search(pushed_out(0.300123)[0], 2.0, LIMITS, predicted=predicted(predicted_at))[0],
+             search(pushed_out(0.300123)[0], 2.0, LIMITS, narrow=predicted_at)[0]]
+    assert found == [cold] * 3
+
+
+def test_every_offset_run_lies_on_the_lattice():
+    probe, calls = pushed_out(0.1234567)
+    search(probe, 2.0, LIMITS, predicted=predicted(0.12331), slope=-0.45)
+    search(probe, 2.0, LIMITS)
+    assert all(abs(c / STEP - round(c / STEP)) < 1e-6 for c in calls)
+
+
 # ----------------------------------------------------------------------------
 # Rebuild from a committed value
 # ----------------------------------------------------------------------------
@@ -224,8 +243,8 @@ def test_committed_value_is_confirmed_in_two_probes():
     probe, calls = boundary(0.30004)
     value, log = search(probe, 2.0, LIMITS, narrow=0.3001)
     assert log["bracket"] == "narrow"
-    assert value == 0.3001
-    assert calls == [0.3001, pytest.approx(0.3001 - STEP)]
+    assert value == pytest.approx(0.3001, abs=1e-12)
+    assert calls == [pytest.approx(0.3001), pytest.approx(0.3001 - STEP)]
 
 
 @pytest.mark.parametrize("moved_ps", [0.45, -0.45])
@@ -393,6 +412,28 @@ def test_worst_state_is_written_in_either_order():
     for values in ([0.2, 0.3], [0.3, 0.2]):
         table = TableSearch([{"k": 0}, {"k": 1}], solve_at(values), None, None, LIMITS)
         assert table.evaluate([(0.1, 0.1)]) == [0.3]
+
+
+def two_state_table(boundaries, checked):
+    def solve(state, x1, x2, t0, prediction, narrow, slope):
+        return search(boundary(boundaries[state["k"]])[0], 2.0, LIMITS, prediction, narrow,
+                      slope)
+
+    def check(state, x1, x2, t0, offset):
+        checked.append((state["k"], offset))
+        return offset >= boundaries[state["k"]]
+    return TableSearch([{"k": 0}, {"k": 1}], solve, None, None, LIMITS, check=check)
+
+
+@pytest.mark.parametrize("second, searched", [(0.2, False), (0.4, True)])
+def test_further_state_is_probed_once_at_the_first_value(second, searched):
+    checked = []
+    table = two_state_table([0.3, second], checked)
+    value, = table.evaluate([(0.1, 0.1)])
+    assert checked == [(1, pytest.approx(0.3))]
+    assert value == pytest.approx(max(0.3, second), abs=1e-12)
+    assert table.counts["checks_passed"] == (0 if searched else 1)
+    assert table.counts["cold"] == (2 if searched else 1)
 
 
 # ----------------------------------------------------------------------------

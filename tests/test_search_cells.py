@@ -17,8 +17,8 @@ POINT   = (0.01, 0.01)
 
 # probes and references of one cold search at POINT, measured with this code
 COUNTS = {
-    (DLCLKP, "GATE:CLK:hold_rising", False, None):               (18, 2),
-    (EDFXTP, "DE:CLK:hold_rising", True, (("D", 1), ("IQ", 0))): (18, 0),
+    (DLCLKP, "GATE:CLK:hold_rising", False, None):               (17, 2),
+    (EDFXTP, "DE:CLK:hold_rising", True, (("D", 1), ("IQ", 0))): (17, 0),
     (SDFXTP, "SCE:CLK:setup_rising", True, (("D", 0), ("SCD", 1))): (13, 2),
 }
 

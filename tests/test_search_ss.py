@@ -51,12 +51,12 @@ SIX = [
 # with this code: cold, and predicted PREDICTION_PS above the cold value with
 # the slope the cold search left
 SIX_COUNTS = {
-    (DFRTP,  "D:CLK:setup_rising"):          (17, 3),
-    (DFRTP,  "D:CLK:hold_rising"):           (14, 4),
+    (DFRTP,  "D:CLK:setup_rising"):          (19, 3),
+    (DFRTP,  "D:CLK:hold_rising"):           (14, 3),
     (DLXTP,  "D:GATE:setup_falling"):        (16, 3),
-    (DLCLKP, "GATE:CLK:hold_rising"):        (18, 6),
+    (DLCLKP, "GATE:CLK:hold_rising"):        (17, 5),
     (DFRTP,  "RESET_B:CLK:recovery_rising"): (13, 3),
-    (DFRTP,  "RESET_B:CLK:removal_rising"):  (21, 6),
+    (DFRTP,  "RESET_B:CLK:removal_rising"):  (21, 5),
 }
 
 
@@ -206,7 +206,7 @@ def test_predicted_and_cold_agree(flop, latch, gate, name, arc, rises, state, sl
               f"{value * 1e3:.4f} ps, transients {counts}")
     print(report)
     assert log["bracket"] == "predicted", report
-    assert abs(value - cold) * 1e3 <= AGREE_PS, report
+    assert value == cold, report
     assert counts == SIX_COUNTS[(name, arc)], report
 
 

@@ -27,6 +27,7 @@ from .measure import search as search_module
 from .measure.bench import Bench, capacitance_point, delay_point, settle_time
 from .measure.sides import slowest_states
 from .measure.waveform import MeasureError
+from .method import MIXED
 from .ngspice import SpiceError
 from .pending import covered
 
@@ -690,20 +691,18 @@ def _constraint_evaluator(job, bench, cell, config, header):
         confirmations.append(point.confirmation * 1e3)
         return t0
 
+    def check(state, related, constrained, t0, offset):
+        point = constraint_module.ConstraintBench(bench, arc, related, constrained, rises,
+                                                  job.load, header["p"], limits, state)
+        return point.probe(offset, constraint_module.scaled(t0, 1.0 + header["p"])).passed
+
     states = job.states if job.states is not None else arc.states
     axis = reference_axis(cell, arc, job)
     table = search_module.TableSearch(
         list(states), solve, reference, axis, limits,
-        committed=None if committed is None or job.role == "unseen" else
-        (lambda point: committed.at(*point)))
+        committed=None if committed is None else (lambda point: committed.at(*point)),
+        check=check)
     started, cached = session.transients, session.cached
-
-    # an unseen point of a rebuild is predicted from the committed cell about it
-    if job.role == "unseen" and committed is not None:
-        for book in table.books:
-            for i, x1 in enumerate(job.index_1):
-                for j, x2 in enumerate(job.index_2):
-                    book.add((x1, x2), committed.values[i][j])
 
     # side states, chosen once from cold searches at the grid's corners
     if job.states is None and len(states) > 1:
@@ -718,20 +717,23 @@ def _constraint_evaluator(job, bench, cell, config, header):
         searches["cached"] = session.cached - cached
 
     # points of a job on its grid are predicted on that grid; a placed table
-    # gives its scans and grids batch by batch
+    # gives its scans and grids batch by batch. A scan point takes its own t0,
+    # so that a point's t0 comes from the lines of the final grid or is its own
     table.frames = [(list(job.index_1), list(job.index_2))]
+    scanning = [False]
 
-    def frames(pairs, cells):
+    def frames(pairs, scans):
         table.frames = [(list(a), list(b)) for a, b in pairs]
-        table.cells = cells
+        table.cells = not scans
+        scanning[0] = scans
 
     def evaluate(points):
-        found = table.evaluate(points, own=job.role == "unseen")
+        found = table.evaluate(points, own=scanning[0])
         counted()
         return [{name: value} for value in found]
 
     def evaluate_unseen(points):
-        found = table.evaluate(points, own=True)
+        found = table.evaluate(points, own=True, narrow=False)
         counted()
         return [{name: value} for value in found]
 
@@ -1261,8 +1263,11 @@ def _merge_unseen(entry, records):
     entry["unseen"] = [r for r in entry.get("unseen", []) if r["table"] not in names] + records
 
 
-def store(results, merge=False):
-    """Group job results by cell and corner into build/results JSON files."""
+def store(results, merge=False, methods=None):
+    """Group job results by cell and corner into build/results JSON files.
+
+    methods gives each cell's method hash, taken when the run started; results
+    merged into those of a run on other sources are marked mixed."""
     grouped = {}
     for done in results:
         job = done["job"]
@@ -1274,6 +1279,9 @@ def store(results, merge=False):
             raise CharError(f"{path} is missing; a partial run needs a whole run first")
         data = json.loads(path.read_text()) if merge else \
             {"cell": cell, "corner": corner, "netlist": netlist, "arcs": {}, "capacitance": {}}
+        if methods is not None:
+            current = methods[cell]
+            data["method"] = current if not merge or data.get("method") == current else MIXED
 
         # capacitance, refined and placed tables
         points = {}

@@ -138,9 +138,21 @@ def _char(args, validate):
         if missing:
             print(f"uvhat: no stored results {', '.join(missing)}", file=sys.stderr)
             return 1
+        unmarked = [str(path) for path in paths if "method" not in json.loads(path.read_text())]
+        if unmarked:
+            print(f"uvhat: stored results {', '.join(unmarked)} hold no method hash; "
+                  "they are written again only by a run", file=sys.stderr)
+            return 1
     else:
+        # the sources' hash before the run, so that a change during it is not stamped
+        from .method import MethodError, method_hash
+        try:
+            methods = {name: method_hash(name) for name in {job.cell for job in jobs}}
+        except MethodError as error:
+            print(f"uvhat: {error}", file=sys.stderr)
+            return 1
         results = char.run(jobs, workers, cap=args.max_transients)
-        paths = char.store(results, merge=bool(only))
+        paths = char.store(results, merge=bool(only), methods=methods)
 
     # libraries
     kit = Kit()

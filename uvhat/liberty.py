@@ -105,7 +105,8 @@ def render(cell, results, header, corner, area, command, validate_netlist=None,
 
     left_out holds ARC:TABLE keys of tables that are not written; an arc whose
     tables are all left out loses its timing group. method is the method hash
-    written in the header, by default that of the current sources."""
+    written in the header, the one stored with the results where they hold
+    one, else that of the current sources."""
     arcs = {}
     for arc in cell.arcs:
         kept = [name for name in arc.tables if f"{arc.key}:{name}" not in left_out]
@@ -128,6 +129,8 @@ def render(cell, results, header, corner, area, command, validate_netlist=None,
             templates.add(("delay" if arc.is_delay else "constraint",
                            len(table["index_1"]), _size(table["index_2"])))
 
+    if method is None:
+        method = results.get("method")
     if method is None:
         try:
             method = method_hash(cell.name)

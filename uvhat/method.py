@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # settings that change a value; plan, price and validation do not
 SECTIONS = ("spice", "search", "place", "refine", "unseen", "capacitance")
 
-# header comment lines
+# header comment lines; results of runs on several sources are written mixed,
+# which the check takes for a line that does not parse
+MIXED    = "mixed"
 PER_CELL = re.compile(r"/\* method: ([0-9a-f]{64}) \*/")
 MERGED   = re.compile(r"/\* method (\S+): ([0-9a-f]{64}) \*/")
 MARK     = "/* method"
@@ -35,8 +37,15 @@ def merged_line(cell, digest):
 # Hash
 # ----------------------------------------------------------------------------
 
+# package modules between a corner request and a stored value: the session,
+# the testbench, the jobs and the side-state choice, placement, the corner
+# parse and the kit header; the writer, the reports and the checks are not
+VALUE_MODULES = ("cells.py", "char.py", "corner.py", "kit.py", "ngspice.py", "tables.py",
+                 "testbench.py")
+
+
 def sources(root=ROOT):
-    """Measurement sources, decks and tables.py, in their fixed order."""
+    """Measurement sources, decks and the value modules, in their fixed order."""
     package = Path(root) / "uvhat"
     measure = sorted(package.glob("measure/*.py"))
     decks   = sorted(package.glob("decks/*.sp"))
@@ -44,7 +53,7 @@ def sources(root=ROOT):
         raise MethodError(f"{package / 'measure'} holds no *.py sources")
     if not decks:
         raise MethodError(f"{package / 'decks'} holds no *.sp decks")
-    return measure + decks + [package / "tables.py"]
+    return measure + decks + [package / name for name in VALUE_MODULES]
 
 
 def _add(digest, name, data):

@@ -463,8 +463,8 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
     of points and returns one dict of a single table's value per point;
     evaluate_unseen, where given, measures the unseen points. frames, where
     given, is told before each batch the pairs of axes its points lie on: the
-    two pairs of scans, whose cells predict nothing, then the grid."""
-    frames = frames or (lambda pairs, cells: None)
+    two pairs of scans (scans=True), then the grid."""
+    frames = frames or (lambda pairs, scans: None)
     shipped_1 = [float(x) for x in _axis(index_1, "index_1")]
     shipped_2 = [float(x) for x in _axis(index_2, "index_2")]
     for label, axis in (("index_1", shipped_1), ("index_2", shipped_2)):
@@ -483,7 +483,7 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
     lines_1 = [[(x1, x2) for x1 in scan_1] for x2 in (shipped_2[0], shipped_2[-1])]
     lines_2 = [[(x1, x2) for x2 in scan_2] for x1 in (shipped_1[0], shipped_1[-1])]
     frames([(scan_1, [shipped_2[0], shipped_2[-1]]), ([shipped_1[0], shipped_1[-1]], scan_2)],
-           cells=False)
+           scans=True)
     store.run([p for line in lines_1 + lines_2 for p in line])
     if len(store.names) != 1:
         raise TableError(f"placement takes one table at a time, evaluate gave {store.names}")
@@ -557,7 +557,7 @@ def place(index_1, index_2, evaluate: Evaluate, misses: Misses, *, scan_count: i
         # grid and centres, one batch
         cells = check_cells(len(axes[0]), len(axes[1]))
         centres = [_centre(axes[0], axes[1], i, j) for i, j in cells]
-        frames([(list(axes[0]), list(axes[1]))], cells=True)
+        frames([(list(axes[0]), list(axes[1]))], scans=False)
         store.run(_grid(axes[0], axes[1]) + centres)
         table = store.table(name, axes[0], axes[1])
         missed = []

@@ -294,7 +294,7 @@ def _delays(found):
     return (found["delay"],) if "fall" not in found else (found["delay"], found["fall"])
 
 
-def _scaled(t0, factor):
+def scaled(t0, factor):
     if t0 is None:
         return None
     return tuple(x * factor for x in t0) if isinstance(t0, tuple) else t0 * factor
@@ -313,7 +313,7 @@ def constraint_point(bench, arc, related_slew, constrained_slew, data_rises, loa
     if t0 == OWN:
         t0 = point.reference()
     references = point.bench.session.transients - before
-    limit = _scaled(t0, 1.0 + push_out)
+    limit = scaled(t0, 1.0 + push_out)
     value, log = search(lambda offset: point.probe(offset, limit), point.d, limits,
                         predicted, narrow, slope)
     log["t0"] = t0

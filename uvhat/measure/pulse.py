@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ..cells import assignments, evaluate
 from . import reduce
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
-from .constraint import _scaled
+from .constraint import scaled
 from .search import Prediction, Probe, SearchError, search
 from .waveform import Wave, full_ramp
 
@@ -237,7 +237,7 @@ def pulse_point(bench, arc, slew, high, load, push_out, limits, state, predicted
     before = bench.session.transients
     t0 = point.reference()
     references = bench.session.transients - before
-    limit = _scaled(t0, 1.0 + push_out)
+    limit = scaled(t0, 1.0 + push_out)
     log = {"probes": 1, "bracket": "narrowest", "steps": 0, "false_position": 0,
            "capped": False, "t0": t0, "references": references}
     narrowest = point.probe(point.r, limit)

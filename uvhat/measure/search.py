@@ -60,47 +60,51 @@ def search(probe, d, limits, predicted=None, narrow=None, slope=None):
     offset passes. narrow is a committed value, predicted a Prediction from
     solved neighbours, slope the residual per ns of offset near the last
     solved boundary; each falls back to the next, and the cold bracket
-    [-d, d] comes last."""
+    [-d, d] comes last.
+
+    Every offset run lies on a lattice of the resolution (0.1 ps), so that one
+    offset is one deck whichever search reaches it, and the value is the
+    smallest passing lattice offset above the largest failing one, the same
+    from every bracket that holds a boundary."""
     log = {"probes": 0, "bracket": "cold", "widenings": 0, "steps": 0, "false_position": 0,
            "newton": 0, "capped": False}
+    step = limits.resolution_ps * 1e-3
     seen = {}
 
-    def run(offset):
-        if offset not in seen:
+    def run(k):
+        if k not in seen:
             log["probes"] += 1
-            seen[offset] = probe(offset)
-        return seen[offset]
+            seen[k] = probe(k * step)
+        return seen[k]
 
-    resolution = limits.resolution_ps * 1e-3
     bracket = None
     if narrow is not None:
-        bracket = _rebuild_bracket(run, narrow, resolution, limits)
+        bracket = _rebuild_bracket(run, _index(narrow, step), limits, step)
         if bracket is not None:
             log["bracket"] = "narrow"
     if bracket is None and predicted is not None:
-        bracket = _predicted_bracket(run, predicted, slope, resolution, limits, log)
+        bracket = _predicted_bracket(run, predicted, slope, limits, step, log)
         if bracket is not None:
             log["bracket"] = "predicted"
     if bracket is None:
-        bracket = _cold_bracket(run, d, limits)
+        bracket = _cold_bracket(run, d, limits, step)
 
     # false position (Illinois) where both ends have a residual, midpoint otherwise
     failing, passing = bracket
     fail_residual = _usable(seen[failing].residual, above=True)
     pass_residual = _usable(seen[passing].residual, above=False)
     kept = None
-    while passing - failing > resolution * (1.0 + 1e-9):
+    while passing - failing > 1:
         if log["steps"] >= limits.max_bisections:
             log["capped"] = True
             break
         trial = None
-        if fail_residual is not None and pass_residual is not None and \
-                passing - failing >= 2.0 * resolution:
+        if fail_residual is not None and pass_residual is not None and passing - failing > 2:
             trial = failing + fail_residual * (passing - failing) / (fail_residual - pass_residual)
-            trial = min(max(trial, failing + resolution), passing - resolution)
+            trial = min(max(_index(trial * step, step), failing + 1), passing - 1)
             log["false_position"] += 1
         if trial is None:
-            trial = (failing + passing) / 2.0
+            trial = (failing + passing) // 2
         found = run(trial)
         log["steps"] += 1
         if found.passed:
@@ -113,8 +117,13 @@ def search(probe, d, limits, predicted=None, narrow=None, slope=None):
             if kept == "fail" and pass_residual is not None:
                 pass_residual /= 2.0
             kept = "fail"
-    log["slope"] = boundary_slope(seen, passing)
-    return passing, log
+    log["slope"] = boundary_slope({k * step: p for k, p in seen.items()}, passing * step)
+    return passing * step, log
+
+
+def _index(offset, step):
+    """Nearest lattice index of an offset in ns."""
+    return int(round(offset / step))
 
 
 def _usable(residual, above):
@@ -126,49 +135,55 @@ def _usable(residual, above):
     return residual if residual <= 0.0 else None
 
 
-def _cold_bracket(run, d, limits):
-    half = d
+def _cold_bracket(run, d, limits, step):
+    half = max(_index(d, step), 1)
     for _ in range(limits.max_widenings + 1):
         if run(half).passed and not run(-half).passed:
             return -half, half
-        half *= 2.0
-    raise SearchError(f"bracket [-{half / 2:.3f}, {half / 2:.3f}] ns does not hold "
-                      f"after {limits.max_widenings} widenings")
+        half *= 2
+    raise SearchError(f"bracket [-{half * step / 2:.3f}, {half * step / 2:.3f}] ns does not "
+                      f"hold after {limits.max_widenings} widenings")
 
 
-def _rebuild_bracket(run, value, resolution, limits):
-    """Bracket [v - resolution, v] about a committed value, widened fourfold up to tolerance."""
-    tolerance = max(limits.rebuilt_ps * 1e-3, limits.rebuilt_pct / 100.0 * abs(value))
-    step = resolution
+def _rebuild_bracket(run, value, limits, step):
+    """Bracket [v - 1, v] in lattice steps about a committed value, widened fourfold
+    up to the rebuild tolerance."""
+    tolerance = max(1, math.ceil(max(limits.rebuilt_ps * 1e-3,
+                                     limits.rebuilt_pct / 100.0 * abs(value * step)) / step
+                                 - 1e-9))
+    width = 1
     if run(value).passed:
         passing = value
         while True:
-            trial = value - step
+            trial = value - width
             if not run(trial).passed:
                 return trial, passing
             passing = trial
-            if step >= tolerance:
+            if width >= tolerance:
                 return None
-            step = min(4.0 * step, tolerance)
+            width = min(4 * width, tolerance)
     failing = value
     while True:
-        trial = value + step
+        trial = value + width
         if run(trial).passed:
             return failing, trial
         failing = trial
-        if step >= tolerance:
+        if width >= tolerance:
             return None
-        step = min(4.0 * step, tolerance)
+        width = min(4 * width, tolerance)
 
 
-def _predicted_bracket(run, predicted, slope, resolution, limits, log):
-    """Bracket about a prediction, or None after its widenings.
+def _predicted_bracket(run, predicted, slope, limits, step, log):
+    """Bracket about a prediction in lattice steps, or None after its widenings.
 
     The passing end is run first. Where it gives a residual and the slope near
     the last boundary is known, the failing end is first tried one Newton step
-    from it, half a resolution below the estimate; a fail there holds the
-    bracket with an end inside it, so that a good prediction costs three runs."""
-    centre, half = predicted.value, predicted.half
+    from it, half a step below the estimated boundary, and a step that passes
+    is followed by one more along the secant of the two, so that a good
+    prediction costs three runs."""
+    centre = _index(predicted.value, step)
+    half = max(math.ceil(predicted.half / step - 1e-9), 1)
+    factor = int(limits.widen_factor)
     lower, upper = centre - half, centre + half
 
     # passing end, moved up while it fails; a failed end is a failing end
@@ -177,23 +192,22 @@ def _predicted_bracket(run, predicted, slope, resolution, limits, log):
         if log["widenings"] == limits.max_predicted:
             return None
         log["widenings"] += 1
-        half *= limits.widen_factor
+        half *= factor
         failing, upper = upper, centre + half
     if failing is not None:
         return failing, upper
 
-    # failing end, one Newton step from the passing end first
+    # failing end, Newton steps from the passing end first
     residual = _usable(run(upper).residual, above=False)
     if slope is not None and slope < 0.0 and residual is not None:
-        trial = min(upper - residual / slope - resolution / 2.0, upper - resolution)
+        trial = min(_index(upper * step - residual / slope - step / 2.0, step), upper - 1)
 
         # an estimate below the failing end widens it as a failed end would
         while trial <= lower and log["widenings"] < limits.max_predicted:
             log["widenings"] += 1
-            half *= limits.widen_factor
+            half *= factor
             lower = centre - half
 
-        # a step that passes is followed by one more along the secant of the two
         for _ in range(NEWTON_STEPS):
             if trial <= lower:
                 break
@@ -205,17 +219,17 @@ def _predicted_bracket(run, predicted, slope, resolution, limits, log):
             upper, residual = trial, _usable(found.residual, above=False)
             if residual is None or residual == before:
                 break
-            secant = (residual - before) / (upper - previous)
+            secant = (residual - before) / ((upper - previous) * step)
             if secant >= 0.0:
                 break
-            trial = min(upper - residual / secant - resolution / 2.0, upper - resolution)
+            trial = min(_index(upper * step - residual / secant - step / 2.0, step), upper - 1)
 
     # failing end, moved down while it passes
     while run(lower).passed:
         if log["widenings"] == limits.max_predicted:
             return None
         log["widenings"] += 1
-        half *= limits.widen_factor
+        half *= factor
         upper, lower = lower, centre - half
     return lower, upper
 
@@ -447,7 +461,7 @@ def line_references(others, measured, tolerance_ns):
 # ----------------------------------------------------------------------------
 
 COUNTS = ("narrow", "predicted", "cold", "capped", "probes", "references", "widenings",
-          "newton", "own_lines", "shared_lines")
+          "newton", "own_lines", "shared_lines", "checks", "checks_passed")
 
 
 @dataclass
@@ -459,13 +473,17 @@ class TableSearch:
     one search; reference(state, x1, x2) returns the confirmed t0 at the
     point's own slews; axis is the axis t0 is timed along (1: a row shares it,
     2: a column), None where the table's test has no reference; committed
-    gives a committed value at a point for a rebuild, or None."""
+    gives a committed value at a point for a rebuild, or None; check(state, x1,
+    x2, t0, offset), where given, runs one offset and says whether it passed,
+    so that a further state is probed once at the value its first state gave
+    and searched only where it fails there."""
     states:    list
     solve:     object
     reference: object
     axis:      int
     limits:    Limits
     committed: object = None
+    check:     object = None
     books:     list = field(default=None)
     counts:    dict = field(default=None)
 
@@ -493,11 +511,12 @@ class TableSearch:
         self.measured = [self.measured[k] for k in order]
         return self.states
 
-    def evaluate(self, points, own=False, frames=None, cells=True):
+    def evaluate(self, points, own=False, frames=None, cells=True, narrow=True):
         """Largest value over the swept states at each point, ns; own gives every
-        point its own t0, and frames are the pairs of axes the points are
-        predicted on, with cells where a frame's cells predict (the last ones
-        given where frames is None)."""
+        point its own t0, narrow lets a rebuild start from the committed value
+        (not at an unseen point, whose committed value is interpolated), and
+        frames are the pairs of axes the points are predicted on, with cells
+        where a frame's cells predict (the last ones given where frames is None)."""
         if frames is not None:
             self.frames = [(list(a), list(b)) for a, b in frames]
             self.cells = cells
@@ -505,20 +524,31 @@ class TableSearch:
         references = [self.references(k, points, own) for k in range(len(self.states))]
         found = []
         for point in points:
-            values = []
+            value = None
             for k in range(len(self.states)):
                 book = self.books[k]
                 if point in book.solved:
-                    values.append(book.solved[point])
+                    known = book.solved[point]
+                elif value is not None and self.check is not None and \
+                        self._passes(k, point, references[k][point], value):
                     continue
-                values.append(self._search(k, point, references[k][point],
-                                           book.predict(point, self.frames, self.cells)))
-            found.append(max(values))
+                else:
+                    start = self.committed(point) if self.committed is not None and \
+                        narrow and k == 0 else None
+                    known = self._search(k, point, references[k][point],
+                                         book.predict(point, self.frames, self.cells), start)
+                value = known if value is None else max(value, known)
+            found.append(value)
         return found
 
-    def _search(self, k, point, t0, prediction):
+    def _passes(self, k, point, t0, offset):
+        self.counts["checks"] += 1
+        passed = self.check(self.states[k], point[0], point[1], t0, offset)
+        self.counts["checks_passed"] += int(passed)
+        return passed
+
+    def _search(self, k, point, t0, prediction, narrow=None):
         book = self.books[k]
-        narrow = self.committed(point) if self.committed is not None else None
         value, log = self.solve(self.states[k], point[0], point[1], t0, prediction, narrow,
                                 book.slope)
         book.record(point, value, prediction, log)

@@ -79,7 +79,7 @@ Two commands set up and exercise a fresh machine from the repository root, after
 | `make lib`  | the main job: every cell at the validation corners (tt_100C_1v80 and tt_025C_1v80 extracted, tt_025C_1v80 plain) and at ss_125C_1v60, delay and pulse-width grids refined at midpoints, the other constraint grids of the new corner placed by curvature, 8 unseen points a table, then the accuracy reports and the merged libraries |
 | `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run` on the two sample configurations (the fresh sample, with the planted faults) and on `signoff/library.toml`, `signoff/library_plain.toml` and `signoff/library_ss.toml` (the committed merged libraries), and the validation-presence check on their reports |
 
-`make lib` runs in parts that each write their libraries: every cell at the extracted validation corners together with dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 at ss_125C_1v60 (`make lib-first`), every cell on the plain netlist (`make lib-plain`), then sdfxtp_1 and edfxtp_1 at ss_125C_1v60 (`make lib-second`), then the accuracy reports and merges (`make lib-report`). After `signoff run` on the library configurations, `make reports` draws the error histograms of each validation set into `reports/reference_CORNER_NETLIST.md` and its PNG.
+`make lib` runs two characterisation runs side by side, every cell at the extracted validation corners and at ss_125C_1v60 (`make lib-extracted`) and every cell on the plain netlist (`make lib-plain`), so that the cores stay busy while the longest tables of either finish, and then writes the accuracy reports and merges (`make lib-report`). Each constraint table is one job, so a run keeps as many tables in flight as it has workers. After `signoff run` on the library configurations, `make reports` draws the error histograms of each validation set into `reports/reference_CORNER_NETLIST.md` and its PNG.
 
 The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60, within its limit of 6,000 planned transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
 
