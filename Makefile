@@ -134,7 +134,7 @@ signoff:
 SLOW := tests/test_convergence.py tests/test_capacitance_hand.py tests/test_stop_time.py \
         tests/test_check_clock_gate.py tests/test_memory.py tests/test_search_ss.py \
         tests/test_check_temperature.py tests/test_search_cells.py tests/test_search_pulse.py \
-        tests/test_check_constraint.py
+        tests/test_check_constraint.py tests/test_method_cache.py
 
 unit: extract
 	@rm -rf build/unit && mkdir -p build/unit

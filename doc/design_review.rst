@@ -4,7 +4,7 @@ UVHAT design review
 1. Scope
 --------
 
-This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, the cases of the review of the constraint build that followed it, the cases of the review of the clock-gate, scan-flop and enable-flop build, and the cases of the review of the recovery, removal and pulse-width build (section 7). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
+This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, the cases of the review of the constraint build that followed it, the cases of the review of the clock-gate, scan-flop and enable-flop build, the cases of the review of the recovery, removal and pulse-width build (section 7), the findings of the third review of the plan on predicted brackets, t0 and the method hash (section 8), and the cases of the review of the build that answers them (section 9). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -478,10 +478,65 @@ The constraint search was changed after the ss_125C_1v60 builds cost about 15 tr
    * - 20
      - A quadratic t0 through three points of a line is never checked, so a saturating t0 can move a shallow boundary by about 1.5 ps, and a 0.5 ps confirmation allows about 2 ps.
      - high
-     - Each line of a batch measures t0 at its ends, its middle and its point nearest 0.3 ns. Where the straight line through the others misses one of the inner measured points by more than 0.1 ps, every point of the line takes its own t0. Scan points and unseen points take their own. A reference is accepted when its confirmation 2 ns farther agrees within 0.1 ps (a pulse reference, 2 ns wider, within 0.5 ps, because dlclkp_1's low CLK pulse at tt_100C_1v80 and 0.352 ns slew gave 0.12 ps). On the committed dfrtp_4 setup_rising rise_constraint grid at ss_125C_1v60 a reference and its confirmation differed by a median of 0.028 ps and at most 0.067 ps over 256 points, and on the recovery (both histories, removal grid) by at most 0.055 ps over 512. 7 of the 16 setup rows pass the line check, and their interpolated t0 lies at most 0.042 ps from the own. The check tests the inner measured points only: a smooth t0 with a knee between two measured points can pass it and still lie 0.158 ps off (section 9, case 4).
+     - Each line of a batch measures t0 at its ends, its middle and its point nearest 0.3 ns. Where the straight line through the others misses one of the inner measured points by more than 0.1 ps, every point of the line takes its own t0. Scan points and unseen points take their own. The specification's 0.1 ps confirmation is not met, and a reference is accepted when its confirmation 2 ns farther agrees within 0.5 ps, as before: t0 drifts with the age of the stored value, which grows with the offset in the present benches (edfxtp_1 setup at tt_025C_1v80, plain, 0.11 ps over 2 ns; dlclkp_1's low CLK pulse reference at tt_100C_1v80, 0.12 ps), so a 0.1 ps limit failed whole validation tables. It stands on ``signoff/pending`` until the fixed age of the history branches. On the committed dfrtp_4 setup_rising rise_constraint grid at ss_125C_1v60 a reference and its confirmation differed by a median of 0.028 ps and at most 0.067 ps over 256 points, and on the recovery (both histories, removal grid) by at most 0.055 ps over 512. 7 of the 16 setup rows pass the line check, and their interpolated t0 lies at most 0.042 ps from the own. The check tests the inner measured points only: a smooth t0 with a knee between two measured points can pass it and still lie 0.158 ps off (section 9, case 4).
      - ``tests/test_search.py`` (the measured points of a production line, a line that misses by 0.1001 ps takes its own t0, one that misses by 0.0999 ps shares, a missing reference fails); ``tests/test_search_ss.py`` (a production line of dfrtp_4 at ss_125C_1v60 against the own t0 at two other points); the confirmation spread per table in section 5 of each accuracy report.
    * - 21
      - A method change that sends no new deck leaves the committed tables stale without a message, and the cache key held every ``measure/`` source, so such a change also discarded every cached transient.
      - medium
      - The cache key holds the deck, the ngspice version, the model file and ``uvhat/measure/reduce.py``, ``uvhat/measure/waveform.py`` and the deck templates, the code that turns saved vectors into cached numbers; each label holds every parameter its reduction reads. Each library carries the method hash of the run that made it (stored with its results when the run starts, ``mixed`` where a partial run merged results of other sources), over ``uvhat/measure/``, the decks, the value modules (``cells.py``, ``char.py``, ``corner.py``, ``kit.py``, ``ngspice.py``, ``tables.py``, ``testbench.py``), the cell description and the method settings. ``make check-method`` runs before the sample and names each stale library and ``make lib``. A rebuild takes each table's side states from its ``/* states ... */`` comment.
      - ``tests/test_method.py`` (the hash follows each source and not the writer, a changed measurement source names every stale file, a missing or garbled line fails); ``tests/test_method_cache.py`` (a copy with a changed search source: the stale check names the files, and the rebuild takes every probe from the cache); ``tests/test_cli.py`` (stored hash written, results without one refused, merged results marked mixed); ``tests/test_liberty.py`` (states comments); ``make check-method`` in CI.
+
+9. Cases of the review of the predicted-bracket build
+-----------------------------------------------------
+
+A helper that had not worked on the change read it (``git diff`` of commit 2268419) against sections 4.2, 5.2 and 11 of the UVHAT architecture and findings 19 to 21 of its review, worked cases through the code and demonstrated them in pure Python on the committed tables and on synthetic curves. It ran no ngspice. The changes after it (commit 49bf64d) are given in the fix column. All cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - The method hash was taken when a library was written, so ``--from-results``, a partial ``--only`` run merged into older results, or sources changed during a long build stamped values of old code with the current hash.
+     - high
+     - Fixed: ``uvhat char`` takes each cell's hash before it simulates and stores it with the results; the writer writes the stored hash, a run merged into results of other sources is marked ``mixed`` (a line the check fails), and stored results without a hash are not written again.
+     - ``tests/test_cli.py`` (stored hash written, results without one refused, merges marked mixed in both orders).
+   * - 2
+     - The hash missed code that changes written values: ``SIDE_PS`` and ``CONSTRAINT_PS`` in ``char.py``, ``cells.py``, ``testbench.py``, ``corner.py``, ``kit.py``.
+     - high
+     - Fixed: the hash covers ``uvhat/measure/``, the decks, ``cells.py``, ``char.py``, ``corner.py``, ``kit.py``, ``ngspice.py``, ``tables.py``, ``testbench.py``, the cell description and the method settings. The writer, the reports and the command line are left out, because they do not change a value. The push-out percentage and thresholds read from the kit's shipped header are not hashed; the kit is the machine's and is not changed by the project.
+     - ``tests/test_method.py`` (the hash follows each of these sources and not the writer, the reports or the command line).
+   * - 3
+     - The history branches of architecture section 5.2 (fresh and held for every constraint table, the other branch probed once, further histories in ``make lib``) are not built, so finding 23's dfrtp_4 hold case still stands.
+     - high
+     - Not built in this change: the branches are the next change of the method, and they stand on ``signoff/pending`` as ``plan:method:history-branches``.
+     - The pending row.
+   * - 4
+     - A t0 shared along a line can lie more than 0.1 ps from the point's own: the line check tests its inner measured points only, and a smooth t0 with a knee between them (0.6 ps amplitude at 2.5 ns) passed it while lying 0.158 ps off at 3.477 ns. Lines were formed per batch, so a scan point and the same grid point took t0 from different lines (0.07 ps apart in the demonstration).
+     - medium
+     - Partly fixed: scan points and unseen points take their own t0, so every shared t0 comes from a row of the final grid, the same in a build and a rebuild. Open: the check itself is the specification's (ends, middle, nearest 0.3 ns); on the measured dfrtp_4 setup rows at ss_125C_1v60 the rows that pass lie within 0.042 ps of the own t0, and no measured line of a knee between two of its measured points was found. A check at the middle of each measured interval would cost three more references a line.
+     - ``tests/test_search.py``; the t0 spread measurement of section 8, finding 20.
+   * - 5
+     - Counts mislead the planner and the 6,000 cap: a line that takes its own t0 costs about 2 transients a point that the plan does not count; in a rebuild a further side state started its narrow bracket at the written maximum (8.1 probes a point for a state 50 ps below); unseen points of a rebuild started narrow about an interpolated value (6 to 7.25 probes); the replay gives every line one t0 and every delay test a straight residual.
+     - medium
+     - Fixed for the side states (a further state is run once at the first state's value and searched only where it fails) and the unseen points (predicted from the fresh grid's cell, never narrow). Open: the plan counts the four references of a line, and the running cap, not the plan, catches a sample whose lines take their own t0; the replay's assumptions are stated in its file.
+     - ``tests/test_search.py`` (a further state probed once, both orders); the sample's simulated count in CI.
+   * - 6
+     - Offsets placed by false position and Newton follow the residual, so a change to the search or t0 rule sends new decks and the cache is seldom reused; pass rules (the settled and stand bands, the 90 % high level, the rebound) sit in ``reduce.py`` and so in the key.
+     - medium
+     - Fixed for the offsets: every offset run lies on the 0.1 ps lattice, so searches that take other paths send the same decks and end on the same lattice value. Open: the band rules stay in the reduction, because each reads the waveform and not a number that a later rule could judge again; a change to them simulates again.
+     - ``tests/test_search.py`` (every bracket gives the one lattice value, every offset on the lattice); ``tests/test_method_cache.py`` (one Newton step in place of two: the same values, every probe taken from the cache on its table).
+   * - 7
+     - The commit left CI red: no committed library had a method line or states comments.
+     - medium
+     - Fixed by the ``make lib`` rebuild of every library that lands with this change.
+     - ``make check-method`` in CI.
+   * - 8
+     - The architecture's section 11 gives the sample 20 minutes in its table and 25 in its text; the cache key follows the modification time of the top model file only; a constraint ``unseen`` branch in ``char.py`` was dead.
+     - low
+     - The dead branch is removed. The model key is as architecture section 4.2 gives it. The budget text belongs to the architecture, which the project does not edit; the sample is held to the 20 minutes of the table.
+     - ``tests/test_cli.py``.

@@ -15,7 +15,7 @@ CELL = "sky130_fd_sc_hd__dlxtp_1"
 ARC  = "D:GATE:setup_falling"
 
 # simulated and cached transients of the build with one Newton step, measured
-ONE_STEP_COUNTS = (0, 0)
+ONE_STEP_COUNTS = (0, 57)
 
 # one constraint table on two slews an axis at tt_100C_1v80, in a copy of the
 # package whose sources the test changes
@@ -71,8 +71,8 @@ def test_changed_search_stales_libraries_and_rebuild_takes_cached_probes(tmp_pat
     assert second["cached"] == first["transients"] + first["cached"]
     assert second["points"] == first["points"]
 
-    # one Newton step in place of two: new offsets where the first step passes,
-    # every other probe from the cache, and the same lattice values
+    # one Newton step in place of two: the searches take other paths to the
+    # same lattice values, and on this table every offset they run is cached
     search.write_text(search.read_text().replace("NEWTON_STEPS = 2", "NEWTON_STEPS = 1"))
     third = run_build(copy)
     assert third["points"] == first["points"]

@@ -247,3 +247,38 @@ def test_table_not_built_for_a_validation_library_fails_even_when_pending(tmp_pa
     key = "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/tt_100C_1v80/D:GATE:setup_falling"
     problem, = report.check(path, tmp_path, {f"{key}:fall_constraint"})
     assert "fall_constraint is left out of a validation library" in problem
+
+
+# ----------------------------------------------------------------------------
+# Search counts
+# ----------------------------------------------------------------------------
+
+def counted(**counts):
+    data = results(1.0)
+    entry = data["arcs"]["D:GATE:setup_falling"]
+    entry["kind"] = "constraint"
+    entry["searches"] = {"rise_constraint": {"predicted": 8, "cold": 1, "narrow": 0,
+                                             "transients": 40, "cached": 5, **counts}}
+    entry["confirmations"] = {"rise_constraint": [0.03, 0.01, 0.06]}
+    return data
+
+
+def test_search_counts_of_a_table_by_hand():
+    row, = report.searches_of(counted())
+    # 45 transients over 9 searched points and over the 3 by 3 grid
+    assert row["searched"] == 9 and row["grid_points"] == 9
+    assert row["per_point"] == pytest.approx(5.0) and row["per_grid_point"] == pytest.approx(5.0)
+    assert row["confirm_median"] == pytest.approx(0.03) and row["confirm_max"] == 0.06
+
+
+def test_table_without_counts_gives_no_search_row():
+    data = counted()
+    data["arcs"]["D:GATE:setup_falling"]["searches"] = {}
+    assert report.searches_of(data) == []
+
+
+def test_search_section_is_written(tmp_path):
+    path, _ = build(tmp_path, counted(predicted=17))
+    text = path.read_text()
+    assert "## 5. Searches" in text
+    assert "| sky130_fd_sc_hd__dlxtp_1 | D:GATE:setup_falling | rise_constraint | 18 | 9 | 40 | 5 | 2.50 | 5.00 |" in text

@@ -160,12 +160,23 @@ def test_pass_and_fail_only_bisects_the_predicted_bracket():
     assert log["probes"] == 6
 
 
+def from_neighbours(value):
+    """Planar prediction of (0.5, 0.5) from three lower neighbours that give value."""
+    book = Book(LIMITS)
+    for point, known in (((0.1, 0.5), value + 0.02), ((0.5, 0.1), 0.03), ((0.1, 0.1), 0.05)):
+        book.add(point, known)
+    found = book.predict((0.5, 0.5), [([0.1, 0.5], [0.1, 0.5])])
+    assert found.kind == "planar" and found.value == pytest.approx(value)
+    assert found.half == pytest.approx(0.5 * PS)
+    return found
+
+
 @pytest.mark.parametrize("off_ps", [50.0, -50.0])
 def test_prediction_50_ps_off_is_found_by_widening(off_ps):
     at = 0.30012
     cold, _ = search(boundary(at)[0], 2.0, LIMITS)
     probe, calls = boundary(at)
-    value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - off_ps * PS))
+    value, log = search(probe, 2.0, LIMITS, predicted=from_neighbours(at - off_ps * PS))
     assert log["bracket"] == "predicted"
     assert log["widenings"] == 4            # 0.5, 2, 8, 32 and 128 ps
     assert value == cold
@@ -178,7 +189,7 @@ def test_prediction_past_four_widenings_falls_back_to_cold(off_ps):
     at = 0.30012
     cold, _ = search(boundary(at)[0], 2.0, LIMITS)
     probe, calls = boundary(at)
-    value, log = search(probe, 2.0, LIMITS, predicted=predicted(at - off_ps * PS))
+    value, log = search(probe, 2.0, LIMITS, predicted=from_neighbours(at - off_ps * PS))
     assert log["bracket"] == "cold"
     assert log["widenings"] == 4
     assert value == cold
@@ -491,3 +502,30 @@ def test_failed_simulation_inside_a_search_is_an_error():
         return Probe(offset >= 0.2)
     with pytest.raises(SpiceError):
         search(probe, 2.0, LIMITS)
+
+
+# ----------------------------------------------------------------------------
+# Reference and its confirmation
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("moved_ps, fails", [(0.51, True), (-0.51, True), (0.49, False),
+                                             (-0.49, False)])
+def test_reference_and_its_confirmation_must_agree_within_the_limit(moved_ps, fails):
+    from uvhat.measure.constraint import ConstraintBench
+
+    class Reference(ConstraintBench):
+        def __init__(self):
+            self.d, self.limits = 3.0, LIMITS
+
+        has_reference = True
+
+        def measure(self, offset):
+            moved = moved_ps * PS if offset > self.d else 0.0
+            return {"delay": 0.25 + moved, "settled": True}
+    if fails:
+        with pytest.raises(SearchError, match="differ by more than 0.5 ps"):
+            Reference().reference()
+    else:
+        point = Reference()
+        assert point.reference() == pytest.approx(0.25)
+        assert point.confirmation == pytest.approx(abs(moved_ps) * PS)

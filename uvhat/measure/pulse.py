@@ -220,9 +220,9 @@ class PulseBench:
         if not all(f["settled"] and f["delay"] is not None for f in found):
             raise SearchError("reference pulse did not move the output")
         one, two = found[0]["delay"], found[1]["delay"]
-        if abs(one - two) > self.limits.pulse_confirm_ps * 1e-3:
+        if abs(one - two) > self.limits.confirm_ps * 1e-3:
             raise SearchError(f"reference {one:.5f} ns and confirmation {two:.5f} ns "
-                              f"differ by more than {self.limits.pulse_confirm_ps} ps")
+                              f"differ by more than {self.limits.confirm_ps} ps")
         return one
 
 

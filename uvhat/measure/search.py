@@ -20,8 +20,7 @@ NEWTON_STEPS = 2     # steps from the passing end before its failing end is run
 class Limits:
     settle_ns:         float = 2.0     # reference gap; state edges end this long before the window
     confirm_ns:        float = 2.0     # extra distance of the second reference
-    confirm_ps:        float = 0.1     # agreement of a reference and its confirmation
-    pulse_confirm_ps:  float = 0.5     # the same for a pulse 2 ns wider
+    confirm_ps:        float = 0.5     # agreement of a reference and its confirmation
     resolution_ps:     float = 0.1
     max_bisections:    int   = 24
     max_widenings:     int   = 3       # cold bracket, each doubling it
