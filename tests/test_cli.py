@@ -641,3 +641,21 @@ def test_intact_states_comments_plan_the_rebuild(capsys, tmp_path):
     status, out, err = run(capsys, "char", "ss_125C_1v60", "--cells", LATCH, "--grid-from",
                            str(tmp_path), "--plan-only")
     assert status == 0 and "planned: " in out, err
+
+
+def test_measured_table_on_the_pending_list_is_left_out(capsys, tmp_path, monkeypatch):
+    import json
+    path = tmp_path / "stored.json"
+    path.write_text(json.dumps(stored_latch()))
+    monkeypatch.setattr(char, "results_path", lambda corner, netlist, cell: path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "plan:accuracy:sky130_fd_sc_hd__dlxtp_1/ss_125C_1v60/D:GATE:setup_falling:rise_constraint"
+        "   not met\n")
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    status, out, err = run(capsys, "char", "ss_125C_1v60", "--cells", "sky130_fd_sc_hd__dlxtp_1",
+                           "--from-results", "--out", str(tmp_path))
+    assert status == 0, err
+    assert "D:GATE:setup_falling:rise_constraint: it stands on signoff/pending" in out
+    text = (tmp_path / "lib" / "ss_125C_1v60" / "sky130_fd_sc_hd__dlxtp_1.lib").read_text()
+    assert "states rise_constraint" not in text.split('timing_type : "setup_falling"')[1][:400]

@@ -282,3 +282,11 @@ def test_search_section_is_written(tmp_path):
     text = path.read_text()
     assert "## 5. Searches" in text
     assert "| sky130_fd_sc_hd__dlxtp_1 | D:GATE:setup_falling | rise_constraint | 18 | 9 | 40 | 5 | 2.50 | 5.00 |" in text
+
+
+def test_search_section_passes_the_check_and_a_garbled_line_fails(tmp_path):
+    path, _ = build(tmp_path, counted())
+    assert report.check(path, tmp_path, set()) == []
+    text = path.read_text().replace("| 40 | 5 | 5.00 |", "| forty | 5 | 5.00 |")
+    path.write_text(text)
+    assert any("unparsed search line" in p for p in report.check(path, tmp_path, set()))

@@ -104,6 +104,8 @@ def _char(args, validate):
     pending = None
     if args.grid_from:
         pending = pending_keys(Path(args.grid_from) / "signoff" / "pending")
+    listed_path = Path(args.grid_from or ROOT) / "signoff" / "pending"
+    listed = pending_keys(listed_path) if listed_path.exists() else None
     cells_at = {}
     for entry in args.cells_at or []:
         corner_name, separator, names = entry.partition("=")
@@ -185,7 +187,12 @@ def _char(args, validate):
                     left_out[f"{key}:{table}"] = max(found, key=lambda m: abs(m["error"]))
         for arc in cell.arcs:
             for table in arc.tables:
+                # a measured table that stands on the pending list as not met is not written
                 if table in data["arcs"].get(arc.key, {}).get("tables", {}):
+                    if listed is not None and f"{arc.key}:{table}" not in left_out and \
+                            covered(listed, cell.name, corner.name, arc.key, table):
+                        left_out[f"{arc.key}:{table}"] = {"table": table, "error": None,
+                                                          "point": None, "pending": True}
                     continue
                 failed = data["arcs"].get(arc.key, {}).get("failed", {}).get(table)
                 if failed:
@@ -213,8 +220,8 @@ def _char(args, validate):
                 print(f"left out: {cell.name} {corner.name} {key}: {worst['failed']}")
                 continue
             if worst.get("pending"):
-                print(f"left out: {cell.name} {corner.name} {key}: the committed library "
-                      "leaves it out and it stands on signoff/pending")
+                print(f"left out: {cell.name} {corner.name} {key}: it stands on "
+                      "signoff/pending")
                 continue
             print(f"left out: {cell.name} {corner.name} {key}: {worst['table']} error "
                   f"{worst['error'] * 1e3:.2f} ps at {worst['point']}")

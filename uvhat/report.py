@@ -281,6 +281,10 @@ ROW = re.compile(r"^\| (\S+) \| (\S+) \| (\S+) \| (\d+(?:x\d+)?) \| (midpoints|c
                  r"([^|]+) \| (met|left out) \|$")
 
 
+SEARCH_ROW = re.compile(r"^\| \S+ \| \S+ \| \S+ \|(?: \d+ \|){4}(?: [0-9.]+ \|){2}(?: \d+ \|){8}"
+                        r"(?: (?:[0-9.]+|-) \|){2}$")
+
+
 def check(path, root=ROOT, pending=None, whole=False):
     """Problems found in one accuracy report; an empty list passes.
 
@@ -362,6 +366,9 @@ def check(path, root=ROOT, pending=None, whole=False):
         elif section == "## 4. Side states":
             if len(line.strip("|").split("|")) != 4:
                 problems.append(f"{path}:{number}: unparsed side-state line")
+        elif section == "## 5. Searches":
+            if not SEARCH_ROW.match(line):
+                problems.append(f"{path}:{number}: unparsed search line")
         else:
             problems.append(f"{path}:{number}: table line outside a known section")
     for name, seen in sections.items():

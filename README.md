@@ -105,7 +105,60 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ## 6. Figures of the runs
 
-The committed libraries come from the `uvhat char` runs listed in the following table, on this project's 8-core machine, each with `--refine --unseen 8`. The runs shared the machine, so their wall times overlap. `make lib` was not run as one command, because the results of the earlier library builds were not kept on this machine and the parts were run side by side to share the cores. The first two runs used the measurement sources of commit 47cd507 and built every arc that `cells/` held then. The runs of the new arcs used the sources of commit 4c39313, and the runs of the clock gates' pulse-width tables those of commit 39eda12, whose only change to what is measured is the clock gate's stand rule (design review, section 7, case 4). Each later run merged its tables into the stored results of the earlier ones (`uvhat char --only`), and the libraries were written from the merged results.
+### 6.1 Library build
+
+The committed libraries come from one `make lib` at commit 2538273 on this project's 8-core machine, which took 8,431 s of wall time (2 h 21 min) and ran its two characterisation runs side by side, as listed in the following table. Its cache held 21,073 transients from two runs of the same make target that were stopped after 25 and 17 minutes (the first on commit 2268419, whose constraint offsets were not yet on the lattice, so that only its delay, pulse and capacitance runs were taken again; the second on commit 49bf64d, whose decks are those of 2538273). In all, the three runs simulated 156,060 transients. The earlier libraries (section 6.4) took 162,885 simulated transients for four cells at ss_125C_1v60 with the validation sets, while sdfxtp_1 and edfxtp_1 had been planned there at 140,405 and were not built.
+
+| run | cells, corners and tables | workers | simulated | taken from the cache | wall time |
+|-----|---------------------------|---------|-----------|----------------------|-----------|
+| `make lib-extracted` | every cell at tt_100C_1v80, tt_025C_1v80 and ss_125C_1v60, extracted | 8 | 132,032 | 7,401 | 8,407 s |
+| `make lib-plain` | every cell at tt_025C_1v80, plain | 8 | 2,955 | 10,134 | 337 s |
+
+The transients and worker time of each cell and corner are listed in the following table, summed over the jobs of the two runs. Constraint runs make up 119,627 of the simulated transients, pulse-width runs 10,401, delay runs 4,716 and capacitance runs 236.
+
+| cell                        | corner        | netlist   | simulated | from the cache | worker time (s) |
+|-----------------------------|---------------|-----------|-----------|----------------|-----------------|
+| sky130_fd_sc_hd__dfrtp_4    | ss_125C_1v60  | extracted | 13,880    | 2,978          | 7,676           |
+| sky130_fd_sc_hd__dfrtp_4    | tt_100C_1v80  | extracted | 2,400     | 17             | 904             |
+| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | extracted | 2,467     | 17             | 897             |
+| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | plain     | 4         | 2,142          | 179             |
+| sky130_fd_sc_hd__dlxtp_1    | ss_125C_1v60  | extracted | 8,203     | 0              | 1,410           |
+| sky130_fd_sc_hd__dlxtp_1    | tt_100C_1v80  | extracted | 1,101     | 1              | 210             |
+| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | extracted | 1,114     | 1              | 186             |
+| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | plain     | 1,117     | 1              | 591             |
+| sky130_fd_sc_hd__dlclkp_1   | ss_125C_1v60  | extracted | 10,109    | 0              | 3,055           |
+| sky130_fd_sc_hd__dlclkp_1   | tt_100C_1v80  | extracted | 978       | 0              | 234             |
+| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | extracted | 998       | 1              | 234             |
+| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | plain     | 998       | 1              | 682             |
+| sky130_fd_sc_hd__sdlclkp_4  | ss_125C_1v60  | extracted | 16,823    | 1,670          | 7,839           |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_100C_1v80  | extracted | 1,756     | 6              | 462             |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | extracted | 1,800     | 6              | 474             |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | plain     | 0         | 1,830          | 62              |
+| sky130_fd_sc_hd__sdfxtp_1   | ss_125C_1v60  | extracted | 28,915    | 1,454          | 15,604          |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_100C_1v80  | extracted | 4,122     | 31             | 1,661           |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | extracted | 4,137     | 34             | 1,702           |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | plain     | 409       | 4,019          | 469             |
+| sky130_fd_sc_hd__edfxtp_1   | ss_125C_1v60  | extracted | 28,268    | 1,168          | 17,109          |
+| sky130_fd_sc_hd__edfxtp_1   | tt_100C_1v80  | extracted | 2,508     | 8              | 1,086           |
+| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | extracted | 2,446     | 9              | 1,041           |
+| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | plain     | 427       | 2,141          | 442             |
+
+The tables that a run takes from the cache were simulated by the stopped runs, so a cell's simulated and cached transients together are what an empty cache would simulate, less the runs one table repeats. Each constraint table is one job, and at most four circuits are open at once, so dlxtp_1 and dlclkp_1 at ss_125C_1v60, the last circuits to open, made the last 40 minutes of the extracted run.
+
+### 6.2 Transients a point
+
+A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 5.43 transients (4.10 for dlclkp_1 setup_rising fall_constraint to 11.21 for its hold_rising fall_constraint, whose first predictions were widened 925 times), and all 42 together 104,854 transients for 17,229 points (6.09 a point, 9.38 a grid point). Tables with two swept side states, and those whose output must stand and switches without a residual that steers the search (dfrtp_4's removal, the clock gates' hold with GATE rising), took 6 to 8.4.
+
+### 6.3 Accuracy
+
+Every ss_125C_1v60 table of dfrtp_4, dlxtp_1, dlclkp_1, sdlclkp_4 and sdfxtp_1 meets its bound on its 8 unseen points, among them dfrtp_4's recovery (20 by 15 points, worst unseen -1.34 ps), which was left out before. Five tables of edfxtp_1 are left out and stand on `signoff/pending` with their measured errors: its DE setup and hold tables, whose two swept side states cross inside a grid cell, and its high CLK pulse width. The worst unseen point of each table is in `reports/accuracy_ss_125C_1v60.md`. Against the libraries of commit 0a9a4b6, the largest move of an ss_125C_1v60 constraint table is -1.32 ps (dlclkp_1 setup_rising rise_constraint), and of a validation table +1.87 ps (dfrtp_4 recovery at tt_025C_1v80, extracted), with a median of 0.07 to 0.08 ps a table at the validation corners.
+
+Signoff's reference check put the delay and transition tables of the six validation cells at a median of 4.13 % from the kit's at tt_100C_1v80 and 4.77 % at tt_025C_1v80 on the extracted netlists (`signoff run signoff/library.toml`, SIGNOFF PASS), and at 18.70 % at tt_025C_1v80 on the plain netlist (`signoff run signoff/library_plain.toml`, SIGNOFF PASS), against the specification's 10 % and 25 %. The constraint medians, reported and not judged, are 12.91 %, 14.10 % and 26.29 %. `signoff run signoff/library_ss.toml` judges the six cells at ss_125C_1v60 (SIGNOFF PASS). The error of each arc class is in `reports/reference_CORNER_NETLIST.md` and its PNG, drawn by `make reports` from the signoff runs of commit 0a9a4b6's libraries; they were not drawn again for these libraries.
+
+### 6.4 Earlier build
+
+
+The libraries of commit 0a9a4b6 came from the `uvhat char` runs listed in the following table, on this project's 8-core machine, each with `--refine --unseen 8`. The runs shared the machine, so their wall times overlap. `make lib` was not run as one command, because the results of the earlier library builds were not kept on this machine and the parts were run side by side to share the cores. The first two runs used the measurement sources of commit 47cd507 and built every arc that `cells/` held then. The runs of the new arcs used the sources of commit 4c39313, and the runs of the clock gates' pulse-width tables those of commit 39eda12, whose only change to what is measured is the clock gate's stand rule (design review, section 7, case 4). Each later run merged its tables into the stored results of the earlier ones (`uvhat char --only`), and the libraries were written from the merged results.
 
 | run | cells, corners and tables | workers | simulated | taken from the cache | wall time |
 |-----|---------------------------|---------|-----------|----------------------|-----------|
