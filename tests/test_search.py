@@ -171,30 +171,23 @@ def from_neighbours(value):
     return found
 
 
-@pytest.mark.parametrize("off_ps", [50.0, -50.0])
-def test_prediction_50_ps_off_is_found_by_widening(off_ps):
+# a prediction 50 ps off is found inside the fourth widening (0.5, 2, 8, 32 and
+# 128 ps): five runs of the passing end or six of both ends, then nine halvings
+# of 96 ps; one past it falls back to the cold bracket and its 15 halvings of 4 ns
+WIDENED = [(50.0, "predicted", 14), (-50.0, "predicted", 15),
+           (128.4, "cold", 22), (-128.6, "cold", 23)]
+
+
+@pytest.mark.parametrize("off_ps, bracket, probes", WIDENED)
+def test_prediction_off_is_found_by_widening_or_falls_back_to_cold(off_ps, bracket, probes):
     at = 0.30012
     cold, _ = search(boundary(at)[0], 2.0, LIMITS)
     probe, calls = boundary(at)
     value, log = search(probe, 2.0, LIMITS, predicted=from_neighbours(at - off_ps * PS))
-    assert log["bracket"] == "predicted"
-    assert log["widenings"] == 4            # 0.5, 2, 8, 32 and 128 ps
-    assert value == cold
-    # five runs of the passing end or six of both ends, then nine halvings of 96 ps
-    assert log["probes"] == (14 if off_ps > 0 else 15)
-
-
-@pytest.mark.parametrize("off_ps", [128.4, -128.6])
-def test_prediction_past_four_widenings_falls_back_to_cold(off_ps):
-    at = 0.30012
-    cold, _ = search(boundary(at)[0], 2.0, LIMITS)
-    probe, calls = boundary(at)
-    value, log = search(probe, 2.0, LIMITS, predicted=from_neighbours(at - off_ps * PS))
-    assert log["bracket"] == "cold"
+    assert log["bracket"] == bracket
     assert log["widenings"] == 4
     assert value == cold
-    # five or six runs of the predicted ends, the cold ends and 15 halvings of 4 ns
-    assert log["probes"] == (22 if off_ps > 0 else 23)
+    assert log["probes"] == probes
 
 
 def test_prediction_just_inside_the_last_widening_holds():
