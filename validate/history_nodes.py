@@ -476,11 +476,11 @@ def report(result, command):
                        for pin, level in sorted(levels[early]["inputs"].items()))
     text += ["## 3. Node levels at the first capture edge", "",
              f"The levels are read at the first edge of the capture window (the start of the D "
-             f"ramp, {watch:.3f} ns after 2 ns of settle), with {inputs}. They are taken from "
-             "the search's deck at the boundary offset of each settle, run again with every "
-             "node saved. The held level is the operating point with the inputs at these "
-             f"levels and a .nodeset from the {late:g} ns levels. Every internal node of the "
-             f"subckt and Q are listed in the following table.", "",
+             f"ramp, at {watch:.3f} ns in the deck with {early:g} ns of settle), with {inputs}. "
+             "They are taken from the search's deck at the boundary offset of each settle, run "
+             "again with every node saved. The held level is the operating point with the "
+             f"inputs at these levels and a .nodeset from the {late:g} ns levels. Every internal "
+             "node of the subckt and Q are listed in the following table.", "",
              _row("node", "kind", "devices on the node (gate)", f"{early:g} ns (mV)",
                   f"{late:g} ns (mV)", "change (mV)", "held (mV)"), _rule(7)]
     for node in result["nodes"]:
