@@ -78,7 +78,8 @@ check-constraints-flop:
 	    --corner $(SAMPLE_TT_CORNER)=$(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted \
 	    --cells-at $(SAMPLE_TT_CORNER)=sky130_fd_sc_hd__dfrtp_4
 
-# the committed libraries of the new corner, every cell
+# the committed libraries of the new corner, every cell and the fixed points
+# of that corner
 check-constraints-library:
 	$(UVHAT) check-constraints --extracted build/extracted \
 	    --corner $(NEW_CORNERS)=lib/$(NEW_CORNERS)

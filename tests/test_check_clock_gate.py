@@ -65,8 +65,8 @@ result 0 pulse_low -0.000148058
 result 0 out_fall 
 """
 
-ENABLED  = Kind.of("clock_gate", "setup_rising", "rise_constraint")
-DISABLED = Kind.of("clock_gate", "setup_rising", "fall_constraint")
+ENABLED  = Kind.of("clock_gate", "setup_rising", "rise_constraint", "fresh")
+DISABLED = Kind.of("clock_gate", "setup_rising", "fall_constraint", "fresh")
 
 
 def pulse_values(text=PULSE_RUN):
@@ -97,8 +97,9 @@ GATE_KINDS = [
 
 
 @pytest.mark.parametrize("timing_type, table, data_edge, start, enables", GATE_KINDS)
-def test_gate_kind(timing_type, table, data_edge, start, enables):
-    kind = Kind.of("clock_gate", timing_type, table)
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
+def test_gate_kind(timing_type, table, data_edge, start, enables, branch):
+    kind = Kind.of("clock_gate", timing_type, table, branch)
     assert (kind.data_edge, kind.start_level, kind.enables) == (data_edge, start, enables)
     assert (kind.output_edge, kind.output_start, kind.rising) == ("rise", 0.0, True)
     assert kind.name.startswith("clock gate")
@@ -108,17 +109,18 @@ def test_gate_kind(timing_type, table, data_edge, start, enables):
 def test_other_kinds_never_enable():
     for cell_kind, timing_type in (("ff", "setup_rising"), ("latch", "hold_falling")):
         for table in constraint.TABLES:
-            kind = Kind.of(cell_kind, timing_type, table)
-            assert not kind.enables
-            assert kind.measures == constraint.MEASURES
+            for branch in constraint.BRANCHES:
+                kind = Kind.of(cell_kind, timing_type, table, branch)
+                assert not kind.enables
+                assert set(kind.measures) - set(constraint.MEASURES) <= {"opposite"}
 
 
 def test_gate_points_are_two_pulse_cases_and_one_disabled_case():
     gates = [(timing, tables) for cell, timing, tables in constraint.CHECKS if cell == DLCLKP]
     assert gates == [("setup_rising", constraint.TABLES), ("setup_rising", ("fall_constraint",)),
                      ("hold_rising", ("fall_constraint",))]
-    assert [Kind.of("clock_gate", timing, tables[0]).enables for timing, tables in gates] == \
-        [True, False, True]
+    assert [Kind.of("clock_gate", timing, tables[0], "fresh").enables
+            for timing, tables in gates] == [True, False, True]
 
 
 def test_named_table_taken_before_rise(tmp_path):
@@ -214,7 +216,7 @@ def test_pulse_without_limits_fails():
 @pytest.mark.parametrize("timing_type, table", [("setup_rising", "fall_constraint"),
                                                 ("hold_rising", "rise_constraint")])
 def test_disabled_output_band(timing_type, table):
-    kind = Kind.of("clock_gate", timing_type, table)
+    kind = Kind.of("clock_gate", timing_type, table, "held")
     values = dict(pulse_values(), high=VDD * 0.1, low=-VDD * 0.1)
     assert reference_limit(kind, values, 0.10) is None
     assert passes(kind, values, None, VDD)
@@ -275,10 +277,12 @@ def levels_of(text, pin):
     return [float(v) for v in found[0::2]], [float(v) for v in found[1::2]]
 
 
-def test_deck_returns_the_clock():
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
+def test_deck_returns_the_clock(branch):
     point, cell = gate_point(), cells.load(DLCLKP)
+    kind = Kind.of("clock_gate", "setup_rising", "rise_constraint", branch)
     ports = ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
-    text, probes = constraint.deck(point, ENABLED, parse_corner(CORNER), ports, "* netlist",
+    text, probes = constraint.deck(point, kind, parse_corner(CORNER), ports, "* netlist",
                                    "models.lib", cell, cell.data_pin)
     assert text.startswith(f"* {DLCLKP} setup_rising constraint check at {CORNER}\n")
     assert re.search(r"^v_clk clk 0 pwl\(", text, re.M)
@@ -288,12 +292,13 @@ def test_deck_returns_the_clock():
         part = text[text.index(f"* offset run {run}\n"):]
         part = part[:part.index("destroy all")]
         times, levels = levels_of(part, "clk")
-        assert levels == [0.0, 0.0, VDD, VDD, 0.0]
-        assert times[4] - times[3] == pytest.approx(ramp, abs=1e-18)
-        assert times[2] - times[1] == pytest.approx(ramp, abs=1e-18)
+        set_up = [0.0, VDD, VDD, 0.0] if branch == "fresh" else []
+        assert levels == [0.0, *set_up, 0.0, VDD, VDD, 0.0]
+        assert times[-1] - times[-2] == pytest.approx(ramp, abs=1e-18)
+        assert times[-3] - times[-4] == pytest.approx(ramp, abs=1e-18)
         gate_end = levels_of(part, "gate")[0][-1]
-        assert times[3] - max(times[2], gate_end) >= ramp + constraint.HIGH_NS * 1e-9 - 1e-18
-        assert probe.fall == pytest.approx((times[3] + times[4]) / 2, abs=1e-18)
+        assert times[-2] - max(times[-3], gate_end) >= ramp + constraint.HIGH_NS * 1e-9 - 1e-18
+        assert probe.fall == pytest.approx((times[-2] + times[-1]) / 2, abs=1e-18)
         watch = f"{probe.watch:.12g}"
         assert f"meas tran clock_fall when v(clk)=0.9 fall=1 td={watch}\n" in part
         assert f"meas tran top        when v(gclk)=1.62 rise=1 td={watch}\n" in part
@@ -308,7 +313,7 @@ def test_flop_deck_has_no_return_edge():
     point = Point(cell=DFRTP, timing_type="setup_rising", related_pin="CLK",
                   related_slew=0.5e-9, data_slew=0.5e-9, value=0.1e-9, degrade=0.10,
                   load=0.0005e-12)
-    kind = Kind.of("ff", "setup_rising")
+    kind = Kind.of("ff", "setup_rising", "rise_constraint", "held")
     probes, texts = runs(point, kind, parse_corner(CORNER), cell, [point.value], "D")
     assert probes[0].fall is None
     assert "clock_fall" not in texts[0]
@@ -316,11 +321,12 @@ def test_flop_deck_has_no_return_edge():
 
 
 @pytest.mark.parametrize("offset", [-0.2e-9, 0.2e-9, 4e-9])
-def test_clock_falls_after_gate_edge(offset):
-    kind = Kind.of("clock_gate", "hold_rising", "fall_constraint")
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
+def test_clock_falls_after_gate_edge(offset, branch):
+    kind = Kind.of("clock_gate", "hold_rising", "fall_constraint", branch)
     ramp = 0.5e-9 / 0.6
-    probe = timeline(kind, ramp, ramp, offset)
-    rise_end, fall_start = probe.related[2][0], probe.related[3][0]
+    probe = timeline(kind, ramp, ramp, offset, 0.2e-9)
+    rise_end, fall_start = probe.related[-3][0], probe.related[-2][0]
     gate_end = probe.data[-1][0]
     high = ramp + constraint.HIGH_NS * 1e-9
     assert fall_start == pytest.approx(max(rise_end, gate_end) + high, abs=1e-18)

@@ -16,6 +16,7 @@ from uvhat.checks.constraint import (STEPS, CheckError, Kind, LeftOut, Outcome, 
                                      worst)
 from uvhat.corner import parse as parse_corner
 from uvhat.kit import Kit
+from uvhat.tables import Table
 from uvhat.testbench import read_netlist
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -129,14 +130,14 @@ def flop_setup_values():
 
 
 def test_flop_setup_delay_limit():
-    kind = Kind.of("ff", "setup_rising")
+    kind = Kind.of("ff", "setup_rising", "rise_constraint", "fresh")
     values = flop_setup_values()
     assert passes(kind, values, values["edge_q"], VDD)
     assert not passes(kind, values, values["edge_q"] * (1 - 1e-6), VDD)
 
 
 def test_flop_setup_final_band():
-    kind = Kind.of("ff", "setup_rising")
+    kind = Kind.of("ff", "setup_rising", "rise_constraint", "held")
     values = flop_setup_values()
     limit = values["edge_q"] * 1.1
     assert passes(kind, dict(values, final=VDD * 0.9), limit, VDD)
@@ -145,7 +146,7 @@ def test_flop_setup_final_band():
 
 
 def test_latch_hold_band():
-    kind = Kind.of("latch", "hold_falling")
+    kind = Kind.of("latch", "hold_falling", "rise_constraint", "fresh")
     values = read_results(LATCH_HOLD_RUN, 1, 100.0)[0]
     assert passes(kind, values, None, VDD)
     assert passes(kind, dict(values, high=VDD * 0.1), None, VDD)
@@ -154,7 +155,7 @@ def test_latch_hold_band():
 
 
 def test_flop_hold_needs_settled_output():
-    kind = Kind.of("ff", "hold_rising")
+    kind = Kind.of("ff", "hold_rising", "rise_constraint", "held")
     values = dict(flop_setup_values(), late_high=VDD * 0.1, late_low=0.0)
     limit = values["edge_q"] * 1.1
     assert passes(kind, values, limit, VDD)
@@ -166,9 +167,9 @@ def test_kind_rejects_other_types():
     with pytest.raises(CheckError, match="recovery_rising"):
         Kind.of("ff", "recovery_rising")
     with pytest.raises(CheckError, match="statetable"):
-        Kind.of("statetable", "setup_rising")
+        Kind.of("statetable", "setup_rising", "rise_constraint", "fresh")
     with pytest.raises(CheckError, match="rise_transition"):
-        Kind.of("ff", "setup_rising", "rise_transition")
+        Kind.of("ff", "setup_rising", "rise_transition", "fresh")
 
 
 # data edge, start level, output edge, captured level
@@ -186,25 +187,28 @@ KIND_LEVELS = [
 
 @pytest.mark.parametrize("cell_kind, timing_type, table, data_edge, start, output_edge, captured",
                          KIND_LEVELS)
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
 def test_kind_levels_follow_data_edge(cell_kind, timing_type, table, data_edge, start,
-                                      output_edge, captured):
-    kind = Kind.of(cell_kind, timing_type, table)
+                                      output_edge, captured, branch):
+    kind = Kind.of(cell_kind, timing_type, table, branch)
     assert (kind.data_edge, kind.start_level, kind.output_edge, kind.captured_level) == \
         (data_edge, start, output_edge, captured)
-    assert Kind.of(cell_kind, timing_type) == Kind.of(cell_kind, timing_type, "rise_constraint")
+    assert Kind.of(cell_kind, timing_type, history=branch) == \
+        Kind.of(cell_kind, timing_type, "rise_constraint", branch)
 
 
 def test_latch_hold_band_data_falling():
-    kind = Kind.of("latch", "hold_falling", "fall_constraint")
+    kind = Kind.of("latch", "hold_falling", "fall_constraint", "held")
     values = dict(read_results(LATCH_HOLD_RUN, 1, 100.0)[0], high=VDD, low=VDD * 0.9)
     assert passes(kind, values, None, VDD)
     assert not passes(kind, dict(values, low=VDD * 0.9 - 1e-6), None, VDD)
     assert not passes(kind, dict(values, high=VDD * 1.1 + 1e-6), None, VDD)
-    assert not passes(Kind.of("latch", "hold_falling"), values, None, VDD)
+    assert not passes(Kind.of("latch", "hold_falling", "rise_constraint", "held"), values,
+                      None, VDD)
 
 
 def test_flop_setup_final_band_data_falling():
-    kind = Kind.of("ff", "setup_rising", "fall_constraint")
+    kind = Kind.of("ff", "setup_rising", "fall_constraint", "fresh")
     values = flop_setup_values()
     limit = values["edge_q"] * 1.1
     assert passes(kind, dict(values, final=VDD * 0.1), limit, VDD)
@@ -213,7 +217,7 @@ def test_flop_setup_final_band_data_falling():
 
 
 def test_flop_hold_settled_high_data_falling():
-    kind = Kind.of("ff", "hold_rising", "fall_constraint")
+    kind = Kind.of("ff", "hold_rising", "fall_constraint", "fresh")
     values = dict(flop_setup_values(), late_high=VDD, late_low=VDD * 0.9)
     limit = values["edge_q"] * 1.1
     assert passes(kind, values, limit, VDD)
@@ -473,26 +477,30 @@ KINDS = [(DFRTP, "setup_rising"), (DFRTP, "hold_rising"),
          (DLXTP, "setup_falling"), (DLXTP, "hold_falling")]
 
 
-def point_of(folder, cell_name, timing_type):
+def point_of(folder, cell_name, timing_type, branch="fresh"):
     cell = cells.load(cell_name)
     related = [a.related_pin for a in cell.arcs
                if a.pin == cell.data_pin and a.timing_type == timing_type]
     point = read_point(folder / f"{cell_name}.lib", cell_name, timing_type, related[0],
                        cell.outputs, cell.data_pin)
-    return cell, Kind.of(cell.kind, timing_type, point.table), point
+    return cell, Kind.of(cell.kind, timing_type, point.table, branch), point
 
 
 @pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
                                                     ("latch", "setup_falling"),
                                                     ("latch", "hold_falling")])
-def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type):
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
+def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type, branch):
     point = setup_point(written_folder)
-    kind = Kind.of(cell_kind, timing_type)
+    kind = Kind.of(cell_kind, timing_type, "rise_constraint", branch)
     ramp = point.related_slew / 0.6
     offsets = constraint.offsets(point)
+    latest = constraint.latest_lead(point, kind)
+    edges = set()
     for offset in offsets:
-        probe = timeline(kind, ramp, ramp, offset)
+        probe = timeline(kind, ramp, ramp, offset, latest)
         edge = probe.related[-1][0] - ramp / 2
+        edges.add(edge)
         constraint.pwl(probe.related, VDD)
         constraint.pwl(probe.data, VDD)
         start = probe.data[-2][0]
@@ -502,23 +510,30 @@ def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type):
         assert probe.stop >= probe.data[-1][0] + constraint.TAIL_NS * 1e-9
         assert probe.stop >= probe.related[-1][0] + constraint.TAIL_NS * 1e-9
     assert offsets[0] == pytest.approx(constraint.distance(point))
+    assert len(edges) == 1
+    beyond = latest + 1e-12
+    with pytest.raises(CheckError, match="latest lead"):
+        timeline(kind, ramp, ramp, beyond if kind.setup else -beyond, latest)
 
 
 @pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
                                                     ("latch", "setup_falling"),
                                                     ("latch", "hold_falling")])
 @pytest.mark.parametrize("table", constraint.TABLES)
-def test_timeline_data_levels(written_folder, cell_kind, timing_type, table):
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
+def test_timeline_data_levels(written_folder, cell_kind, timing_type, table, branch):
     point = setup_point(written_folder)
-    kind = Kind.of(cell_kind, timing_type, table)
+    kind = Kind.of(cell_kind, timing_type, table, branch)
     old, new = (0.0, 1.0) if table == "rise_constraint" else (1.0, 0.0)
     ramp = point.related_slew / 0.6
-    probe = timeline(kind, ramp, ramp, point.value)
+    probe = timeline(kind, ramp, ramp, point.value, constraint.latest_lead(point, kind))
     levels = [level for _, level in probe.data]
-    if cell_kind == "ff" and timing_type.startswith("hold"):
-        assert levels == [new, new, old, old, new]
-    else:
+    if cell_kind == "latch" or branch == "held":
         assert levels == [old, old, new]
+    elif timing_type.startswith("hold"):
+        assert levels == [old, old, new, new, old, old, new]
+    else:
+        assert levels == [new, new, old, old, new]
 
 
 def levels_of(text, pin):
@@ -529,8 +544,8 @@ def levels_of(text, pin):
 
 # data falls, and the output edge and start level follow
 FALLING = [
-    (DFRTP, "setup_rising",  0.0,      [VDD, VDD, 0.0],           "fall", 0.09),
-    (DFRTP, "hold_rising",   VDD,      [0.0, 0.0, VDD, VDD, 0.0], "rise", 1.71),
+    (DFRTP, "setup_rising",  0.0,      [0.0, 0.0, VDD, VDD, 0.0],           "fall", 0.09),
+    (DFRTP, "hold_rising",   VDD,      [VDD, VDD, 0.0, 0.0, VDD, VDD, 0.0], "rise", 1.71),
     (DLXTP, "setup_falling", 0.0,      [VDD, VDD, 0.0],           "fall", 0.09),
     (DLXTP, "hold_falling",  VDD,      [VDD, VDD, 0.0],           "fall", 0.09),
 ]
@@ -581,8 +596,9 @@ def numbered(text):
 
 
 @pytest.mark.parametrize("cell_name, timing_type", KINDS)
-def test_offset_gives_one_run_text(written_folder, cell_name, timing_type):
-    cell, kind, point = point_of(written_folder, cell_name, timing_type)
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
+def test_offset_gives_one_run_text(written_folder, cell_name, timing_type, branch):
+    cell, kind, point = point_of(written_folder, cell_name, timing_type, branch)
     corner = parse_corner(CORNER)
     d, v, ps = constraint.distance(point), point.value, 1e-12
     first  = runs(point, kind, corner, cell, [d, v - ps, v, v + ps], cell.data_pin)
@@ -598,28 +614,32 @@ def test_offset_gives_one_run_text(written_folder, cell_name, timing_type):
     assert f"alter @v_{related}[pwl] = [ {constraint.pwl(probe.related, VDD)} ]" in text
     assert f"alter @v_{data}[pwl] = [ {constraint.pwl(probe.data, VDD)} ]" in text
     assert re.search(rf"^tran \S+ {probe.stop:.12g} 0 ", text, re.M)
-    assert re.search(r"^tran \S+ (\S+) ", first[1][0], re.M).group(1) != f"{probe.stop:.12g}"
+    assert re.search(rf"^tran \S+ {first[0][0].stop:.12g} 0 ", first[1][0], re.M)
 
 
 @pytest.mark.parametrize("cell_name, timing_type", KINDS)
-@pytest.mark.parametrize("offset", [-0.5e-9, 0.5e-9])
+@pytest.mark.parametrize("branch", constraint.BRANCHES)
 @pytest.mark.parametrize("slews", ["point", "widest"])
-def test_capture_window_after_settle(written_folder, cell_name, timing_type, offset, slews):
-    cell, kind, point = point_of(written_folder, cell_name, timing_type)
-    if slews == "point":
-        related_ramp, data_ramp = point.related_slew / 0.6, point.data_slew / 0.6
-    else:
-        related_ramp = data_ramp = 1.5e-9 / 0.6
-    probe = timeline(kind, related_ramp, data_ramp, offset)
-    shared = timeline(kind, related_ramp, data_ramp, constraint.distance(point))
-    assert (probe.related[:-2], probe.data[:-2]) == (shared.related[:-2], shared.data[:-2])
-    state_end = max(probe.related[-3][0], probe.data[-3][0])
-    capture = min(probe.related[-2][0], probe.data[-2][0])
-    assert probe.watch - state_end >= constraint.SETTLE_NS * 1e-9 - 1e-18
-    assert capture == pytest.approx(probe.watch + constraint.GAP_NS * 1e-9, abs=1e-18)
-    assert capture - state_end >= constraint.SETTLE_NS * 1e-9
-    which = probe.data if (offset > 0) == kind.setup else probe.related
-    assert which[-2][0] == pytest.approx(capture, abs=1e-18)
+def test_capture_window_after_settle(written_folder, cell_name, timing_type, branch, slews):
+    cell, kind, point = point_of(written_folder, cell_name, timing_type, branch)
+    if slews == "widest":
+        point = dataclasses.replace(point, related_slew=1.5e-9, data_slew=1.5e-9)
+    related_ramp, data_ramp = point.related_slew / 0.6, point.data_slew / 0.6
+    latest = constraint.latest_lead(point, kind)
+    later = point.value - 0.5e-9 if kind.setup else point.value + 0.5e-9
+    probes = [timeline(kind, related_ramp, data_ramp, offset, latest)
+              for offset in [*constraint.offsets(point), later]]
+    first = probes[0]
+    for probe in probes:
+        state_end = max(probe.related[-3][0], probe.data[-3][0])
+        capture = min(probe.related[-2][0], probe.data[-2][0])
+        assert probe.watch - state_end >= constraint.SETTLE_NS * 1e-9 - 1e-18
+        assert capture >= probe.watch + constraint.GAP_NS * 1e-9 - 1e-18
+
+        # one stored-value age: only the constrained edge moves
+        assert (probe.related, probe.data[:-2]) == (first.related, first.data[:-2])
+    opening = min(min(probe.related[-2][0], probe.data[-2][0]) for probe in probes)
+    assert opening == pytest.approx(first.watch + constraint.GAP_NS * 1e-9, abs=1e-18)
 
 
 def test_deck_alters_both_sources_each_run(written_folder):
@@ -684,7 +704,8 @@ def test_cells_at_both_corners(tmp_path, capsys):
     flop = [(cell, corner) for corner in (CORNER, OTHER)
             for cell, _, _ in constraint.CHECKS if cell == DFRTP]
     assert len(flop) == 10
-    assert [line[::2] for line in lines_of(output)] == flop + [(DLXTP, OTHER), (DLXTP, OTHER)]
+    assert [line[::2] for line in lines_of(output)] == \
+        flop + [(DLXTP, OTHER), (DLXTP, OTHER), (DFRTP, OTHER)]
 
 
 @pytest.mark.parametrize("entries", [
@@ -862,8 +883,9 @@ def test_pulse_kind(cell_kind, table, level, leading, edges, output_edge):
     ("latch",      "removal_rising",  "rise_constraint", "held",    1,    "applies to a flop"),
     ("ff",         "recovery_rising", "rise_constraint", "clocked", 0,    "data level 1"),
     ("ff",         "removal_rising",  "rise_constraint", "clocked", None, "data level 1"),
-    ("ff",         "setup_rising",    "rise_constraint", "held",    None, "no history"),
-    ("ff",         "hold_rising",     "rise_constraint", None,      1,    "no history"),
+    ("ff",         "setup_rising",    "rise_constraint", "clocked", None, "history branch"),
+    ("latch",      "hold_falling",    "rise_constraint", None,      None, "history branch"),
+    ("ff",         "hold_rising",     "rise_constraint", "fresh",   1,    "no data level"),
     ("ff",         "min_pulse_width", "fall_constraint", None,      None, "data level 0 or 1"),
     ("ff",         "min_pulse_width", "fall_constraint", "held",    1,    "no history"),
     ("latch",      "min_pulse_width", "fall_constraint", None,      1,    "high pulse"),
@@ -1332,6 +1354,250 @@ def test_pulse_narrower_than_r_fails():
 
 
 # ----------------------------------------------------------------------------
+# History branches of setup and hold
+# ----------------------------------------------------------------------------
+
+DLCLKP      = "sky130_fd_sc_hd__dlclkp_1"
+GATE_PORTS  = ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+LATCH_PORTS = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+SS_LIBRARY  = ROOT / "lib" / OTHER
+
+# slave nodes of the flop, as the held branch names them
+FLOP_NETLIST = f"""\
+.subckt {DFRTP} CLK D RESET_B VGND VNB VPB VPWR Q
+X20 VPWR a_1108_47 a_1283_21 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X12 Q a_1283_21 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Cw0 a_1108_47 VGND 1e-17
+.ends {DFRTP}"""
+
+# cell, timing_type, ports and related pin
+BRANCH_CELLS = [
+    (DFRTP,  "setup_rising",  FLOP_PORTS,  "CLK"),
+    (DFRTP,  "hold_rising",   FLOP_PORTS,  "CLK"),
+    (DLXTP,  "setup_falling", LATCH_PORTS, "GATE"),
+    (DLXTP,  "hold_falling",  LATCH_PORTS, "GATE"),
+    (DLCLKP, "setup_rising",  GATE_PORTS,  "CLK"),
+    (DLCLKP, "hold_rising",   GATE_PORTS,  "CLK"),
+]
+
+
+def branch_point(cell_name, timing_type, related_pin, table="rise_constraint"):
+    return Point(cell=cell_name, timing_type=timing_type, related_pin=related_pin,
+                 related_slew=0.5e-9, data_slew=0.5e-9, value=0.1e-9, degrade=0.10,
+                 load=0.0005e-12, table=table)
+
+
+def branch_deck(cell_name, timing_type, ports, related_pin, branch, table="rise_constraint"):
+    cell = cells.load(cell_name)
+    point = branch_point(cell_name, timing_type, related_pin, table)
+    kind = Kind.of(cell.kind, timing_type, table, branch)
+    text, probes = constraint.deck(point, kind, parse_corner(CORNER), ports, FLOP_NETLIST,
+                                   "models.lib", cell, cell.data_pin, None, branch)
+    return kind, text, probes
+
+
+def pulses_before(probe):
+    """Pulses of the related pin before the capture window."""
+    levels = [level for t, level in probe.related if t <= probe.watch]
+    return sum(1 for a, b in zip(levels, levels[1:]) if a != b) // 2
+
+
+@pytest.mark.parametrize("cell_name, timing_type, ports, related_pin", BRANCH_CELLS)
+def test_branches_give_different_decks(cell_name, timing_type, ports, related_pin):
+    fresh_kind, fresh, fresh_probes = branch_deck(cell_name, timing_type, ports, related_pin,
+                                                  "fresh")
+    _, held, held_probes = branch_deck(cell_name, timing_type, ports, related_pin, "held")
+    assert fresh != held
+    assert fresh.startswith(f"* {cell_name} {timing_type} constraint check at {CORNER}, fresh\n")
+    assert held.startswith(f"* {cell_name} {timing_type} constraint check at {CORNER}, held\n")
+
+    # related pulses before the window
+    flop = fresh_kind.flop
+    assert {pulses_before(p) for p in fresh_probes} == {2 if flop else 1}
+    assert {pulses_before(p) for p in held_probes} == {0}
+    fast = constraint.FAST_NS * 1e-9 / 0.6
+    first = fresh_probes[0].related
+    assert first[2][0] - first[1][0] == pytest.approx(fast, abs=1e-18)
+
+    # nodeset and opposite-value check of a flop
+    assert ".nodeset" not in fresh
+    assert (".nodeset" in held) is flop
+    assert ("meas tran opposite" in fresh) is flop
+    assert "meas tran opposite" not in held
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("table", constraint.TABLES)
+def test_fresh_flop_clocks_opposite_value_first(timing_type, table):
+    kind, text, probes = branch_deck(DFRTP, timing_type, FLOP_PORTS, "CLK", "fresh", table)
+    stored = kind.start_level
+    assert kind.opposite_first and "opposite" in kind.required
+    for run, probe in enumerate(probes):
+        rises = [t for (t, a), (_, b) in zip(probe.related, probe.related[1:])
+                 if (a, b) == (0.0, 1.0) and t < probe.watch]
+        assert len(rises) == 2
+        moves = [i for i, ((_, a), (_, b)) in enumerate(zip(probe.data, probe.data[1:]))
+                 if a != b]
+        move = probe.data[moves[0]][0]
+        assert probe.data[0][1] == 1.0 - stored
+        assert rises[0] < probe.opposite == move < rises[1]
+        assert probe.data[moves[0] + 1][1] == stored
+        assert f"meas tran opposite find v(q) at={probe.opposite:.12g}\n" in text
+        assert f'echo "result {run} opposite $&opposite"\n' in text
+
+
+def test_opposite_value_confirmed():
+    kind = Kind.of("ff", "setup_rising", "rise_constraint", "fresh")
+    run = FLOP_SETUP_RUN + "result 0 opposite 1.8\n"
+    values = read_results(run, 1, 100.0, kind.measures, kind.required)[0]
+    confirm_run(kind, values, 3.66667e-9, VDD, 0)
+    confirm_run(kind, dict(values, opposite=VDD * 0.9), 3.66667e-9, VDD, 0)
+    with pytest.raises(CheckError, match="did not clock in the opposite value"):
+        confirm_run(kind, dict(values, opposite=VDD * 0.9 - 1e-6), 3.66667e-9, VDD, 0)
+    with pytest.raises(CheckError, match="did not clock in the opposite value"):
+        confirm_run(kind, dict(values, opposite=0.0), 3.66667e-9, VDD, 0)
+    with pytest.raises(CheckError, match="printed no opposite"):
+        read_results(FLOP_SETUP_RUN, 1, 100.0, kind.measures, kind.required)
+    with pytest.raises(CheckError, match="did not measure opposite"):
+        read_results(FLOP_SETUP_RUN + "result 0 opposite \n", 1, 100.0, kind.measures,
+                     kind.required)
+    with pytest.raises(CheckError, match="garbled"):
+        read_results(FLOP_SETUP_RUN + "result 0 opposite 1.8V\n", 1, 100.0, kind.measures,
+                     kind.required)
+
+
+@pytest.mark.parametrize("names", [("fresh", "held"), ("held", "fresh")])
+@pytest.mark.parametrize("found, worse", [((2, -1), 2), ((-1, 2), 2), ((-4, -3), -3),
+                                          ((-3, -4), -3), ((None, 2), None), ((2, None), None)])
+def test_worse_branch_picked(names, found, worse):
+    assert constraint.worse_of(list(names), list(found), constraint.BRANCHES) == worse
+
+
+@pytest.mark.parametrize("names, found, message", [
+    (["fresh"],                   [2],          "not the fresh and held"),
+    (["held"],                    [2],          "not the fresh and held"),
+    (["fresh", "fresh"],          [2, 1],       "not the fresh and held"),
+    (["fresh", "clocked"],        [2, 1],       "not the fresh and held"),
+    (["fresh", "held"],           [2],          "1 boundaries"),
+    (["fresh", "held"],           [2, 1, 0],    "3 boundaries"),
+    (["fresh", "held"],           [2, "1"],     "not a step"),
+    (["fresh", "held"],           [2, 1.5],     "not a step"),
+    (["fresh", "held"],           [2, True],    "not a step"),
+    (["fresh", "held"],           [STEPS + 1, 0], "not a step"),
+    (["fresh", "held"],           [0, -STEPS - 1], "not a step"),
+])
+def test_missing_or_garbled_branch_fails(names, found, message):
+    with pytest.raises(CheckError, match=message):
+        constraint.worse_of(names, found, constraint.BRANCHES)
+
+
+def test_branch_boundaries_printed():
+    value = -1.127e-9
+    notes = ", ".join(constraint.noted(case, k, value) for case, k in (("fresh", 1), ("held", -4)))
+    assert notes == "fresh -1126.0 ps (+1 ps), held -1131.0 ps (-4 ps)"
+    outcome = judge(Outcome(DFRTP, "hold_rising", OTHER, value=value), 1, notes)
+    line = outcome.line()
+    assert outcome.passed and outcome.difference == 1.0
+    assert "-1.1270" in line and "-1.1260" in line and notes in line
+    assert constraint.noted("held", -STEPS, value) == "held <= -6 ps"
+    assert constraint.noted("held", None, value) == "held > +6 ps"
+
+
+def test_setup_hold_cases_are_both_branches():
+    for cell_name, timing_type in KINDS + [(DLCLKP, "hold_rising")]:
+        cell = cells.load(cell_name)
+        arc = constraint.constrained_arc(cell, timing_type)
+        point = branch_point(cell_name, timing_type, arc.related_pin)
+        found = constraint.cases(cell, arc, point)
+        assert [name for name, _, _ in found] == list(constraint.BRANCHES)
+        assert [kind.history for _, _, kind in found] == list(constraint.BRANCHES)
+        assert all(side == arc.side for _, side, _ in found)
+
+
+def test_held_nodeset_names_subckt_nodes():
+    netlist_path = EXTRACTED / f"{DFRTP}.spice"
+    assert netlist_path.is_file(), f"{netlist_path} is missing; run 'signoff extract' first"
+    ports, netlist = read_netlist(netlist_path, DFRTP)
+    inside = constraint.subckt_nodes(netlist)
+    for node, _ in constraint.HELD_NODES[DFRTP]:
+        assert node in ports or node.lower() in inside
+    assert {"vgnd", "q", "a_1108_47"} <= inside and "sky130_fd_pr__nfet_01v8" not in inside
+    levels = constraint.held_levels(DFRTP, ports, netlist, 1.0)
+    assert levels == [("xdut.a_1108_47", 1.0), ("xdut.a_1283_21", 0.0), ("q", 1.0)]
+    assert constraint.held_levels(DFRTP, ports, netlist, 0.0) == \
+        [("xdut.a_1108_47", 0.0), ("xdut.a_1283_21", 1.0), ("q", 0.0)]
+
+    # a node the subckt lacks, a cell without nodes, an element not read
+    with pytest.raises(CheckError, match="no node a_1283_21"):
+        constraint.held_levels(DFRTP, ports, netlist.replace("a_1283_21", "a_1283_22"), 1.0)
+    with pytest.raises(CheckError, match="no storage nodes"):
+        constraint.held_levels(DLXTP, ports, netlist, 1.0)
+    with pytest.raises(CheckError, match="not an x, m, c, r or l element"):
+        constraint.subckt_nodes(netlist.replace("\nX0 ", "\nV0 ", 1))
+
+
+def test_held_deck_sets_stored_value():
+    for table, stored in (("rise_constraint", 1.0), ("fall_constraint", 0.0)):
+        _, text, _ = branch_deck(DFRTP, "hold_rising", FLOP_PORTS, "CLK", "held", table)
+        line = (f".nodeset v(xdut.a_1108_47)={stored * VDD:g} "
+                f"v(xdut.a_1283_21)={(1 - stored) * VDD:g} v(q)={stored * VDD:g}\n")
+        assert f"xdut clk d reset_b vgnd vnb vpb vpwr q {DFRTP}\n\n* stored value\n{line}" in text
+
+
+# ----------------------------------------------------------------------------
+# Fixed point
+# ----------------------------------------------------------------------------
+
+def fixed_point(folder, at=(0.052, 4.1)):
+    cell = cells.load(DFRTP)
+    return read_point(folder / f"{DFRTP}.lib", DFRTP, "hold_rising", "CLK", cell.outputs, "D",
+                      ("fall_constraint",), at)
+
+
+def test_fixed_point_interpolated_as_opensta():
+    assert (OTHER, DFRTP, "hold_rising", "fall_constraint", 0.052, 4.1) in constraint.FIXED
+    point = fixed_point(SS_LIBRARY)
+    text = (SS_LIBRARY / f"{DFRTP}.lib").read_text()
+    start, _ = group_of(text, "hold_rising")
+    table = text[text.index("fall_constraint", start):]
+    index_1, index_2 = numbers(table, "index_1"), numbers(table, "index_2")
+    rows = [[float(v) for v in row.split(",")]
+            for row in re.findall(r'"([-0-9., ]+)"', table[table.index("values"):])]
+    expected = Table(index_1, index_2, rows[:len(index_1)]).at(0.052, 4.1)
+    assert point.value == pytest.approx(expected * 1e-9, rel=1e-12)
+    assert (point.related_slew, point.data_slew) == (pytest.approx(0.052e-9),
+                                                     pytest.approx(4.1e-9))
+    assert point.table == "fall_constraint"
+
+    # on a grid point the interpolation gives the grid value
+    grid = fixed_point(SS_LIBRARY, (index_1[3], index_2[5]))
+    assert grid.value == pytest.approx(rows[3][5] * 1e-9, rel=1e-12)
+
+
+def test_fixed_point_needs_related_axis_first(tmp_path):
+    text = (SS_LIBRARY / f"{DFRTP}.lib").read_text()
+    swapped = text.replace('variable_1 : "related_pin_transition";\n'
+                           '        variable_2 : "constrained_pin_transition";',
+                           'variable_1 : "constrained_pin_transition";\n'
+                           '        variable_2 : "related_pin_transition";')
+    assert swapped != text
+    (tmp_path / f"{DFRTP}.lib").write_text(swapped)
+    with pytest.raises(CheckError, match="has variables"):
+        fixed_point(tmp_path)
+
+
+def test_fixed_point_runs_at_its_corner_alone(tmp_path, capsys):
+    assert main(["--corner", f"{CORNER}={tmp_path / 'none'}",
+                 "--corner", f"{OTHER}={tmp_path / 'none'}",
+                 "--cells-at", f"{CORNER}={DFRTP}", "--cells-at", f"{OTHER}={DFRTP}",
+                 "--extracted", str(tmp_path), "--pending", str(PENDING)]) == 1
+    found = lines_of(capsys.readouterr().out)
+    assert found.count((DFRTP, "hold_rising", CORNER)) == 1
+    assert found.count((DFRTP, "hold_rising", OTHER)) == 2
+    assert len(found) == 2 * 5 + 1
+
+
+# ----------------------------------------------------------------------------
 # One deck end to end
 # ----------------------------------------------------------------------------
 
@@ -1352,3 +1618,23 @@ def test_low_pulse_deck_within_limit(tmp_path):
                                  {"D": 0, "RESET_B": 1}, "D=0", tmp_path / "deck")
     assert found is not None and found > -STEPS, constraint.described(found)
     assert within(found * constraint.STEP_PS), constraint.described(found)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("table", constraint.TABLES)
+def test_flop_branches_store_their_value(tmp_path, monkeypatch, table):
+    netlist_path = EXTRACTED / f"{DFRTP}.spice"
+    assert netlist_path.is_file(), f"{netlist_path} is missing; run 'signoff extract' first"
+    monkeypatch.setattr(constraint, "STEPS", 0)
+    cell = cells.load(DFRTP)
+    point = branch_point(DFRTP, "hold_rising", "CLK", table)
+    ports, netlist = read_netlist(netlist_path, DFRTP)
+    for branch in constraint.BRANCHES:
+        kind = Kind.of("ff", "hold_rising", table, branch)
+        text, probes = constraint.deck(point, kind, parse_corner(CORNER), ports, netlist,
+                                       Kit().models_path, cell, "D", None, branch)
+        output = constraint.run_deck(text, tmp_path / branch)
+        results = read_results(output, len(probes), 100.0, kind.measures, kind.required)
+        assert len(results) == 2
+        for run, (values, probe) in enumerate(zip(results, probes)):
+            confirm_run(kind, values, probe.offset, VDD, run)

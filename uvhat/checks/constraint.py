@@ -23,6 +23,7 @@ from uvhat.checks import failed_lines, result_lines
 from uvhat.corner import parse as parse_corner
 from uvhat.kit import Kit
 from uvhat.pending import covered, pending_keys
+from uvhat.tables import Table, TableError
 from uvhat.testbench import read_netlist
 
 DECKS    = Path(__file__).resolve().parent / "decks"
@@ -46,6 +47,26 @@ CHECKS = (
     ("sky130_fd_sc_hd__dlclkp_1", "hold_rising",     ("fall_constraint",)),
 )
 
+# points checked beside the middle one: corner, cell, timing_type, table, and
+# the related and constrained slews in ns, interpolated in the table
+FIXED = (
+    ("ss_125C_1v60", "sky130_fd_sc_hd__dfrtp_4", "hold_rising", "fall_constraint", 0.052, 4.1),
+)
+
+# history branches of a setup or hold point
+BRANCHES = ("fresh", "held")
+
+# Set these slave nodes with .nodeset in a flop's held branch. They are read
+# from the extracted subckt: a_1108_47 joins the slave's transmission gate
+# and feedback and carries Q, a_1283_21 is the NAND with RESET_B that drives
+# the output inverter and the feedback, and the master follows D while CLK
+# is low. The level is Q's (1) or its complement (0).
+HELD_NODES = {
+    "sky130_fd_sc_hd__dfrtp_4": (("a_1108_47", 1),
+                                 ("a_1283_21", 0),
+                                 ("Q",         1)),
+}
+
 PENDING     = "signoff/pending"
 STEP_PS     = 1.0
 STEPS       = 6
@@ -63,6 +84,7 @@ READ_V      = 1e-5
 RUN_LIMIT_S = 300
 SPARE_NS    = 2.0
 NARROW_PS   = 0.001
+FAST_NS     = 0.05
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LOAD_AXIS    = "total_output_net_capacitance"
@@ -73,6 +95,7 @@ MEASURES = ("skew", "edge_q", "data_q", "settle", "late_high", "late_low",
             "high", "low", "start", "final")
 REQUIRED = ("skew", "high", "low", "start", "final")
 GATED    = ("clock_fall", "top", "pulse_low", "out_fall")
+OPPOSITE = ("opposite",)
 RESULT   = re.compile(r"result\s+(\d+)\s+(\w+)(?:[ \t]+(\S+))?\s*")
 TEMP     = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
@@ -107,8 +130,8 @@ class Kind:
 
     @classmethod
     def of(cls, cell_kind, timing_type, table="rise_constraint", history=None, level=None):
-        """Kind of one deck; history and the data level are given for recovery, removal
-        and pulse width alone."""
+        """Kind of one deck; a history is given for every deck but a pulse width's, a
+        data level for recovery, removal and pulse width alone."""
         if cell_kind not in ("ff", "latch", "clock_gate"):
             raise CheckError(f"cell kind {cell_kind!r} is not ff, latch or clock_gate")
         if table not in TABLES:
@@ -132,8 +155,12 @@ class Kind:
             if level != 1:
                 raise CheckError(f"{timing_type} needs the data level 1, which the flop "
                                  f"captures, not {level!r}")
-        elif history is not None or level is not None:
-            raise CheckError(f"{timing_type} takes no history or data level")
+        else:
+            if history not in BRANCHES:
+                raise CheckError(f"{timing_type} needs a history branch, "
+                                 f"{' or '.join(BRANCHES)}, not {history!r}")
+            if level is not None:
+                raise CheckError(f"{timing_type} takes no data level")
         return cls(cell_kind == "ff", match.group(1) in ("setup", "recovery"),
                    match.group(2) == "rising", table == "rise_constraint",
                    cell_kind == "clock_gate", clear, history=history,
@@ -160,7 +187,7 @@ class Kind:
         if self.clear:
             return f"{cell} {'recovery' if self.setup else 'removal'}, history {self.history}"
         return (f"{cell} {'setup' if self.setup else 'hold'}, "
-                f"data {'rising' if self.data_rising else 'falling'}")
+                f"data {'rising' if self.data_rising else 'falling'}, history {self.history}")
 
     @property
     def data_edge(self):
@@ -223,6 +250,31 @@ class Kind:
         return self.flop and self.history != "held"
 
     @property
+    def branch(self):
+        """A setup or hold deck, one history branch of its point."""
+        return not (self.clear or self.pulse)
+
+    @property
+    def fresh(self):
+        """A branch whose stored value is written by the cell's own active edge."""
+        return self.branch and self.history == "fresh"
+
+    @property
+    def opposite_first(self):
+        """A fresh flop, which clocks in the opposite value before the stored one."""
+        return self.fresh and self.flop
+
+    @property
+    def nodeset(self):
+        """A held flop, whose stored value is set by .nodeset."""
+        return self.branch and self.flop and self.history == "held"
+
+    @property
+    def data_start(self):
+        """Level of the constrained pin at time 0."""
+        return 1.0 - self.start_level if self.opposite_first else self.old_level
+
+    @property
     def leading(self):
         """The output of a pulse-width deck moves at the pulse's leading edge: a rising-edge
         flop's high pulse and a latch's high pulse."""
@@ -237,13 +289,17 @@ class Kind:
     def measures(self):
         if self.pulse:
             return WIDTH_MEASURES
-        return MEASURES + GATED if self.gate else MEASURES
+        if self.gate:
+            return MEASURES + GATED
+        return MEASURES + OPPOSITE if self.opposite_first else MEASURES
 
     @property
     def required(self):
         if self.pulse:
             return WIDTH_REQUIRED
-        return REQUIRED + ("clock_fall",) if self.gate else REQUIRED
+        if self.gate:
+            return REQUIRED + ("clock_fall",)
+        return REQUIRED + OPPOSITE if self.opposite_first else REQUIRED
 
 
 # ----------------------------------------------------------------------------
@@ -373,7 +429,10 @@ def output_load(library, cell, outputs, path):
     return min(loads)
 
 
-def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D", tables=TABLES):
+def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D", tables=TABLES,
+               at=None):
+    """Checked point of the first table present: the middle grid point, or the related
+    and constrained slews at, in ns, interpolated in the table."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"Liberty file {path} does not exist")
@@ -429,15 +488,36 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D", tabl
     if values.shape != (len(index_1), len(index_2)):
         raise CheckError(f"{path}: {where} values are {values.shape}, "
                          f"indices {len(index_1)} by {len(index_2)}")
-    row, column = middle_index(index_1, index_2)
+    if at is None:
+        row, column = middle_index(index_1, index_2)
+        related, constrained, value = index_1[row], index_2[column], float(values[row, column])
+    else:
+        related, constrained = (slew * 1e-9 / time_scale for slew in at)
+        value = interpolated(library, table, index_1, index_2, values, related, constrained,
+                             where, path)
 
     return Point(cell=cell, timing_type=timing_type, related_pin=related_pin,
-                 related_slew=index_1[row] * time_scale,
-                 data_slew=index_2[column] * time_scale,
-                 value=float(values[row, column]) * time_scale,
+                 related_slew=related * time_scale,
+                 data_slew=constrained * time_scale,
+                 value=value * time_scale,
                  degrade=float(value_of(degrade)) / 100.0,
                  load=output_load(library, group, outputs, path) * load_scale,
                  table=name)
+
+
+def interpolated(library, table, index_1, index_2, values, related, constrained, where, path):
+    """Value of a constraint table at two slews in library units, as OpenSTA reads it."""
+    templates = [g for g in library.get_groups("lu_table_template")
+                 if table.args and g.args and value_of(g.args[0]) == value_of(table.args[0])]
+    template = one(templates, f"lu_table_template of {where}", path)
+    variables = [value_of(template.get(f"variable_{i}")) for i in (1, 2)]
+    if variables != ["related_pin_transition", "constrained_pin_transition"]:
+        raise CheckError(f"{path}: {where} has variables {variables}, not "
+                         "related_pin_transition and constrained_pin_transition")
+    try:
+        return Table(index_1, index_2, values).at(related, constrained)
+    except TableError as error:
+        raise CheckError(f"{path}: {where}: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -446,20 +526,22 @@ def read_point(path, cell, timing_type, related_pin, outputs, data_pin="D", tabl
 
 @dataclass(frozen=True)
 class Probe:
-    offset:  float
-    related: list
-    data:    list
-    watch:   float
-    stop:    float
-    fall:    float = None
+    offset:   float
+    related:  list
+    data:     list
+    watch:    float
+    stop:     float
+    fall:     float = None
+    opposite: float = None
 
 
-def state(kind, related_ramp, data_ramp):
-    """State-setting waveforms of every run, as (time, fraction of vdd), and the watch time."""
+def clear_state(kind, related_ramp):
+    """State-setting waveforms of a recovery or removal run, as (time, fraction of vdd),
+    and the watch time."""
     settle = SETTLE_NS * 1e-9
     idle, active = kind.related_levels
     related = [(0.0, idle)]
-    data    = [(0.0, kind.start_level)]
+    data    = [(0.0, kind.data_start)]
     t = GAP_NS * 1e-9
 
     # state pulse, none in a held history
@@ -469,23 +551,80 @@ def state(kind, related_ramp, data_ramp):
         related += [(t, active), (t + related_ramp, idle)]
         t += related_ramp
 
-    # data back to the old value
-    if kind.flop and not kind.setup and not kind.clear:
-        t += settle
-        data += [(t, kind.start_level), (t + data_ramp, kind.old_level)]
-        t += data_ramp
-
     return related, data, t + settle
 
 
-def timeline(kind, related_ramp, data_ramp, offset):
-    """Waveforms and stop time of one offset, from the point and that offset alone."""
-    related, data, watch = state(kind, related_ramp, data_ramp)
+def related_pulse(related, t, idle, active):
+    """One pulse of the related pin at the fast slew from t, active for the settle
+    time; returns its end."""
+    fast, high = FAST_NS * 1e-9 / 0.6, SETTLE_NS * 1e-9
+    related += [(t, idle), (t + fast, active), (t + fast + high, active),
+                (t + 2 * fast + high, idle)]
+    return t + 2 * fast + high
+
+
+def state(kind, related_ramp):
+    """State-setting waveforms of every run, as (time, fraction of vdd), the watch time,
+    and the time at which a fresh flop's output is read at the opposite value."""
+    if kind.clear:
+        return *clear_state(kind, related_ramp), None
+    settle, fast = SETTLE_NS * 1e-9, FAST_NS * 1e-9 / 0.6
     idle, active = kind.related_levels
+    related = [(0.0, idle)]
+    data    = [(0.0, kind.data_start)]
+    t = GAP_NS * 1e-9
+
+    # held: the levels of the operating point, no edge
+    if not kind.fresh:
+        return related, data, t + settle, None
+
+    # opposite value
+    opposite = None
+    if kind.opposite_first:
+        t = related_pulse(related, t, idle, active) + settle
+        opposite = t
+        data += [(t, kind.data_start), (t + fast, kind.start_level)]
+        t += fast + settle
+
+    # stored value, written by the active edge
+    t = related_pulse(related, t, idle, active)
+
+    # data back to the old value
+    if kind.start_level != kind.old_level:
+        t += settle
+        data += [(t, kind.start_level), (t + fast, kind.old_level)]
+        t += fast
+
+    return related, data, t + settle, opposite
+
+
+def lead_of(kind, offset):
+    """Time by which the constrained edge leads the related edge, 50 % to 50 %."""
+    return offset if kind.setup else -offset
+
+
+def latest_lead(point, kind):
+    """Largest lead over the offsets of a point; it places the capture edge of every
+    run, so that the stored value has one age at that edge."""
+    return max(lead_of(kind, offset) for offset in offsets(point))
+
+
+def timeline(kind, related_ramp, data_ramp, offset, latest=None):
+    """Waveforms and stop time of one offset, from the point and that offset alone; latest
+    is the point's latest_lead, which a recovery or removal run does not take."""
+    related, data, watch, opposite = state(kind, related_ramp)
+    idle, active = kind.related_levels
+    lead = lead_of(kind, offset)
+    if kind.clear:
+        latest = lead
+    elif latest is None:
+        raise CheckError(f"{kind.name} needs the latest lead of its point")
+    elif lead > latest + 1e-18:
+        raise CheckError(f"offset {offset * 1e12:.2f} ps leads by more than the point's "
+                         f"latest lead, {latest * 1e12:.2f} ps")
 
     # capture window
-    lead   = offset if kind.setup else -offset
-    edge   = watch + GAP_NS * 1e-9 + max(related_ramp / 2, lead + data_ramp / 2)
+    edge   = watch + GAP_NS * 1e-9 + max(related_ramp / 2, latest + data_ramp / 2)
     middle = edge - lead
     related = related + [(edge - related_ramp / 2, idle), (edge + related_ramp / 2, active)]
     data    = data + [(middle - data_ramp / 2, kind.old_level),
@@ -500,7 +639,7 @@ def timeline(kind, related_ramp, data_ramp, offset):
         related = related + [(start, active), (start + related_ramp, idle)]
         fall = start + related_ramp / 2
         last = start + related_ramp
-    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9, fall)
+    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9, fall, opposite)
 
 
 def pulse_timeline(kind, ramp, width):
@@ -595,9 +734,11 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
     settled = SETTLED if kind.output_edge == "fall" else 1.0 - SETTLED
     if kind.pulse:
         return width_runs(point, kind, cell, offsets, data_pin, vdd, max_step, settled)
-    run   = Template((DECKS / "constraint_run.sp").read_text())
-    pulse = Template((DECKS / "constraint_gate.sp").read_text())
-    probes = [timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offset)
+    run      = Template((DECKS / "constraint_run.sp").read_text())
+    pulse    = Template((DECKS / "constraint_gate.sp").read_text())
+    opposite = Template((DECKS / "constraint_fresh.sp").read_text())
+    latest = latest_lead(point, kind) if kind.branch else None
+    probes = [timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offset, latest)
               for offset in offsets]
 
     def pulse_text(i, probe):
@@ -607,6 +748,12 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
                                 output=outputs[0].lower(), watch=f"{probe.watch:.12g}",
                                 half=f"{vdd / 2:.6g}", top=f"{PULSE * vdd:.6g}")
 
+    def opposite_text(i, probe):
+        if not kind.opposite_first:
+            return ""
+        return opposite.substitute(run=i, output=outputs[0].lower(),
+                                   opposite=f"{probe.opposite:.12g}")
+
     texts = [run.substitute(
         **run_fields(i, probe, data_pin, outputs[0], vdd, max_step, settled),
         related      = point.related_pin.lower(),
@@ -614,6 +761,7 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
         related_edge = "rise" if kind.rising else "fall",
         data_edge    = kind.data_edge,
         output_edge  = kind.output_edge,
+        opposite     = opposite_text(i, probe),
         pulse        = pulse_text(i, probe)) for i, probe in enumerate(probes)]
     return probes, texts
 
@@ -672,15 +820,58 @@ def deck(point, kind, corner, ports, netlist, models, cell, data_pin="D", side=N
             raise CheckError(f"{cell.name} {point.timing_type} with {side} gives no level "
                              f"for input {pin}")
 
+    # stored value of a held flop
+    nodeset = ""
+    if kind.nodeset:
+        levels = held_levels(cell.name, ports, netlist, kind.start_level)
+        nodeset = ("\n* stored value\n.nodeset "
+                   + " ".join(f"v({node})={level * vdd:.6g}" for node, level in levels) + "\n")
+
     title = f"{cell.name} {point.timing_type} constraint check at {corner.name}"
     text = Template((DECKS / "constraint.sp").read_text()).substitute(
         title=f"{title}, {case}" if case else title,
         models=models, process=corner.process, netlist=netlist, vdd=f"{vdd:.6g}",
         sources="\n".join(sources), output=output, load=f"{point.load:.6g}",
         ports=" ".join(p.lower() for p in ports), cell=cell.name, options=options,
-        temp=f"{corner.temp:.4f}", related=point.related_pin.lower(),
+        nodeset=nodeset, temp=f"{corner.temp:.4f}", related=point.related_pin.lower(),
         data=data_pin.lower(), runs="\n".join(texts))
     return text, probes
+
+
+def subckt_nodes(netlist):
+    """Nodes named on the element lines of a subckt text, in lower case."""
+    nodes = set()
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith(("*", ".subckt", ".ends")):
+            continue
+        name = words[0]
+        if name[0] in "xm":
+            terminals = [w for w in words[1:] if "=" not in w][:-1]
+        elif name[0] in "crl":
+            terminals = words[1:3]
+        else:
+            raise CheckError(f"netlist line {line.strip()!r} is not an x, m, c, r or l element")
+        nodes.update(terminals)
+    return nodes
+
+
+def held_levels(cell_name, ports, netlist, stored):
+    """Nodes of the deck that .nodeset sets in a held flop, and their levels as a
+    fraction of vdd, for the stored level of Q."""
+    if cell_name not in HELD_NODES:
+        raise CheckError(f"{cell_name} has no storage nodes for its held branch")
+    inside = subckt_nodes(netlist)
+    levels = []
+    for node, sense in HELD_NODES[cell_name]:
+        if node in ports:
+            name = node.lower()
+        elif node.lower() in inside:
+            name = f"xdut.{node.lower()}"
+        else:
+            raise CheckError(f"{cell_name} subckt has no node {node} to hold")
+        levels.append((name, stored if sense else 1.0 - stored))
+    return levels
 
 
 # ----------------------------------------------------------------------------
@@ -829,6 +1020,11 @@ def confirm_run(kind, values, offset, vdd, run, fall=None):
     if kind.gate and abs(values["clock_fall"] - fall) > SKEW_PS * 1e-12:
         raise CheckError(f"run {run} returned the clock at {values['clock_fall'] * 1e9:.4f} ns, "
                          f"intended {fall * 1e9:.4f} ns")
+    opposite = (1.0 - kind.start_level) * vdd
+    if kind.opposite_first and not near(values["opposite"], opposite, vdd):
+        raise CheckError(f"run {run} did not clock in the opposite value first: the output "
+                         f"was at {values['opposite']:.4g} V after the first clock edge, "
+                         f"expected {opposite:.4g} V")
 
 
 def reference_limit(kind, reference, degrade):
@@ -876,9 +1072,25 @@ def worst(found):
     when the largest step of one deck fails."""
     if not found:
         raise CheckError("no deck was stepped")
+    garbled = [step for step in found if step is not None
+               and (type(step) is not int or not -STEPS <= step <= STEPS)]
+    if garbled:
+        raise CheckError(f"deck boundary {garbled[0]!r} is not a step from {-STEPS} to "
+                         f"{STEPS} or None")
     if any(step is None for step in found):
         return None
     return max(found)
+
+
+def worse_of(names, found, expected=()):
+    """Worst boundary of the named decks of one check; expected names the decks that
+    must each give one boundary."""
+    if len(found) != len(names):
+        raise CheckError(f"{len(found)} boundaries for the decks {', '.join(names)}")
+    if expected and sorted(names) != sorted(expected):
+        raise CheckError(f"decks {', '.join(names)} are not the {' and '.join(expected)} "
+                         "decks the check compares")
+    return worst(found)
 
 
 def described(found):
@@ -888,6 +1100,14 @@ def described(found):
     if found == -STEPS:
         return f"<= {-STEPS * STEP_PS:+g} ps"
     return f"{found * STEP_PS:+g} ps"
+
+
+def noted(case, found, value):
+    """One deck's boundary as printed beside the outcome: in ps, and in steps from the
+    table's value."""
+    if found is None or found == -STEPS:
+        return f"{case} {described(found)}"
+    return f"{case} {(value + found * STEP_PS * 1e-12) * 1e12:.1f} ps ({described(found)})"
 
 
 def within(difference_ps, limit_ps=LIMIT_PS):
@@ -947,10 +1167,13 @@ def constrained_arc(cell, timing_type):
 
 
 def cases(cell, arc, point):
-    """(name, side levels, kind) of each deck of one check: one for setup and hold,
-    one a history for recovery and removal, one a data level for a pulse width."""
+    """(name, side levels, kind) of each deck of one check: one a history branch for
+    setup and hold, one a history for recovery and removal, one a data level for a
+    pulse width."""
     if not (arc.is_pulse or arc.timing_type.startswith(("recovery", "removal"))):
-        return [("", dict(arc.side), Kind.of(cell.kind, point.timing_type, point.table))]
+        return [(branch, dict(arc.side), Kind.of(cell.kind, point.timing_type, point.table,
+                                                 branch))
+                for branch in BRANCHES]
     if arc.is_pulse:
         edge = "clocked_on" if cell.kind == "ff" else "enable"
         if cell.group.get(edge) != arc.pin:
@@ -1011,8 +1234,9 @@ def judge(outcome, found, notes=""):
 
 
 def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder,
-          pending=frozenset(), pending_name=PENDING, tables=TABLES):
-    """One arc at one corner; pending holds the keys of the pending list named pending_name."""
+          pending=frozenset(), pending_name=PENDING, tables=TABLES, at=None):
+    """One arc at one corner, at the middle grid point or at the slews at in ns; pending
+    holds the keys of the pending list named pending_name."""
     outcome = Outcome(cell_name, timing_type, corner_name)
     try:
         corner = parse_corner(corner_name)
@@ -1022,7 +1246,7 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
         # table, or both left out on the pending list
         try:
             point = read_point(Path(folder) / f"{cell_name}.lib", cell_name, timing_type,
-                               arc.related_pin, cell.outputs, arc.pin, tables)
+                               arc.related_pin, cell.outputs, arc.pin, tables, at)
         except LeftOut as missing:
             if all(covered(pending, cell_name, corner_name, arc.key, t) for t in tables):
                 outcome.left_out = True
@@ -1041,14 +1265,18 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
         ports, netlist = read_netlist(Path(extracted) / f"{cell_name}.spice", cell_name)
         data_pin = cell.data_pin if arc.is_pulse else arc.pin
         name = f"{corner_name}_{cell_name}_{timing_type}_{point.table}"
+        if at is not None:
+            name += "_at_" + "_".join(f"{slew:g}" for slew in at)
         found = []
         for case, side, kind in decks:
-            folder_name = f"{name}_{case.replace('=', '')}" if case else name
+            deck_folder = Path(run_folder) / f"{name}_{case.replace('=', '')}"
             found.append(step_deck(point, kind, corner, ports, netlist, models, cell, data_pin,
-                                   side, case, Path(run_folder) / folder_name))
-        notes = ", ".join(f"{case} {described(k)}" for (case, _, _), k in zip(decks, found)
-                          if case)
-        judge(outcome, worst(found), notes)
+                                   side, case, deck_folder))
+        names = [case for case, _, _ in decks]
+        clear = arc.timing_type.startswith(("recovery", "removal"))
+        expected = () if arc.is_pulse else HISTORIES if clear else BRANCHES
+        notes = ", ".join(noted(case, k, point.value) for case, k in zip(names, found))
+        judge(outcome, worse_of(names, found, expected), notes)
     except Exception as error:
         outcome.reason = f"{type(error).__name__}: {error}"
     return outcome
@@ -1124,15 +1352,21 @@ def main(argv) -> int:
         print(f"FAIL  models not found: {error}")
         return 1
 
-    jobs = [(cell, timing, name, folder, tables) for name, folder in corners
-            for cell, timing, tables in CHECKS if cell in chosen.get(name, [cell])]
+    jobs = []
+    for name, folder in corners:
+        picked = chosen.get(name)
+        jobs += [(cell, timing, name, folder, tables, None) for cell, timing, tables in CHECKS
+                 if picked is None or cell in picked]
+        jobs += [(cell, timing, name, folder, (table,), (related, constrained))
+                 for corner, cell, timing, table, related, constrained in FIXED
+                 if corner == name and (picked is None or cell in picked)]
     with tempfile.TemporaryDirectory(prefix="uvhat_constraint_") as scratch:
         run_folder = options.run_folder or scratch
 
         def run_job(job):
-            cell, timing, name, folder, tables = job
+            cell, timing, name, folder, tables, at = job
             return check(cell, timing, name, folder, options.extracted, models, run_folder,
-                         pending, options.pending, tables)
+                         pending, options.pending, tables, at)
 
         with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
             outcomes = list(pool.map(run_job, jobs))

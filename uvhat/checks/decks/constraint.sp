@@ -19,7 +19,7 @@ $sources
 c_$output $output 0 $load
 
 xdut $ports $cell
-
+$nodeset
 .options $options
 
 .control

@@ -15,8 +15,8 @@ meas tran settle when v($output)=$settled $output_edge=1 td=$watch
 * output levels
 meas tran late_high max  v($output) from=$$&settle to=$end
 meas tran late_low  min  v($output) from=$$&settle to=$end
-meas tran high      max  v($output) from=0 to=$end
-meas tran low       min  v($output) from=0 to=$end
+meas tran high      max  v($output) from=$watch to=$end
+meas tran low       min  v($output) from=$watch to=$end
 meas tran start     find v($output) at=$watch
 meas tran final     find v($output) at=$end
 
@@ -31,4 +31,4 @@ echo "result $run high $$&high"
 echo "result $run low $$&low"
 echo "result $run start $$&start"
 echo "result $run final $$&final"
-${pulse}destroy all
+${opposite}${pulse}destroy all

@@ -83,7 +83,7 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60, within its limit of 6,000 planned transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
 
-The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the setup and hold of dfrtp_4, dlxtp_1 and dlclkp_1, the recovery and removal of dfrtp_4 (each history stepped in its own deck and the larger boundary compared), and the width of dfrtp_4's low clock pulse at the smallest slew (each data level in its own deck).
+The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the middle grid points of the setup and hold of dfrtp_4, dlxtp_1 and dlclkp_1, of the recovery and removal of dfrtp_4 and the width of dfrtp_4's low clock pulse at the smallest slew, and the dfrtp_4 hold_rising fall_constraint at ss_125C_1v60 at (0.052 ns, 4.1 ns), where the table is interpolated as OpenSTA reads it. Setup and hold are stepped in both history branches, each in its own deck, and the larger boundary is compared with the table. In the fresh branch the stored value is written by the cell's own active edge at one age before the capture edge for every offset of a point. A flop first clocks in the opposite value, and the point fails when Q is not at the opposite rail after that edge. A latch or clock gate ends its set-up with one GATE or CLK pulse at 0.05 ns. In the held branch the inputs stand at their levels from the operating point, and a flop's slave nodes and Q are set with `.nodeset` on the nodes that `HELD_NODES` names from the extracted netlist. Recovery and removal are stepped in both histories of the cleared state, and the pulse width at both data levels. Each line prints the boundary of every deck, the worse boundary, the table value and the difference.
 
 The validation-presence check (`make check-presence`, after `signoff run`) reads the validation sets of `uvhat/settings.toml`, the report.json of each signoff configuration that judges them, `signoff/pending` and each set's merged library. It fails when a report is missing or does not parse, lacks a validation corner or its reference figure, or lists a validation cell as absent, when a pending row names a validation corner or cell, and when a merged library lacks one of the six cells, because leaving a validation cell out would lower the median of the rest.
 
