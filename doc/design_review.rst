@@ -4,7 +4,7 @@ UVHAT design review
 1. Scope
 --------
 
-This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, the cases of the review of the constraint build that followed it, the cases of the review of the clock-gate, scan-flop and enable-flop build, the cases of the review of the recovery, removal and pulse-width build (section 7), the findings of the third review of the plan on predicted brackets, t0 and the method hash (section 8), and the cases of the review of the build that answers them (section 9). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
+This document holds the findings of the design review of the UVHAT architecture, the cases of the second review of the plan, the findings of the review of the changed constraint method, the cases of the review of the constraint build that followed it, the cases of the review of the clock-gate, scan-flop and enable-flop build, the cases of the review of the recovery, removal and pulse-width build (section 7), the findings of the third review of the plan on predicted brackets, t0 and the method hash (section 8), the cases of the review of the build that answers them (section 9), and the findings of the fourth review on the history before the capture window (section 10). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 2. Findings of the design review
 --------------------------------
@@ -540,3 +540,65 @@ A helper that had not worked on the change read it (``git diff`` of commit 22684
      - low
      - The dead branch is removed. The model key is as architecture section 4.2 gives it. The budget text belongs to the architecture, which the project does not edit; the sample is held to the 20 minutes of the table.
      - ``tests/test_cli.py``.
+
+10. Findings of the fourth review: the history before the capture window
+------------------------------------------------------------------------
+
+The fourth review of the plan found that a constraint value depends on the cell's history before its window (findings 23 to 28). Its findings are listed in the following table with their state in the project. The slow nodes behind finding 23 are given in table 10.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 23
+     - dfrtp_4 hold_rising fall_constraint at ss_125C_1v60 (0.052 ns, 4.1 ns): an independent deck gave -1137.7 ps against the table's -1126.9 ps, and the value moves with the settle before the window (-1126.63, -1132.35, -1139.70 and -1150.66 ps after 2, 20, 60 and 200 ns in the figures of the UVHAT architecture, section 5.2).
+     - high
+     - The study of the point reproduces the 2, 20 and 60 ns values within 0.08 ps and finds -1150.9 ps after 200 ns (0.24 ps from the quoted figure, with t0 656.956 ps against 656.96 ps), and names the node that moves (table 10.1). The history branches that answer the finding are not built in this change and stand on ``signoff/pending`` as ``plan:method:history-branches``.
+     - ``validate/history_nodes.py`` and ``reports/history_nodes.md`` (74 transients and one operating point, 248 s, on commit 89ba7b6); ``tests/test_history_nodes.py`` (node selection just past 5 mV, both orders, garbled and missing vectors, the settle leaves d unchanged); the independent constraint check at the point (finding 24).
+   * - 24
+     - The independent constraint check built setup and hold with one history, so against a table that is the worse of two branches it misses 3 ps or passes by chance.
+     - high
+     - The check steps both branches of every setup and hold point in its own decks and compares the larger boundary with the table. In the fresh branch the capture edge stands at one time for every offset of a point, a flop clocks in the opposite value first and the point fails when Q is not at the opposite rail, and a latch or clock gate ends its set-up with one related pulse. In the held branch the inputs stand from the operating point and a flop's slave nodes and Q are set with a ``.nodeset``. The dfrtp_4 point of finding 23 is a fixed point of the check at ss_125C_1v60. On the committed libraries the fresh branch gives -1126.0 ps there (t0 658.1 ps) and the held one lies below the check's 6 ps span (-1180.0 ps in a wider scan), against the table's interpolated -1127.0 ps: +1.0 ps, within 3 ps. Every other point of the check at ss_125C_1v60 lies within 2 ps (11 points, 3 min 46 s on 2 cores).
+     - ``make check-constraints-library`` and ``make check-constraints`` in CI; ``tests/test_check_constraint.py`` (different deck text for both branches of a flop, a latch and a clock gate, the opposite value clocked first and its check failing when Q is wrong, the worse branch picked in both orders, missing, repeated or garbled branch results, nodeset nodes that the subckt lacks, the fixed point interpolated as OpenSTA does); its slow test that each branch stores its value.
+   * - 25
+     - State edges end 2 ns before the first capture edge, not before the active edge, so the age of the stored value at the capture edge runs from 2 to 7.5 ns over a table and t0 moves with it.
+     - high
+     - Not built in this change: the fixed age of the fresh branch belongs to the history branches of the measurement (``plan:method:history-branches``), and the 0.1 ps confirmation stays on ``signoff/pending`` as ``plan:figure:t0-confirmation``.
+     - The pending rows.
+   * - 26
+     - Two branches do not bound every history: the hold still moves between 60 and 200 ns, a running clock is fresher than the fresh branch, and one 20 ns test catches neither.
+     - high
+     - Not built in this change: the further histories of ``make lib`` belong to ``plan:method:history-branches``.
+     - The pending row.
+   * - 27
+     - CI would choose the branches again, and the other branch's narrow bracket would fail and fall back to a full search, so the sample would pass 6,000 transients.
+     - high
+     - Not built in this change: the branch comment and the single probe of the other branch belong to ``plan:method:history-branches``.
+     - The pending row.
+   * - 28
+     - For latches and clock gates fresh and held are the same deck, a flop's fresh branch may not switch its slave if ngspice's start already holds the value, and a nodeset for the held branch would reload the models.
+     - medium
+     - Built in the independent check (its own batch decks, where a nodeset costs nothing): a latch or clock gate ends its fresh set-up with one related pulse, and a flop clocks in the opposite value first, checked by a measurement. Not built in the measurement benches, which stand on ``signoff/pending`` as ``plan:method:history-branches``.
+     - ``tests/test_check_constraint.py`` (both branches of each cell kind give different deck text; the opposite value clocked first); the pending row.
+
+The nodes of the dfrtp_4 subckt whose level at the first capture edge moves by more than 5 mV between 2 ns and 200 ns of settle at the point of finding 23 are listed in table 10.1, from ``reports/history_nodes.md``. Every other internal node and Q move by less than 5 mV, among them the stack nodes a_639_47, a_805_47, a_1217_47, a_1270_413 and a_1462_47 and the storage nodes a_543_47, a_761_289, a_1108_47 and a_1283_21. The held level is the operating point with the inputs at their levels and a nodeset from the 200 ns levels.
+
+.. list-table:: Table 10.1: nodes that move with the settle
+   :header-rows: 1
+   :widths: 16 34 16 16 18
+
+   * - Node
+     - Kind
+     - After 2 ns (mV)
+     - After 200 ns (mV)
+     - Held (mV)
+   * - a_651_413
+     - stack node of the master's feedback pull-up (in series with the transistor gated by the buffered clock), with all three of its devices off at the capture edge, so that only leakage moves it
+     - 1811.63
+     - 1717.91
+     - 1599.12
