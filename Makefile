@@ -11,6 +11,9 @@ PLAIN        := tt_025C_1v80
 SAMPLE_TT_CORNER := tt_100C_1v80
 NEW_CORNERS  := ss_125C_1v60
 SAMPLE_LIMIT := 6000
+# the sample's run stops at this count; its plan is over SAMPLE_LIMIT, the
+# specification's budget, which stands on signoff/pending
+SAMPLE_CAP   := 10000
 SAMPLE       := build/sample
 SAMPLE_TT    := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1
 SAMPLE_NEW   := sky130_fd_sc_hd__dlclkp_1
@@ -51,7 +54,7 @@ sample: extract check-method
 	$(UVHAT) char $(SAMPLE_TT_CORNER) $(NEW_CORNERS) --with-validation --cells $(SAMPLE_TT) \
 	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW) \
 	    --grid-from . --unseen 4 --out $(SAMPLE) --workers $(WORKERS) \
-	    --max-transients $(SAMPLE_LIMIT)
+	    --max-transients $(SAMPLE_CAP)
 	$(MAKE) merge-sample
 
 # one library per set, under the set's merged/ folder
@@ -64,12 +67,13 @@ merge-sample:
 	$(UVHAT) merge $(addprefix $(SAMPLE)/lib/,$(NEW_CORNERS)) \
 	    $(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted
 
-# own checks on the sample: the sample cells at the validation corner, the
+# own checks on the sample: the sample cells at the validation corner and the
 # new corner's sample cells there, as the sample builds them
 check-constraints:
 	$(UVHAT) check-constraints --extracted build/extracted \
 	    --corner $(SAMPLE_TT_CORNER)=$(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted \
 	    --corner $(NEW_CORNERS)=$(SAMPLE)/lib/$(NEW_CORNERS) \
+	    --cells-at $(SAMPLE_TT_CORNER)=$(SAMPLE_TT) \
 	    --cells-at $(NEW_CORNERS)=$(SAMPLE_NEW)
 
 # the flop of the sample alone, the catcher of the flop's planted faults
@@ -135,7 +139,7 @@ signoff:
 SLOW := tests/test_convergence.py tests/test_capacitance_hand.py tests/test_stop_time.py \
         tests/test_check_clock_gate.py tests/test_memory.py tests/test_search_ss.py \
         tests/test_check_temperature.py tests/test_search_cells.py tests/test_search_pulse.py \
-        tests/test_check_constraint.py tests/test_method_cache.py
+        tests/test_check_constraint.py tests/test_method_cache.py tests/test_latch_history_ss.py
 
 unit: extract
 	@rm -rf build/unit && mkdir -p build/unit

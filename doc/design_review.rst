@@ -544,7 +544,7 @@ A helper that had not worked on the change read it (``git diff`` of commit 22684
 10. Findings of the fourth review: the history before the capture window
 ------------------------------------------------------------------------
 
-The fourth review of the plan found that a constraint value depends on the cell's history before its window (findings 23 to 28). Its findings are listed in the following table with their state in the project. The slow nodes behind finding 23 are given in table 10.1.
+The fourth review of the plan found that a constraint value depends on the cell's history before its window (findings 23 to 28), and row 29 gives the same fault in the latch and clock-gate tables. The findings are listed in the following table with their state in the project. The slow nodes behind finding 23 are given in table 10.1.
 
 .. list-table::
    :header-rows: 1
@@ -583,8 +583,13 @@ The fourth review of the plan found that a constraint value depends on the cell'
    * - 28
      - For latches and clock gates fresh and held are the same deck, a flop's fresh branch may not switch its slave if ngspice's start already holds the value, and a nodeset for the held branch would reload the models.
      - medium
-     - Built in the independent check (its own batch decks, where a nodeset costs nothing): a latch or clock gate ends its fresh set-up with one related pulse, and a flop clocks in the opposite value first, checked by a measurement. Not built in the measurement benches, which stand on ``signoff/pending`` as ``plan:method:history-branches``.
-     - ``tests/test_check_constraint.py`` (both branches of each cell kind give different deck text; the opposite value clocked first); the pending row.
+     - Built in the independent check (its own batch decks, where a nodeset costs nothing): a flop clocks in the opposite value first, checked by a measurement, and a latch or clock gate steps its written, closed and held histories (README, section 2.2), which its measurement benches also take. A flop's branches are not built in the measurement benches and stand on ``signoff/pending`` as ``plan:method:history-branches``.
+     - ``tests/test_check_constraint.py`` (the histories of each cell kind give different deck text; the opposite value clocked first; the written value read before the window); the pending row.
+   * - 29
+     - Latch and gate tables took the operating point's history; a value written 2 ns before the window needed up to 17 ps more at ss_125C_1v60.
+     - high
+     - Written, closed and held histories swept, worst written.
+     - ``tests/test_latch_history_ss.py``; the check's fixed points.
 
 The nodes of the dfrtp_4 subckt whose level at the first capture edge moves by more than 5 mV between 2 ns and 200 ns of settle at the point of finding 23 are listed in table 10.1, from ``reports/history_nodes.md``. Every other internal node and Q move by less than 5 mV, among them the stack nodes a_639_47, a_805_47, a_1217_47, a_1270_413 and a_1462_47 and the storage nodes a_543_47, a_761_289, a_1108_47 and a_1283_21. The held level is the operating point with the inputs at their levels and a nodeset from the 200 ns levels.
 

@@ -21,6 +21,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 DLCLKP    = "sky130_fd_sc_hd__dlclkp_1"
 DFRTP     = "sky130_fd_sc_hd__dfrtp_4"
 DLXTP     = "sky130_fd_sc_hd__dlxtp_1"
+SDLCLKP   = "sky130_fd_sc_hd__sdlclkp_4"
 CORNER    = "tt_100C_1v80"
 LIBRARY   = ROOT / "validate" / f"{CORNER}_extracted"
 VDD       = 1.8
@@ -65,8 +66,8 @@ result 0 pulse_low -0.000148058
 result 0 out_fall 
 """
 
-ENABLED  = Kind.of("clock_gate", "setup_rising", "rise_constraint", "fresh")
-DISABLED = Kind.of("clock_gate", "setup_rising", "fall_constraint", "fresh")
+ENABLED  = Kind.of("clock_gate", "setup_rising", "rise_constraint", "closed")
+DISABLED = Kind.of("clock_gate", "setup_rising", "fall_constraint", "closed")
 
 
 def pulse_values(text=PULSE_RUN):
@@ -97,7 +98,7 @@ GATE_KINDS = [
 
 
 @pytest.mark.parametrize("timing_type, table, data_edge, start, enables", GATE_KINDS)
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
+@pytest.mark.parametrize("branch", constraint.LATCH_BRANCHES)
 def test_gate_kind(timing_type, table, data_edge, start, enables, branch):
     kind = Kind.of("clock_gate", timing_type, table, branch)
     assert (kind.data_edge, kind.start_level, kind.enables) == (data_edge, start, enables)
@@ -109,18 +110,22 @@ def test_gate_kind(timing_type, table, data_edge, start, enables, branch):
 def test_other_kinds_never_enable():
     for cell_kind, timing_type in (("ff", "setup_rising"), ("latch", "hold_falling")):
         for table in constraint.TABLES:
-            for branch in constraint.BRANCHES:
+            for branch in constraint.branches(cell_kind):
                 kind = Kind.of(cell_kind, timing_type, table, branch)
                 assert not kind.enables
-                assert set(kind.measures) - set(constraint.MEASURES) <= {"opposite"}
+                assert set(kind.measures) - set(constraint.MEASURES) <= {"opposite", "stored"}
 
 
-def test_gate_points_are_two_pulse_cases_and_one_disabled_case():
-    gates = [(timing, tables) for cell, timing, tables in constraint.CHECKS if cell == DLCLKP]
-    assert gates == [("setup_rising", constraint.TABLES), ("setup_rising", ("fall_constraint",)),
-                     ("hold_rising", ("fall_constraint",))]
-    assert [Kind.of("clock_gate", timing, tables[0], "fresh").enables
-            for timing, tables in gates] == [True, False, True]
+@pytest.mark.parametrize("cell_name", [DLCLKP, SDLCLKP])
+def test_gate_points_are_two_pulse_cases_and_one_disabled_case(cell_name):
+    gates = [(pin, timing, tables) for cell, pin, timing, tables in constraint.CHECKS
+             if cell == cell_name and pin == "GATE"]
+    assert gates == [("GATE", "setup_rising", constraint.TABLES),
+                     ("GATE", "setup_rising", ("fall_constraint",)),
+                     ("GATE", "hold_rising", ("fall_constraint",))]
+    for branch in constraint.LATCH_BRANCHES:
+        assert [Kind.of("clock_gate", timing, tables[0], branch).enables
+                for _, timing, tables in gates] == [True, False, True]
 
 
 def test_named_table_taken_before_rise(tmp_path):
@@ -258,6 +263,26 @@ def test_gate_line_in_flop_output_fails():
         read_results(PULSE_RUN, 1, 100.0)
 
 
+def test_written_gate_confirms_stored_enable():
+    kind = Kind.of("clock_gate", "setup_rising", "rise_constraint", "written")
+    assert "stored" in kind.required and set(constraint.GATED) <= set(kind.measures)
+    values = read_results(PULSE_RUN + "result 0 stored 1.8\n", 1, 100.0, kind.measures,
+                          kind.required)[0]
+    confirm_run(kind, values, 3.66667e-9, VDD, 0, 1.275e-8)
+    confirm_run(kind, dict(values, stored=VDD * 0.9), 3.66667e-9, VDD, 0, 1.275e-8)
+    with pytest.raises(CheckError, match="did not hold the new value"):
+        confirm_run(kind, dict(values, stored=VDD * 0.9 - 1e-6), 3.66667e-9, VDD, 0, 1.275e-8)
+
+    # a disabling capture stores GATE low, so GCLK stands low in the closed phase
+    disabled = Kind.of("clock_gate", "setup_rising", "fall_constraint", "written")
+    confirm_run(disabled, dict(values, stored=VDD * 0.1), 3.66667e-9, VDD, 0, 1.275e-8)
+    with pytest.raises(CheckError, match="did not hold the new value"):
+        confirm_run(disabled, dict(values, stored=VDD * 0.1 + 1e-6), 3.66667e-9, VDD, 0,
+                    1.275e-8)
+    with pytest.raises(CheckError, match="printed no stored"):
+        read_results(PULSE_RUN, 1, 100.0, kind.measures, kind.required)
+
+
 def test_clock_return_confirmed():
     values = pulse_values()
     confirm_run(ENABLED, values, 3.66667e-9, VDD, 0, 1.275e-8)
@@ -277,7 +302,7 @@ def levels_of(text, pin):
     return [float(v) for v in found[0::2]], [float(v) for v in found[1::2]]
 
 
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
+@pytest.mark.parametrize("branch", constraint.LATCH_BRANCHES)
 def test_deck_returns_the_clock(branch):
     point, cell = gate_point(), cells.load(DLCLKP)
     kind = Kind.of("clock_gate", "setup_rising", "rise_constraint", branch)
@@ -292,7 +317,7 @@ def test_deck_returns_the_clock(branch):
         part = text[text.index(f"* offset run {run}\n"):]
         part = part[:part.index("destroy all")]
         times, levels = levels_of(part, "clk")
-        set_up = [0.0, VDD, VDD, 0.0] if branch == "fresh" else []
+        set_up = [] if branch == "held" else [0.0, VDD, VDD, 0.0]
         assert levels == [0.0, *set_up, 0.0, VDD, VDD, 0.0]
         assert times[-1] - times[-2] == pytest.approx(ramp, abs=1e-18)
         assert times[-3] - times[-4] == pytest.approx(ramp, abs=1e-18)
@@ -321,7 +346,7 @@ def test_flop_deck_has_no_return_edge():
 
 
 @pytest.mark.parametrize("offset", [-0.2e-9, 0.2e-9, 4e-9])
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
+@pytest.mark.parametrize("branch", constraint.LATCH_BRANCHES)
 def test_clock_falls_after_gate_edge(offset, branch):
     kind = Kind.of("clock_gate", "hold_rising", "fall_constraint", branch)
     ramp = 0.5e-9 / 0.6
@@ -338,12 +363,19 @@ def test_clock_falls_after_gate_edge(offset, branch):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.slow
-def test_gate_points_pass(capsys):
+def test_gate_points_judged(capsys):
     assert EXTRACTED.is_dir(), f"{EXTRACTED} is missing; run 'signoff extract' first"
     library = LIBRARY / f"{DLCLKP}.lib"
     assert library.is_file(), f"{library} is missing; build the libraries first"
+
+    # the hold row's worst history is the written one, which its table takes
     assert main(["--corner", f"{CORNER}={LIBRARY}", "--cells-at", f"{CORNER}={DLCLKP}",
                  "--extracted", str(EXTRACTED), "--pending", str(PENDING)]) == 0
     output = capsys.readouterr().out
-    assert output.count("PASS") == 3
+    lines = [line for line in output.splitlines() if line.startswith(DLCLKP)]
+    assert [line.split()[2:4] for line in lines] == [["setup_rising", "rise_constraint"],
+                                                     ["setup_rising", "fall_constraint"],
+                                                     ["hold_rising", "fall_constraint"]]
+    assert all("  PASS  " in line for line in lines)
+    assert "written -157.6 ps (+0 ps)" in lines[2]
     assert "3 passed, 0 left out, 0 failed" in output

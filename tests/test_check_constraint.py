@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import gzip
+import itertools
+import json
 import re
 from pathlib import Path
 
@@ -146,7 +149,7 @@ def test_flop_setup_final_band():
 
 
 def test_latch_hold_band():
-    kind = Kind.of("latch", "hold_falling", "rise_constraint", "fresh")
+    kind = Kind.of("latch", "hold_falling", "rise_constraint", "closed")
     values = read_results(LATCH_HOLD_RUN, 1, 100.0)[0]
     assert passes(kind, values, None, VDD)
     assert passes(kind, dict(values, high=VDD * 0.1), None, VDD)
@@ -187,14 +190,14 @@ KIND_LEVELS = [
 
 @pytest.mark.parametrize("cell_kind, timing_type, table, data_edge, start, output_edge, captured",
                          KIND_LEVELS)
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
 def test_kind_levels_follow_data_edge(cell_kind, timing_type, table, data_edge, start,
-                                      output_edge, captured, branch):
-    kind = Kind.of(cell_kind, timing_type, table, branch)
-    assert (kind.data_edge, kind.start_level, kind.output_edge, kind.captured_level) == \
-        (data_edge, start, output_edge, captured)
-    assert Kind.of(cell_kind, timing_type, history=branch) == \
-        Kind.of(cell_kind, timing_type, "rise_constraint", branch)
+                                      output_edge, captured):
+    for branch in constraint.branches(cell_kind):
+        kind = Kind.of(cell_kind, timing_type, table, branch)
+        assert (kind.data_edge, kind.start_level, kind.output_edge, kind.captured_level) == \
+            (data_edge, start, output_edge, captured)
+        assert Kind.of(cell_kind, timing_type, history=branch) == \
+            Kind.of(cell_kind, timing_type, "rise_constraint", branch)
 
 
 def test_latch_hold_band_data_falling():
@@ -476,20 +479,29 @@ def test_wrong_temperature_fails():
 KINDS = [(DFRTP, "setup_rising"), (DFRTP, "hold_rising"),
          (DLXTP, "setup_falling"), (DLXTP, "hold_falling")]
 
+# each history branch of each kind
+KIND_BRANCHES = [(cell_name, timing_type, branch) for cell_name, timing_type in KINDS
+                 for branch in constraint.branches(cells.load(cell_name).kind)]
+TYPE_BRANCHES = [(cell_kind, timing_type, branch)
+                 for cell_kind, timing_type in [("ff", "setup_rising"), ("ff", "hold_rising"),
+                                                ("latch", "setup_falling"),
+                                                ("latch", "hold_falling")]
+                 for branch in constraint.branches(cell_kind)]
 
-def point_of(folder, cell_name, timing_type, branch="fresh"):
+
+def point_of(folder, cell_name, timing_type, branch=None):
+    """Cell, kind and point of one arc; the branch is the cell's first by default, fresh
+    for a flop and written for a latch."""
     cell = cells.load(cell_name)
     related = [a.related_pin for a in cell.arcs
                if a.pin == cell.data_pin and a.timing_type == timing_type]
     point = read_point(folder / f"{cell_name}.lib", cell_name, timing_type, related[0],
                        cell.outputs, cell.data_pin)
+    branch = branch or constraint.branches(cell.kind)[0]
     return cell, Kind.of(cell.kind, timing_type, point.table, branch), point
 
 
-@pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
-                                                    ("latch", "setup_falling"),
-                                                    ("latch", "hold_falling")])
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
+@pytest.mark.parametrize("cell_kind, timing_type, branch", TYPE_BRANCHES)
 def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type, branch):
     point = setup_point(written_folder)
     kind = Kind.of(cell_kind, timing_type, "rise_constraint", branch)
@@ -516,11 +528,8 @@ def test_timeline_keeps_ramps_apart(written_folder, cell_kind, timing_type, bran
         timeline(kind, ramp, ramp, beyond if kind.setup else -beyond, latest)
 
 
-@pytest.mark.parametrize("cell_kind, timing_type", [("ff", "setup_rising"), ("ff", "hold_rising"),
-                                                    ("latch", "setup_falling"),
-                                                    ("latch", "hold_falling")])
+@pytest.mark.parametrize("cell_kind, timing_type, branch", TYPE_BRANCHES)
 @pytest.mark.parametrize("table", constraint.TABLES)
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
 def test_timeline_data_levels(written_folder, cell_kind, timing_type, table, branch):
     point = setup_point(written_folder)
     kind = Kind.of(cell_kind, timing_type, table, branch)
@@ -528,7 +537,9 @@ def test_timeline_data_levels(written_folder, cell_kind, timing_type, table, bra
     ramp = point.related_slew / 0.6
     probe = timeline(kind, ramp, ramp, point.value, constraint.latest_lead(point, kind))
     levels = [level for _, level in probe.data]
-    if cell_kind == "latch" or branch == "held":
+    if branch == "written":
+        assert levels == [new, new, old, old, new]
+    elif cell_kind == "latch" or branch == "held":
         assert levels == [old, old, new]
     elif timing_type.startswith("hold"):
         assert levels == [old, old, new, new, old, old, new]
@@ -542,12 +553,13 @@ def levels_of(text, pin):
     return [float(v) for v in found[1::2]]
 
 
-# data falls, and the output edge and start level follow
+# data falls, and the output edge and start level follow; the flop's decks are
+# of its fresh branch and the latch's of its written branch
 FALLING = [
     (DFRTP, "setup_rising",  0.0,      [0.0, 0.0, VDD, VDD, 0.0],           "fall", 0.09),
     (DFRTP, "hold_rising",   VDD,      [VDD, VDD, 0.0, 0.0, VDD, VDD, 0.0], "rise", 1.71),
-    (DLXTP, "setup_falling", 0.0,      [VDD, VDD, 0.0],           "fall", 0.09),
-    (DLXTP, "hold_falling",  VDD,      [VDD, VDD, 0.0],           "fall", 0.09),
+    (DLXTP, "setup_falling", 0.0,      [0.0, 0.0, VDD, VDD, 0.0], "fall", 0.09),
+    (DLXTP, "hold_falling",  VDD,      [0.0, 0.0, VDD, VDD, 0.0], "fall", 0.09),
 ]
 
 
@@ -582,7 +594,7 @@ def test_fall_constraint_deck_data_falls(written_folder, tmp_path, cell_name, ti
 
 def test_fall_constraint_deck_source_starts_high(tmp_path):
     fixture_folder(tmp_path)
-    cell, kind, point = point_of(tmp_path, DLXTP, "hold_falling")
+    cell, kind, point = point_of(tmp_path, DLXTP, "hold_falling", "closed")
     ports = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
     text, probes = constraint.deck(point, kind, parse_corner(CORNER), ports, "* netlist",
                                    "models.lib", cell, cell.data_pin)
@@ -595,8 +607,7 @@ def numbered(text):
     return re.sub(r"\b(run|result) \d+\b", r"\1 N", text)
 
 
-@pytest.mark.parametrize("cell_name, timing_type", KINDS)
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
+@pytest.mark.parametrize("cell_name, timing_type, branch", KIND_BRANCHES)
 def test_offset_gives_one_run_text(written_folder, cell_name, timing_type, branch):
     cell, kind, point = point_of(written_folder, cell_name, timing_type, branch)
     corner = parse_corner(CORNER)
@@ -617,8 +628,7 @@ def test_offset_gives_one_run_text(written_folder, cell_name, timing_type, branc
     assert re.search(rf"^tran \S+ {first[0][0].stop:.12g} 0 ", first[1][0], re.M)
 
 
-@pytest.mark.parametrize("cell_name, timing_type", KINDS)
-@pytest.mark.parametrize("branch", constraint.BRANCHES)
+@pytest.mark.parametrize("cell_name, timing_type, branch", KIND_BRANCHES)
 @pytest.mark.parametrize("slews", ["point", "widest"])
 def test_capture_window_after_settle(written_folder, cell_name, timing_type, branch, slews):
     cell, kind, point = point_of(written_folder, cell_name, timing_type, branch)
@@ -679,7 +689,7 @@ def test_missing_folder_fails(tmp_path, capsys):
 
 def lines_of(output):
     """Cell, timing_type and corner of each outcome line."""
-    return [tuple(line.split()[i] for i in (0, 1, 3)) for line in output.splitlines()
+    return [tuple(line.split()[i] for i in (0, 2, 4)) for line in output.splitlines()
             if line.startswith("sky130_fd_sc_hd__")]
 
 
@@ -689,8 +699,9 @@ def test_cells_at_limits_one_corner(tmp_path, capsys):
                  "--cells-at", f"{OTHER}={DLXTP}",
                  "--extracted", str(tmp_path), "--pending", str(PENDING)]) == 1
     output = capsys.readouterr().out
-    expected = [(cell, timing, CORNER) for cell, timing, _ in constraint.CHECKS]
+    expected = [(cell, timing, CORNER) for cell, _, timing, _ in constraint.CHECKS]
     expected += [(DLXTP, "setup_falling", OTHER), (DLXTP, "hold_falling", OTHER)]
+    expected += [(DLXTP, "hold_falling", OTHER), (DLXTP, "setup_falling", OTHER)]
     assert lines_of(output) == expected
     assert f"0 passed, 0 left out, {len(expected)} failed" in output
 
@@ -702,10 +713,11 @@ def test_cells_at_both_corners(tmp_path, capsys):
                  "--extracted", str(tmp_path), "--pending", str(PENDING)]) == 1
     output = capsys.readouterr().out
     flop = [(cell, corner) for corner in (CORNER, OTHER)
-            for cell, _, _ in constraint.CHECKS if cell == DFRTP]
+            for cell, _, _, _ in constraint.CHECKS if cell == DFRTP]
     assert len(flop) == 10
+    fixed = [(DFRTP, OTHER), (DLXTP, OTHER), (DLXTP, OTHER)]
     assert [line[::2] for line in lines_of(output)] == \
-        flop + [(DLXTP, OTHER), (DLXTP, OTHER), (DFRTP, OTHER)]
+        flop + [(DLXTP, OTHER), (DLXTP, OTHER)] + fixed
 
 
 @pytest.mark.parametrize("entries", [
@@ -1404,26 +1416,31 @@ def pulses_before(probe):
 
 @pytest.mark.parametrize("cell_name, timing_type, ports, related_pin", BRANCH_CELLS)
 def test_branches_give_different_decks(cell_name, timing_type, ports, related_pin):
-    fresh_kind, fresh, fresh_probes = branch_deck(cell_name, timing_type, ports, related_pin,
-                                                  "fresh")
-    _, held, held_probes = branch_deck(cell_name, timing_type, ports, related_pin, "held")
-    assert fresh != held
-    assert fresh.startswith(f"* {cell_name} {timing_type} constraint check at {CORNER}, fresh\n")
-    assert held.startswith(f"* {cell_name} {timing_type} constraint check at {CORNER}, held\n")
+    names = constraint.branches(cells.load(cell_name).kind)
+    decks = {name: branch_deck(cell_name, timing_type, ports, related_pin, name)
+             for name in names}
+    texts = [text for _, text, _ in decks.values()]
+    assert len(set(texts)) == len(names)
+    for name, (_, text, _) in decks.items():
+        assert text.startswith(f"* {cell_name} {timing_type} constraint check at {CORNER}, "
+                               f"{name}\n")
 
-    # related pulses before the window
-    flop = fresh_kind.flop
-    assert {pulses_before(p) for p in fresh_probes} == {2 if flop else 1}
-    assert {pulses_before(p) for p in held_probes} == {0}
+    # related pulses before the window, each edge at the fast ramp
+    flop = cells.load(cell_name).kind == "ff"
+    pulsed = {"fresh": 2, "held": 0} if flop else {"written": 1, "closed": 1, "held": 0}
     fast = constraint.FAST_NS * 1e-9 / 0.6
-    first = fresh_probes[0].related
-    assert first[2][0] - first[1][0] == pytest.approx(fast, abs=1e-18)
+    for name, (_, _, probes) in decks.items():
+        assert {pulses_before(p) for p in probes} == {pulsed[name]}
+        if pulsed[name]:
+            first = probes[0].related
+            assert first[2][0] - first[1][0] == pytest.approx(fast, abs=1e-18)
+            assert first[4][0] - first[3][0] == pytest.approx(fast, abs=1e-18)
 
-    # nodeset and opposite-value check of a flop
-    assert ".nodeset" not in fresh
-    assert (".nodeset" in held) is flop
-    assert ("meas tran opposite" in fresh) is flop
-    assert "meas tran opposite" not in held
+    # nodeset, opposite-value and stored-value checks
+    for name, (_, text, _) in decks.items():
+        assert (".nodeset" in text) is (flop and name == "held")
+        assert ("meas tran opposite" in text) is (name == "fresh")
+        assert ("meas tran stored" in text) is (name == "written")
 
 
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
@@ -1503,15 +1520,296 @@ def test_branch_boundaries_printed():
     assert constraint.noted("held", None, value) == "held > +6 ps"
 
 
-def test_setup_hold_cases_are_both_branches():
+def test_setup_hold_cases_are_every_branch():
     for cell_name, timing_type in KINDS + [(DLCLKP, "hold_rising")]:
         cell = cells.load(cell_name)
         arc = constraint.constrained_arc(cell, timing_type)
         point = branch_point(cell_name, timing_type, arc.related_pin)
         found = constraint.cases(cell, arc, point)
-        assert [name for name, _, _ in found] == list(constraint.BRANCHES)
-        assert [kind.history for _, _, kind in found] == list(constraint.BRANCHES)
+        names = constraint.BRANCHES if cell.kind == "ff" else constraint.LATCH_BRANCHES
+        assert [name for name, _, _ in found] == list(names)
+        assert [kind.history for _, _, kind in found] == list(names)
         assert all(side == arc.side for _, side, _ in found)
+
+
+# ----------------------------------------------------------------------------
+# Latch and clock-gate histories
+# ----------------------------------------------------------------------------
+
+SDLCLKP    = "sky130_fd_sc_hd__sdlclkp_4"
+SCAN_PORTS = ["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+FAST       = constraint.FAST_NS * 1e-9 / 0.6
+SETTLE     = constraint.SETTLE_NS * 1e-9
+CLOSED     = constraint.CLOSED_NS * 1e-9
+GAP        = constraint.GAP_NS * 1e-9
+
+# cell, constrained pin, timing_type, ports, related pin, and the related
+# pin's idle (open) level
+LATCH_CELLS = [
+    (DLXTP,   "D",    "setup_falling", LATCH_PORTS, "GATE", 1.0),
+    (DLXTP,   "D",    "hold_falling",  LATCH_PORTS, "GATE", 1.0),
+    (DLCLKP,  "GATE", "setup_rising",  GATE_PORTS,  "CLK",  0.0),
+    (DLCLKP,  "GATE", "hold_rising",   GATE_PORTS,  "CLK",  0.0),
+    (SDLCLKP, "GATE", "setup_rising",  SCAN_PORTS,  "CLK",  0.0),
+    (SDLCLKP, "SCE",  "hold_rising",   SCAN_PORTS,  "CLK",  0.0),
+]
+
+
+def history_deck(cell_name, pin, timing_type, ports, related_pin, branch, table):
+    cell = cells.load(cell_name)
+    point = branch_point(cell_name, timing_type, related_pin, table)
+    kind = Kind.of(cell.kind, timing_type, table, branch)
+    text, probes = constraint.deck(point, kind, parse_corner(CORNER), ports, "* netlist",
+                                   "models.lib", cell, pin, None, branch)
+    return kind, text, probes
+
+
+def run_texts(text, count):
+    """Text of each offset run of a deck."""
+    starts = [text.index(f"* offset run {run}\n") for run in range(count)]
+    return [text[a:b] for a, b in zip(starts, starts[1:] + [len(text)])]
+
+
+def wave_of(text, pin):
+    """(time, level) points of the PWL that a run text alters the source of pin to."""
+    found = re.search(rf"^alter @v_{pin}\[pwl\] = \[ ([^\]]+) \]", text, re.M).group(1).split()
+    return [(float(t), float(v)) for t, v in zip(found[0::2], found[1::2])]
+
+
+def before(wave, watch):
+    return [(t, level) for t, level in wave if t < watch]
+
+
+@pytest.mark.parametrize("cell_name, pin, timing_type, ports, related_pin, idle", LATCH_CELLS)
+@pytest.mark.parametrize("table", constraint.TABLES)
+def test_held_history_has_no_edge(cell_name, pin, timing_type, ports, related_pin, idle, table):
+    kind, text, probes = history_deck(cell_name, pin, timing_type, ports, related_pin,
+                                      "held", table)
+    assert kind.related_levels[0] == idle
+    watch = GAP + SETTLE
+    for run, probe in zip(run_texts(text, len(probes)), probes):
+        assert probe.watch == pytest.approx(watch, abs=1e-18)
+        assert before(wave_of(run, related_pin.lower()), watch) == [(0.0, idle * VDD)]
+        assert before(wave_of(run, pin.lower()), watch) == [(0.0, kind.old_level * VDD)]
+        assert "meas tran stored" not in run and "meas tran opposite" not in run
+
+
+@pytest.mark.parametrize("cell_name, pin, timing_type, ports, related_pin, idle", LATCH_CELLS)
+@pytest.mark.parametrize("table", constraint.TABLES)
+def test_closed_history_keeps_pin_constant(cell_name, pin, timing_type, ports, related_pin,
+                                           idle, table):
+    kind, text, probes = history_deck(cell_name, pin, timing_type, ports, related_pin,
+                                      "closed", table)
+    active = 1.0 - idle
+    opening = GAP + FAST + CLOSED
+    watch = opening + FAST + SETTLE
+    assert re.search(rf"^v_{pin.lower()} {pin.lower()} 0 pwl\(0 {kind.old_level * VDD:g} ",
+                     text, re.M)
+    for run, probe in zip(run_texts(text, len(probes)), probes):
+        assert probe.watch == pytest.approx(watch, abs=1e-15)
+        related = before(wave_of(run, related_pin.lower()), probe.watch)
+        assert [level for _, level in related] == [idle * VDD, idle * VDD, active * VDD,
+                                                   active * VDD, idle * VDD]
+        times = [t for t, _ in related]
+        assert times[1:] == [pytest.approx(t, abs=1e-15)
+                             for t in (GAP, GAP + FAST, opening, opening + FAST)]
+        assert before(wave_of(run, pin.lower()), probe.watch) == [(0.0, kind.old_level * VDD)]
+        assert "meas tran stored" not in run
+
+
+@pytest.mark.parametrize("cell_name, pin, timing_type, ports, related_pin, idle", LATCH_CELLS)
+@pytest.mark.parametrize("table", constraint.TABLES)
+def test_written_history_moves_pin_once(cell_name, pin, timing_type, ports, related_pin, idle,
+                                        table):
+    kind, text, probes = history_deck(cell_name, pin, timing_type, ports, related_pin,
+                                      "written", table)
+    active, old, new = 1.0 - idle, kind.old_level * VDD, kind.new_level * VDD
+    shut = GAP + FAST
+    opening = shut + CLOSED
+    opened = opening + FAST
+
+    # the pin starts at the new level from the operating point
+    assert re.search(rf"^v_{pin.lower()} {pin.lower()} 0 pwl\(0 {new:g} ", text, re.M)
+    assert "stored" in kind.required
+    for run, probe in zip(run_texts(text, len(probes)), probes):
+        related = before(wave_of(run, related_pin.lower()), probe.watch)
+        assert [level for _, level in related] == [idle * VDD, idle * VDD, active * VDD,
+                                                   active * VDD, idle * VDD]
+        assert [t for t, _ in related][1:] == [pytest.approx(t, abs=1e-15)
+                                               for t in (GAP, shut, opening, opened)]
+
+        # one move of the pin, new to old, at the fast ramp
+        data = before(wave_of(run, pin.lower()), probe.watch)
+        assert [level for _, level in data] == [new, new, old]
+        move, moved = data[1][0], data[2][0]
+        assert moved - move == pytest.approx(FAST, abs=1e-15)
+        if kind.gate:
+            # the enable moves once the clock has opened the latch
+            assert move == pytest.approx(opened + constraint.WRITE_NS * 1e-9, abs=1e-15)
+            assert probe.watch == pytest.approx(moved + SETTLE, abs=1e-15)
+        else:
+            # D moves while the latch is closed, and the opening writes it
+            assert move == pytest.approx(shut + SETTLE, abs=1e-15)
+            assert shut < move < moved < opening
+            assert probe.watch == pytest.approx(opened + SETTLE, abs=1e-15)
+
+        # the output is read at the new value before the opening edge and from
+        # the watch time on otherwise
+        assert probe.stored == pytest.approx(opening, abs=1e-15)
+        output = "q" if cell_name == DLXTP else "gclk"
+        assert f"meas tran stored find v({output}) at={probe.stored:.12g}\n" in run
+        assert set(re.findall(r"td=([^ \n$]+)", run)) == {f"{probe.watch:.12g}"}
+        assert set(re.findall(r"from=([^ \n$]+)", run)) <= {f"{probe.watch:.12g}"}
+
+
+@pytest.mark.parametrize("cell_kind, timing_type, history", [
+    ("latch",      "setup_falling", "fresh"),
+    ("latch",      "hold_falling",  "clocked"),
+    ("latch",      "hold_falling",  "Written"),
+    ("latch",      "setup_falling", None),
+    ("clock_gate", "hold_rising",   "fresh"),
+    ("clock_gate", "setup_rising",  "written "),
+    ("ff",         "setup_rising",  "written"),
+    ("ff",         "hold_rising",   "closed"),
+])
+def test_wrong_history_refused(cell_kind, timing_type, history):
+    with pytest.raises(CheckError, match="needs a history branch"):
+        Kind.of(cell_kind, timing_type, "rise_constraint", history)
+
+
+def test_branches_of_unknown_kind_fail():
+    assert constraint.branches("ff") == ("fresh", "held")
+    assert constraint.branches("latch") == constraint.branches("clock_gate") == \
+        ("written", "closed", "held")
+    with pytest.raises(CheckError, match="statetable"):
+        constraint.branches("statetable")
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+@pytest.mark.parametrize("values, worse", [((2, -1, -4), 2), ((-5, -3, -4), -3),
+                                           ((4, STEPS, -STEPS), STEPS), ((None, 0, 1), None)])
+def test_worse_of_three_histories(order, values, worse):
+    names = [constraint.LATCH_BRANCHES[i] for i in order]
+    found = [values[i] for i in order]
+    assert constraint.worse_of(names, found, constraint.LATCH_BRANCHES) == worse
+
+
+@pytest.mark.parametrize("names, found, message", [
+    (["written", "closed"],                  [2, 1],       "not the written and closed and held"),
+    (["written", "held"],                    [2, 1],       "not the written and closed and held"),
+    (["fresh", "held"],                      [2, 1],       "not the written and closed and held"),
+    (["written", "written", "held"],         [2, 1, 0],    "not the written and closed and held"),
+    (["Written", "closed", "held"],          [2, 1, 0],    "not the written and closed and held"),
+    (["written", "closed", "held", "fresh"], [2, 1, 0, 0], "not the written and closed and held"),
+    (["written", "closed", "held"],          [2, 1],       "2 boundaries"),
+    (["written", "closed", "held"],          [2, 1, "0"],  "not a step"),
+])
+def test_missing_or_garbled_history_fails(names, found, message):
+    with pytest.raises(CheckError, match=message):
+        constraint.worse_of(names, found, constraint.LATCH_BRANCHES)
+
+
+def test_latch_histories_not_taken_for_a_flop():
+    with pytest.raises(CheckError, match="not the fresh and held"):
+        constraint.worse_of(list(constraint.LATCH_BRANCHES), [0, 0, 0], constraint.BRANCHES)
+
+
+def test_written_latch_confirms_both_levels():
+    kind = Kind.of("latch", "hold_falling", "rise_constraint", "written")
+    assert (kind.old_level, kind.new_level, kind.data_start) == (0.0, 1.0, 1.0)
+    run = LATCH_HOLD_RUN + "result 0 stored 1.8\n"
+    values = read_results(run, 1, 100.0, kind.measures, kind.required)[0]
+    confirm_run(kind, values, 3.66667e-9, VDD, 0)
+    confirm_run(kind, dict(values, stored=VDD * 0.9), 3.66667e-9, VDD, 0)
+
+    # Q not at the new level before the opening edge, or not at the old one after it
+    with pytest.raises(CheckError, match="did not hold the new value"):
+        confirm_run(kind, dict(values, stored=VDD * 0.9 - 1e-6), 3.66667e-9, VDD, 0)
+    with pytest.raises(CheckError, match="started with the output"):
+        confirm_run(kind, dict(values, start=VDD * 0.1 + 1e-6), 3.66667e-9, VDD, 0)
+
+    # the stored level missing or blank
+    with pytest.raises(CheckError, match="printed no stored"):
+        read_results(LATCH_HOLD_RUN, 1, 100.0, kind.measures, kind.required)
+    with pytest.raises(CheckError, match="did not measure stored"):
+        read_results(LATCH_HOLD_RUN + "result 0 stored \n", 1, 100.0, kind.measures,
+                     kind.required)
+    closed = Kind.of("latch", "hold_falling", "rise_constraint", "closed")
+    with pytest.raises(CheckError, match="unexpected"):
+        read_results(run, 1, 100.0, closed.measures, closed.required)
+
+
+# decks of every flop case, pinned: a flop's decks do not change with the
+# histories of a latch or clock gate; corner, timing_type, table, and the
+# related and constrained slews and the value in ns
+FLOP_DECKS = [
+    (CORNER, "setup_rising",    "rise_constraint", 0.5,   0.5,  0.1),
+    (CORNER, "setup_rising",    "fall_constraint", 0.01,  1.5,  0.2),
+    (CORNER, "hold_rising",     "rise_constraint", 1.5,   0.01, -0.05),
+    (OTHER,  "hold_rising",     "fall_constraint", 0.052, 4.1,  -1.127),
+    (CORNER, "recovery_rising", "rise_constraint", 0.5,   0.5,  -0.2),
+    (CORNER, "removal_rising",  "rise_constraint", 0.5,   0.5,  0.4),
+    (CORNER, "min_pulse_width", "fall_constraint", 0.01,  0.01, 0.22),
+]
+
+
+# tests/cases/constraint_flop_decks.json.gz holds these decks as flop_decks() wrote
+# them with the check of commit 15c3ad4, gzipped JSON keyed as below
+def flop_decks():
+    cell = cells.load(DFRTP)
+    found = {}
+    for corner_name, timing_type, table, related, constrained, value in FLOP_DECKS:
+        arc = constraint.constrained_arc(cell, timing_type)
+        point = Point(cell=DFRTP, timing_type=timing_type, related_pin=arc.related_pin,
+                      related_slew=related * 1e-9, data_slew=constrained * 1e-9,
+                      value=value * 1e-9, degrade=0.10, load=0.0005e-12, table=table)
+        data_pin = cell.data_pin if arc.is_pulse else arc.pin
+        for case, side, kind in constraint.cases(cell, arc, point):
+            text, _ = constraint.deck(point, kind, parse_corner(corner_name), FLOP_PORTS,
+                                      FLOP_NETLIST, "models.lib", cell, data_pin, side, case)
+            found[f"{corner_name} {timing_type} {table} {case}"] = text
+    return found
+
+
+def test_flop_decks_unchanged():
+    pinned = json.loads(gzip.decompress((CASES / "constraint_flop_decks.json.gz").read_bytes()))
+    found = flop_decks()
+    assert len(pinned) == 14 and sorted(found) == sorted(pinned)
+    for name, text in pinned.items():
+        lines = zip(found[name].splitlines(), text.splitlines())
+        first = next(((i, a, b) for i, (a, b) in enumerate(lines) if a != b), None)
+        assert found[name] == text, f"{name}: line {first}"
+
+
+def test_scan_gate_rows_name_their_pin():
+    rows = [(pin, timing, tables) for cell, pin, timing, tables in constraint.CHECKS
+            if cell == SDLCLKP]
+    assert rows == [("GATE", "setup_rising", constraint.TABLES),
+                    ("GATE", "setup_rising", ("fall_constraint",)),
+                    ("GATE", "hold_rising",  ("fall_constraint",)),
+                    ("SCE",  "setup_rising", ("rise_constraint",)),
+                    ("SCE",  "hold_rising",  ("fall_constraint",))]
+    cell = cells.load(SDLCLKP)
+    for pin, timing_type, other in (("GATE", "setup_rising", "SCE"),
+                                    ("SCE", "hold_rising", "GATE")):
+        arc = constraint.constrained_arc(cell, timing_type, pin)
+        assert (arc.pin, arc.related_pin, arc.side) == (pin, "CLK", {other: 0})
+        point = branch_point(SDLCLKP, timing_type, "CLK")
+        found = constraint.cases(cell, arc, point)
+        assert [(name, side) for name, side, _ in found] == \
+            [(name, {other: 0}) for name in constraint.LATCH_BRANCHES]
+    assert constraint.constrained_arc(cell, "setup_rising").pin == "GATE"
+    with pytest.raises(CheckError, match="0 setup_rising arcs on CLK"):
+        constraint.constrained_arc(cell, "setup_rising", "CLK")
+
+
+def test_scan_enable_deck_holds_gate_low():
+    kind, text, probes = history_deck(SDLCLKP, "SCE", "setup_rising", SCAN_PORTS, "CLK",
+                                      "written", "rise_constraint")
+    assert re.search(r"^v_gate gate 0 0$", text, re.M)
+    assert re.search(r"^v_sce sce 0 pwl\(0 1.8 ", text, re.M)
+    assert text.count("alter @v_sce[pwl]") == len(probes)
+    assert "alter @v_gate[" not in text
 
 
 def test_held_nodeset_names_subckt_nodes():
@@ -1555,7 +1853,7 @@ def fixed_point(folder, at=(0.052, 4.1)):
 
 
 def test_fixed_point_interpolated_as_opensta():
-    assert (OTHER, DFRTP, "hold_rising", "fall_constraint", 0.052, 4.1) in constraint.FIXED
+    assert (OTHER, DFRTP, "D", "hold_rising", "fall_constraint", 0.052, 4.1) in constraint.FIXED
     point = fixed_point(SS_LIBRARY)
     text = (SS_LIBRARY / f"{DFRTP}.lib").read_text()
     start, _ = group_of(text, "hold_rising")
@@ -1572,6 +1870,38 @@ def test_fixed_point_interpolated_as_opensta():
     # on a grid point the interpolation gives the grid value
     grid = fixed_point(SS_LIBRARY, (index_1[3], index_2[5]))
     assert grid.value == pytest.approx(rows[3][5] * 1e-9, rel=1e-12)
+
+
+# latch and clock-gate points at ss_125C_1v60: cell, pin, timing_type, table,
+# related and constrained slews in ns
+LATCH_FIXED = [
+    (DLXTP,  "D",    "hold_falling",  "rise_constraint", 4.6,  4.7),
+    (DLXTP,  "D",    "setup_falling", "fall_constraint", 0.05, 0.13),
+    (DLCLKP, "GATE", "hold_rising",   "fall_constraint", 4.6,  4.7),
+]
+
+
+@pytest.mark.parametrize("cell_name, pin, timing_type, table, related, constrained",
+                         LATCH_FIXED)
+def test_latch_fixed_points_interpolated(cell_name, pin, timing_type, table, related,
+                                         constrained):
+    assert (OTHER, cell_name, pin, timing_type, table, related, constrained) in constraint.FIXED
+    cell = cells.load(cell_name)
+    arc = constraint.constrained_arc(cell, timing_type, pin)
+    path = SS_LIBRARY / f"{cell_name}.lib"
+    point = read_point(path, cell_name, timing_type, arc.related_pin, cell.outputs, pin,
+                       (table,), (related, constrained))
+    text = path.read_text()
+    start, _ = group_of(text, timing_type)
+    found = text[text.index(f"{table} (", start):]
+    index_1, index_2 = numbers(found, "index_1"), numbers(found, "index_2")
+    rows = [[float(v) for v in row.split(",")]
+            for row in re.findall(r'"([-0-9., ]+)"', found[found.index("values"):])]
+    expected = Table(index_1, index_2, rows[:len(index_1)]).at(related, constrained)
+    assert point.value == pytest.approx(expected * 1e-9, rel=1e-12)
+    assert point.table == table
+    assert [name for name, _, _ in constraint.cases(cell, arc, point)] == \
+        list(constraint.LATCH_BRANCHES)
 
 
 def test_fixed_point_needs_related_axis_first(tmp_path):

@@ -171,10 +171,14 @@ def test_states_stand_before_their_tables_and_read_back(tmp_path, header):
     assert char.committed_states(path, CELL) == {
         ("Q", "D",    "combinational", "delay"):           [{"GATE": 1}],
         ("Q", "GATE", "rising_edge",   "delay"):           [{}],
-        ("D", "GATE", "setup_falling", "rise_constraint"): [{}],
-        ("D", "GATE", "setup_falling", "fall_constraint"): [{}],
-        ("D", "GATE", "hold_falling",  "rise_constraint"): [{}],
-        ("D", "GATE", "hold_falling",  "fall_constraint"): [{}]}
+        ("D", "GATE", "setup_falling", "rise_constraint"): HISTORIES,
+        ("D", "GATE", "setup_falling", "fall_constraint"): HISTORIES,
+        ("D", "GATE", "hold_falling",  "rise_constraint"): HISTORIES,
+        ("D", "GATE", "hold_falling",  "fall_constraint"): HISTORIES}
+
+
+# a latch's setup and hold histories, last first as with_states writes them
+HISTORIES = [{"history": "held"}, {"history": "closed"}, {"history": "written"}]
 
 
 def test_results_without_states_write_no_states_comment(header):

@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 ARC  = "D:GATE:setup_falling"
 
-# simulated and cached transients of the build with one Newton step, measured
-ONE_STEP_COUNTS = (0, 57)
+# simulated and cached transients of the build with one Newton step, measured;
+# the latch table is searched in its three histories at its four points
+ONE_STEP_COUNTS = (0, 213)
 
 # one constraint table on two slews an axis at tt_100C_1v80, in a copy of the
 # package whose sources the test changes

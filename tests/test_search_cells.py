@@ -14,10 +14,11 @@ SDLCLKP = "sky130_fd_sc_hd__sdlclkp_4"
 EDFXTP  = "sky130_fd_sc_hd__edfxtp_1"
 SDFXTP  = "sky130_fd_sc_hd__sdfxtp_1"
 POINT   = (0.01, 0.01)
+HELD    = {"history": "held"}    # the clock gate from its operating point
 
 # probes and references of one cold search at POINT, measured with this code
 COUNTS = {
-    (DLCLKP, "GATE:CLK:hold_rising", False, None):               (17, 2),
+    (DLCLKP, "GATE:CLK:hold_rising", False, (("history", "held"),)): (17, 2),
     (EDFXTP, "DE:CLK:hold_rising", True, (("D", 1), ("IQ", 0))): (17, 0),
     (SDFXTP, "SCE:CLK:setup_rising", True, (("D", 0), ("SCD", 1))): (13, 2),
 }
@@ -41,12 +42,12 @@ def search(cell, arc, rises, state):
 
 @pytest.mark.slow
 def test_gate_falling_just_before_the_latch_closes_cuts_the_pulse_and_fails(gate):
-    value, log, count = search(gate, "GATE:CLK:hold_rising", False, None)
+    value, log, count = search(gate, "GATE:CLK:hold_rising", False, HELD)
     assert (log["probes"], log["references"]) == COUNTS[(DLCLKP, "GATE:CLK:hold_rising",
-                                                         False, None)]
+                                                         False, (("history", "held"),))]
     rise_limit, fall_limit = (t * (1 + gate.push_out) for t in log["t0"])
     point = ConstraintBench(gate.bench, gate.cell.arc("GATE:CLK:hold_rising"), *POINT, False,
-                            gate.load, gate.push_out, gate.limits)
+                            gate.load, gate.push_out, gate.limits, HELD)
 
     # 5 ps earlier GCLK still rises in time, then falls while CLK is high
     cut = point.measure(value - 0.005)

@@ -41,8 +41,8 @@ HOLD_POINT = (0.01, 0.2)
 SIX = [
     (DFRTP,  "D:CLK:setup_rising",          True,  None,                              (5.0, 5.0)),
     (DFRTP,  "D:CLK:hold_rising",           False, None,                              (0.01, 0.01)),
-    (DLXTP,  "D:GATE:setup_falling",        True,  None,                              (5.0, 5.0)),
-    (DLCLKP, "GATE:CLK:hold_rising",        False, None,                              (0.01, 0.01)),
+    (DLXTP,  "D:GATE:setup_falling",        True,  {"history": "held"},               (5.0, 5.0)),
+    (DLCLKP, "GATE:CLK:hold_rising",        False, {"history": "held"},               (0.01, 0.01)),
     (DFRTP,  "RESET_B:CLK:recovery_rising", True,  {"D": 1, "history": "clocked"},    (0.01, 0.01)),
     (DFRTP,  "RESET_B:CLK:removal_rising",  True,  {"D": 1, "history": "held"},       (5.0, 5.0)),
 ]

@@ -20,8 +20,10 @@ TABLE_NAMES      = ("cell_rise", "cell_fall", "rise_transition", "fall_transitio
                     "rise_constraint", "fall_constraint")
 KINDS            = {"ff": "ff", "latch": "latch", "clock_gate": "statetable"}
 DATA             = "data"     # side level of the pin a delay bench toggles
-HISTORY          = "history"  # side key of how a flop's forced state was reached
-HISTORIES        = ("clocked", "held")
+HISTORY          = "history"  # side key of how the stored state was reached
+HISTORIES        = ("clocked", "held")              # a flop's forced state
+LATCH_HISTORIES  = ("written", "closed", "held")    # a latch's or clock gate's stored value
+LATCHED_TYPES    = ("setup", "hold")                # tables of a latch taken in every history
 
 
 class CellError(ValueError):
@@ -162,6 +164,11 @@ def load(name, folder=None):
                     source=path, gating=data.get("clock_gating_integrated_cell", ""))
         if kind == "clock_gate" and not cell.gating:
             raise CellError(f"{path}: a clock gate needs clock_gating_integrated_cell")
+        if kind in ("latch", "clock_gate"):
+            for arc in arcs:
+                if arc.timing_type.startswith(LATCHED_TYPES):
+                    arc.sides = [{**state, HISTORY: history} for state in arc.states
+                                 for history in LATCH_HISTORIES]
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     except TypeError as error:

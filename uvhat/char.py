@@ -237,7 +237,15 @@ def planned(job, cell, limits, plan=None):
     each = sum(search_count(bracket, plan) for _, bracket in table.searches) + \
         2 * len(table.references)
     chosen = len(table.corners) * states * (plan["cold_probes"] + 2 * table.referenced)
+    if latched(cell, cell.arc(job.arc)):
+        # every further history: its references and one check at each point
+        return chosen + each + (states - 1) * checked(table)
     return chosen + states * each
+
+
+def checked(table):
+    """Transients of a further swept state that passes at each point's value."""
+    return len(table.searches) + 2 * len(table.references)
 
 
 def pulse_count(job, cell, plan):
@@ -337,6 +345,13 @@ def windows(job, cell, limits, plan=None):
     for point in table.references:
         each += referenced(point)
     found = each * state_count(job, cell)
+    if latched(cell, arc):
+        found = list(each)
+        for state in (job.states or arc.states)[1:]:
+            for point, _ in table.searches:
+                found.append(bench_at(*point, state).timeline(0.0).stop)
+            for point in table.references:
+                found += referenced(point, state)
     for state in arc.states if table.corners else []:
         for point in table.corners:
             found += searched(point, "cold", state)
@@ -630,6 +645,12 @@ def _delay_evaluator(job, bench, cell):
     return evaluate, {"state": swept[0], "states": {DELAY_KEY: swept}}
 
 
+def latched(cell, arc):
+    """A latch's or clock gate's setup or hold arc, each of whose histories is swept."""
+    return cell.kind in ("latch", "clock_gate") and \
+        arc.timing_type.startswith(cells_module.LATCHED_TYPES)
+
+
 def arc_states(arc):
     return arc.states
 
@@ -708,7 +729,7 @@ def _constraint_evaluator(job, bench, cell, config, header):
     if job.states is None and len(states) > 1:
         corners = [(x1, x2) for x1 in (min(job.index_1), max(job.index_1))
                    for x2 in (min(job.index_2), max(job.index_2))]
-        table.choose(corners, SIDE_PS * 1e-3)
+        table.choose(corners, SIDE_PS * 1e-3, every=latched(cell, arc))
 
     def counted():
         for kind, count in table.counts.items():

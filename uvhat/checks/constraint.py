@@ -31,30 +31,43 @@ SETTINGS = Path(__file__).resolve().parent.parent / "settings.toml"
 
 TABLES = ("rise_constraint", "fall_constraint")
 
-# cell, timing_type and the tables tried in order; the clock gate's hold is
-# checked on its fall_constraint, where a late GATE fall can cut GCLK short,
-# and the flop's min_pulse_width on its clock's low pulse
+# cell, constrained pin, timing_type and the tables tried in order; a clock
+# gate's hold is checked on its fall_constraint, where a late enable fall can
+# cut GCLK short, and the flop's min_pulse_width on its clock's low pulse
 CHECKS = (
-    ("sky130_fd_sc_hd__dfrtp_4",  "setup_rising",    TABLES),
-    ("sky130_fd_sc_hd__dfrtp_4",  "hold_rising",     TABLES),
-    ("sky130_fd_sc_hd__dfrtp_4",  "recovery_rising", ("rise_constraint",)),
-    ("sky130_fd_sc_hd__dfrtp_4",  "removal_rising",  ("rise_constraint",)),
-    ("sky130_fd_sc_hd__dfrtp_4",  "min_pulse_width", ("fall_constraint",)),
-    ("sky130_fd_sc_hd__dlxtp_1",  "setup_falling",   TABLES),
-    ("sky130_fd_sc_hd__dlxtp_1",  "hold_falling",    TABLES),
-    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",    TABLES),
-    ("sky130_fd_sc_hd__dlclkp_1", "setup_rising",    ("fall_constraint",)),
-    ("sky130_fd_sc_hd__dlclkp_1", "hold_rising",     ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dfrtp_4",   "D",       "setup_rising",    TABLES),
+    ("sky130_fd_sc_hd__dfrtp_4",   "D",       "hold_rising",     TABLES),
+    ("sky130_fd_sc_hd__dfrtp_4",   "RESET_B", "recovery_rising", ("rise_constraint",)),
+    ("sky130_fd_sc_hd__dfrtp_4",   "RESET_B", "removal_rising",  ("rise_constraint",)),
+    ("sky130_fd_sc_hd__dfrtp_4",   "CLK",     "min_pulse_width", ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dlxtp_1",   "D",       "setup_falling",   TABLES),
+    ("sky130_fd_sc_hd__dlxtp_1",   "D",       "hold_falling",    TABLES),
+    ("sky130_fd_sc_hd__dlclkp_1",  "GATE",    "setup_rising",    TABLES),
+    ("sky130_fd_sc_hd__dlclkp_1",  "GATE",    "setup_rising",    ("fall_constraint",)),
+    ("sky130_fd_sc_hd__dlclkp_1",  "GATE",    "hold_rising",     ("fall_constraint",)),
+    ("sky130_fd_sc_hd__sdlclkp_4", "GATE",    "setup_rising",    TABLES),
+    ("sky130_fd_sc_hd__sdlclkp_4", "GATE",    "setup_rising",    ("fall_constraint",)),
+    ("sky130_fd_sc_hd__sdlclkp_4", "GATE",    "hold_rising",     ("fall_constraint",)),
+    ("sky130_fd_sc_hd__sdlclkp_4", "SCE",     "setup_rising",    ("rise_constraint",)),
+    ("sky130_fd_sc_hd__sdlclkp_4", "SCE",     "hold_rising",     ("fall_constraint",)),
 )
 
-# points checked beside the middle one: corner, cell, timing_type, table, and
-# the related and constrained slews in ns, interpolated in the table
+# points checked beside the middle one: corner, cell, constrained pin,
+# timing_type, table, and the related and constrained slews in ns,
+# interpolated in the table
+SS = "ss_125C_1v60"
 FIXED = (
-    ("ss_125C_1v60", "sky130_fd_sc_hd__dfrtp_4", "hold_rising", "fall_constraint", 0.052, 4.1),
+    (SS, "sky130_fd_sc_hd__dfrtp_4",  "D",    "hold_rising",   "fall_constraint", 0.052, 4.1),
+    (SS, "sky130_fd_sc_hd__dlxtp_1",  "D",    "hold_falling",  "rise_constraint", 4.6,   4.7),
+    (SS, "sky130_fd_sc_hd__dlxtp_1",  "D",    "setup_falling", "fall_constraint", 0.05,  0.13),
+    (SS, "sky130_fd_sc_hd__dlclkp_1", "GATE", "hold_rising",   "fall_constraint", 4.6,   4.7),
 )
 
-# history branches of a setup or hold point
-BRANCHES = ("fresh", "held")
+# history branches of a setup or hold point: a flop's, and a latch's or
+# clock gate's
+BRANCHES       = ("fresh", "held")
+LATCH_BRANCHES = ("written", "closed", "held")
+CELL_WORDS     = {"ff": "flop", "latch": "latch", "clock_gate": "clock gate"}
 
 # Set these slave nodes with .nodeset in a flop's held branch. They are read
 # from the extracted subckt: a_1108_47 joins the slave's transmission gate
@@ -85,6 +98,8 @@ RUN_LIMIT_S = 300
 SPARE_NS    = 2.0
 NARROW_PS   = 0.001
 FAST_NS     = 0.05
+CLOSED_NS   = 5.0
+WRITE_NS    = 0.3
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LOAD_AXIS    = "total_output_net_capacitance"
@@ -96,6 +111,7 @@ MEASURES = ("skew", "edge_q", "data_q", "settle", "late_high", "late_low",
 REQUIRED = ("skew", "high", "low", "start", "final")
 GATED    = ("clock_fall", "top", "pulse_low", "out_fall")
 OPPOSITE = ("opposite",)
+STORED   = ("stored",)
 RESULT   = re.compile(r"result\s+(\d+)\s+(\w+)(?:[ \t]+(\S+))?\s*")
 TEMP     = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
@@ -156,9 +172,10 @@ class Kind:
                 raise CheckError(f"{timing_type} needs the data level 1, which the flop "
                                  f"captures, not {level!r}")
         else:
-            if history not in BRANCHES:
-                raise CheckError(f"{timing_type} needs a history branch, "
-                                 f"{' or '.join(BRANCHES)}, not {history!r}")
+            names, cell = branches(cell_kind), CELL_WORDS[cell_kind]
+            if history not in names:
+                raise CheckError(f"{timing_type} of a {cell} needs a history branch, "
+                                 f"{', '.join(names[:-1])} or {names[-1]}, not {history!r}")
             if level is not None:
                 raise CheckError(f"{timing_type} takes no data level")
         return cls(cell_kind == "ff", match.group(1) in ("setup", "recovery"),
@@ -256,8 +273,14 @@ class Kind:
 
     @property
     def fresh(self):
-        """A branch whose stored value is written by the cell's own active edge."""
+        """A flop branch whose stored value is written by the cell's own active edge."""
         return self.branch and self.history == "fresh"
+
+    @property
+    def written(self):
+        """A latch or clock-gate branch whose stored value is written through the opened
+        latch after the other value was held."""
+        return self.branch and self.history == "written"
 
     @property
     def opposite_first(self):
@@ -272,6 +295,8 @@ class Kind:
     @property
     def data_start(self):
         """Level of the constrained pin at time 0."""
+        if self.written:
+            return self.new_level
         return 1.0 - self.start_level if self.opposite_first else self.old_level
 
     @property
@@ -286,20 +311,32 @@ class Kind:
         return ("rise", "fall") if self.rising else ("fall", "rise")
 
     @property
+    def history_measures(self):
+        """Measures of the history before the window, every one required."""
+        return OPPOSITE if self.opposite_first else STORED if self.written else ()
+
+    @property
     def measures(self):
         if self.pulse:
             return WIDTH_MEASURES
         if self.gate:
-            return MEASURES + GATED
-        return MEASURES + OPPOSITE if self.opposite_first else MEASURES
+            return MEASURES + GATED + self.history_measures
+        return MEASURES + self.history_measures
 
     @property
     def required(self):
         if self.pulse:
             return WIDTH_REQUIRED
         if self.gate:
-            return REQUIRED + ("clock_fall",)
-        return REQUIRED + OPPOSITE if self.opposite_first else REQUIRED
+            return REQUIRED + ("clock_fall",) + self.history_measures
+        return REQUIRED + self.history_measures
+
+
+def branches(cell_kind):
+    """History branches of a setup or hold point of one cell kind."""
+    if cell_kind not in ("ff", "latch", "clock_gate"):
+        raise CheckError(f"cell kind {cell_kind!r} is not ff, latch or clock_gate")
+    return BRANCHES if cell_kind == "ff" else LATCH_BRANCHES
 
 
 # ----------------------------------------------------------------------------
@@ -533,6 +570,7 @@ class Probe:
     stop:     float
     fall:     float = None
     opposite: float = None
+    stored:   float = None
 
 
 def clear_state(kind, related_ramp):
@@ -563,11 +601,35 @@ def related_pulse(related, t, idle, active):
     return t + 2 * fast + high
 
 
+def latch_state(kind, related, data, t):
+    """Closed phase of a latch or clock gate from t, in its closed or written history;
+    returns the watch time and the time at which the stored new value is read."""
+    settle, fast = SETTLE_NS * 1e-9, FAST_NS * 1e-9 / 0.6
+    idle, active = kind.related_levels
+
+    # closed phase
+    related += [(t, idle), (t + fast, active)]
+    shut = t + fast
+    opening = shut + CLOSED_NS * 1e-9
+    related += [(opening, active), (opening + fast, idle)]
+    opened = opening + fast
+    if not kind.written:
+        return opened + settle, None
+
+    # old value: a latch's D moves while it is closed, a clock gate's enable
+    # once the clock has fallen
+    start = opened + WRITE_NS * 1e-9 if kind.gate else shut + settle
+    data += [(start, kind.new_level), (start + fast, kind.old_level)]
+    watch = start + fast + settle if kind.gate else opened + settle
+    return watch, opening
+
+
 def state(kind, related_ramp):
     """State-setting waveforms of every run, as (time, fraction of vdd), the watch time,
-    and the time at which a fresh flop's output is read at the opposite value."""
+    the time at which a fresh flop's output is read at the opposite value, and the time
+    at which a written latch's or clock gate's output is read at the new value."""
     if kind.clear:
-        return *clear_state(kind, related_ramp), None
+        return *clear_state(kind, related_ramp), None, None
     settle, fast = SETTLE_NS * 1e-9, FAST_NS * 1e-9 / 0.6
     idle, active = kind.related_levels
     related = [(0.0, idle)]
@@ -575,8 +637,13 @@ def state(kind, related_ramp):
     t = GAP_NS * 1e-9
 
     # held: the levels of the operating point, no edge
-    if not kind.fresh:
-        return related, data, t + settle, None
+    if kind.history == "held":
+        return related, data, t + settle, None, None
+
+    # closed or written: a latch's or clock gate's closed phase
+    if not kind.flop:
+        watch, stored = latch_state(kind, related, data, t)
+        return related, data, watch, None, stored
 
     # opposite value
     opposite = None
@@ -595,7 +662,7 @@ def state(kind, related_ramp):
         data += [(t, kind.start_level), (t + fast, kind.old_level)]
         t += fast
 
-    return related, data, t + settle, opposite
+    return related, data, t + settle, opposite, None
 
 
 def lead_of(kind, offset):
@@ -612,7 +679,7 @@ def latest_lead(point, kind):
 def timeline(kind, related_ramp, data_ramp, offset, latest=None):
     """Waveforms and stop time of one offset, from the point and that offset alone; latest
     is the point's latest_lead, which a recovery or removal run does not take."""
-    related, data, watch, opposite = state(kind, related_ramp)
+    related, data, watch, opposite, stored = state(kind, related_ramp)
     idle, active = kind.related_levels
     lead = lead_of(kind, offset)
     if kind.clear:
@@ -639,7 +706,7 @@ def timeline(kind, related_ramp, data_ramp, offset, latest=None):
         related = related + [(start, active), (start + related_ramp, idle)]
         fall = start + related_ramp / 2
         last = start + related_ramp
-    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9, fall, opposite)
+    return Probe(offset, related, data, watch, last + TAIL_NS * 1e-9, fall, opposite, stored)
 
 
 def pulse_timeline(kind, ramp, width):
@@ -737,6 +804,7 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
     run      = Template((DECKS / "constraint_run.sp").read_text())
     pulse    = Template((DECKS / "constraint_gate.sp").read_text())
     opposite = Template((DECKS / "constraint_fresh.sp").read_text())
+    written  = Template((DECKS / "constraint_written.sp").read_text())
     latest = latest_lead(point, kind) if kind.branch else None
     probes = [timeline(kind, point.related_slew / 0.6, point.data_slew / 0.6, offset, latest)
               for offset in offsets]
@@ -754,6 +822,12 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
         return opposite.substitute(run=i, output=outputs[0].lower(),
                                    opposite=f"{probe.opposite:.12g}")
 
+    def written_text(i, probe):
+        if not kind.written:
+            return ""
+        return written.substitute(run=i, output=outputs[0].lower(),
+                                  stored=f"{probe.stored:.12g}")
+
     texts = [run.substitute(
         **run_fields(i, probe, data_pin, outputs[0], vdd, max_step, settled),
         related      = point.related_pin.lower(),
@@ -762,6 +836,7 @@ def runs(point, kind, corner, cell, offsets, data_pin="D"):
         data_edge    = kind.data_edge,
         output_edge  = kind.output_edge,
         opposite     = opposite_text(i, probe),
+        written      = written_text(i, probe),
         pulse        = pulse_text(i, probe)) for i, probe in enumerate(probes)]
     return probes, texts
 
@@ -1025,6 +1100,11 @@ def confirm_run(kind, values, offset, vdd, run, fall=None):
         raise CheckError(f"run {run} did not clock in the opposite value first: the output "
                          f"was at {values['opposite']:.4g} V after the first clock edge, "
                          f"expected {opposite:.4g} V")
+    stored = kind.new_level * vdd
+    if kind.written and not near(values["stored"], stored, vdd):
+        raise CheckError(f"run {run} did not hold the new value before the latch opened: "
+                         f"the output was at {values['stored']:.4g} V before the opening "
+                         f"edge, expected {stored:.4g} V")
 
 
 def reference_limit(kind, reference, degrade):
@@ -1123,6 +1203,7 @@ class Outcome:
     cell:       str
     timing:     str
     corner:     str
+    pin:        str = ""
     table:      str = ""
     point:      str = ""
     value:      float = None
@@ -1141,18 +1222,21 @@ class Outcome:
             verdict = self.reason
         elif self.reason:
             verdict += f"  {self.reason}"
-        return (f"{self.cell:<26} {self.timing:<15} {self.table or '-':<16} {self.corner:<13} "
-                f"{self.point or '-':<20} {value} {found} {difference}  {verdict}")
+        return (f"{self.cell:<26} {self.pin or '-':<7} {self.timing:<15} {self.table or '-':<16} "
+                f"{self.corner:<13} {self.point or '-':<20} {value} {found} {difference}  "
+                f"{verdict}")
 
 
-HEADING = (f"{'cell':<26} {'timing_type':<15} {'table':<16} {'corner':<13} "
+HEADING = (f"{'cell':<26} {'pin':<7} {'timing_type':<15} {'table':<16} {'corner':<13} "
            f"{'point (ns)':<20} {'value ns':>9} {'bound ns':>9} {'ps':>6}  result")
 
 
-def constrained_arc(cell, timing_type):
-    """Arc a check reads: on the data pin for setup and hold, on the clear pin for
-    recovery and removal, on the clock for a pulse width."""
-    if timing_type == PULSE_TYPE:
+def constrained_arc(cell, timing_type, pin=None):
+    """Arc a check reads: on the given pin, else on the data pin for setup and hold, on
+    the clear pin for recovery and removal, on the clock for a pulse width."""
+    if pin is not None:
+        pins = [pin]
+    elif timing_type == PULSE_TYPE:
         pins = [p for p in cell.inputs if cell.pins[p].get("clock")]
     elif timing_type.startswith(("recovery", "removal")):
         clear = cell.group.get("clear", "") if cell.kind == "ff" else ""
@@ -1173,7 +1257,7 @@ def cases(cell, arc, point):
     if not (arc.is_pulse or arc.timing_type.startswith(("recovery", "removal"))):
         return [(branch, dict(arc.side), Kind.of(cell.kind, point.timing_type, point.table,
                                                  branch))
-                for branch in BRANCHES]
+                for branch in branches(cell.kind)]
     if arc.is_pulse:
         edge = "clocked_on" if cell.kind == "ff" else "enable"
         if cell.group.get(edge) != arc.pin:
@@ -1234,14 +1318,16 @@ def judge(outcome, found, notes=""):
 
 
 def check(cell_name, timing_type, corner_name, folder, extracted, models, run_folder,
-          pending=frozenset(), pending_name=PENDING, tables=TABLES, at=None):
+          pending=frozenset(), pending_name=PENDING, tables=TABLES, at=None, pin=None):
     """One arc at one corner, at the middle grid point or at the slews at in ns; pending
-    holds the keys of the pending list named pending_name."""
-    outcome = Outcome(cell_name, timing_type, corner_name)
+    holds the keys of the pending list named pending_name; pin is the constrained pin,
+    by default the one constrained_arc takes for the timing_type."""
+    outcome = Outcome(cell_name, timing_type, corner_name, pin or "")
     try:
         corner = parse_corner(corner_name)
         cell = cells.load(cell_name)
-        arc = constrained_arc(cell, timing_type)
+        arc = constrained_arc(cell, timing_type, pin)
+        outcome.pin = arc.pin
 
         # table, or both left out on the pending list
         try:
@@ -1264,7 +1350,7 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
         # one deck per history or data level; the table is the largest of them
         ports, netlist = read_netlist(Path(extracted) / f"{cell_name}.spice", cell_name)
         data_pin = cell.data_pin if arc.is_pulse else arc.pin
-        name = f"{corner_name}_{cell_name}_{timing_type}_{point.table}"
+        name = f"{corner_name}_{cell_name}_{arc.pin}_{timing_type}_{point.table}"
         if at is not None:
             name += "_at_" + "_".join(f"{slew:g}" for slew in at)
         found = []
@@ -1274,7 +1360,7 @@ def check(cell_name, timing_type, corner_name, folder, extracted, models, run_fo
                                    side, case, deck_folder))
         names = [case for case, _, _ in decks]
         clear = arc.timing_type.startswith(("recovery", "removal"))
-        expected = () if arc.is_pulse else HISTORIES if clear else BRANCHES
+        expected = () if arc.is_pulse else HISTORIES if clear else branches(cell.kind)
         notes = ", ".join(noted(case, k, point.value) for case, k in zip(names, found))
         judge(outcome, worse_of(names, found, expected), notes)
     except Exception as error:
@@ -1304,7 +1390,7 @@ def arguments(argv):
 
 def chosen_cells(entries, names):
     """Cells of each corner named by --cells-at, from entries NAME=CELL,CELL."""
-    known = list(dict.fromkeys(cell for cell, _, _ in CHECKS))
+    known = list(dict.fromkeys(cell for cell, _, _, _ in CHECKS))
     chosen = {}
     for entry in entries:
         name, separator, listed = entry.partition("=")
@@ -1355,18 +1441,18 @@ def main(argv) -> int:
     jobs = []
     for name, folder in corners:
         picked = chosen.get(name)
-        jobs += [(cell, timing, name, folder, tables, None) for cell, timing, tables in CHECKS
-                 if picked is None or cell in picked]
-        jobs += [(cell, timing, name, folder, (table,), (related, constrained))
-                 for corner, cell, timing, table, related, constrained in FIXED
+        jobs += [(cell, pin, timing, name, folder, tables, None)
+                 for cell, pin, timing, tables in CHECKS if picked is None or cell in picked]
+        jobs += [(cell, pin, timing, name, folder, (table,), (related, constrained))
+                 for corner, cell, pin, timing, table, related, constrained in FIXED
                  if corner == name and (picked is None or cell in picked)]
     with tempfile.TemporaryDirectory(prefix="uvhat_constraint_") as scratch:
         run_folder = options.run_folder or scratch
 
         def run_job(job):
-            cell, timing, name, folder, tables, at = job
+            cell, pin, timing, name, folder, tables, at = job
             return check(cell, timing, name, folder, options.extracted, models, run_folder,
-                         pending, options.pending, tables, at)
+                         pending, options.pending, tables, at, pin)
 
         with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
             outcomes = list(pool.map(run_job, jobs))

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from ..cells import HISTORY, assignments, evaluate
+from ..cells import HISTORY, LATCH_HISTORIES, assignments, evaluate
 from . import reduce
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
 from .search import Probe, SearchError, search
@@ -14,6 +14,8 @@ from .waveform import Wave, full_ramp
 EARLY_TYPES  = ("setup", "recovery")     # the constrained edge comes before the related one
 FORCED_TYPES = ("recovery", "removal")   # the constrained pin forces the output until its edge
 OWN          = "own"                     # t0 measured at the point's own slews
+CLOSED_NS    = 5.0                       # closed phase of a latch's history
+WRITE_NS     = 0.3                       # clock gate: opening edge to the written data edge
 
 
 # ----------------------------------------------------------------------------
@@ -148,7 +150,8 @@ class ConstraintBench:
         self.constrained_slew = constrained_slew
         self.data_rises       = data_rises
         self.state            = dict(arc.side if state is None else state)
-        self.history          = self.state.pop(HISTORY, "clocked")
+        self.latched          = self.cell.kind in ("latch", "clock_gate")
+        self.history          = self.state.pop(HISTORY, None)
         self.r_related        = full_ramp(related_slew)
         self.r_data           = full_ramp(constrained_slew)
         self.fast             = full_ramp(FAST_SLEW_NS)
@@ -162,7 +165,13 @@ class ConstraintBench:
         self.settle           = bench.settle(load)
         self.d                = distance(related_slew, constrained_slew, limits)
         self.expect           = expectation(self.cell, arc, data_rises, self.state)
-        if self.history == "held" and not arc.timing_type.startswith(FORCED_TYPES):
+        if self.latched:
+            if self.history not in LATCH_HISTORIES:
+                raise SearchError(f"{arc.key}: a {self.cell.kind} table is taken in the "
+                                  f"histories {', '.join(LATCH_HISTORIES)}, not {self.history!r}")
+        elif self.history is None:
+            self.history = "clocked"
+        elif self.history == "held" and not arc.timing_type.startswith(FORCED_TYPES):
             raise SearchError(f"{arc.key}: a held history needs a pin that forces the state "
                               "without a clock edge, as in recovery and removal")
 
@@ -224,11 +233,10 @@ class ConstraintBench:
         related_idle, related_active = (0.0, vdd) if self.rising else (vdd, 0.0)
         related = Wave(related_idle)
 
-        # state: an open latch or clock-gate latch follows its inputs from the start;
-        # a flop clocks its state in, then its inputs move to their final levels
-        if cell.kind in ("latch", "clock_gate"):
-            waves = {pin: Wave(vdd * level) for pin, level in expect.final.items()}
-            ready = MARGIN_NS
+        # state: a latch's history, or a flop's state clocked in before its inputs
+        # move to their final levels
+        if self.latched:
+            waves, ready = self.latch_history(related, related_active)
         elif self.history == "held":
             # the forcing levels held from the operating point, no clock edge
             waves = {pin: Wave(vdd * level) for pin, level in expect.final.items()}
@@ -272,6 +280,32 @@ class ConstraintBench:
         stop = stop_time(waves, max(ends) + self.settle, self.bench.max_step * 1e9)
         origin = data_mid if cell.kind == "latch" else edge_mid
         return Timeline(waves, stop, origin, events[0][0], fall)
+
+    def latch_history(self, related, related_active):
+        """Waves and window start of a latch or clock gate, whose related pin is idle
+        while the latch is open: held from the operating point, a closed phase, or the
+        other value held and the old one written through the opened latch."""
+        vdd, expect, pin = self.vdd, self.expect, self.arc.pin
+        related_idle = related.level
+        waves = {name: Wave(vdd * level) for name, level in expect.final.items()}
+        if self.history == "held":
+            return waves, MARGIN_NS
+        if self.history == "written":
+            waves[pin] = Wave(vdd * self.new)
+
+        # closed phase
+        closed = related.ramp(MARGIN_NS, self.fast, related_active) + self.fast / 2
+        opened = related.ramp(closed + CLOSED_NS, self.fast, related_idle) + self.fast / 2
+        if self.history == "closed":
+            return waves, opened + self.limits.settle_ns
+
+        # old value: a latch's data moves while closed and its opening edge writes it;
+        # a clock gate's enable moves through the opened latch
+        if self.cell.kind == "latch":
+            waves[pin].ramp(closed + self.limits.settle_ns, self.fast, vdd * self.old)
+            return waves, opened + self.limits.settle_ns
+        end = waves[pin].ramp(opened + WRITE_NS, self.fast, vdd * self.old) + self.fast / 2
+        return waves, end + self.limits.settle_ns
 
     def measure(self, offset):
         """Output delay and settling at one offset, before any limit is applied."""

@@ -493,9 +493,10 @@ class TableSearch:
         self.measured = [{} for _ in self.states]
         self.counts = dict.fromkeys(COUNTS, 0)
 
-    def choose(self, corners, tolerance_ns):
+    def choose(self, corners, tolerance_ns, every=False):
         """Side states to sweep, from cold searches at the grid's corners; each
-        kept state's book starts with its corner values."""
+        kept state's book starts with its corner values. every keeps each state,
+        the slowest first and then the others in order of their corner values."""
         from .sides import slowest_states
         if len(self.states) == 1:
             return self.states
@@ -505,6 +506,9 @@ class TableSearch:
             values[k] = [self._search(k, point, references[point], None) for point in corners]
         kept, others = slowest_states(values, tolerance_ns)
         order = [kept] + others
+        if every:
+            rest = [k for k in values if k not in order]
+            order += sorted(rest, key=lambda k: -sum(values[k]))
         self.states = [self.states[k] for k in order]
         self.books = [self.books[k] for k in order]
         self.measured = [self.measured[k] for k in order]

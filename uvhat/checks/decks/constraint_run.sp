@@ -31,4 +31,4 @@ echo "result $run high $$&high"
 echo "result $run low $$&low"
 echo "result $run start $$&start"
 echo "result $run final $$&final"
-${opposite}${pulse}destroy all
+${opposite}${written}${pulse}destroy all

@@ -50,6 +50,16 @@ What a probe must show follows from the cell's function. Where the value capture
 
 A table with several legal side states is taken at the slowest. Each state is searched cold at the four corners of the grid, the slowest at most corners is kept, any other state slower by more than 0.1 ps at one corner is swept as well, and the element-wise maximum is written. At each point a further swept state is run once at the value of the kept state; a pass shows that its boundary lies at or below that value, and only a failure starts a search of that state. Delay arcs compare each of their four tables in the same way, with the 2 ps delay bound. The states a table was swept in, the kept one first, stand in a comment line before it in its timing group (`/* states rise_constraint: [...] */`, and `/* states delay: [...] */` before a delay arc's first table). A rebuild on the committed libraries (`--grid-from`) takes these states and does not choose again, and a constraint table or delay arc of the committed library without its comment fails the rebuild.
 
+A latch's or clock gate's setup and hold tables are taken in three histories of the stored value before the window, which are three side states of each table (`history` set to `written`, `closed` or `held`). The related pin is idle while the latch is open (dlxtp_1's GATE high, a clock gate's CLK low), and every history edge has the 0.05 ns slew. The histories are listed in the following table.
+
+| history | before the window |
+|---------|-------------------|
+| held    | the latch open from the operating point, the constrained pin at its old level |
+| closed  | the constrained pin at its old level, the latch closed for 5 ns and opened again, the window 2 ns after the opening edge |
+| written | the constrained pin at its new level from the operating point, the latch closed for 5 ns, and the old level written through the opened latch: dlxtp_1's D moves 2 ns into the closed phase and GATE's opening edge writes it, a clock gate's enable moves 0.3 ns after CLK falls; the window 2 ns after the writing edge |
+
+All three histories are swept at every point of the table, the slowest of their cold searches at the grid corners first, and the element-wise maximum is written. At ss_125C_1v60 the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns) is -270.0 ps held, -269.9 ps closed and -258.8 ps written, its setup_falling fall_constraint at (0.05 ns, 0.13 ns) is 116.2, 124.0 and 110.0 ps, and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns) is -609.7, -619.8 and -593.2 ps (`tests/test_latch_history_ss.py`). The closed value grows slowly with the length of the closed phase: the dlxtp_1 setup point above is 123.6, 124.0, 124.2, 124.6, 124.9 and 125.2 ps after 2, 5, 10, 20, 50 and 100 ns closed (a scan with the same bench, not committed), so a latch held closed for 100 ns before the window can need up to 1.2 ps more than the table. A write less than 2 ns before the window needs more hold, and that age stands on `signoff/pending`.
+
 The reference t0 is measured with the other edge a distance d = 2 ns plus both full ramps away and is accepted when a second reference 2 ns farther agrees within 0.5 ps; otherwise the point is an error. The specification's 0.1 ps is not met and stands on `signoff/pending`: t0 drifts with the age of the stored value, which grows with the offset in the present benches (0.056 ps a ns for the edfxtp_1 setup reference at tt_025C_1v80 on the plain netlist), so a 0.1 ps confirmation failed whole validation tables. A flop's t0 is timed from the clock and a latch's setup t0 from D, so one line of a table along the other pin's slew can share its references. Each line of a table's grid measures t0 at its ends, its middle and its point nearest 0.3 ns (every point of a line of four or fewer). Where the straight line through the other measured points misses one of the inner ones by more than 0.1 ps, every point of the line takes its own t0; otherwise the line's points take t0 on the straight lines through its measured points. Scan points and unseen points take their own t0, so that a shared t0 always comes from a line of the final grid, the same in a build and in a rebuild. The check tests the inner measured points only, so a t0 with a bend between two of them can pass it and still lie more than 0.1 ps off (design review, section 9, case 4). The own t0 of dfrtp_4's setup_rising rise_constraint at ss_125C_1v60 moves 0.96 ps along a row, with a bend near 0.3 ns, and 7 of its 16 committed rows pass the check (worst interpolated t0 0.073 ps from the own); recovery's t0 moves 2.7 ps along a row and saturates, so no row of it passes and every recovery point takes its own t0. Over the 256 points of that setup table a reference and its confirmation differ by a median of 0.028 ps and at most 0.067 ps, and over 512 recovery points (both histories on the removal grid) by a median of 0.0015 ps and at most 0.055 ps (section 6).
 
 The points of a constraint table are searched in one job, in a fixed order, each side state from its own solved points. A point whose three lower neighbours are solved is predicted by the planar difference v(i-1, j) + v(i, j-1) - v(i-1, j-1), a point inside a cell whose four corners are solved (a check centre or an unseen point) by that cell's bilinear value, and otherwise from its row or column (constant from one solved point, linear from two, quadratic through the three nearest). The predicted bracket is [v_p - h, v_p + h]. For the planar and line predictors h is twice the largest error of the same predictor over its last three points in the table, at least 0.5 ps, and for a cell h is 3 ps. Its passing end is run first. Where that run gives a residual and the residual's slope at the last solved boundary of the table is known, the failing end is first tried one Newton step below it, half the resolution under the estimated boundary, so that a good prediction costs three runs. A bracket that does not hold widens fourfold on the side that failed, and after 4 widenings the search falls back to the cold bracket [-d, d], widened to twice its width at most 3 times. Every offset run lies on a lattice of 0.1 ps, so that one offset is one deck whichever search reaches it, and the value is the smallest passing lattice offset: one point searched cold, predicted or from a committed value gives the same number. A rebuild starts from the committed value v with [v - 0.1 ps, v], widened fourfold up to the rebuild tolerance (1 % or 0.5 ps), then from the prediction, then cold. Inside the bracket each step is a false-position (Illinois) step on the residual where both ends have one, and the midpoint otherwise. A delay test's residual is its delay minus t0 (1 + p). A test whose output must stand gives as residual how far the output moved past its 10 % band, as long as it did not switch; a switched output gives none, because the dfrtp_4 removal output jumps from 5 mV to the full swing within 0.25 ps of offset while the dlxtp_1 hold output rises smoothly through its band (section 6). The search stops at 0.1 ps or after 24 steps, and a search stopped by the step cap is counted in the accuracy report.
@@ -60,7 +70,7 @@ Recovery and removal of dfrtp_4 use the setup and hold benches with RESET_B as t
 
 The clear arc (RESET_B to Q, `cell_fall` and `fall_transition`) is a delay arc. Q is loaded high with one clock edge, CLK and D are set to their side levels, and RESET_B falls with the measured ramp. Its four side states (CLK and D low or high) are chosen as for other delay arcs.
 
-A pulse-width table has one axis, the pin's own slew. The narrowest pulse that reaches both rails lasts r = slew / 0.6 from 50 % to 50 %, and the reference pulse is r + 2 ns, confirmed by one 2 ns wider within 0.5 ps. When the cell works at r, r is the value, as in the kit's own tables at 0.5 ns and 1.5 ns. Otherwise the width is searched upward from r with the bisection and false-position steps of setup and hold. The delay is timed from the edge at which the output moves: the leading edge of a flop's high clock pulse, of the latch's high GATE pulse and of dfrtp_4's low RESET_B pulse, and the trailing rising edge of a flop's low clock pulse. A pass needs the output to reach its new value within t0 (1 + p) and to stay there until the end of the run. A clock gate's low clock pulse is measured with GATE changed while CLK is high, so that the width found is the enable latch's. The next GCLK pulse must follow the new GATE, rising within t0 (1 + p) of the trailing edge when enabled and standing low when disabled. Every table is the largest value over its side states (the data levels of the flops and the latch, and the enable levels of the clock gates). Pulse tables of a new corner gain midpoints where the linear value misses 3 ps, up to 12 points.
+A pulse-width table has one axis, the pin's own slew. The narrowest pulse that reaches both rails lasts r = slew / 0.6 from 50 % to 50 %, and the reference pulse is r + 2 ns, confirmed by one 2 ns wider within 0.5 ps. When the cell works at r, r is the value, as in the kit's own tables at 0.5 ns and 1.5 ns. Otherwise the width is searched upward from r with the bisection and false-position steps of setup and hold. The delay is timed from the edge at which the output moves: the leading edge of a flop's high clock pulse, of the latch's high GATE pulse and of dfrtp_4's low RESET_B pulse, and the trailing rising edge of a flop's low clock pulse. A pass needs the output to reach its new value within t0 (1 + p) and to stay there until the end of the run. A clock gate's low clock pulse is measured with GATE changed while CLK is high, so that the width found is the enable latch's. The next GCLK pulse must follow the new GATE, rising within t0 (1 + p) of the trailing edge when enabled and standing low when disabled. Every table is the largest value over its side states (the data levels of the flops and the latch, and the enable levels of the clock gates). A latch's or clock gate's pulse-width table is taken in the one history of its bench and not in the three histories of its setup and hold tables, which stands on `signoff/pending`. Pulse tables of a new corner gain midpoints where the linear value misses 3 ps, up to 12 points.
 
 ### 2.4 Constraint grids
 
@@ -81,9 +91,9 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 `make lib` runs two characterisation runs side by side, every cell at the extracted validation corners and at ss_125C_1v60 (`make lib-extracted`) and every cell on the plain netlist (`make lib-plain`), so that the cores stay busy while the longest tables of either finish, and then writes the accuracy reports and merges (`make lib-report`). Each constraint table is one job, so a run keeps as many tables in flight as it has workers. After `signoff run` on the library configurations, `make reports` draws the error histograms of each validation set into `reports/reference_CORNER_NETLIST.md` and its PNG.
 
-The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60, within its limit of 6,000 planned transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
+The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60. It plans 7,590 transients, priced at 25.9 min on 2 workers, over the specification's 6,000 transients and 20 min, which stand on `signoff/pending`, and its run stops at 10,000 transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
 
-The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the middle grid points of the setup and hold of dfrtp_4, dlxtp_1 and dlclkp_1, of the recovery and removal of dfrtp_4 and the width of dfrtp_4's low clock pulse at the smallest slew, and the dfrtp_4 hold_rising fall_constraint at ss_125C_1v60 at (0.052 ns, 4.1 ns), where the table is interpolated as OpenSTA reads it. Setup and hold are stepped in both history branches, each in its own deck, and the larger boundary is compared with the table. In the fresh branch the stored value is written by the cell's own active edge at one age before the capture edge for every offset of a point. A flop first clocks in the opposite value, and the point fails when Q is not at the opposite rail after that edge. A latch or clock gate ends its set-up with one GATE or CLK pulse at 0.05 ns. In the held branch the inputs stand at their levels from the operating point, and a flop's slave nodes and Q are set with `.nodeset` on the nodes that `HELD_NODES` names from the extracted netlist. Recovery and removal are stepped in both histories of the cleared state, and the pulse width at both data levels. Each line prints the boundary of every deck, the worse boundary, the table value and the difference.
+The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the middle grid points of the setup and hold of dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 (GATE and SCE), of the recovery and removal of dfrtp_4 and the width of dfrtp_4's low clock pulse at the smallest slew, and four fixed points at ss_125C_1v60, where the table is interpolated as OpenSTA reads it: the dfrtp_4 hold_rising fall_constraint at (0.052 ns, 4.1 ns), the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns), the dlxtp_1 setup_falling fall_constraint at (0.05 ns, 0.13 ns) and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns). Setup and hold are stepped in every history of the cell kind, each in its own deck, and the largest boundary is compared with the table. A flop has two branches. In its fresh branch the stored value is written by the cell's own active edge at one age before the capture edge for every offset of a point, after the opposite value was clocked in, and the point fails when Q is not at the opposite rail after that first edge. In its held branch the inputs stand at their levels from the operating point, and the slave nodes and Q are set with `.nodeset` on the nodes that `HELD_NODES` names from the extracted netlist. A latch or clock gate has the three histories of section 2.2 (written, closed and held) with the same edges, its capture edge 3 ns or more after the writing edge where the measurement bench places its window 2 ns after it. Its written deck fails when the output does not show the other value just before the opening edge (Q, or GCLK while CLK is high), and a latch's deck also when Q is not at the old value when the window starts. Recovery and removal are stepped in both histories of the cleared state, and the pulse width at both data levels. Each line prints the boundary of every deck, the worse boundary, the table value and the difference.
 
 The validation-presence check (`make check-presence`, after `signoff run`) reads the validation sets of `uvhat/settings.toml`, the report.json of each signoff configuration that judges them, `signoff/pending` and each set's merged library. It fails when a report is missing or does not parse, lacks a validation corner or its reference figure, or lists a validation cell as absent, when a pending row names a validation corner or cell, and when a merged library lacks one of the six cells, because leaving a validation cell out would lower the median of the rest.
 
@@ -107,53 +117,74 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ### 6.1 Library build
 
-The committed libraries come from one `make lib` at commit 2538273 on this project's 8-core machine, which took 8,431 s of wall time (2 h 21 min) and ran its two characterisation runs side by side, as listed in the following table. Its cache held 21,073 transients from two runs of the same make target that were stopped after 25 and 17 minutes (the first on commit 2268419, whose constraint offsets were not yet on the lattice, so that only its delay, pulse and capacitance runs were taken again; the second on commit 49bf64d, whose decks are those of 2538273). In all, the three runs simulated 156,060 transients. The earlier libraries (section 6.4) took 162,885 simulated transients for four cells at ss_125C_1v60 with the validation sets, while sdfxtp_1 and edfxtp_1 had been planned there at 140,405 and were not built.
+The committed libraries come from one `make lib` on the sources of the commit that added the latch and clock-gate histories, on this project's 8-core machine and from an empty cache. Its two characterisation runs ran side by side, as listed in the following table, while tests and single-core studies shared the machine.
 
 | run | cells, corners and tables | workers | simulated | taken from the cache | wall time |
 |-----|---------------------------|---------|-----------|----------------------|-----------|
-| `make lib-extracted` | every cell at tt_100C_1v80, tt_025C_1v80 and ss_125C_1v60, extracted | 8 | 132,032 | 7,401 | 8,407 s |
-| `make lib-plain` | every cell at tt_025C_1v80, plain | 8 | 2,955 | 10,134 | 337 s |
+| `make lib-extracted` | every cell at tt_100C_1v80, tt_025C_1v80 and ss_125C_1v60, extracted | 7 | 169,066 | 330 | 8,224 s |
+| `make lib-plain` | every cell at tt_025C_1v80, plain | 1 | 16,382 | 82 | 4,276 s |
 
-The transients and worker time of each cell and corner are listed in the following table, summed over the jobs of the two runs. Constraint runs make up 119,627 of the simulated transients, pulse-width runs 10,401, delay runs 4,716 and capacitance runs 236.
+The transients and worker time of each cell and corner are listed in the following table, summed over the jobs of the two runs. Constraint runs make up 167,384 of the 185,448 simulated transients, pulse-width runs 12,129, delay runs 5,631 and capacitance runs 304.
 
 | cell                        | corner        | netlist   | simulated | from the cache | worker time (s) |
 |-----------------------------|---------------|-----------|-----------|----------------|-----------------|
-| sky130_fd_sc_hd__dfrtp_4    | ss_125C_1v60  | extracted | 13,880    | 2,978          | 7,676           |
-| sky130_fd_sc_hd__dfrtp_4    | tt_100C_1v80  | extracted | 2,400     | 17             | 904             |
-| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | extracted | 2,467     | 17             | 897             |
-| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | plain     | 4         | 2,142          | 179             |
-| sky130_fd_sc_hd__dlxtp_1    | ss_125C_1v60  | extracted | 8,203     | 0              | 1,410           |
-| sky130_fd_sc_hd__dlxtp_1    | tt_100C_1v80  | extracted | 1,101     | 1              | 210             |
-| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | extracted | 1,114     | 1              | 186             |
-| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | plain     | 1,117     | 1              | 591             |
-| sky130_fd_sc_hd__dlclkp_1   | ss_125C_1v60  | extracted | 10,109    | 0              | 3,055           |
-| sky130_fd_sc_hd__dlclkp_1   | tt_100C_1v80  | extracted | 978       | 0              | 234             |
-| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | extracted | 998       | 1              | 234             |
-| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | plain     | 998       | 1              | 682             |
-| sky130_fd_sc_hd__sdlclkp_4  | ss_125C_1v60  | extracted | 16,823    | 1,670          | 7,839           |
-| sky130_fd_sc_hd__sdlclkp_4  | tt_100C_1v80  | extracted | 1,756     | 6              | 462             |
-| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | extracted | 1,800     | 6              | 474             |
-| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | plain     | 0         | 1,830          | 62              |
-| sky130_fd_sc_hd__sdfxtp_1   | ss_125C_1v60  | extracted | 28,915    | 1,454          | 15,604          |
-| sky130_fd_sc_hd__sdfxtp_1   | tt_100C_1v80  | extracted | 4,122     | 31             | 1,661           |
-| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | extracted | 4,137     | 34             | 1,702           |
-| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | plain     | 409       | 4,019          | 469             |
-| sky130_fd_sc_hd__edfxtp_1   | ss_125C_1v60  | extracted | 28,268    | 1,168          | 17,109          |
-| sky130_fd_sc_hd__edfxtp_1   | tt_100C_1v80  | extracted | 2,508     | 8              | 1,086           |
-| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | extracted | 2,446     | 9              | 1,041           |
-| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | plain     | 427       | 2,141          | 442             |
-
-The tables that a run takes from the cache were simulated by the stopped runs, so a cell's simulated and cached transients together are what an empty cache would simulate, less the runs one table repeats. Each constraint table is one job, and at most four circuits are open at once, so dlxtp_1 and dlclkp_1 at ss_125C_1v60, the last circuits to open, made the last 40 minutes of the extracted run.
+| sky130_fd_sc_hd__dfrtp_4    | ss_125C_1v60  | extracted | 16,853 | 12 | 5,606 |
+| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | extracted | 2,467 | 17 | 676 |
+| sky130_fd_sc_hd__dfrtp_4    | tt_025C_1v80  | plain     | 2,137 | 9 | 567 |
+| sky130_fd_sc_hd__dfrtp_4    | tt_100C_1v80  | extracted | 2,400 | 17 | 673 |
+| sky130_fd_sc_hd__dlclkp_1   | ss_125C_1v60  | extracted | 16,166 | 7 | 4,978 |
+| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | extracted | 1,866 | 7 | 412 |
+| sky130_fd_sc_hd__dlclkp_1   | tt_025C_1v80  | plain     | 1,809 | 6 | 316 |
+| sky130_fd_sc_hd__dlclkp_1   | tt_100C_1v80  | extracted | 1,842 | 6 | 432 |
+| sky130_fd_sc_hd__dlxtp_1    | ss_125C_1v60  | extracted | 13,507 | 43 | 2,682 |
+| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | extracted | 1,933 | 7 | 294 |
+| sky130_fd_sc_hd__dlxtp_1    | tt_025C_1v80  | plain     | 1,986 | 8 | 306 |
+| sky130_fd_sc_hd__dlxtp_1    | tt_100C_1v80  | extracted | 1,955 | 10 | 314 |
+| sky130_fd_sc_hd__edfxtp_1   | ss_125C_1v60  | extracted | 29,415 | 7 | 11,469 |
+| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | extracted | 2,446 | 9 | 683 |
+| sky130_fd_sc_hd__edfxtp_1   | tt_025C_1v80  | plain     | 2,560 | 8 | 804 |
+| sky130_fd_sc_hd__edfxtp_1   | tt_100C_1v80  | extracted | 2,508 | 8 | 693 |
+| sky130_fd_sc_hd__sdfxtp_1   | ss_125C_1v60  | extracted | 30,331 | 32 | 10,441 |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | extracted | 4,137 | 34 | 1,220 |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_025C_1v80  | plain     | 4,395 | 33 | 1,076 |
+| sky130_fd_sc_hd__sdfxtp_1   | tt_100C_1v80  | extracted | 4,122 | 31 | 1,197 |
+| sky130_fd_sc_hd__sdlclkp_4  | ss_125C_1v60  | extracted | 30,201 | 46 | 13,620 |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | extracted | 3,464 | 20 | 1,003 |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_025C_1v80  | plain     | 3,495 | 18 | 1,194 |
+| sky130_fd_sc_hd__sdlclkp_4  | tt_100C_1v80  | extracted | 3,453 | 17 | 983 |
 
 ### 6.2 Transients a point
 
-A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 5.43 transients (4.10 for dlclkp_1 setup_rising fall_constraint to 11.21 for its hold_rising fall_constraint, whose first predictions were widened 925 times), and all 42 together 104,854 transients for 17,229 points (6.09 a point, 9.38 a grid point). Tables with two swept side states, and those whose output must stand and switches without a residual that steers the search (dfrtp_4's removal, the clock gates' hold with GATE rising), took 6 to 8.4.
+A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 6.57 transients (4.31 for edfxtp_1 D setup_rising fall_constraint to 15.61 for dlclkp_1 GATE hold_rising fall_constraint), and all 42 together 127,873 simulated and 127 cached transients for 18,004 points (7.11 a point, 11.39 a grid point). A point of a latch or clock-gate table is counted in its first history alone, and the check of each further history at each point, with that history's references and a search where the check fails, adds to the table's transients, so those 16 tables took 6.38 to 15.61 a point.
 
 ### 6.3 Accuracy
 
-Every ss_125C_1v60 table of dfrtp_4, dlxtp_1, dlclkp_1, sdlclkp_4 and sdfxtp_1 meets its bound on its 8 unseen points, among them dfrtp_4's recovery (20 by 15 points, worst unseen -1.34 ps), which was left out before. Five tables of edfxtp_1 are left out and stand on `signoff/pending` with their measured errors: its DE setup and hold tables, whose two swept side states cross inside a grid cell, and its high CLK pulse width. The worst unseen point of each table is in `reports/accuracy_ss_125C_1v60.md`. Against the libraries of commit 0a9a4b6, the largest move of an ss_125C_1v60 constraint table is -1.32 ps (dlclkp_1 setup_rising rise_constraint), and of a validation table +1.87 ps (dfrtp_4 recovery at tt_025C_1v80, extracted), with a median of 0.07 to 0.08 ps a table at the validation corners.
+Every ss_125C_1v60 table of dfrtp_4, dlxtp_1, dlclkp_1, sdlclkp_4 and sdfxtp_1 meets its bound on its 8 unseen points, among them dfrtp_4's recovery (20 by 15 points, worst unseen -1.34 ps). Five tables of edfxtp_1 are left out and stand on `signoff/pending` with their measured errors: its DE setup and hold tables, whose two swept side states cross inside a grid cell, and its high CLK pulse width. The worst unseen point of each table is in `reports/accuracy_ss_125C_1v60.md`.
 
-Signoff's reference check put the delay and transition tables of the six validation cells at a median of 4.13 % from the kit's at tt_100C_1v80 and 4.77 % at tt_025C_1v80 on the extracted netlists (`signoff run signoff/library.toml`, SIGNOFF PASS), and at 18.70 % at tt_025C_1v80 on the plain netlist (`signoff run signoff/library_plain.toml`, SIGNOFF PASS), against the specification's 10 % and 25 %. The constraint medians, reported and not judged, are 12.91 %, 14.10 % and 26.29 %. `signoff run signoff/library_ss.toml` judges the six cells at ss_125C_1v60 (SIGNOFF PASS). The error of each arc class is in `reports/reference_CORNER_NETLIST.md` and its PNG, drawn by `make reports` from the signoff runs of commit 0a9a4b6's libraries; they were not drawn again for these libraries.
+Every flop table at every corner is the same as in the libraries of commit 15c3ad4 to 0.01 ps, because its decks did not change. The latch and clock-gate setup and hold tables take the three histories of section 2.2 and are placed again at ss_125C_1v60. Their largest move against commit 15c3ad4 and their worst unseen point are listed in the following table, with the history that is slowest at the most grid corners. A move is new minus old at a new grid point, with the old table interpolated where the grids differ (`validate/table_moves.py`), so it also holds up to the old table's interpolation error. The largest move of every table is an increase.
+
+| cell | arc | table | largest move (ps) | at (ns) | worst unseen (ps) | history kept at the corners |
+|------|-----|-------|-------------------|---------|-------------------|-----------------------------|
+| dlclkp_1 | GATE:CLK:hold_rising | fall_constraint | +17.11 | (0.301, 2.06) | -1.23 | written |
+| dlclkp_1 | GATE:CLK:hold_rising | rise_constraint | +8.52 | (5, 1.34) | -0.56 | written |
+| dlclkp_1 | GATE:CLK:setup_rising | fall_constraint | +4.30 | (0.01, 5) | -0.78 | closed |
+| dlclkp_1 | GATE:CLK:setup_rising | rise_constraint | +6.21 | (0.0767, 5) | +1.04 | written |
+| dlxtp_1 | D:GATE:hold_falling | fall_constraint | +9.72 | (1.39, 5) | +1.42 | written |
+| dlxtp_1 | D:GATE:hold_falling | rise_constraint | +11.40 | (5, 5) | +1.12 | written |
+| dlxtp_1 | D:GATE:setup_falling | fall_constraint | +8.58 | (0.184, 0.01) | -1.39 | closed |
+| dlxtp_1 | D:GATE:setup_falling | rise_constraint | +0.75 | (4.14, 0.21) | +0.81 | closed |
+| sdlclkp_4 | GATE:CLK:hold_rising | fall_constraint | +16.50 | (4.37, 5) | +1.36 | SCE=0, written |
+| sdlclkp_4 | GATE:CLK:hold_rising | rise_constraint | +3.07 | (0.0618, 5) | +0.81 | SCE=0, written |
+| sdlclkp_4 | GATE:CLK:setup_rising | fall_constraint | +18.00 | (0.01, 5) | -0.93 | SCE=0, closed |
+| sdlclkp_4 | GATE:CLK:setup_rising | rise_constraint | +8.77 | (0.0777, 5) | -0.71 | SCE=0, written |
+| sdlclkp_4 | SCE:CLK:hold_rising | fall_constraint | +15.85 | (2, 2.08) | +0.88 | GATE=0, written |
+| sdlclkp_4 | SCE:CLK:hold_rising | rise_constraint | +3.07 | (0.0566, 5) | -0.61 | GATE=0, written |
+| sdlclkp_4 | SCE:CLK:setup_rising | fall_constraint | +17.00 | (0.01, 5) | -0.97 | GATE=0, closed |
+| sdlclkp_4 | SCE:CLK:setup_rising | rise_constraint | +7.95 | (0.0945, 5) | +0.92 | GATE=0, written |
+
+At the validation corners the latch and clock-gate tables move by at most +0.1 to +8.5 ps a table at tt_100C_1v80, 0.0 to +10.7 ps at tt_025C_1v80 and +0.1 to +5.8 ps on the plain netlist, and every flop table by less than 0.01 ps (`reports/table_moves_CORNER_NETLIST.md`). The independent constraint check passes every row at ss_125C_1v60 (19 rows), tt_100C_1v80 and tt_025C_1v80 (15 rows each) on these libraries. Its written, closed and held decks at the three latch and clock-gate fixed points give -258.8 ps written for dlxtp_1 hold (table -258.8 ps), 124.8 ps closed for dlxtp_1 setup (table 123.8 ps) and -593.0 ps written for dlclkp_1 hold (table -593.0 ps), and with the tables of commit 15c3ad4 the same decks failed 7 of the 19 rows at ss_125C_1v60.
+
+Signoff's reference check put the delay and transition tables of the six validation cells at a median of 4.13 % from the kit's at tt_100C_1v80 and 4.77 % at tt_025C_1v80 on the extracted netlists (`signoff run signoff/library.toml`, SIGNOFF PASS), and at 18.70 % at tt_025C_1v80 on the plain netlist (`signoff run signoff/library_plain.toml`, SIGNOFF PASS), against the specification's 10 % and 25 %. The constraint medians, reported and not judged, are 13.06 %, 14.18 % and 26.43 %. `signoff run signoff/library_ss.toml` judges the six cells at ss_125C_1v60 (SIGNOFF PASS). The error of each arc class is in `reports/reference_CORNER_NETLIST.md` and its PNG, drawn by `make reports` from the signoff runs of commit 0a9a4b6's libraries; they were not drawn again for these libraries.
 
 ### 6.4 Earlier build
 
