@@ -34,7 +34,7 @@ The cells and their arcs are listed in the following table. A select pin's table
 | sky130_fd_sc_hd__sdfxtp_1   | ff, next_state (D&!SCE)\|(SCD&SCE)       | CLK to Q rising_edge           | D, SCD and SCE setup_rising and hold_rising, CLK min_pulse_width (high and low) |
 | sky130_fd_sc_hd__edfxtp_1   | ff, next_state (D&DE)\|(IQ&!DE)          | CLK to Q rising_edge           | D and DE setup_rising and hold_rising, CLK min_pulse_width (high and low) |
 
-The validation libraries (`validate/`) hold all six cells at tt_100C_1v80 and tt_025C_1v80 on the extracted netlists and at tt_025C_1v80 on the kit's plain netlist, each set under its own library name. The ss_125C_1v60 libraries (`lib/`) hold the cells that `signoff/library_ss.toml` names, and the cells not built there stand on `signoff/pending`. A user loads the merged file of a corner, `lib/ss_125C_1v60/merged/sky130_fd_sc_hd__ss_125C_1v60_uvhat.lib`. Every other part of the specification stands as a row in `signoff/pending`.
+The validation libraries (`validate/`) hold all six cells at tt_100C_1v80 and tt_025C_1v80 on the extracted netlists and at tt_025C_1v80 on the kit's plain netlist, each set under its own library name. The ss_125C_1v60 libraries (`lib/`) hold the cells that `signoff/library_ss.toml` names, and the cells not built there stand on `signoff/pending`. A user loads the merged file of a corner, `lib/ss_125C_1v60/merged/sky130_fd_sc_hd__ss_125C_1v60_uvhat.lib`. At ss_125C_1v60 edfxtp_1 has no DE setup or hold table and no high CLK pulse width (section 6.3), so OpenSTA checks no path into its DE pin. A design timed at that corner must keep the cell out (dont_use). Every other part of the specification stands as a row in `signoff/pending`.
 
 ## 2. Method
 
