@@ -19,8 +19,8 @@ SAMPLE_TT    := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_h
 SAMPLE_NEW   := sky130_fd_sc_hd__dlclkp_1
 
 .PHONY: lib lib-extracted lib-plain lib-report sample test unit checks check-accuracy \
-        check-constraints check-constraints-flop check-constraints-library check-temperature \
-        check-readers check-method \
+        check-constraints check-constraints-flop check-constraints-gate check-constraints-library \
+        check-temperature check-readers check-method \
         check-presence reports signoff extract merge merge-sample \
         fault-setup fault-latch fault-gate fault-pulse
 
@@ -82,6 +82,13 @@ check-constraints-flop:
 	    --corner $(SAMPLE_TT_CORNER)=$(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted \
 	    --cells-at $(SAMPLE_TT_CORNER)=sky130_fd_sc_hd__dfrtp_4
 
+# the clock gate of the sample at the validation corner alone, the catcher of
+# the clock gate's planted fault, whose build remakes a table of that corner
+check-constraints-gate:
+	$(UVHAT) check-constraints --extracted build/extracted \
+	    --corner $(SAMPLE_TT_CORNER)=$(SAMPLE)/validate/$(SAMPLE_TT_CORNER)_extracted \
+	    --cells-at $(SAMPLE_TT_CORNER)=sky130_fd_sc_hd__dlclkp_1
+
 # the committed libraries of the new corner, every cell and the fixed points
 # of that corner
 check-constraints-library:
@@ -126,12 +133,16 @@ reports:
 checks: check-accuracy check-constraints check-constraints-library check-temperature \
         check-readers
 
+# every configuration whole, two runs at a time and the longest first, so that
+# the single-process checks of one run overlap the other; each run's output is
+# printed when it ends
+SIGNOFF_RUNS := sample_tt sample library library_ss library_plain
+
 signoff:
-	signoff run signoff/sample.toml
-	signoff run signoff/sample_tt.toml
-	signoff run signoff/library.toml
-	signoff run signoff/library_plain.toml
-	signoff run signoff/library_ss.toml
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@printf '%s\n' $(SIGNOFF_RUNS) | xargs -P 2 -I {} sh -c \
+	    'signoff run signoff/{}.toml > build/signoff-logs/{}.txt 2>&1; s=$$?; \
+	     cat build/signoff-logs/{}.txt; exit $$s'
 
 # each slow ngspice test file runs in its own process, two at a time, beside
 # the quick ones: ngspice's load time grows with every circuit one process

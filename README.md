@@ -87,7 +87,7 @@ Two commands set up and exercise a fresh machine from the repository root, after
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make lib`  | the main job: every cell at the validation corners (tt_100C_1v80 and tt_025C_1v80 extracted, tt_025C_1v80 plain) and at ss_125C_1v60, delay and pulse-width grids refined at midpoints, the other constraint grids of the new corner placed by curvature, 8 unseen points a table, then the accuracy reports and the merged libraries |
-| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run` on the two sample configurations (the fresh sample, with the planted faults) and on `signoff/library.toml`, `signoff/library_plain.toml` and `signoff/library_ss.toml` (the committed merged libraries), and the validation-presence check on their reports |
+| `make test` | unit tests, the CI sample on the committed grids, the own checks, `signoff run` on the two sample configurations (the fresh sample, with the planted faults) and on `signoff/library.toml`, `signoff/library_plain.toml` and `signoff/library_ss.toml` (the committed merged libraries), two runs at a time, and the validation-presence check on their reports |
 
 `make lib` runs two characterisation runs side by side, every cell at the extracted validation corners and at ss_125C_1v60 (`make lib-extracted`) and every cell on the plain netlist (`make lib-plain`), so that the cores stay busy while the longest tables of either finish, and then writes the accuracy reports and merges (`make lib-report`). Each constraint table is one job, so a run keeps as many tables in flight as it has workers. After `signoff run` on the library configurations, `make reports` draws the error histograms of each validation set into `reports/reference_CORNER_NETLIST.md` and its PNG.
 
