@@ -11,9 +11,10 @@ PLAIN        := tt_025C_1v80
 SAMPLE_TT_CORNER := tt_100C_1v80
 NEW_CORNERS  := ss_125C_1v60
 SAMPLE_LIMIT := 6000
-# the sample's run stops at this count; its plan is over SAMPLE_LIMIT, the
+# the sample's run stops at this count, above its plan and the further-history
+# searches that the plan does not count; its plan is over SAMPLE_LIMIT, the
 # specification's budget, which stands on signoff/pending
-SAMPLE_CAP   := 10000
+SAMPLE_CAP   := 12000
 SAMPLE       := build/sample
 SAMPLE_TT    := sky130_fd_sc_hd__dfrtp_4,sky130_fd_sc_hd__dlxtp_1,sky130_fd_sc_hd__dlclkp_1
 SAMPLE_NEW   := sky130_fd_sc_hd__dlclkp_1

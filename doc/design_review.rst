@@ -586,10 +586,10 @@ The fourth review of the plan found that a constraint value depends on the cell'
      - Built in the independent check (its own batch decks, where a nodeset costs nothing): a flop clocks in the opposite value first, checked by a measurement, and a latch or clock gate steps its written, closed and held histories (README, section 2.2), which its measurement benches also take. A flop's branches are not built in the measurement benches and stand on ``signoff/pending`` as ``plan:method:history-branches``.
      - ``tests/test_check_constraint.py`` (the histories of each cell kind give different deck text; the opposite value clocked first; the written value read before the window); the pending row.
    * - 29
-     - Latch and gate tables took the operating point's history; a value written 2 ns before the window needed up to 17 ps more at ss_125C_1v60.
+     - Latch and gate tables took one history; after a write 2 ns before the window, ss_125C_1v60 needed up to 17 ps more.
      - high
-     - Written, closed and held histories swept, worst written.
-     - ``tests/test_latch_history_ss.py``; the check's fixed points.
+     - Setup, hold and pulse tables take written, closed, held histories; worst written.
+     - ``tests/test_latch_history_ss.py``; check's fixed points.
 
 The nodes of the dfrtp_4 subckt whose level at the first capture edge moves by more than 5 mV between 2 ns and 200 ns of settle at the point of finding 23 are listed in table 10.1, from ``reports/history_nodes.md``. Every other internal node and Q move by less than 5 mV, among them the stack nodes a_639_47, a_805_47, a_1217_47, a_1270_413 and a_1462_47 and the storage nodes a_543_47, a_761_289, a_1108_47 and a_1283_21. The held level is the operating point with the inputs at their levels and a nodeset from the 200 ns levels.
 

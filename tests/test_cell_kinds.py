@@ -177,7 +177,10 @@ def test_flop_with_recovery_clear_and_pulse_arcs_loads(tmp_path):
     assert pulse.arcs[0].tables == ("rise_constraint", "fall_constraint")
     latch = cells.load("nokit_latch", write(tmp_path, "nokit_latch",
                                             LATCH_TEXT.format(sides="{ D = 0 }, { D = 1 }")))
-    assert latch.arcs[0].states == [{"D": 0}, {"D": 1}]
+    # a latch's pulse width: each data level in each history of its stored value
+    assert latch.arcs[0].is_pulse
+    assert latch.arcs[0].states == [{"D": d, "history": h} for d in (0, 1)
+                                    for h in ("written", "closed", "held")]
 
 
 @pytest.mark.parametrize("history", ['"reset"', '"Held"', "1"])

@@ -954,6 +954,16 @@ def test_pulse_cases_are_both_data_levels(tmp_path):
     assert [kind.level for _, _, kind in found] == [0.0, 1.0]
 
 
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"])
+def test_latch_pulse_in_its_histories_is_refused(tmp_path, name):
+    # the pulse deck has no written or closed history; the point is not used
+    cell = cells.load(name)
+    arc = [a for a in cell.arcs if a.is_pulse][0]
+    point = flop_point(flop_folder(tmp_path), "min_pulse_width", "fall_constraint")
+    with pytest.raises(CheckError, match="steps none of them"):
+        constraint.cases(cell, arc, point)
+
+
 # ----------------------------------------------------------------------------
 # One-axis pulse-width table
 # ----------------------------------------------------------------------------

@@ -104,8 +104,9 @@ BENCH_COUNTS = {
      ("fall_constraint",)):                                                                     96,
     ("sky130_fd_sc_hd__dfrtp_4", "ss_125C_1v60", "RESET_B:RESET_B:min_pulse_width",
      ("fall_constraint",)):                                                                     192,
+    # a latch's pulse width: 2 data levels in 3 histories, 3 slews, 16 each
     ("sky130_fd_sc_hd__dlxtp_1", "tt_100C_1v80", "GATE:GATE:min_pulse_width",
-     ("rise_constraint",)):                                                                     96,
+     ("rise_constraint",)):                                                              2 * 3 * 3 * 16,
 }
 
 
@@ -445,9 +446,10 @@ def test_sample_of_the_committed_libraries_fits_its_cap(capsys):
     assert planned <= int(variables["SAMPLE_CAP"])
 
 
-@pytest.mark.xfail(strict=True, reason="the latch and clock-gate tables take three histories, "
-                   "and the sample plans 7,590 transients priced at 25.9 min on 2 workers; "
-                   "listed on signoff/pending as plan:figure:budget/sample")
+@pytest.mark.xfail(strict=True, reason="the latch and clock-gate setup, hold and pulse-width "
+                   "tables take three histories, and the sample plans 8,678 transients priced "
+                   "at 29.6 min on 2 workers; listed on signoff/pending as "
+                   "plan:figure:budget/sample")
 def test_sample_of_the_committed_libraries_fits_its_budget(capsys):
     planned, minutes, variables = sample_plan(capsys)
     # 25 minutes of the CI budget with a fifth to spare
@@ -652,10 +654,8 @@ def test_rebuild_jobs_take_the_committed_states(tmp_path):
     (SETUP.replace('{"history": "held"}', '{"CLK": 1}'),
      "names pin CLK, which sky130_fd_sc_hd__dlxtp_1 lacks"),
     (SETUP.replace('"closed"', '"clocked"'), "is not one of the arc's"),
-    pytest.param(SETUP.replace(', {"history": "written"}', ''), "lacks the history written",
-                 marks=pytest.mark.xfail(strict=True, reason="a latch table's states comment "
-                 "that names two of its three histories is taken, and the rebuild sweeps those "
-                 "two alone; the comment is checked state by state, not for the whole set")),
+    (SETUP.replace(', {"history": "written"}', ''), "lacks the history written"),
+    (SETUP.replace('{"history": "held"}, ', ''), "lacks the history held"),
     ("", "no '/* states rise_constraint: ... */' comment")])
 def test_garbled_or_missing_states_comment_fails_the_rebuild(capsys, tmp_path, new, found):
     path = committed_latch(tmp_path, SETUP, new)
@@ -663,6 +663,32 @@ def test_garbled_or_missing_states_comment_fails_the_rebuild(capsys, tmp_path, n
                          str(tmp_path), "--plan-only")
     assert status == 1
     assert f"{path} line " in err and "arc D:GATE:setup_falling table rise_constraint" in err
+    assert found in err
+
+
+# the pulse width's comment: two data levels in three histories, last first
+WIDTHS = ('/* states rise_constraint: [{"D": 1, "history": "held"}, {"D": 1, "history": '
+          '"closed"}, {"D": 1, "history": "written"}, {"D": 0, "history": "held"}, {"D": 0, '
+          '"history": "closed"}, {"D": 0, "history": "written"}] */')
+
+
+@pytest.mark.parametrize("new, found", [
+    (WIDTHS.replace(', {"D": 0, "history": "held"}, {"D": 0, "history": "closed"}, '
+                    '{"D": 0, "history": "written"}', ''),
+     'names side state {"D": 0, "history": "written"} 0 times, not once'),
+    (WIDTHS.replace('{"D": 0, "history": "held"}', '{"D": 1, "history": "held"}'),
+     'names side state {"D": 0, "history": "held"} 0 times, not once'),
+    (WIDTHS.replace('[{"D": 1, "history": "held"}, ', '[{"D": 1, "history": "held"}, '
+                    '{"D": 1, "history": "held"}, '),
+     'names side state {"D": 1, "history": "held"} 2 times, not once'),
+])
+def test_pulse_states_comment_lacking_or_repeating_a_state_fails_the_rebuild(capsys, tmp_path,
+                                                                            new, found):
+    path = committed_latch(tmp_path, WIDTHS, new)
+    status, _, err = run(capsys, "char", "ss_125C_1v60", "--cells", LATCH, "--grid-from",
+                         str(tmp_path), "--plan-only")
+    assert status == 1
+    assert f"{path} line " in err and "arc GATE:GATE:min_pulse_width" in err
     assert found in err
 
 

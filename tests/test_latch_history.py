@@ -64,11 +64,20 @@ def test_flop_setup_and_hold_arcs_take_no_latch_history(name):
             assert all(s.get(HISTORY) not in LATCH_HISTORIES for s in arc.states), arc.key
 
 
+@pytest.mark.parametrize("name, key", [(P + "dlxtp_1", "Q:D:combinational"),
+                                       (P + "dlclkp_1", "GCLK:CLK:combinational")])
+def test_delay_arcs_of_a_latch_take_no_history(name, key):
+    assert all(HISTORY not in s for s in cells.load(name).arc(key).states)
+
+
 @pytest.mark.parametrize("name, key", [(P + "dlxtp_1", "GATE:GATE:min_pulse_width"),
                                        (P + "dlclkp_1", "CLK:CLK:min_pulse_width"),
-                                       (P + "dlclkp_1", "GCLK:CLK:combinational")])
-def test_pulse_and_delay_arcs_of_a_latch_take_no_history(name, key):
-    assert all(HISTORY not in s for s in cells.load(name).arc(key).states)
+                                       (P + "sdlclkp_4", "CLK:CLK:min_pulse_width")])
+def test_pulse_arcs_of_a_latch_take_each_side_in_each_history(name, key):
+    arc = cells.load(name).arc(key)
+    sides = [{k: v for k, v in s.items() if k != HISTORY} for s in arc.states]
+    assert [s[HISTORY] for s in arc.states] == list(LATCH_HISTORIES) * (len(arc.states) // 3)
+    assert all(sides.count(side) == 3 for side in sides) and len(arc.states) >= 6
 
 
 @pytest.mark.parametrize("history", [None, "clocked", "fresh", "Written"])

@@ -2,6 +2,7 @@
 # test_liberty.py : Liberty writer output, refusals and corner notes
 # ----------------------------------------------------------------------------
 
+import json
 import re
 
 import pytest
@@ -162,7 +163,11 @@ def test_states_stand_before_their_tables_and_read_back(tmp_path, header):
     text = render(header, data=with_states(results()))
     assert len(re.findall(r"/\* states delay: .* \*/\n                cell_rise \(", text)) == 2
     assert len(re.findall(r"/\* states delay:", text)) == 2
-    pulse = '/* states rise_constraint: [{"D": 1}, {"D": 0}] */\n                rise_constraint ('
+    # the pulse width's two data levels in three histories, last first
+    widths = cells.load(CELL).arc("GATE:GATE:min_pulse_width").states[::-1]
+    assert widths[0] == {"D": 1, "history": "held"} and len(widths) == 6
+    pulse = (f'/* states rise_constraint: {json.dumps(widths)} */\n'
+             '                rise_constraint (')
     assert pulse in text
     parse_liberty(text)
 

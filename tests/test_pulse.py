@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 
 from uvhat import cells, char, report
+from uvhat.cells import HISTORY, LATCH_HISTORIES
+from uvhat.measure import constraint as constraint_module
 from uvhat.measure import pulse as pulse_module
-from uvhat.measure.bench import delay_point, settle_time
+from uvhat.measure.bench import FAST_SLEW_NS, delay_point, settle_time
 from uvhat.measure.search import Limits, SearchError
 from uvhat.measure.pulse import PulseBench, pulse_expectation, pulse_point
 from uvhat.measure.waveform import MeasureError, full_ramp
@@ -206,8 +208,12 @@ POINTS = [
     ("dfrtp_4",  "CLK:CLK:min_pulse_width",         True,  {"D": 0, "RESET_B": 1}, "leading"),
     ("dfrtp_4",  "CLK:CLK:min_pulse_width",         False, {"D": 0, "RESET_B": 1}, "trailing"),
     ("dfrtp_4",  "RESET_B:RESET_B:min_pulse_width", False, {"CLK": 1, "D": 0},     "leading"),
-    ("dlxtp_1",  "GATE:GATE:min_pulse_width",       True,  {"D": 1},               "leading"),
-    ("dlclkp_1", "CLK:CLK:min_pulse_width",         False, {"GATE": 1},            "trailing"),
+] + [
+    ("dlxtp_1",  "GATE:GATE:min_pulse_width", True,  {"D": 1, HISTORY: history},    "leading")
+    for history in LATCH_HISTORIES
+] + [
+    ("dlclkp_1", "CLK:CLK:min_pulse_width",   False, {"GATE": 1, HISTORY: history}, "trailing")
+    for history in LATCH_HISTORIES
 ]
 
 
@@ -270,6 +276,152 @@ def test_one_width_gives_one_deck(name, arc, high, state, origin):
     point.measure(1.234)
     one, two = point.bench.runs
     assert one == two and set(one["waves"]) == set(point.cell.inputs)
+
+
+# ----------------------------------------------------------------------------
+# A latch's or clock gate's histories before its pulse
+# ----------------------------------------------------------------------------
+
+LATCHED_POINTS = [
+    # cell, arc, high, side state, the pin that moves between load and final levels
+    ("dlxtp_1",   "GATE:GATE:min_pulse_width", True,  {"D": 1},             "D"),
+    ("dlxtp_1",   "GATE:GATE:min_pulse_width", True,  {"D": 0},             "D"),
+    ("dlclkp_1",  "CLK:CLK:min_pulse_width",   False, {"GATE": 1},          "GATE"),
+    ("dlclkp_1",  "CLK:CLK:min_pulse_width",   False, {"GATE": 0},          "GATE"),
+    ("sdlclkp_4", "CLK:CLK:min_pulse_width",   False, {"GATE": 1, "SCE": 0}, "GATE"),
+    ("sdlclkp_4", "CLK:CLK:min_pulse_width",   False, {"GATE": 0, "SCE": 1}, "SCE"),
+]
+
+
+def history_plan(name, arc, high, side, history, slew=0.5, width=1.3):
+    point = point_of(name, arc, high, {**side, HISTORY: history}, slew)
+    return point, point.timeline(width)
+
+
+def edges(points):
+    """(50 % time, level after) of each edge of a piecewise-linear wave."""
+    return [(t, v1) for t, ((_, v0), (_, v1)) in
+            zip(crossings(points), [(a, b) for a, b in zip(points, points[1:])
+                                    if (a[1] - VDD / 2) * (b[1] - VDD / 2) < 0])]
+
+
+@pytest.mark.parametrize("name, arc, high, side, pin", LATCHED_POINTS)
+def test_closed_history_adds_a_closed_phase_before_the_pulse(name, arc, high, side, pin):
+    _, held = history_plan(name, arc, high, side, "held")
+    _, closed = history_plan(name, arc, high, side, "closed")
+    clock = arc.split(":")[0]
+    assert closed.watch - held.watch == pytest.approx(constraint_module.CLOSED_NS, abs=1e-12)
+    assert closed.origin - held.origin == pytest.approx(constraint_module.CLOSED_NS, abs=1e-12)
+    # the same loading edges, then the pulse later
+    assert edges(closed.waves[clock].points)[:-2] == edges(held.waves[clock].points)[:-2]
+    assert {p: w.points for p, w in closed.waves.items() if p != clock} == \
+        {p: w.points for p, w in held.waves.items() if p != clock}
+    assert held.waves[pin].points[0][1] == VDD * (1 - side[pin])
+
+
+@pytest.mark.parametrize("name, arc, high, side, pin", LATCHED_POINTS)
+def test_written_history_stores_the_other_value_and_writes_the_old_one(name, arc, high, side,
+                                                                       pin):
+    point, written = history_plan(name, arc, high, side, "written")
+    _, held = history_plan(name, arc, high, side, "held")
+    clock = arc.split(":")[0]
+    active, idle = (VDD, 0.0) if high else (0.0, VDD)
+    fast = full_ramp(FAST_SLEW_NS)
+
+    # the final levels, which store the other value, from the operating point
+    assert {p: w.points[0][1] for p, w in written.waves.items() if p != clock} == \
+        {p: VDD * level for p, level in side.items()}
+    assert written.waves[clock].points[0][1] == active
+
+    # closed, opened CLOSED_NS later, closed and opened by the pulse
+    found = edges(written.waves[clock].points)
+    assert [v for _, v in found] == [idle, active, idle, active, idle]
+    assert found[1][0] - found[0][0] == pytest.approx(constraint_module.CLOSED_NS + fast)
+
+    # the old value reaches the moved pin LIMITS.settle_ns into the closed phase (latch),
+    # or WRITE_NS after the clock opens the enable latch (clock gate); the latch closes
+    # on it once the output has settled, and the pin returns before the pulse
+    moves = edges(written.waves[pin].points)
+    assert [v for _, v in moves] == [VDD * (1 - side[pin]), VDD * side[pin]]
+    if name == "dlxtp_1":
+        assert moves[0][0] - found[0][0] == pytest.approx(LIMITS.settle_ns + fast)
+        write = found[1][0]
+    else:
+        assert moves[0][0] - found[1][0] == pytest.approx(constraint_module.WRITE_NS + fast)
+        write = moves[0][0]
+    assert found[2][0] - write == pytest.approx(point.settle + fast)
+    assert found[2][0] < moves[1][0] < found[3][0]
+
+    # from the closing edge on, the timeline is the held one moved later
+    shift = found[2][0] - edges(held.waves[clock].points)[0][0]
+    assert shift > constraint_module.CLOSED_NS
+    assert written.watch - held.watch == pytest.approx(shift, abs=1e-12)
+    assert [t - shift for t, _ in found[2:]] == \
+        pytest.approx([t for t, _ in edges(held.waves[clock].points)], abs=1e-12)
+    assert moves[1][0] - shift == pytest.approx(edges(held.waves[pin].points)[0][0], abs=1e-12)
+    assert (written.stop - written.watch) == pytest.approx(held.stop - held.watch, abs=0.011)
+
+
+# held decks as the bench wrote them before it took the written and closed
+# histories (commit 7540c89): pulsed and moved pin at slew 0.5 ns, width 1.3 ns
+HELD_DECKS = {
+    "dlxtp_1":  {"GATE": [(0.0, 1.8), (0.2, 1.8), (0.283333, 0.0), (4.586667, 0.0),
+                          (5.42, 1.8), (5.886667, 1.8), (6.72, 0.0)],
+                 "D":    [(0.0, 0.0), (2.503333, 0.0), (2.586667, 1.8)]},
+    "dlclkp_1": {"CLK":  [(0.0, 0.0), (2.22, 0.0), (2.303333, 1.8), (6.606667, 1.8),
+                          (7.44, 0.0), (7.906667, 0.0), (8.74, 1.8)],
+                 "GATE": [(0.0, 0.0), (4.523333, 0.0), (4.606667, 1.8)]},
+}
+
+
+@pytest.mark.parametrize("name, arc, high, side", [
+    ("dlxtp_1",  "GATE:GATE:min_pulse_width", True,  {"D": 1}),
+    ("dlclkp_1", "CLK:CLK:min_pulse_width",   False, {"GATE": 1}),
+])
+def test_held_history_keeps_the_deck_of_the_bench_before_the_histories(name, arc, high,
+                                                                        side):
+    _, held = history_plan(name, arc, high, side, "held")
+    for pin, points in HELD_DECKS[name].items():
+        found = [value for point in held.waves[pin].points for value in point]
+        assert found == pytest.approx([value for point in points for value in point],
+                                      abs=1e-6), pin
+
+
+@pytest.mark.parametrize("history", [None, "clocked", "fresh", "Written"])
+def test_latch_pulse_without_one_of_its_histories_is_refused(history):
+    state = {"D": 1} if history is None else {"D": 1, HISTORY: history}
+    with pytest.raises(SearchError, match="histories written, closed, held"):
+        point_of("dlxtp_1", "GATE:GATE:min_pulse_width", True, state, 0.5)
+
+
+def test_flop_pulse_with_a_history_is_refused():
+    with pytest.raises(SearchError, match="takes no history"):
+        point_of("dfrtp_4", "CLK:CLK:min_pulse_width", True,
+                 {"D": 0, "RESET_B": 1, HISTORY: "held"}, 0.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+@pytest.mark.parametrize("widest", LATCH_HISTORIES)
+def test_latch_pulse_evaluator_writes_the_widest_history(monkeypatch, order, widest):
+    cell = cells.load(P + "dlxtp_1")
+    arc = cell.arc("GATE:GATE:min_pulse_width")
+    states = [s for s in arc.states if s["D"] == 1]
+    calls = []
+
+    def fake(bench, arc, slew, high, load, push_out, limits, state, narrow=None):
+        calls.append(state[HISTORY])
+        extra = 0.0009 if state[HISTORY] == widest else 0.0001 * order.index(
+            LATCH_HISTORIES.index(state[HISTORY]))
+        return 0.4 + slew + extra, {"bracket": "cold", "capped": False, "probes": 14,
+                                    "references": 2}
+    monkeypatch.setattr(pulse_module, "pulse_point", fake)
+    job = dataclasses.replace(pulse_job(), cell=P + "dlxtp_1", arc=arc.key,
+                              states=[states[k] for k in order])
+    evaluate, extra = char._pulse_evaluator(job, None, cell, char.settings(), {"p": 0.1})
+    found = evaluate([(0.5, None), (1.5, None)])
+    assert found == [{"rise_constraint": pytest.approx(0.9009)},
+                     {"rise_constraint": pytest.approx(1.9009)}]
+    assert sorted(calls) == sorted(list(LATCH_HISTORIES) * 2)
 
 
 # ----------------------------------------------------------------------------
@@ -347,7 +499,8 @@ def test_disabled_clock_gate_stands_without_a_reference():
         return 1, moves
     bench = FakeBench("dlclkp_1", respond)
     arc = bench.cell.arc("CLK:CLK:min_pulse_width")
-    value, log = pulse_point(bench, arc, 0.5, False, LOAD, 0.1, LIMITS, {"GATE": 0})
+    value, log = pulse_point(bench, arc, 0.5, False, LOAD, 0.1, LIMITS,
+                             {"GATE": 0, HISTORY: "held"})
     assert threshold <= value <= threshold + STEP
     assert log["t0"] is None and log["references"] == 0
 

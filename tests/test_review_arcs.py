@@ -49,21 +49,23 @@ def gated_clock(dips_to, rises_to):
     return respond
 
 
-def stand(dips_to, rises_to):
+def stand(dips_to, rises_to, history):
     bench = FakeBench("dlclkp_1", gated_clock(dips_to, rises_to))
     point = PulseBench(bench, bench.cell.arc("CLK:CLK:min_pulse_width"), 0.5, False, LOAD,
-                       0.1, LIMITS, {"GATE": 0})
+                       0.1, LIMITS, {"GATE": 0, "history": history})
     assert point.expect.test == "stand"
     return point.measure(point.r + 0.5)["held"]
 
 
+@pytest.mark.parametrize("history", ["written", "closed", "held"])
 @pytest.mark.parametrize("rises_to, held", [(0.9, False), (0.11, False), (0.09, True)])
-def test_stand_fails_a_glitch_after_the_output_enters_its_band(rises_to, held):
-    assert stand(dips_to=0.0, rises_to=rises_to) is held
+def test_stand_fails_a_glitch_after_the_output_enters_its_band(rises_to, held, history):
+    assert stand(dips_to=0.0, rises_to=rises_to, history=history) is held
 
 
-def test_stand_fails_a_glitch_before_the_output_enters_its_band():
-    assert stand(dips_to=0.5, rises_to=0.9) is False
+@pytest.mark.parametrize("history", ["written", "closed", "held"])
+def test_stand_fails_a_glitch_before_the_output_enters_its_band(history):
+    assert stand(dips_to=0.5, rises_to=0.9, history=history) is False
 
 
 # ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ DATA             = "data"     # side level of the pin a delay bench toggles
 HISTORY          = "history"  # side key of how the stored state was reached
 HISTORIES        = ("clocked", "held")              # a flop's forced state
 LATCH_HISTORIES  = ("written", "closed", "held")    # a latch's or clock gate's stored value
-LATCHED_TYPES    = ("setup", "hold")                # tables of a latch taken in every history
+LATCHED_TYPES    = ("setup", "hold", PULSE_TYPE)    # tables of a latch taken in every history
 
 
 class CellError(ValueError):

@@ -252,7 +252,7 @@ def pulse_count(job, cell, plan):
     """Transients of a pulse-width job: every side state at every point, each
     point a reference pair and a search, narrow where a committed value is
     given; a refined table at its largest size."""
-    states = len(cell.arc(job.arc).states)
+    states = state_count(job, cell)
     # a committed value costs the narrowest pulse and a narrow bracket
     searched = plan["narrow_probes"] + 1 if job.hint else plan["pulse_probes"]
     each = searched + 2
@@ -312,20 +312,22 @@ def windows(job, cell, limits, plan=None):
         slews = [p[0] for p in job.points] or list(job.index_1)
         count = planned(job, cell, limits, plan)
         found = []
-        for slew in slews:
-            point = pulse_module.PulseBench(bench, arc, slew, data_rises, job.load, 0.0, limits,
-                                            arc.states[0])
-            found.append(point.timeline(point.r + pulse_module.REFERENCE_NS).stop)
+        for state in job.states or arc.states:
+            for slew in slews:
+                point = pulse_module.PulseBench(bench, arc, slew, data_rises, job.load, 0.0,
+                                                limits, state)
+                found.append(point.timeline(point.r + pulse_module.REFERENCE_NS).stop)
         return (found * math.ceil(count / len(found)))[:count]
     hint = tables.Table(np.array(job.index_1), np.array(job.index_2),
                         np.array(job.hint[job.tables[0]])) if job.hint else None
     table = constraint_plan(job, cell, plan)
+    first = (job.states or arc.states)[0]
 
-    def bench_at(x1, x2, state=arc.states[0]):
+    def bench_at(x1, x2, state=first):
         return constraint_module.ConstraintBench(bench, arc, x1, x2, data_rises, job.load,
                                                  0.0, limits, state)
 
-    def searched(point, bracket, state=arc.states[0]):
+    def searched(point, bracket, state=first):
         at = bench_at(*point, state)
         count = search_count(bracket, plan)
         found = []
@@ -335,7 +337,7 @@ def windows(job, cell, limits, plan=None):
         centre = hint.at(*point) if hint is not None else 0.0
         return found + [at.timeline(centre).stop] * count
 
-    def referenced(point, state=arc.states[0]):
+    def referenced(point, state=first):
         at = bench_at(*point, state)
         return [at.timeline(at.d).stop, at.timeline(at.d + limits.confirm_ns).stop]
 
@@ -646,8 +648,9 @@ def _delay_evaluator(job, bench, cell):
 
 
 def latched(cell, arc):
-    """A latch's or clock gate's setup or hold arc, each of whose histories is swept."""
-    return cell.kind in ("latch", "clock_gate") and \
+    """A latch's or clock gate's setup or hold arc, each of whose histories is swept
+    and chosen at the corners; a pulse-width arc sweeps every state at every point."""
+    return cell.kind in ("latch", "clock_gate") and not arc.is_pulse and \
         arc.timing_type.startswith(cells_module.LATCHED_TYPES)
 
 
@@ -854,6 +857,19 @@ def _side_states(above, key, cell, arc):
         if arc is not None and state not in arc.states:
             return None, (f"side state {json.dumps(state, sort_keys=True)} is not one of the "
                           f"arc's in {cell.source.name}")
+
+    # a latch's or clock gate's table is the worst of every legal state and history
+    if arc is not None and any(cells_module.HISTORY in state for state in arc.states) and \
+            cell.kind in ("latch", "clock_gate"):
+        named = {state.get(cells_module.HISTORY) for state in states}
+        for history in cells_module.LATCH_HISTORIES:
+            if history not in named:
+                return None, f"the states comment lacks the history {history}"
+        for state in arc.states:
+            if states.count(state) != 1:
+                return None, (f"the states comment names side state "
+                              f"{json.dumps(state, sort_keys=True)} {states.count(state)} "
+                              "times, not once")
     return states, None
 
 

@@ -52,13 +52,20 @@ def constraint_tables(path):
             for timing in pin.get_groups("timing"):
                 key = (name, str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'),
                        str(timing["timing_type"]).strip('"'))
-                if key[3] == "min_pulse_width":
-                    continue
+                pulse = key[3] == "min_pulse_width"
                 for group in timing.groups:
                     if group.group_name not in KINDS:
                         continue
                     try:
                         index_1 = np.ravel(group.get_array("index_1"))
+                        if pulse:
+                            # a pulse width's one axis, its pin's own slew
+                            if any(a.name == "index_2" for a in group.attributes):
+                                raise MoveError(f"{path}: {key} {group.group_name}: a pulse "
+                                                "width has one axis, not two")
+                            values = np.ravel(np.array(group.get_array("values"), dtype=float))
+                            found[(*key, group.group_name)] = Table(index_1, None, values)
+                            continue
                         index_2 = np.ravel(group.get_array("index_2"))
                         values = np.array(group.get_array("values"), dtype=float)
                         found[(*key, group.group_name)] = Table(index_1, index_2, values)
@@ -78,20 +85,30 @@ def moves(old, new):
     found = []
     for key in sorted(set(old) & set(new)):
         before, after = old[key], new[key]
-        same = before.index_1.shape == after.index_1.shape and \
-            before.index_2.shape == after.index_2.shape and \
-            np.allclose(before.index_1, after.index_1, rtol=0, atol=1e-12) and \
-            np.allclose(before.index_2, after.index_2, rtol=0, atol=1e-12)
+        if (before.index_2 is None) != (after.index_2 is None):
+            raise MoveError(f"{' '.join(key)} has one axis in one set and two in the other")
+        same = _same_axis(before.index_1, after.index_1) and \
+            (after.index_2 is None or _same_axis(before.index_2, after.index_2))
         largest, at = None, None
         for i, x1 in enumerate(after.index_1):
-            for j, x2 in enumerate(after.index_2):
-                was = before.values[i, j] if same else before.at(x1, x2)
-                change = after.values[i, j] - was
+            for j, x2 in enumerate([None] if after.index_2 is None else after.index_2):
+                index = i if x2 is None else (i, j)
+                was = before.values[index] if same else before.at(x1, x2)
+                change = after.values[index] - was
                 if largest is None or abs(change) > abs(largest):
-                    largest, at = float(change), (float(x1), float(x2))
+                    largest = float(change)
+                    at = (float(x1), None if x2 is None else float(x2))
         found.append(Move(*key, largest, at, after.values.size, same))
     alone = sorted(set(old) ^ set(new))
     return found, alone
+
+
+def _same_axis(one, two):
+    return one.shape == two.shape and np.allclose(one, two, rtol=0, atol=1e-12)
+
+
+def _at(at):
+    return f"({at[0]:g})" if at[1] is None else f"({at[0]:g}, {at[1]:g})"
 
 
 def report(found, alone, old_label, new_label):
@@ -101,7 +118,7 @@ def report(found, alone, old_label, new_label):
              "| points | same grid |", "|---|---|---|---|---|---|---|---|---|"]
     for m in found:
         lines.append(f"| {m.cell} | {m.pin} | {m.related} | {m.timing} | {m.table} | "
-                     f"{m.largest * 1e3:+.2f} | ({m.at[0]:g}, {m.at[1]:g}) | {m.points} | "
+                     f"{m.largest * 1e3:+.2f} | {_at(m.at)} | {m.points} | "
                      f"{'yes' if m.same_grid else 'no'} |")
     if found:
         low = min(found, key=lambda m: m.largest)

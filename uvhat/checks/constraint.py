@@ -1258,6 +1258,9 @@ def cases(cell, arc, point):
         return [(branch, dict(arc.side), Kind.of(cell.kind, point.timing_type, point.table,
                                                  branch))
                 for branch in branches(cell.kind)]
+    if arc.is_pulse and any(HISTORY in state for state in arc.states):
+        raise CheckError(f"{cell.name} {arc.key} is taken in the histories of its stored "
+                         "value, and the check's pulse deck steps none of them")
     if arc.is_pulse:
         edge = "clocked_on" if cell.kind == "ff" else "enable"
         if cell.group.get(edge) != arc.pin:

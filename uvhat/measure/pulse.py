@@ -4,10 +4,10 @@
 
 from dataclasses import dataclass
 
-from ..cells import assignments, evaluate
+from ..cells import HISTORY, LATCH_HISTORIES, assignments, evaluate
 from . import reduce
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
-from .constraint import scaled
+from .constraint import CLOSED_NS, WRITE_NS, scaled
 from .search import Prediction, Probe, SearchError, search
 from .waveform import Wave, full_ramp
 
@@ -127,8 +127,16 @@ class PulseBench:
         self.push_out = push_out
         self.limits   = limits
         self.state    = dict(state)
+        self.history  = self.state.pop(HISTORY, None)
         self.settle   = bench.settle(load)
         self.expect   = pulse_expectation(self.cell, arc, high, self.state)
+        latched = self.cell.kind in ("latch", "clock_gate")
+        if latched and self.history not in LATCH_HISTORIES:
+            raise SearchError(f"{arc.key}: a {self.cell.kind}'s pulse width is taken in the "
+                              f"histories {', '.join(LATCH_HISTORIES)}, not {self.history!r}")
+        if not latched and self.history is not None:
+            raise SearchError(f"{arc.key}: a flop's pulse width takes no history, "
+                              f"not {self.history!r}")
 
     @property
     def narrowest(self):
@@ -160,20 +168,19 @@ class PulseBench:
             t = waves[clock].ramp(MARGIN_NS, self.fast, vdd) + self.fast / 2 + self.settle
             if not level:
                 t = waves[clock].ramp(t, self.fast, 0.0) + self.fast / 2
-        elif cell.kind == "latch":
-            pulsed.points = [(0.0, vdd)]
-            t = pulsed.ramp(MARGIN_NS, self.fast, 0.0) + self.fast / 2 + self.settle
         else:
-            # the enable latch is open while the clock is low, then the clock rises
-            pulsed.points = [(0.0, 0.0)]
-            t = pulsed.ramp(MARGIN_NS + self.settle, self.fast, vdd) + self.fast / 2 + \
-                self.settle
+            # a latch or clock gate: open with the load levels, then closed with them
+            pulsed.points = [(0.0, vdd * expect.active)]
+            close = self.load_old(waves, pulsed)
+            t = pulsed.ramp(close, self.fast, idle) + self.fast / 2 + self.settle
         moved = [p for p in expect.final if expect.final[p] != expect.load.get(p)]
         for p in moved:
             end = waves[p].ramp(t + MARGIN_NS, self.fast, vdd * expect.final[p])
         if moved:
             t = end + self.fast / 2
         start = t + self.limits.settle_ns
+        if self.history == "closed":
+            start += CLOSED_NS
 
         # the pulse, 50 % to 50 %
         lead = pulsed.ramp(start, self.r, vdd * expect.active)
@@ -181,6 +188,35 @@ class PulseBench:
         stop = stop_time(waves, trail + self.r / 2 + self.settle, self.bench.max_step * 1e9)
         origin = lead if expect.origin == "leading" else trail
         return PulseTimeline(waves, stop, origin, start)
+
+    def load_old(self, waves, pulsed):
+        """Start of the edge that closes a latch or clock gate on the value the pulse
+        must replace, its pin open from the operating point.
+
+        held and closed: the load levels from the operating point. written: the
+        final levels, which store the other value, from the operating point, a
+        closed phase of CLOSED_NS, and the load levels written through the opened
+        latch, a latch's data moving while closed and its opening edge writing it,
+        a clock gate's enable moving WRITE_NS after the clock opens it."""
+        vdd, fast, expect = self.vdd, self.fast, self.expect
+        first = MARGIN_NS if self.cell.kind == "latch" else MARGIN_NS + self.settle
+        if self.history != "written":
+            return first
+        opened, idle = vdd * expect.active, vdd * (1 - expect.active)
+        for p, level in expect.final.items():
+            waves[p] = Wave(vdd * level)
+        closed = pulsed.ramp(first, fast, idle) + fast / 2
+        moved = [p for p in expect.load if expect.load[p] != expect.final.get(p)]
+        if self.cell.kind == "latch":
+            for p in moved:
+                waves[p].ramp(closed + self.limits.settle_ns, fast, vdd * expect.load[p])
+            written = pulsed.ramp(closed + CLOSED_NS, fast, opened) + fast / 2
+        else:
+            written = pulsed.ramp(closed + CLOSED_NS, fast, opened) + fast / 2
+            for p in moved:
+                written = waves[p].ramp(written + WRITE_NS, fast, vdd * expect.load[p]) + \
+                    fast / 2
+        return written + self.settle
 
     def measure(self, width):
         """Output delay from the edge it moves at, and whether it settled."""

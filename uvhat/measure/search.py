@@ -495,8 +495,10 @@ class TableSearch:
 
     def choose(self, corners, tolerance_ns, every=False):
         """Side states to sweep, from cold searches at the grid's corners; each
-        kept state's book starts with its corner values. every keeps each state,
-        the slowest first and then the others in order of their corner values."""
+        kept state's book starts with its corner values. every keeps each state:
+        the slowest first, then those slower than it by more than the tolerance
+        at some corner in their legal order, then the rest by the sum of their
+        corner values, largest first."""
         from .sides import slowest_states
         if len(self.states) == 1:
             return self.states

@@ -58,7 +58,7 @@ A latch's or clock gate's setup and hold tables are taken in three histories of 
 | closed  | the constrained pin at its old level, the latch closed for 5 ns and opened again, the window 2 ns after the opening edge |
 | written | the constrained pin at its new level from the operating point, the latch closed for 5 ns, and the old level written through the opened latch: dlxtp_1's D moves 2 ns into the closed phase and GATE's opening edge writes it, a clock gate's enable moves 0.3 ns after CLK falls; the window 2 ns after the writing edge |
 
-All three histories are swept at every point of the table, the slowest of their cold searches at the grid corners first, and the element-wise maximum is written. At ss_125C_1v60 the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns) is -270.0 ps held, -269.9 ps closed and -258.8 ps written, its setup_falling fall_constraint at (0.05 ns, 0.13 ns) is 116.2, 124.0 and 110.0 ps, and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns) is -609.7, -619.8 and -593.2 ps (`tests/test_latch_history_ss.py`). The closed value grows slowly with the length of the closed phase: the dlxtp_1 setup point above is 123.6, 124.0, 124.2, 124.6, 124.9 and 125.2 ps after 2, 5, 10, 20, 50 and 100 ns closed (a scan with the same bench, not committed), so a latch held closed for 100 ns before the window can need up to 1.2 ps more than the table. A write less than 2 ns before the window needs more hold, and that age stands on `signoff/pending`.
+All three histories are swept at every point of the table, the slowest of their cold searches at the grid corners first, and the element-wise maximum is written. At ss_125C_1v60 the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns) is -270.0 ps held, -269.9 ps closed and -258.8 ps written, its setup_falling fall_constraint at (0.05 ns, 0.13 ns) is 116.2, 124.0 and 110.0 ps, and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns) is -609.7, -619.8 and -593.2 ps (`tests/test_latch_history_ss.py`). The closed value grows slowly with the length of the closed phase: the dlxtp_1 setup point above is 123.6, 124.0, 124.2, 124.6, 124.9 and 125.2 ps after 2, 5, 10, 20, 50 and 100 ns closed (a scan with the same bench, not committed), so a latch held closed for 100 ns before the window can need up to 1.2 ps more than the table; the closed phase's length stands on `signoff/pending`. A write less than 2 ns before the window needs more hold, and that age stands on `signoff/pending`.
 
 The reference t0 is measured with the other edge a distance d = 2 ns plus both full ramps away and is accepted when a second reference 2 ns farther agrees within 0.5 ps; otherwise the point is an error. The specification's 0.1 ps is not met and stands on `signoff/pending`: t0 drifts with the age of the stored value, which grows with the offset in the present benches (0.056 ps a ns for the edfxtp_1 setup reference at tt_025C_1v80 on the plain netlist), so a 0.1 ps confirmation failed whole validation tables. A flop's t0 is timed from the clock and a latch's setup t0 from D, so one line of a table along the other pin's slew can share its references. Each line of a table's grid measures t0 at its ends, its middle and its point nearest 0.3 ns (every point of a line of four or fewer). Where the straight line through the other measured points misses one of the inner ones by more than 0.1 ps, every point of the line takes its own t0; otherwise the line's points take t0 on the straight lines through its measured points. Scan points and unseen points take their own t0, so that a shared t0 always comes from a line of the final grid, the same in a build and in a rebuild. The check tests the inner measured points only, so a t0 with a bend between two of them can pass it and still lie more than 0.1 ps off (design review, section 9, case 4). The own t0 of dfrtp_4's setup_rising rise_constraint at ss_125C_1v60 moves 0.96 ps along a row, with a bend near 0.3 ns, and 7 of its 16 committed rows pass the check (worst interpolated t0 0.073 ps from the own); recovery's t0 moves 2.7 ps along a row and saturates, so no row of it passes and every recovery point takes its own t0. Over the 256 points of that setup table a reference and its confirmation differ by a median of 0.028 ps and at most 0.067 ps, and over 512 recovery points (both histories on the removal grid) by a median of 0.0015 ps and at most 0.055 ps (section 6).
 
@@ -70,7 +70,7 @@ Recovery and removal of dfrtp_4 use the setup and hold benches with RESET_B as t
 
 The clear arc (RESET_B to Q, `cell_fall` and `fall_transition`) is a delay arc. Q is loaded high with one clock edge, CLK and D are set to their side levels, and RESET_B falls with the measured ramp. Its four side states (CLK and D low or high) are chosen as for other delay arcs.
 
-A pulse-width table has one axis, the pin's own slew. The narrowest pulse that reaches both rails lasts r = slew / 0.6 from 50 % to 50 %, and the reference pulse is r + 2 ns, confirmed by one 2 ns wider within 0.5 ps. When the cell works at r, r is the value, as in the kit's own tables at 0.5 ns and 1.5 ns. Otherwise the width is searched upward from r with the bisection and false-position steps of setup and hold. The delay is timed from the edge at which the output moves: the leading edge of a flop's high clock pulse, of the latch's high GATE pulse and of dfrtp_4's low RESET_B pulse, and the trailing rising edge of a flop's low clock pulse. A pass needs the output to reach its new value within t0 (1 + p) and to stay there until the end of the run. A clock gate's low clock pulse is measured with GATE changed while CLK is high, so that the width found is the enable latch's. The next GCLK pulse must follow the new GATE, rising within t0 (1 + p) of the trailing edge when enabled and standing low when disabled. Every table is the largest value over its side states (the data levels of the flops and the latch, and the enable levels of the clock gates). A latch's or clock gate's pulse-width table is taken in the one history of its bench and not in the three histories of its setup and hold tables, which stands on `signoff/pending`. Pulse tables of a new corner gain midpoints where the linear value misses 3 ps, up to 12 points.
+A pulse-width table has one axis, the pin's own slew. The narrowest pulse that reaches both rails lasts r = slew / 0.6 from 50 % to 50 %, and the reference pulse is r + 2 ns, confirmed by one 2 ns wider within 0.5 ps. When the cell works at r, r is the value, as in the kit's own tables at 0.5 ns and 1.5 ns. Otherwise the width is searched upward from r with the bisection and false-position steps of setup and hold. The delay is timed from the edge at which the output moves: the leading edge of a flop's high clock pulse, of the latch's high GATE pulse and of dfrtp_4's low RESET_B pulse, and the trailing rising edge of a flop's low clock pulse. A pass needs the output to reach its new value within t0 (1 + p) and to stay there until the end of the run. A clock gate's low clock pulse is measured with GATE changed while CLK is high, so that the width found is the enable latch's. The next GCLK pulse must follow the new GATE, rising within t0 (1 + p) of the trailing edge when enabled and standing low when disabled. Every table is the largest value over its side states (the data levels of the flops and the latch, and the enable levels of the clock gates). A latch's or clock gate's pulse-width table takes each of those levels in three histories of the value that the pulse must replace, which are further side states (`history` set to `written`, `closed` or `held`), each at every point. In the held history the latch is open from the operating point with the old value, closes, the inputs move to their final levels, and the pulse starts 2 ns after that move. The closed history is the held one with the pulse 5 ns later, so that the latch stays closed 5 ns longer. In the written history the final levels, which store the other value, stand from the operating point, the latch closes, stays closed for 5 ns and opens again, and the old value is written through it (dlxtp_1's D moves 2 ns into the closed phase, a clock gate's enable 0.3 ns after CLK falls); the held history's closing edge follows the written edge by the output's settling time, and the rest of that history follows. The held history keeps the latch closed about 4.3 ns before the pulse at the smallest load, the closed history about 9.3 ns, and in the written history the old value is about 6.5 ns old when the pulse starts, against 2 ns before the window of setup and hold. At ss_125C_1v60 and 0.01 ns the three histories differ by at most 0.5 ps: the dlxtp_1 GATE high pulse with D high is 303.97 ps written, 303.77 ps closed and 303.97 ps held, and the dlclkp_1 CLK low pulse with GATE low 431.87, 431.77 and 431.87 ps, each the table's value there (`tests/test_latch_history_ss.py`). A longer closed phase moves the width by up to 2.5 ps: with the closed history's extra 5 ns raised to 100 ns, the dlxtp_1 pulse with D high is 301.27 ps against 303.77 ps and the dlclkp_1 pulse with GATE high 354.47 ps against 355.97 ps, both narrower, and the sdlclkp_4 CLK low pulse with GATE high and SCE low, or GATE low and SCE high, 399.97 ps against 399.67 and 399.77 ps, 0.2 ps above that table's 399.77 ps (a scan with the product bench and its closed phase set in the running process, not committed; on `signoff/pending` with the setup case of section 2.2). Pulse tables of a new corner gain midpoints where the linear value misses 3 ps, up to 12 points.
 
 ### 2.4 Constraint grids
 
@@ -91,13 +91,13 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 `make lib` runs two characterisation runs side by side, every cell at the extracted validation corners and at ss_125C_1v60 (`make lib-extracted`) and every cell on the plain netlist (`make lib-plain`), so that the cores stay busy while the longest tables of either finish, and then writes the accuracy reports and merges (`make lib-report`). Each constraint table is one job, so a run keeps as many tables in flight as it has workers. After `signoff run` on the library configurations, `make reports` draws the error histograms of each validation set into `reports/reference_CORNER_NETLIST.md` and its PNG.
 
-The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60. It plans 7,590 transients, priced at 25.9 min on 2 workers, over the specification's 6,000 transients and 20 min, which stand on `signoff/pending`, and its run stops at 10,000 transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
+The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60. It plans 8,678 transients, priced at 29.6 min on 2 workers, over the specification's 6,000 transients and 20 min, which stand on `signoff/pending`. A further history of a latch or clock-gate setup or hold table that fails its check at a point is searched there, which the plan does not count, so the run of the sample on the sources of the pulse-width histories took 10,202 transients. The run stops at 12,000 transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
 
 The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the middle grid points of the setup and hold of dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 (GATE and SCE), of the recovery and removal of dfrtp_4 and the width of dfrtp_4's low clock pulse at the smallest slew, and four fixed points at ss_125C_1v60, where the table is interpolated as OpenSTA reads it: the dfrtp_4 hold_rising fall_constraint at (0.052 ns, 4.1 ns), the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns), the dlxtp_1 setup_falling fall_constraint at (0.05 ns, 0.13 ns) and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns). Setup and hold are stepped in every history of the cell kind, each in its own deck, and the largest boundary is compared with the table. A flop has two branches. In its fresh branch the stored value is written by the cell's own active edge at one age before the capture edge for every offset of a point, after the opposite value was clocked in, and the point fails when Q is not at the opposite rail after that first edge. In its held branch the inputs stand at their levels from the operating point, and the slave nodes and Q are set with `.nodeset` on the nodes that `HELD_NODES` names from the extracted netlist. A latch or clock gate has the three histories of section 2.2 (written, closed and held) with the same edges, its capture edge 3 ns or more after the writing edge where the measurement bench places its window 2 ns after it. Its written deck fails when the output does not show the other value just before the opening edge (Q, or GCLK while CLK is high), and a latch's deck also when Q is not at the old value when the window starts. Recovery and removal are stepped in both histories of the cleared state, and the pulse width at both data levels. Each line prints the boundary of every deck, the worse boundary, the table value and the difference.
 
 The validation-presence check (`make check-presence`, after `signoff run`) reads the validation sets of `uvhat/settings.toml`, the report.json of each signoff configuration that judges them, `signoff/pending` and each set's merged library. It fails when a report is missing or does not parse, lacks a validation corner or its reference figure, or lists a validation cell as absent, when a pending row names a validation corner or cell, and when a merged library lacks one of the six cells, because leaving a validation cell out would lower the median of the rest.
 
-The method check (`make check-method`, which the sample runs first) compares the method line of every library under `lib/` and `validate/` (`/* method: HASH */` in a per-cell file, one `/* method CELL: HASH */` line a cell in a merged file) with the SHA-256 of the current `uvhat/measure/*.py`, `uvhat/decks/*.sp`, `uvhat/tables.py`, the cell's description and the `spice`, `search`, `place`, `refine`, `unseen` and `capacitance` settings. It names each stale library and its cells and fails, as it does for a library without a method line or with one that does not parse; `make lib` rebuilds them.
+The method check (`make check-method`, which the sample runs first) compares the method line of every library under `lib/` and `validate/` (`/* method: HASH */` in a per-cell file, one `/* method CELL: HASH */` line a cell in a merged file) with the SHA-256 of the current `uvhat/measure/*.py`, `uvhat/decks/*.sp`, the value modules (`cells.py`, `char.py`, `corner.py`, `kit.py`, `ngspice.py`, `tables.py` and `testbench.py` under `uvhat/`), the cell's description and the `spice`, `search`, `place`, `refine`, `unseen` and `capacitance` settings. It names each stale library and its cells and fails, as it does for a library without a method line or with one that does not parse; `make lib` rebuilds them.
 
 The readers check maps `sta/yosys_map.v` (a flop with reset, a scan flop, an enable flop, a latch and flops behind a clock gate) with Yosys `dfflibmap` and `clockgate -liberty` onto the merged library of each corner and fails on any warning, a missing cell or a generic cell. Yosys does not infer a scan flop from a multiplexer, so the design instantiates it.
 
@@ -117,14 +117,18 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ### 6.1 Library build
 
-The committed libraries come from one `make lib` on the sources of the commit that added the latch and clock-gate histories, on this project's 8-core machine and from an empty cache. Its two characterisation runs ran side by side, as listed in the following table, while tests and single-core studies shared the machine.
+The committed libraries come from three `make lib` builds on this project's 8-core machine. The first, on the sources of the commit that added the latch and clock-gate setup and hold histories, started from an empty cache. The second, on the sources of the commit that added the pulse-width histories, took every deck that did not change from the first build's cache and simulated the written and closed histories of the latch and clock-gate pulse-width tables. The third, on the final sources of that commit, whose planning code is part of the method hash, took every transient from the cache and wrote the committed libraries. Each build's two characterisation runs ran side by side, as listed in the following table, while tests and single-core studies shared the machine.
 
 | run | cells, corners and tables | workers | simulated | taken from the cache | wall time |
 |-----|---------------------------|---------|-----------|----------------------|-----------|
-| `make lib-extracted` | every cell at tt_100C_1v80, tt_025C_1v80 and ss_125C_1v60, extracted | 7 | 169,066 | 330 | 8,224 s |
-| `make lib-plain` | every cell at tt_025C_1v80, plain | 1 | 16,382 | 82 | 4,276 s |
+| first `make lib-extracted` | every cell at tt_100C_1v80, tt_025C_1v80 and ss_125C_1v60, extracted | 7 | 169,066 | 330 | 8,224 s |
+| first `make lib-plain` | every cell at tt_025C_1v80, plain | 1 | 16,382 | 82 | 4,276 s |
+| second `make lib-extracted` | the same | 6 | 5,048 | 169,396 | 246 s |
+| second `make lib-plain` | the same | 1 | 736 | 16,464 | 194 s |
+| third `make lib-extracted` | the same | 6 | 0 | 174,444 | 65 s |
+| third `make lib-plain` | the same | 1 | 0 | 17,200 | 44 s |
 
-The transients and worker time of each cell and corner are listed in the following table, summed over the jobs of the two runs. Constraint runs make up 167,384 of the 185,448 simulated transients, pulse-width runs 12,129, delay runs 5,631 and capacitance runs 304.
+The transients and worker time of each cell and corner in the first build are listed in the following table, summed over the jobs of its two runs. Constraint runs make up 167,384 of the 185,448 simulated transients, pulse-width runs 12,129, delay runs 5,631 and capacitance runs 304.
 
 | cell                        | corner        | netlist   | simulated | from the cache | worker time (s) |
 |-----------------------------|---------------|-----------|-----------|----------------|-----------------|
@@ -155,7 +159,7 @@ The transients and worker time of each cell and corner are listed in the followi
 
 ### 6.2 Transients a point
 
-A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 6.57 transients (4.31 for edfxtp_1 D setup_rising fall_constraint to 15.61 for dlclkp_1 GATE hold_rising fall_constraint), and all 42 together 127,873 simulated and 127 cached transients for 18,004 points (7.11 a point, 11.39 a grid point). A point of a latch or clock-gate table is counted in its first history alone, and the check of each further history at each point, with that history's references and a search where the check fails, adds to the table's transients, so those 16 tables took 6.38 to 15.61 a point.
+A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the first build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table; the reports come from the third build, so every table's transients stand there as cached. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 6.57 transients (4.31 for edfxtp_1 D setup_rising fall_constraint to 15.61 for dlclkp_1 GATE hold_rising fall_constraint), and all 42 together 127,873 simulated and 127 cached transients in the first build for 18,004 points (7.11 a point, 11.39 a grid point), and the later builds took all of them from the cache. A point of a latch or clock-gate table is counted in its first history alone, and the check of each further history at each point, with that history's references and a search where the check fails, adds to the table's transients, so those 16 tables took 6.38 to 15.61 a point.
 
 ### 6.3 Accuracy
 
@@ -181,6 +185,8 @@ Every flop table at every corner is the same as in the libraries of commit 15c3a
 | sdlclkp_4 | SCE:CLK:hold_rising | rise_constraint | +3.07 | (0.0566, 5) | -0.61 | GATE=0, written |
 | sdlclkp_4 | SCE:CLK:setup_rising | fall_constraint | +17.00 | (0.01, 5) | -0.97 | GATE=0, closed |
 | sdlclkp_4 | SCE:CLK:setup_rising | rise_constraint | +7.95 | (0.0945, 5) | +0.92 | GATE=0, written |
+
+The pulse-width tables of dlxtp_1, dlclkp_1 and sdlclkp_4 take the three histories of section 2.3 in the second build. On the same grids they move against the libraries of the first build by at most +0.00 ps (dlxtp_1 GATE rise_constraint), +0.00 ps (dlclkp_1 CLK fall_constraint) and +0.20 ps (sdlclkp_4 CLK fall_constraint, at 0.01 ns) at ss_125C_1v60, and by at most +0.10 ps at the validation corners; their worst unseen points at ss_125C_1v60 are -1.43, -1.94 and -1.56 ps, each within the specification's 3 ps. No setup, hold or flop table moved in the second build (`reports/table_moves_CORNER_NETLIST.md` gives every move against commit 15c3ad4).
 
 At the validation corners the latch and clock-gate tables move by at most +0.1 to +8.5 ps a table at tt_100C_1v80, 0.0 to +10.7 ps at tt_025C_1v80 and +0.1 to +5.8 ps on the plain netlist, and every flop table by less than 0.01 ps (`reports/table_moves_CORNER_NETLIST.md`). The independent constraint check passes every row at ss_125C_1v60 (19 rows), tt_100C_1v80 and tt_025C_1v80 (15 rows each) on these libraries. Its written, closed and held decks at the three latch and clock-gate fixed points give -258.8 ps written for dlxtp_1 hold (table -258.8 ps), 124.8 ps closed for dlxtp_1 setup (table 123.8 ps) and -593.0 ps written for dlclkp_1 hold (table -593.0 ps), and with the tables of commit 15c3ad4 the same decks failed 7 of the 19 rows at ss_125C_1v60.
 
