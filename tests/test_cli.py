@@ -648,47 +648,41 @@ def test_rebuild_jobs_take_the_committed_states(tmp_path):
     assert states[("GATE:GATE:min_pulse_width", ("rise_constraint",))] is None
 
 
-# the first states comment of the library is that of the setup's rise_constraint
-@pytest.mark.parametrize("new, found", [
-    (SETUP.replace('[{"history": "held"}', '[{"D": 1'), "does not parse as JSON"),
-    (SETUP.replace('{"history": "held"}', '{"CLK": 1}'),
-     "names pin CLK, which sky130_fd_sc_hd__dlxtp_1 lacks"),
-    (SETUP.replace('"closed"', '"clocked"'), "is not one of the arc's"),
-    (SETUP.replace(', {"history": "written"}', ''), "lacks the history written"),
-    (SETUP.replace('{"history": "held"}, ', ''), "lacks the history held"),
-    ("", "no '/* states rise_constraint: ... */' comment")])
-def test_garbled_or_missing_states_comment_fails_the_rebuild(capsys, tmp_path, new, found):
-    path = committed_latch(tmp_path, SETUP, new)
-    status, _, err = run(capsys, "char", "ss_125C_1v60", "--cells", LATCH, "--grid-from",
-                         str(tmp_path), "--plan-only")
-    assert status == 1
-    assert f"{path} line " in err and "arc D:GATE:setup_falling table rise_constraint" in err
-    assert found in err
-
-
-# the pulse width's comment: two data levels in three histories, last first
+# the first states comment of the library is that of the setup's rise_constraint,
+# and the pulse width's holds two data levels in three histories, last first
 WIDTHS = ('/* states rise_constraint: [{"D": 1, "history": "held"}, {"D": 1, "history": '
           '"closed"}, {"D": 1, "history": "written"}, {"D": 0, "history": "held"}, {"D": 0, '
           '"history": "closed"}, {"D": 0, "history": "written"}] */')
+SETUP_ARC = "arc D:GATE:setup_falling table rise_constraint"
+WIDTH_ARC = "arc GATE:GATE:min_pulse_width table rise_constraint"
 
 
-@pytest.mark.parametrize("new, found", [
-    (WIDTHS.replace(', {"D": 0, "history": "held"}, {"D": 0, "history": "closed"}, '
-                    '{"D": 0, "history": "written"}', ''),
+@pytest.mark.parametrize("old, new, arc, found", [
+    (SETUP, SETUP.replace('[{"history": "held"}', '[{"D": 1'), SETUP_ARC,
+     "does not parse as JSON"),
+    (SETUP, SETUP.replace('{"history": "held"}', '{"CLK": 1}'), SETUP_ARC,
+     "names pin CLK, which sky130_fd_sc_hd__dlxtp_1 lacks"),
+    (SETUP, SETUP.replace('"closed"', '"clocked"'), SETUP_ARC, "is not one of the arc's"),
+    (SETUP, SETUP.replace(', {"history": "written"}', ''), SETUP_ARC,
+     "lacks the history written"),
+    (SETUP, SETUP.replace('{"history": "held"}, ', ''), SETUP_ARC, "lacks the history held"),
+    (SETUP, "", SETUP_ARC, "no '/* states rise_constraint: ... */' comment"),
+    (WIDTHS, WIDTHS.replace(', {"D": 0, "history": "held"}, {"D": 0, "history": "closed"}, '
+                            '{"D": 0, "history": "written"}', ''), WIDTH_ARC,
      'names side state {"D": 0, "history": "written"} 0 times, not once'),
-    (WIDTHS.replace('{"D": 0, "history": "held"}', '{"D": 1, "history": "held"}'),
-     'names side state {"D": 0, "history": "held"} 0 times, not once'),
-    (WIDTHS.replace('[{"D": 1, "history": "held"}, ', '[{"D": 1, "history": "held"}, '
-                    '{"D": 1, "history": "held"}, '),
+    (WIDTHS, WIDTHS.replace('{"D": 0, "history": "held"}', '{"D": 1, "history": "held"}'),
+     WIDTH_ARC, 'names side state {"D": 0, "history": "held"} 0 times, not once'),
+    (WIDTHS, WIDTHS.replace('[{"D": 1, "history": "held"}, ', '[{"D": 1, "history": "held"}, '
+                            '{"D": 1, "history": "held"}, '), WIDTH_ARC,
      'names side state {"D": 1, "history": "held"} 2 times, not once'),
 ])
-def test_pulse_states_comment_lacking_or_repeating_a_state_fails_the_rebuild(capsys, tmp_path,
-                                                                            new, found):
-    path = committed_latch(tmp_path, WIDTHS, new)
+def test_garbled_or_missing_states_comment_fails_the_rebuild(capsys, tmp_path, old, new, arc,
+                                                             found):
+    path = committed_latch(tmp_path, old, new)
     status, _, err = run(capsys, "char", "ss_125C_1v60", "--cells", LATCH, "--grid-from",
                          str(tmp_path), "--plan-only")
     assert status == 1
-    assert f"{path} line " in err and "arc GATE:GATE:min_pulse_width" in err
+    assert f"{path} line " in err and arc in err
     assert found in err
 
 
