@@ -93,7 +93,7 @@ Two commands set up and exercise a fresh machine from the repository root, after
 
 The CI sample rebuilds dfrtp_4, dlxtp_1 and dlclkp_1 at tt_100C_1v80, with every arc including recovery, removal, clear and pulse width, and dlclkp_1 alone at ss_125C_1v60. It plans 8,678 transients, priced at 29.6 min on 2 workers, over the specification's 6,000 transients and 20 min, which stand on `signoff/pending`. A further history of a latch or clock-gate setup or hold table that fails its check at a point is searched there, which the plan does not count, so the run of the sample on the sources of the pulse-width histories took 10,202 transients. The run stops at 12,000 transients. A flop or latch at ss_125C_1v60 does not fit beside the clock gate, so the committed flop and latch tables of that corner are judged by `signoff/library_ss.toml` and the independent constraint check of the committed library. `signoff/sample.toml` judges the cell built at both corners and `signoff/sample_tt.toml` the cells built at tt_100C_1v80 only, because signoff judges every cell of a configuration at each of its corners. For the same reason the committed libraries are judged per corner set: `signoff/library.toml` holds the six validation cells at both extracted validation corners and their kit medians, `signoff/library_plain.toml` the six cells on the plain netlist and their kit median (signoff's 25 % bound for plain netlists), and `signoff/library_ss.toml` the cells built at ss_125C_1v60.
 
-The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the middle grid points of the setup and hold of dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 (GATE and SCE), of the recovery and removal of dfrtp_4 and the width of dfrtp_4's low clock pulse at the smallest slew, and four fixed points at ss_125C_1v60, where the table is interpolated as OpenSTA reads it: the dfrtp_4 hold_rising fall_constraint at (0.052 ns, 4.1 ns), the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns), the dlxtp_1 setup_falling fall_constraint at (0.05 ns, 0.13 ns) and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns). Setup and hold are stepped in every history of the cell kind, each in its own deck, and the largest boundary is compared with the table. A flop has two branches. In its fresh branch the stored value is written by the cell's own active edge at one age before the capture edge for every offset of a point, after the opposite value was clocked in, and the point fails when Q is not at the opposite rail after that first edge. In its held branch the inputs stand at their levels from the operating point, and the slave nodes and Q are set with `.nodeset` on the nodes that `HELD_NODES` names from the extracted netlist. A latch or clock gate has the three histories of section 2.2 (written, closed and held) with the same edges, its capture edge 3 ns or more after the writing edge where the measurement bench places its window 2 ns after it. Its written deck fails when the output does not show the other value just before the opening edge (Q, or GCLK while CLK is high), and a latch's deck also when Q is not at the old value when the window starts. Recovery and removal are stepped in both histories of the cleared state, and the pulse width at both data levels. Each line prints the boundary of every deck, the worse boundary, the table value and the difference.
+The independent constraint check (`make check-constraints` on the sample, `make check-constraints-library` on the committed ss_125C_1v60 libraries) measures one grid point of each constraint kind again in a fresh batch ngspice deck with no session and no cache, stepping the offset or width in 1 ps steps and measuring with hand-written `.meas` lines from the active edge, and fails when the table is more than 3 ps from it. Its points are the middle grid points of the setup and hold of dfrtp_4, dlxtp_1, dlclkp_1 and sdlclkp_4 (GATE and SCE), of the recovery and removal of dfrtp_4 and the width of dfrtp_4's low clock pulse at the smallest slew, and four fixed points at ss_125C_1v60, where the table is interpolated as OpenSTA reads it: the dfrtp_4 hold_rising fall_constraint at (0.052 ns, 4.1 ns), the dlxtp_1 hold_falling rise_constraint at (4.6 ns, 4.7 ns), the dlxtp_1 setup_falling fall_constraint at (0.05 ns, 0.13 ns) and the dlclkp_1 hold_rising fall_constraint at (4.6 ns, 4.7 ns). Setup and hold are stepped in every history of the cell kind, each in its own deck, and the largest boundary is compared with the table. A flop has two branches. In its fresh branch the stored value is written by the cell's own active edge at one age before the capture edge for every offset of a point, after the opposite value was clocked in, and the point fails when Q is not at the opposite rail after that first edge. In its held branch the inputs stand at their levels from the operating point, and the slave nodes and Q are set with `.nodeset` on the nodes that `HELD_NODES` names from the extracted netlist. A latch or clock gate has the three histories of section 2.2 (written, closed and held) with the same edges, its capture edge 3 ns or more after the writing edge where the measurement bench places its window 2 ns after it. Its written deck fails when the output does not show the other value just before the opening edge (Q, or GCLK while CLK is high), and a latch's deck also when Q is not at the old value when the window starts. Recovery and removal are stepped in both histories of the cleared state, and the pulse width at both data levels. The latch and clock-gate pulse widths have no row, because the check's pulse deck does not step their histories; signoff's arcs check simulates them at one grid point. Each line prints the boundary of every deck, the worse boundary, the table value and the difference.
 
 The validation-presence check (`make check-presence`, after `signoff run`) reads the validation sets of `uvhat/settings.toml`, the report.json of each signoff configuration that judges them, `signoff/pending` and each set's merged library. It fails when a report is missing or does not parse, lacks a validation corner or its reference figure, or lists a validation cell as absent, when a pending row names a validation corner or cell, and when a merged library lacks one of the six cells, because leaving a validation cell out would lower the median of the rest.
 
