@@ -236,7 +236,7 @@ class ConstraintBench:
         # state: a latch's history, or a flop's state clocked in before its inputs
         # move to their final levels
         if self.latched:
-            waves, ready = self.latch_history(related, related_active)
+            waves, ready = self.latch_history(related)
         elif self.history == "held":
             # the forcing levels held from the operating point, no clock edge
             waves = {pin: Wave(vdd * level) for pin, level in expect.final.items()}
@@ -281,31 +281,21 @@ class ConstraintBench:
         origin = data_mid if cell.kind == "latch" else edge_mid
         return Timeline(waves, stop, origin, events[0][0], fall)
 
-    def latch_history(self, related, related_active):
+    def latch_history(self, related):
         """Waves and window start of a latch or clock gate, whose related pin is idle
         while the latch is open: held from the operating point, a closed phase, or the
         other value held and the old one written through the opened latch."""
         vdd, expect, pin = self.vdd, self.expect, self.arc.pin
-        related_idle = related.level
         waves = {name: Wave(vdd * level) for name, level in expect.final.items()}
         if self.history == "held":
             return waves, MARGIN_NS
+        levels = {}
         if self.history == "written":
             waves[pin] = Wave(vdd * self.new)
-
-        # closed phase
-        closed = related.ramp(MARGIN_NS, self.fast, related_active) + self.fast / 2
-        opened = related.ramp(closed + CLOSED_NS, self.fast, related_idle) + self.fast / 2
-        if self.history == "closed":
-            return waves, opened + self.limits.settle_ns
-
-        # old value: a latch's data moves while closed and its opening edge writes it;
-        # a clock gate's enable moves through the opened latch
-        if self.cell.kind == "latch":
-            waves[pin].ramp(closed + self.limits.settle_ns, self.fast, vdd * self.old)
-            return waves, opened + self.limits.settle_ns
-        end = waves[pin].ramp(opened + WRITE_NS, self.fast, vdd * self.old) + self.fast / 2
-        return waves, end + self.limits.settle_ns
+            levels = {pin: self.old}
+        written = write_through(related, waves, levels, MARGIN_NS, self.cell.kind == "latch",
+                                self.fast, vdd, self.limits.settle_ns)
+        return waves, written + self.limits.settle_ns
 
     def measure(self, offset):
         """Output delay and settling at one offset, before any limit is applied."""
@@ -322,6 +312,23 @@ class ConstraintBench:
         label = f"{self.arc.timing_type} {label}"
         return self.bench.transient(plan.waves, {out: self.load}, plan.stop, [node], measure,
                                     label)
+
+
+def write_through(clock, waves, levels, start, latch, fast, vdd, settle_ns):
+    """Closes a latch or clock gate at start, holds it closed CLOSED_NS and opens it
+    again, writing levels (of vdd) through it: a latch's data moves settle_ns into
+    the closed phase and the opening edge writes it, a clock gate's enable moves
+    WRITE_NS after the clock opens the enable latch. Returns the end of the write."""
+    opened = clock.level
+    closed = clock.ramp(start, fast, vdd - opened) + fast / 2
+    if latch:
+        for pin, level in levels.items():
+            waves[pin].ramp(closed + settle_ns, fast, vdd * level)
+    written = clock.ramp(closed + CLOSED_NS, fast, opened) + fast / 2
+    if not latch:
+        for pin, level in levels.items():
+            written = waves[pin].ramp(written + WRITE_NS, fast, vdd * level) + fast / 2
+    return written
 
 
 def _delays(found):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from ..cells import HISTORY, LATCH_HISTORIES, assignments, evaluate
 from . import reduce
 from .bench import FAST_SLEW_NS, MARGIN_NS, stop_time
-from .constraint import CLOSED_NS, WRITE_NS, scaled
+from .constraint import CLOSED_NS, scaled, write_through
 from .search import Prediction, Probe, SearchError, search
 from .waveform import Wave, full_ramp
 
@@ -194,28 +194,17 @@ class PulseBench:
         must replace, its pin open from the operating point.
 
         held and closed: the load levels from the operating point. written: the
-        final levels, which store the other value, from the operating point, a
-        closed phase of CLOSED_NS, and the load levels written through the opened
-        latch, a latch's data moving while closed and its opening edge writing it,
-        a clock gate's enable moving WRITE_NS after the clock opens it."""
-        vdd, fast, expect = self.vdd, self.fast, self.expect
+        final levels, which store the other value, from the operating point, and
+        the load levels written through the latch as write_through writes them."""
         first = MARGIN_NS if self.cell.kind == "latch" else MARGIN_NS + self.settle
         if self.history != "written":
             return first
-        opened, idle = vdd * expect.active, vdd * (1 - expect.active)
+        expect = self.expect
         for p, level in expect.final.items():
-            waves[p] = Wave(vdd * level)
-        closed = pulsed.ramp(first, fast, idle) + fast / 2
-        moved = [p for p in expect.load if expect.load[p] != expect.final.get(p)]
-        if self.cell.kind == "latch":
-            for p in moved:
-                waves[p].ramp(closed + self.limits.settle_ns, fast, vdd * expect.load[p])
-            written = pulsed.ramp(closed + CLOSED_NS, fast, opened) + fast / 2
-        else:
-            written = pulsed.ramp(closed + CLOSED_NS, fast, opened) + fast / 2
-            for p in moved:
-                written = waves[p].ramp(written + WRITE_NS, fast, vdd * expect.load[p]) + \
-                    fast / 2
+            waves[p] = Wave(self.vdd * level)
+        moved = {p: level for p, level in expect.load.items() if level != expect.final.get(p)}
+        written = write_through(pulsed, waves, moved, first, self.cell.kind == "latch",
+                                self.fast, self.vdd, self.limits.settle_ns)
         return written + self.settle
 
     def measure(self, width):

@@ -117,7 +117,7 @@ InSpice 1.6.3.3, the newest release served for Python 3.11, fails to import ther
 
 ### 6.1 Library build
 
-The committed libraries come from three `make lib` builds on this project's 8-core machine. The first, on the sources of the commit that added the latch and clock-gate setup and hold histories, started from an empty cache. The second, on the sources of the commit that added the pulse-width histories, took every deck that did not change from the first build's cache and simulated the written and closed histories of the latch and clock-gate pulse-width tables. The third, on the final sources of that commit, whose planning code is part of the method hash, took every transient from the cache and wrote the committed libraries. Each build's two characterisation runs ran side by side, as listed in the following table, while tests and single-core studies shared the machine.
+The committed libraries come from four `make lib` builds on this project's 8-core machine. The first, on the sources of the commit that added the latch and clock-gate setup and hold histories, started from an empty cache. The second, on the sources of the commit that added the pulse-width histories, took every deck that did not change from the first build's cache and simulated the written and closed histories of the latch and clock-gate pulse-width tables. The third, after a change to the planning code, which is part of the method hash, and the fourth, after the written history's stimulus of setup, hold and pulse width was moved into one function with the same decks, took every transient from the cache; the fourth wrote the committed libraries. Each build's two characterisation runs ran side by side, as listed in the following table, while tests and single-core studies shared the machine.
 
 | run | cells, corners and tables | workers | simulated | taken from the cache | wall time |
 |-----|---------------------------|---------|-----------|----------------------|-----------|
@@ -127,6 +127,8 @@ The committed libraries come from three `make lib` builds on this project's 8-co
 | second `make lib-plain` | the same | 1 | 736 | 16,464 | 194 s |
 | third `make lib-extracted` | the same | 6 | 0 | 174,444 | 65 s |
 | third `make lib-plain` | the same | 1 | 0 | 17,200 | 44 s |
+| fourth `make lib-extracted` | the same | 6 | 0 | 174,444 | 70 s |
+| fourth `make lib-plain` | the same | 1 | 0 | 17,200 | 49 s |
 
 The transients and worker time of each cell and corner in the first build are listed in the following table, summed over the jobs of its two runs. Constraint runs make up 167,384 of the 185,448 simulated transients, pulse-width runs 12,129, delay runs 5,631 and capacitance runs 304.
 
@@ -159,7 +161,7 @@ The transients and worker time of each cell and corner in the first build are li
 
 ### 6.2 Transients a point
 
-A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the first build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table; the reports come from the third build, so every table's transients stand there as cached. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 6.57 transients (4.31 for edfxtp_1 D setup_rising fall_constraint to 15.61 for dlclkp_1 GATE hold_rising fall_constraint), and all 42 together 127,873 simulated and 127 cached transients in the first build for 18,004 points (7.11 a point, 11.39 a grid point), and the later builds took all of them from the cache. A point of a latch or clock-gate table is counted in its first history alone, and the check of each further history at each point, with that history's references and a search where the check fails, adds to the table's transients, so those 16 tables took 6.38 to 15.61 a point.
+A constraint point costs the transients of its table, references, scans, check centres, unseen points and side-state choice included, divided by the points searched (grid, scans, centres, edge checks and unseen points, each in each side state). The dfrtp_4 setup_rising rise_constraint table at ss_125C_1v60, built alone from an empty cache by the code of commit 0a9a4b6 (6 workers, 375 s), took 3,575 transients for 363 points on its 16 by 16 grid: 9.85 a point and 13.97 a grid point. The same table in the first build of section 6.1, on the same 16 by 16 grid and with nothing taken from the cache, took 2,023: 5.57 a point and 7.90 a grid point. The specification's 4 a point is not met and stands on `signoff/pending`. Of its 2,023 transients, 586 are references: 6 of its 17 lines of more than four points share t0 and 11 take their own, and the scan and unseen points take their own. Its 363 searches, one of them cold, took 1,437 runs (3.96 each). Section 5 of each accuracy report gives these counts for every table; the reports come from the fourth build, so every table's transients stand there as cached. Over the 42 constraint tables at ss_125C_1v60 a point took a median of 6.57 transients (4.31 for edfxtp_1 D setup_rising fall_constraint to 15.61 for dlclkp_1 GATE hold_rising fall_constraint), and all 42 together 127,873 simulated and 127 cached transients in the first build for 18,004 points (7.11 a point, 11.39 a grid point), and the later builds took all of them from the cache. A point of a latch or clock-gate table is counted in its first history alone, and the check of each further history at each point, with that history's references and a search where the check fails, adds to the table's transients, so those 16 tables took 6.38 to 15.61 a point.
 
 ### 6.3 Accuracy
 
